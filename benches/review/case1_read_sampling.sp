@@ -1,0 +1,114 @@
+Second review, case 1: read margin and retention against the read sampling instant
+* One gc3t cell on 40 fF of RBL with provisional rbl_pre and sense_inv,
+* tt, 125 degC, VDD 3.0 V. Schematic level.
+* Part 1 (ladder cell): the critical SN level, where the read margin is 100 mV
+* at the sampling instant, found by successive preset reads (bisection on the
+* preset SN level) against the VM of the same sense inverter.
+* Part 2 (hold cells): a stored 1 and a stored 0, each written over the
+* opposite value with WWL high 10 ns (50 % to 50 %), then held with WBL at the
+* opposite data and all word lines low; the hold is timed to each critical level.
+* Prints: vm, crit1_20ns, crit1_100ns, crit0_20ns, crit0_100ns (V) and
+* ret1_20ns, ret1_100ns, ret0_20ns, ret0_100ns (us); a retention equal to the
+* hold length (4000 us) means no crossing: a lower bound.
+
+.lib cornerMOShv.lib mos_tt
+.include provisional_cells.sp
+.temp 125
+.param vdd=3.0
+
+VDD vdd 0 {vdd}
+VSS vss 0 0
+
+* VM of the sense inverter: input tied to output.
+XVM vm vm vdd vss sense_inv
+
+* Ladder cell: SN preset by a source, read onto 40 fF of RBL.
+* PRE_N rises 5.0-5.5 ns; RWL rises 10.0-10.5 ns, crossing 50 % at 10.25 ns.
+VSN snl vss 1.0
+VWBLL wbll vss 0
+VWWLL wwll vss 0
+VPRE pre_n vss pwl(0 0 5n 0 5.5n {vdd})
+VRWL rwl vss pwl(0 0 10n 0 10.5n {vdd})
+XL wbll wwll rwl rbl snl vss gc3t
+XPRE pre_n rbl vdd rbl_pre
+CRBL rbl vss 40f
+XSNS rbl dout vdd vss sense_inv
+
+* Hold cells. WWL high 5.0-15.5 ns (write of the opposite value) and
+* 30.0-40.5 ns (the write: 10 ns between 50 % points, falling 50 % at 40.25 ns).
+* WBL carries the written data 20.5-50 ns and the opposite data otherwise.
+VWWLH wwlh vss pwl(0 0 5n 0 5.5n {vdd} 15n {vdd} 15.5n 0 30n 0 30.5n {vdd} 40n {vdd} 40.5n 0)
+VWBL1 wbl1 vss pwl(0 0 20n 0 20.5n {vdd} 50n {vdd} 50.5n 0)
+VWBL0 wbl0 vss pwl(0 {vdd} 20n {vdd} 20.5n 0 50n 0 50.5n {vdd})
+XH1 wbl1 wwlh vss rbl1 sn1 vss gc3t
+XH0 wbl0 wwlh vss rbl0 sn0 vss gc3t
+VRBL1 rbl1 vss {vdd}
+VRBL0 rbl0 vss {vdd}
+
+.control
+set num_threads=1
+op
+let vm_v = v(vm)
+set vm = "$&vm_v"
+echo "vm = $vm V"
+
+* Sampling instants: 20 ns and 100 ns after RWL crosses 50 % (10.25 ns).
+* Margin function f = VM - V(RBL) rises with SN. A stored 1 reads with
+* margin 100 mV where f = +0.1; a stored 0 where f = -0.1.
+* Control variables (set) carry values across plots; vectors (let) do not.
+set names = ( crit1_20ns crit1_100ns crit0_20ns crit0_100ns )
+set tsamp = ( 30.25n 110.25n 30.25n 110.25n )
+set target = ( 0.1 0.1 -0.1 -0.1 )
+set k = 1
+foreach name $names
+  set ts = $tsamp[$k]
+  set tg = $target[$k]
+  set lo = 0
+  set hi = 3.0
+  repeat 14
+    let mid = ($lo + $hi) / 2
+    set mid = "$&mid"
+    alter vsn dc = $mid
+    tran 50p 111n 0 0.2n
+    meas tran vrbl find v(rbl) at=$ts
+    let f = $vm - vrbl
+    if f > $tg
+      set hi = $mid
+    else
+      set lo = $mid
+    end
+    destroy all
+  end
+  let crit = ($lo + $hi) / 2
+  set {$name} = "$&crit"
+  echo "$name = $&crit V"
+  let kn = $k + 1
+  set k = "$&kn"
+end
+
+* Hold of 4 ms with tstep = tmax = 1 us; the PWL corners force fine steps
+* through the writes.
+tran 1u 4000u 0 1u
+* A measure that finds no crossing leaves its preset: the hold length.
+let tx1a = 4000.04025u
+let tx1b = 4000.04025u
+let tx0a = 4000.04025u
+let tx0b = 4000.04025u
+meas tran tx1a when v(sn1)=$crit1_20ns fall=1 td=40.25n
+meas tran tx1b when v(sn1)=$crit1_100ns fall=1 td=40.25n
+meas tran tx0a when v(sn0)=$crit0_20ns rise=1 td=40.25n
+meas tran tx0b when v(sn0)=$crit0_100ns rise=1 td=40.25n
+meas tran sn1_start find v(sn1) at=100n
+meas tran sn0_start find v(sn0) at=100n
+echo "sn1_start = $&sn1_start V"
+echo "sn0_start = $&sn0_start V"
+let ret1_20ns = (tx1a - 40.25n) * 1e6
+let ret1_100ns = (tx1b - 40.25n) * 1e6
+let ret0_20ns = (tx0a - 40.25n) * 1e6
+let ret0_100ns = (tx0b - 40.25n) * 1e6
+echo "ret1_20ns = $&ret1_20ns us"
+echo "ret1_100ns = $&ret1_100ns us"
+echo "ret0_20ns = $&ret0_20ns us"
+echo "ret0_100ns = $&ret0_100ns us"
+.endc
+.end

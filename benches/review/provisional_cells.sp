@@ -1,0 +1,35 @@
+* Provisional cells for the second review of the plan (schematic level).
+* Included by the case decks of benches/review; not a deck of its own.
+* Sizes are the provisional ones of the gc3t drawing in progress and
+* first guesses for the periphery, which is not built yet. W and L in m.
+
+* gc3t bitcell: MW writes WBL to SN, MS stores on its gate, MR reads onto RBL.
+.subckt gc3t wbl wwl rwl rbl sn vss
++ wmw=0.30u lmw=0.90u wms=1.00u lms=1.00u wmr=1.00u lmr=0.45u
+XMW wbl wwl sn  vss sg13_hv_nmos w={wmw} l={lmw} ng=1
+XMS x   sn  vss vss sg13_hv_nmos w={wms} l={lms} ng=1
+XMR rbl rwl x   vss sg13_hv_nmos w={wmr} l={lmr} ng=1
+.ends gc3t
+
+* sense_inv: static inverter RBL -> DOUT. The P/N ratio puts VM near 1.5 V
+* at tt, 125 degC, 3.0 V.
+.subckt sense_inv in out vdd vss wnmos=1.00u lnmos=0.45u wpmos=2.50u lpmos=0.40u
+XN out in vss vss sg13_hv_nmos w={wnmos} l={lnmos} ng=1
+XP out in vdd vdd sg13_hv_pmos w={wpmos} l={lpmos} ng=1
+.ends sense_inv
+
+* rbl_pre: RBL precharge to VDD while PRE_N is low.
+.subckt rbl_pre pre_n rbl vdd wpmos=1.00u lpmos=0.40u
+XP rbl pre_n vdd vdd sg13_hv_pmos w={wpmos} l={lpmos} ng=1
+.ends rbl_pre
+
+* wdrv: WBL = DIN when WE, else VSS (NAND2 and inverter).
+.subckt wdrv din we wbl vdd vss
++ wnand_n=1.00u wnand_p=1.00u wout_n=1.00u wout_p=2.00u lnmos=0.45u lpmos=0.40u
+XNA nb  din na  vss sg13_hv_nmos w={wnand_n} l={lnmos} ng=1
+XNB na  we  vss vss sg13_hv_nmos w={wnand_n} l={lnmos} ng=1
+XPA nb  din vdd vdd sg13_hv_pmos w={wnand_p} l={lpmos} ng=1
+XPB nb  we  vdd vdd sg13_hv_pmos w={wnand_p} l={lpmos} ng=1
+XNO wbl nb  vss vss sg13_hv_nmos w={wout_n}  l={lnmos} ng=1
+XPO wbl nb  vdd vdd sg13_hv_pmos w={wout_p}  l={lpmos} ng=1
+.ends wdrv

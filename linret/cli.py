@@ -1,0 +1,83 @@
+"""linret command line: build cells into build/gds (layout) and build/spice (schematic).
+
+    linret cell gc3t --wl 0.45 --cs-extra 0
+    linret build
+"""
+import argparse
+import sys
+from dataclasses import replace
+
+from . import gds
+from .cells import CELLS
+from .grid import Grid
+
+TECH = "sg13g2_hv"
+# Every cell of the library that `linret build` makes, with its parameter changes.
+LIBRARY = [("pin_probe", {}), ("gc3t", {}), ("gc3t", {"l_write": 0.45})]
+
+
+def number(text):
+    try:
+        return float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number") from None
+
+
+def make(name, changes, out):
+    """Build one cell and write its GDS (read back) and schematic; return the cell."""
+    if name not in CELLS:
+        raise ValueError(f"unknown cell {name!r}: linret builds {', '.join(sorted(CELLS))}")
+    module = CELLS[name]
+    grid = Grid.load(TECH)
+    record = module.PARAMS()
+    unknown = set(changes) - set(record.__dataclass_fields__)
+    if unknown:
+        raise ValueError(f"cell {name} has no parameter {', '.join(sorted(unknown))}")
+    cell = module.build(grid, replace(record, **changes))
+    manifest = gds.write(cell, grid, f"{out}/gds")
+    gds.write_text(f"{out}/spice/{cell.name}.spice", cell.schematic)
+    return cell, manifest
+
+
+class Parser(argparse.ArgumentParser):
+    """Reports bad input in one line."""
+
+    def error(self, message):
+        self.exit(2, f"{self.prog}: error: {message}\n")
+
+
+def main(argv=None):
+    parser = Parser(prog="linret", description="SG13G2 3.3 V layout generator")
+    sub = parser.add_subparsers(dest="command", required=True, parser_class=Parser)
+    one = sub.add_parser("cell", help="build one cell")
+    one.add_argument("name")
+    one.add_argument("--wl", type=number, help="gc3t: write device gate length, um")
+    one.add_argument("--cs-extra", type=number, help="gc3t: extra storage-node capacitance, fF")
+    one.add_argument("--out", default="build")
+    every = sub.add_parser("build", help="build every cell of the library")
+    every.add_argument("--out", default="build")
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "cell":
+            changes = {}
+            if args.wl is not None:
+                changes["l_write"] = args.wl
+            if args.cs_extra is not None:
+                changes["cs_extra"] = args.cs_extra
+            if changes and args.name != "gc3t":
+                raise ValueError(f"--wl and --cs-extra are gc3t options, not {args.name}'s")
+            jobs = [(args.name, changes)]
+        else:
+            jobs = LIBRARY
+        for name, changes in jobs:
+            cell, manifest = make(name, changes, args.out)
+            print(f"{cell.name}: {cell.width / 1000:.3f} x {cell.height / 1000:.3f} um = {cell.area_um2:.3f} um2, "
+                  f"{len(manifest['cells'])} cells, {manifest['backend']}")
+    except (ValueError, RuntimeError, OSError) as err:
+        print(f"linret: error: {err}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

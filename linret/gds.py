@@ -1,0 +1,233 @@
+"""GDS writer: laygo2 designs to one hierarchical GDS library through gdstk.
+
+Library unit 1 um, precision 1 nm. Every cell is defined once and placed by
+reference or array. Every shape takes its GDS pair from the tech file; a shape
+on a layer the tech file does not name, or on GDS layer 0, stops the build.
+A polygon over 8190 vertices is split (GDSII holds at most 8191 points in a
+boundary, the closing point included). The file is written under a temporary
+name, read back and compared with the writer's manifest, then renamed.
+"""
+import json
+import os
+from importlib.metadata import version
+from pathlib import Path
+
+import gdstk
+from laygo2.object.physical import Instance, Pin, Rect, Text
+
+UNIT = 1e-6
+PRECISION = 1e-9
+MAX_VERTICES = 8190
+BACKEND = f"laygo2 {version('laygo2')}, gdstk {gdstk.__version__}"
+
+# laygo2 transform -> (gdstk x_reflection, rotation in multiples of 90 degrees)
+TRANSFORMS = {"R0": (False, 0), "MX": (True, 0), "MY": (True, 2), "R180": (False, 2)}
+
+
+class GdsError(RuntimeError):
+    """A shape that must not be written, or a file that does not read back as written."""
+
+
+def hierarchy(top):
+    """The cells under `top` and `top` itself, each once, children before parents."""
+    order, seen = [], {}
+
+    def visit(cell):
+        known = seen.get(cell.name)
+        if known is not None:
+            if known is not cell:
+                raise GdsError(f"two different cells are named {cell.name}")
+            return
+        for child in cell.children:
+            visit(child)
+        seen[cell.name] = cell
+        order.append(cell)
+
+    visit(top)
+    return order
+
+
+def split_polygon(points, limit=MAX_VERTICES):
+    """Pieces of a polygon, each with at most `limit` vertices."""
+    pending, done = [gdstk.Polygon(points)], []
+    while pending:
+        poly = pending.pop()
+        if len(poly.points) <= limit:
+            done.append(poly)
+            continue
+        (x0, y0), (x1, y1) = poly.bounding_box()
+        axis, cut = ("x", (x0 + x1) / 2) if x1 - x0 >= y1 - y0 else ("y", (y0 + y1) / 2)
+        pieces = [p for part in gdstk.slice(poly, [cut], axis) for p in part]
+        if len(pieces) < 2:
+            raise GdsError(f"a polygon of {len(poly.points)} vertices cannot be split")
+        pending.extend(pieces)
+    return [[(float(x), float(y)) for x, y in p.points] for p in done]
+
+
+def _pair(grid, cell, what, layer):
+    name, purpose = layer
+    try:
+        pair = grid.layer(name, purpose)
+    except ValueError:
+        raise GdsError(f"cell {cell.name}: {what} is on {name}/{purpose}, a pair the tech file does not name") from None
+    if pair[0] == 0:
+        raise GdsError(f"cell {cell.name}: {what} is on GDS layer 0 ({name}/{purpose})")
+    return pair
+
+
+def _transform_box(box, transform):
+    x0, y0, x1, y1 = box
+    mx = {"R0": (1, 1), "MX": (1, -1), "MY": (-1, 1), "R180": (-1, -1)}[transform]
+    xs = sorted((x0 * mx[0], x1 * mx[0]))
+    ys = sorted((y0 * mx[1], y1 * mx[1]))
+    return xs[0], ys[0], xs[1], ys[1]
+
+
+def _union(a, b):
+    if a is None:
+        return b
+    return min(a[0], b[0]), min(a[1], b[1]), max(a[2], b[2]), max(a[3], b[3])
+
+
+def build_library(top, grid):
+    """gdstk library and manifest of `top` and everything it places."""
+    lib = gdstk.Library("linret", unit=UNIT, precision=PRECISION)
+    made, manifest = {}, {}
+    for cell in hierarchy(top):
+        gcell = gdstk.Cell(cell.name)
+        shapes, labels, refs, extent = {}, {}, 0, None
+
+        def count(table, pair):
+            key = f"{pair[0]}/{pair[1]}"
+            table[key] = table.get(key, 0) + 1
+
+        def add_box(pair, box):
+            nonlocal extent
+            x0, y0, x1, y1 = box
+            gcell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000),
+                                      layer=pair[0], datatype=pair[1]))
+            count(shapes, pair)
+            extent = _union(extent, box)
+
+        def add_label(text, pair, x, y):
+            nonlocal extent
+            gcell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=pair[0], texttype=pair[1]))
+            count(labels, pair)
+            extent = _union(extent, (x, y, x, y))
+
+        for key, item in cell.design.elements.items():
+            what = f"shape {key}"
+            if isinstance(item, Pin):
+                (x0, y0), (x1, y1) = item.xy.tolist()
+                name = item.layer[0]
+                add_box(_pair(grid, cell, what, (name, "pin")), (x0, y0, x1, y1))
+                add_label(item.netname, _pair(grid, cell, what, (name, "text")), (x0 + x1) // 2, (y0 + y1) // 2)
+            elif isinstance(item, Rect):
+                (x0, y0), (x1, y1) = item.xy.tolist()
+                add_box(_pair(grid, cell, what, tuple(item.layer)), (x0, y0, x1, y1))
+            elif isinstance(item, Text):
+                x, y = item.xy.tolist()[0]
+                add_label(item.text, _pair(grid, cell, what, tuple(item.layer)), x, y)
+            elif isinstance(item, Instance):
+                child = made.get(item.cellname)
+                if child is None:
+                    raise GdsError(f"cell {cell.name}: {what} places {item.cellname}, which is not defined")
+                reflect, quarter = TRANSFORMS[item.transform]
+                x, y = item.xy.tolist()
+                cols, rows = item.shape.tolist() if item.shape is not None else (1, 1)
+                px, py = item.pitch.tolist() if item.pitch is not None else (0, 0)
+                gcell.add(gdstk.Reference(child, (x / 1000, y / 1000), rotation=quarter * 1.5707963267948966,
+                                          x_reflection=reflect, columns=cols, rows=rows,
+                                          spacing=(px / 1000, py / 1000) if cols * rows > 1 else None))
+                refs += 1
+                cx0, cy0, cx1, cy1 = _transform_box(manifest[item.cellname]["extent_nm"], item.transform)
+                extent = _union(extent, (x + cx0, y + cy0, x + cx1 + (cols - 1) * px, y + cy1 + (rows - 1) * py))
+            else:
+                raise GdsError(f"cell {cell.name}: {what} is a {type(item).__name__}, which the writer does not write")
+        for index, poly in enumerate(cell.polygons):
+            pair = _pair(grid, cell, f"polygon {index}", poly.layer)
+            for piece in split_polygon([(x / 1000, y / 1000) for x, y in poly.points]):
+                gcell.add(gdstk.Polygon(piece, layer=pair[0], datatype=pair[1]))
+                count(shapes, pair)
+            xs = [p[0] for p in poly.points]
+            ys = [p[1] for p in poly.points]
+            extent = _union(extent, (min(xs), min(ys), max(xs), max(ys)))
+        if extent is None:
+            raise GdsError(f"cell {cell.name} is empty")
+        lib.add(gcell)
+        made[cell.name] = gcell
+        manifest[cell.name] = {"shapes": shapes, "labels": labels, "references": refs, "extent_nm": list(extent)}
+    return lib, {"backend": BACKEND, "top": top.name, "unit": UNIT, "precision": PRECISION, "cells": manifest}
+
+
+def read_back(path, manifest):
+    """Read a GDS file and compare it with the writer's manifest; raise GdsError on any difference."""
+    path = Path(path)
+    if not path.is_file():
+        raise GdsError(f"{path}: no such GDS file")
+    try:
+        lib = gdstk.read_gds(str(path))
+    except Exception as err:  # gdstk raises plain errors for truncated or garbled files
+        raise GdsError(f"{path}: unreadable GDS ({err})") from None
+    if abs(lib.unit - manifest["unit"]) > 1e-15 or abs(lib.precision - manifest["precision"]) > 1e-18:
+        raise GdsError(f"{path}: unit {lib.unit} / precision {lib.precision}, written as "
+                       f"{manifest['unit']} / {manifest['precision']}")
+    cells = {c.name: c for c in lib.cells}
+    expected = manifest["cells"]
+    if set(cells) != set(expected):
+        raise GdsError(f"{path}: cells {sorted(cells)} read back, {sorted(expected)} written")
+    for name, want in expected.items():
+        cell = cells[name]
+        shapes, labels = {}, {}
+        for poly in cell.polygons:
+            key = f"{poly.layer}/{poly.datatype}"
+            shapes[key] = shapes.get(key, 0) + 1
+        for label in cell.labels:
+            key = f"{label.layer}/{label.texttype}"
+            labels[key] = labels.get(key, 0) + 1
+        if shapes != want["shapes"]:
+            raise GdsError(f"{path}: cell {name} reads back shapes {shapes}, written {want['shapes']}")
+        if labels != want["labels"]:
+            raise GdsError(f"{path}: cell {name} reads back labels {labels}, written {want['labels']}")
+        if len(cell.references) != want["references"]:
+            raise GdsError(f"{path}: cell {name} reads back {len(cell.references)} references, "
+                           f"written {want['references']}")
+        box = cell.bounding_box()
+        got = [round(box[0][0] * 1000), round(box[0][1] * 1000), round(box[1][0] * 1000), round(box[1][1] * 1000)]
+        if got != list(want["extent_nm"]):
+            raise GdsError(f"{path}: cell {name} reads back extent {got} nm, written {want['extent_nm']} nm")
+
+
+def _atomic_text(path, text):
+    tmp = path.with_name(f".{path.name}.tmp{os.getpid()}")
+    try:
+        tmp.write_text(text)
+        os.replace(tmp, path)
+    finally:
+        if tmp.exists():
+            tmp.unlink()
+
+
+def write(top, grid, folder):
+    """Write build/gds/TOP.gds with its manifest; return the manifest."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    lib, manifest = build_library(top, grid)
+    final = folder / f"{top.name}.gds"
+    tmp = folder / f".{top.name}.gds.tmp{os.getpid()}"
+    try:
+        lib.write_gds(str(tmp))
+        read_back(tmp, manifest)
+        os.replace(tmp, final)
+    finally:
+        if tmp.exists():
+            tmp.unlink()
+    _atomic_text(folder / f"{top.name}.manifest.json", json.dumps(manifest, indent=1, sort_keys=True) + "\n")
+    return manifest
+
+
+def write_text(path, text):
+    """Write a text view (a schematic netlist) under a temporary name and rename it."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    _atomic_text(path, text)

@@ -1,0 +1,36 @@
+"""Substrate (ptap) and well (ntap) tie strips: Activ, implant, a contact row, Metal1.
+
+The origin is the lower left corner of the tap's Activ. A ptap is P+ Activ
+(pSD) in the substrate; an ntap is N+ Activ in an N-well (NW.e1 enclosure).
+"""
+from functools import lru_cache
+
+from ..cell import Canvas
+from .mos import contact_row
+
+
+@lru_cache(maxsize=None)
+def _tap(grid, kind, length):
+    cnt, enc = grid.rule("Cnt.a"), grid.rule("Cnt.c")
+    height = cnt + 2 * enc
+    canvas = Canvas(f"{kind}_l{length}")
+    canvas.rect("Activ", 0, 0, length, height)
+    for x in contact_row(grid, length):
+        canvas.rect("Cont", x, enc, x + cnt, enc + cnt)
+    canvas.rect("Metal1", 0, 0, length, height)
+    if kind == "ptap":
+        e = grid.rule("pSD.c1")
+        canvas.rect("pSD", -e, -e, length + e, height + e)
+    else:
+        e = grid.rule("NW.e1")
+        canvas.rect("NWell", -e, -e, length + e, height + e)
+    cell = canvas.finish(length, height, ports=[])
+    cell.params = {"kind": kind, "length": length, "height": height}
+    return cell
+
+
+def tap(grid, kind, length_nm):
+    """A straight tie strip of `length_nm` along x."""
+    if kind not in ("ptap", "ntap"):
+        raise ValueError(f"unknown tap kind {kind!r}: use 'ptap' or 'ntap'")
+    return _tap(grid, kind, length_nm)
