@@ -30,8 +30,11 @@ drc lvs pex: gds
 png: gds
 	$(PY) flow/png.py build/gds/gc3t.gds docs/gc3t.png
 
-check: test gds
-	$(SIGNOFF)
+# Tests, every cell, then sign-off whole; each step's time goes to the log.
+check: venv
+	@t=$$(date +%s); $(MAKE) --no-print-directory test || exit 1; echo "check: tests took $$(( $$(date +%s) - t )) s"
+	@t=$$(date +%s); $(MAKE) --no-print-directory gds || exit 1; echo "check: build took $$(( $$(date +%s) - t )) s"
+	@t=$$(date +%s); $(SIGNOFF) || exit 1; echo "check: signoff run took $$(( $$(date +%s) - t )) s"
 
 clean:
 	rm -rf build

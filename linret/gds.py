@@ -140,8 +140,12 @@ def build_library(top, grid):
                                           x_reflection=reflect, columns=cols, rows=rows,
                                           spacing=(px / 1000, py / 1000) if cols * rows > 1 else None))
                 refs += 1
+                # gdstk steps an array along the transformed pitch, as laygo2 does.
+                sx, sy = {"R0": (1, 1), "MX": (1, -1), "MY": (-1, 1), "R180": (-1, -1)}[item.transform]
                 cx0, cy0, cx1, cy1 = _transform_box(manifest[item.cellname]["extent_nm"], item.transform)
-                extent = _union(extent, (x + cx0, y + cy0, x + cx1 + (cols - 1) * px, y + cy1 + (rows - 1) * py))
+                dx, dy = (cols - 1) * px * sx, (rows - 1) * py * sy
+                extent = _union(extent, (x + cx0 + min(0, dx), y + cy0 + min(0, dy),
+                                         x + cx1 + max(0, dx), y + cy1 + max(0, dy)))
             else:
                 raise GdsError(f"cell {cell.name}: {what} is a {type(item).__name__}, which the writer does not write")
         for index, poly in enumerate(cell.polygons):
@@ -216,7 +220,7 @@ def write(top, grid, folder):
     final = folder / f"{top.name}.gds"
     tmp = folder / f".{top.name}.gds.tmp{os.getpid()}"
     try:
-        lib.write_gds(str(tmp))
+        lib.write_gds(str(tmp), max_points=MAX_VERTICES)  # gdstk would split at 199
         read_back(tmp, manifest)
         os.replace(tmp, final)
     finally:

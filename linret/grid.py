@@ -1,6 +1,6 @@
 """Technology, placement and routing grids of a kit, loaded from linret/tech/NAME.yaml."""
 from dataclasses import dataclass
-from decimal import Decimal
+from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
 import yaml
@@ -79,7 +79,7 @@ class Grid:
                     nm(v["top_side"]), nm(v["top_end"]))
                 for via, v in data["vias"].items()
             }
-        except (KeyError, TypeError, IndexError, AttributeError) as err:
+        except (KeyError, TypeError, IndexError, AttributeError, ValueError, InvalidOperation) as err:
             raise TechError(f"technology file {name}.yaml is malformed: missing or bad entry {err}") from None
         self._pairs = {pair: (layer, purpose)
                        for layer, purposes in self.layers.items() for purpose, pair in purposes.items()}

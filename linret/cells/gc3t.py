@@ -81,13 +81,22 @@ def build(grid, params=Gc3tParams()):
 
     # x: MW strip and the MS gate contact share a column; the stack sits right of it.
     x_mw = r("TGO.c")
-    x_col = x_mw + (mw.width - cnt) // 2                 # contact column of MW and of SN on poly
+    x_col = x_mw + on_grid((mw.width - cnt) // 2)       # contact column of MW and of SN on poly
     x_stack = x_col + cnt + cnt_to_act
     x_stack_r = x_stack + ms_mr.width
-    row_x = contact_row(grid, ms_mr.width)
-    rbl_pad_right = x_stack + row_x[-1] + cnt
+    row = [x_stack + x for x in contact_row(grid, ms_mr.width)]
+    x_wbl = x_col - (v1.size - cnt) // 2
+    # RBL via: at the right end of the drain contacts, M1.b clear of the SN bar
+    # and its Metal2 track Mn.b clear of the WBL track.
+    x_rbl = max(row[-1] + cnt - v1.bottom_side - v1.size,
+                x_col + cnt + m1_space + v1.bottom_side,
+                x_wbl + v1.size + 2 * v1.top_side + r("Mn.b"))
+    rbl_pad_height = v1.size + 2 * v1.bottom_end
+    rbl_pad_left = min(row[0], x_rbl - v1.bottom_side)
+    rbl_pad = (rbl_pad_left, max(row[-1] + cnt, x_rbl + v1.size + v1.bottom_side,
+                                 rbl_pad_left + grid.snap_up(-(-grid.area_rule("M1.d") // rbl_pad_height))))
     # Word-line contacts: Cnt.e from the stack, their Metal1 pads M1.b from the RBL pad.
-    x_wl = grid.snap_up(max(x_stack_r + cnt_to_act, rbl_pad_right + m1_space + m1_end))
+    x_wl = grid.snap_up(max(x_stack_r + cnt_to_act, rbl_pad[1] + m1_space + m1_end))
     width = max(x_stack_r + r("TGO.c"), x_wl + cnt + poly_enc)
 
     # y: tap, stack, MW, from the bottom edge.
@@ -107,7 +116,6 @@ def build(grid, params=Gc3tParams()):
     (ms0, ms1), (mr0, mr1) = [(y_stack + a, y_stack + b) for a, b in ms_mr.params["gates"]]
     (sn0, sn1), (wb0, wb1) = [(y_mw + a, y_mw + b) for a, b in mw.params["contacts"]]
     (ww0, ww1), = [(y_mw + a, y_mw + b) for a, b in mw.params["gates"]]
-    row = [x_stack + x for x in row_x]
 
     # VSS: rail over the tap, tab down onto the MS source contacts.
     c.pin("VSS", "Metal1", 0, y_tap, width, y_tap + ptap.params["height"])
@@ -118,6 +126,8 @@ def build(grid, params=Gc3tParams()):
     y_sn = on_grid((ms0 + ms1 - cnt) // 2)
     c.place(sn_cut, x_col, y_sn)
     c.rect("Metal1", x_col, y_sn - m1_end, x_col + cnt, sn1 + m1_end)
+    mw_row = [x_mw + x for x in contact_row(grid, mw.width)]
+    c.rect("Metal1", mw_row[0] - m1_end, sn0, mw_row[-1] + cnt + m1_end, sn1)
 
     # Word lines: GatPoly edge to edge, each with a contact and a Metal1 pin pad.
     pad_width = cnt + 2 * m1_end
@@ -129,14 +139,13 @@ def build(grid, params=Gc3tParams()):
         c.pin(net, "Metal1", x_wl - m1_end, yc + cnt // 2 - pad_half, x_wl + cnt + m1_end, yc + cnt // 2 + pad_half)
 
     # RBL: Metal1 over the MR drain contacts, Via1 at the right end, Metal2 track.
-    pad_lo, pad_hi = d0 - (v1.size - cnt) // 2 - v1.bottom_end, d1 + (v1.size - cnt) // 2 + v1.bottom_end
-    c.rect("Metal1", row[0], pad_lo, row[-1] + cnt, pad_hi)
-    x_rbl = row[-1] + cnt - v1.bottom_side - v1.size
+    pad_lo = d0 - (v1.size - cnt) // 2 - v1.bottom_end
+    pad_hi = pad_lo + rbl_pad_height
+    c.rect("Metal1", rbl_pad[0], pad_lo, rbl_pad[1], pad_hi)
     c.place(via1, x_rbl, d0 - (v1.size - cnt) // 2)
     c.pin("RBL", "Metal2", x_rbl - v1.top_side, 0, x_rbl + v1.size + v1.top_side, height)
 
-    # WBL: Metal1 pad over the MW drain contact, Via1 on it, Metal2 track.
-    x_wbl = x_col - (v1.size - cnt) // 2
+    # WBL: Metal1 pad over the MW drain contacts, Via1 on it, Metal2 track.
     c.rect("Metal1", x_mw, wb0 - r("Cnt.c"), x_mw + mw.width, wb1 + r("Cnt.c"))
     c.place(via1, x_wbl, wb0 - (v1.size - cnt) // 2)
     c.pin("WBL", "Metal2", x_wbl - v1.top_side, 0, x_wbl + v1.size + v1.top_side, height)
@@ -144,4 +153,6 @@ def build(grid, params=Gc3tParams()):
     values = {k: v for k, v in asdict(params).items()}
     values["cell"] = name
     return c.finish(width, height, PORTS, fill("gc3t", values), params)
+
+
 PARAMS = Gc3tParams

@@ -31,7 +31,7 @@ def build(grid, params=PinProbeParams()):
     c = Canvas("pin_probe")
 
     x_dev = r("TGO.c")
-    x_col = x_dev + (dev.width - cnt) // 2
+    x_col = x_dev + (dev.width - cnt) // 2 // 5 * 5
     s_pad_right = x_col + cnt
     d_pad_right = x_dev + dev.width
     # G contact: Cnt.e from Activ, its Metal1 pad M1.b clear of the S and D pads.
@@ -76,4 +76,6 @@ def build(grid, params=PinProbeParams()):
 
     values = asdict(params) | {"cell": "pin_probe"}
     return c.finish(width, height, PORTS, fill("pin_probe", values), params)
+
+
 PARAMS = PinProbeParams

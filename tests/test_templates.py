@@ -1,0 +1,69 @@
+"""Device, via and tap templates: model ranges, call checks and the cell cache."""
+import pytest
+
+from linret.grid import TechError
+from linret.templates import check_mos, mos, stack, tap, via
+from linret.templates.mos import DeviceError
+
+NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
+
+
+@pytest.mark.parametrize("dev, w, l", [
+    (NMOS, 0.30, 0.45), (NMOS, 0.30, 10.0), (NMOS, 10.0, 1.0), (PMOS, 0.30, 0.40),
+])
+def test_size_at_model_limit_passes(grid, dev, w, l):
+    assert check_mos(grid, dev, w, l) == (round(w * 1000), round(l * 1000))
+
+
+@pytest.mark.parametrize("dev, w, l, shown", [
+    (NMOS, 0.30, 0.445, "L = 0.445"),   # model range 0.45 to 10 um
+    (NMOS, 0.30, 10.005, "L = 10.005"),
+    (NMOS, 0.295, 0.45, "W = 0.295"),   # model range 0.30 to 10 um
+    (NMOS, 10.005, 0.45, "W = 10.005"),
+    (PMOS, 0.30, 0.395, "L = 0.395"),   # model range 0.40 to 10 um
+])
+def test_size_just_past_model_limit_fails(grid, dev, w, l, shown):
+    with pytest.raises(DeviceError, match=shown):
+        check_mos(grid, dev, w, l)
+    with pytest.raises(DeviceError, match=shown):
+        mos(grid, dev, w, l)
+
+
+def test_unknown_device_fails(grid):
+    with pytest.raises(TechError, match="nokit_nmos"):
+        mos(grid, "nokit_nmos", 0.30, 0.45)
+
+
+@pytest.mark.parametrize("nf", [0, 1.5, True])
+def test_bad_finger_count_fails(grid, nf):
+    with pytest.raises(DeviceError, match="nf"):
+        mos(grid, NMOS, 0.30, 0.45, nf=nf)
+
+
+def test_stack_of_one_gate_fails(grid):
+    with pytest.raises(DeviceError, match="two or more gates"):
+        stack(grid, NMOS, 1.0, [1.0])
+
+
+def test_same_parameters_give_same_cell(grid):
+    one = mos(grid, NMOS, 0.30, 0.45, nf=2)
+    assert mos(grid, NMOS, "0.3", "0.45", nf=2) is one
+    assert mos(grid, NMOS, 0.30, 0.50, nf=2) is not one
+    assert stack(grid, NMOS, 1.0, [1.0, 0.45]) is stack(grid, NMOS, 1.0, (1.0, 0.45))
+    assert via(grid, "Via1") is via(grid, "Via1", ends="y")
+    assert tap(grid, "ptap", 1000) is tap(grid, "ptap", 1000)
+
+
+@pytest.mark.parametrize("name, bottom, ends, shown", [
+    ("Via9", None, "y", "Via9"),
+    ("Via1", None, "z", "'z'"),
+    ("Cont", None, "y", "None"),    # a contact must say whether it lands on Activ or GatPoly
+])
+def test_bad_via_call_fails(grid, name, bottom, ends, shown):
+    with pytest.raises(ValueError, match=shown):
+        via(grid, name, bottom, ends)
+
+
+def test_unknown_tap_kind_fails(grid):
+    with pytest.raises(ValueError, match="xtap"):
+        tap(grid, "xtap", 1000)
