@@ -7,9 +7,11 @@ Second review, case 1: read margin and retention against the read sampling insta
 * Part 2 (hold cells): a stored 1 and a stored 0, each written over the
 * opposite value with WWL high 10 ns (50 % to 50 %), then held with WBL at the
 * opposite data and all word lines low; the hold is timed to each critical level.
-* Prints: vm, crit1_20ns, crit1_100ns, crit0_20ns, crit0_100ns (V) and
-* ret1_20ns, ret1_100ns, ret0_20ns, ret0_100ns (us); a retention equal to the
-* hold length (4000 us) means no crossing: a lower bound.
+* Prints: vm, crit1_20ns, crit1_100ns, crit0_20ns, crit0_100ns (V); SN of the
+* hold cells 60 ns after WWL falls (sn1_start, sn0_start) and at 4 ms
+* (sn1_end, sn0_end) (V); ret1_20ns, ret1_100ns, ret0_20ns, ret0_100ns (us).
+* A retention equal to the hold length (4000 us) means no crossing: a lower
+* bound.
 
 .lib cornerMOShv.lib mos_tt
 .include provisional_cells.sp
@@ -44,6 +46,12 @@ XH1 wbl1 wwlh vss rbl1 sn1 vss gc3t
 XH0 wbl0 wwlh vss rbl0 sn0 vss gc3t
 VRBL1 rbl1 vss {vdd}
 VRBL0 rbl0 vss {vdd}
+
+* Edge guide: 300 pulses of 0.2 ns put a breakpoint every 50 ps over 0-60 ns,
+* so the coarse hold steps finely through both writes. Without it the level
+* after the write is 4 mV off a 10 ps run (case3_hold_step.sp).
+VGUIDE guide vss pulse(0 1 0 50p 50p 50p 200p 300)
+RGUIDE guide vss 1meg
 
 .control
 set num_threads=1
@@ -86,7 +94,7 @@ foreach name $names
   set k = "$&kn"
 end
 
-* Hold of 4 ms with tstep = tmax = 1 us; the PWL corners force fine steps
+* Hold of 4 ms with tstep = tmax = 1 us; the edge guide forces fine steps
 * through the writes.
 tran 1u 4000u 0 1u
 * A measure that finds no crossing leaves its preset: the hold length.
@@ -102,6 +110,10 @@ meas tran sn1_start find v(sn1) at=100n
 meas tran sn0_start find v(sn0) at=100n
 echo "sn1_start = $&sn1_start V"
 echo "sn0_start = $&sn0_start V"
+meas tran sn1_end find v(sn1) at=4000u
+meas tran sn0_end find v(sn0) at=4000u
+echo "sn1_end = $&sn1_end V"
+echo "sn0_end = $&sn0_end V"
 let ret1_20ns = (tx1a - 40.25n) * 1e6
 let ret1_100ns = (tx1b - 40.25n) * 1e6
 let ret0_20ns = (tx0a - 40.25n) * 1e6

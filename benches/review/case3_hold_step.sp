@@ -1,0 +1,47 @@
+Second review, case 3: time step through the write that starts a hold
+* One gc3t cell, tt, 125 degC, VDD 3.0 V, schematic level: a 0 is written,
+* then a 1 with WWL high 10 ns (50 % to 50 %, falling at 40.25 ns); WBL
+* falls to 0 at 50 ns. SN is read 60 ns after WWL falls from three runs:
+*   sn_fine:    tstep = tmax = 10 ps;
+*   sn_guided:  tstep = tmax = 1 us with the edge guide (a breakpoint every
+*               50 ps over 0-60 ns), as the hold decks run;
+*   sn_plain:   tstep = tmax = 1 us, breakpoints from the PWL corners only.
+* Prints the three levels (V) and the two errors against the fine run (mV).
+
+.lib cornerMOShv.lib mos_tt
+.include provisional_cells.sp
+.temp 125
+.param vdd=3.0
+
+VDD vdd 0 {vdd}
+VSS vss 0 0
+VWWL wwl vss pwl(0 0 5n 0 5.5n {vdd} 15n {vdd} 15.5n 0 30n 0 30.5n {vdd} 40n {vdd} 40.5n 0)
+VWBL wbl vss pwl(0 0 20n 0 20.5n {vdd} 50n {vdd} 50.5n 0)
+XH wbl wwl vss rbl sn vss gc3t
+VRBL rbl vss {vdd}
+VGUIDE guide vss pulse(0 1 0 50p 50p 50p 200p 300)
+RGUIDE guide vss 1meg
+
+.control
+set num_threads=1
+tran 10p 200n 0 10p
+meas tran sn_fine find v(sn) at=100n
+set sn_fine = "$&sn_fine"
+destroy all
+tran 1u 20u 0 1u
+meas tran sn_guided find v(sn) at=100n
+set sn_guided = "$&sn_guided"
+destroy all
+* Move the guide's pulses past the end of the run: no extra breakpoints.
+alter @vguide[pulse] = [ 0 1 1 50p 50p 50p 200p 300 ]
+tran 1u 20u 0 1u
+meas tran sn_plain find v(sn) at=100n
+let err_guided = ($sn_guided - $sn_fine) * 1e3
+let err_plain = (sn_plain - $sn_fine) * 1e3
+echo "sn_fine = $sn_fine V"
+echo "sn_guided = $sn_guided V"
+echo "sn_plain = $&sn_plain V"
+echo "err_guided = $&err_guided mV"
+echo "err_plain = $&err_plain mV"
+.endc
+.end

@@ -1,0 +1,75 @@
+Second review, case 3: the write that starts a retention hold
+* Three gc3t cells, tt, 125 degC, VDD 3.0 V, schematic level. Each holds a
+* stored 1 with WBL at 0 (opposite data) and all word lines low after WWL
+* falls at 1040.25 ns (50 %); they differ only in how the 1 was written:
+*   a: over a stored 0, WWL high 10 ns (50 % to 50 %), the specified write;
+*   b: over a stored 0, WWL high 1000 ns;
+*   c: WWL held high from DC (the level the write-time target uses).
+* WBL keeps the data 10 ns past the WWL edge in all three.
+* The hold is timed to the critical SN level of a stored 1 at the 20 ns
+* sampling instant, from case1_read_sampling.sp at the same corner.
+* Prints: sn_dc (V), sn_a, sn_b, sn_c 50 ns after WWL falls (V), the loss of
+* cell a from then to 200 us after WWL falls, loss_a_200us (V),
+* ret_a, ret_b, ret_c (us), and the SN decay rate of cell a at its crossing
+* (mV/us).
+
+.lib cornerMOShv.lib mos_tt
+.include provisional_cells.sp
+.temp 125
+.param vdd=3.0
+
+VDD vdd 0 {vdd}
+VSS vss 0 0
+
+VWWLA wwla vss pwl(0 0 5n 0 5.5n {vdd} 15n {vdd} 15.5n 0 1030n 0 1030.5n {vdd} 1040n {vdd} 1040.5n 0)
+VWBLA wbla vss pwl(0 0 1020n 0 1020.5n {vdd} 1050n {vdd} 1050.5n 0)
+VWWLB wwlb vss pwl(0 0 5n 0 5.5n {vdd} 15n {vdd} 15.5n 0 40n 0 40.5n {vdd} 1040n {vdd} 1040.5n 0)
+VWBLB wblb vss pwl(0 0 20n 0 20.5n {vdd} 1050n {vdd} 1050.5n 0)
+VWWLC wwlc vss pwl(0 {vdd} 1040n {vdd} 1040.5n 0)
+VWBLC wblc vss pwl(0 {vdd} 1050n {vdd} 1050.5n 0)
+XA wbla wwla vss rbla sna vss gc3t
+XB wblb wwlb vss rblb snb vss gc3t
+XC wblc wwlc vss rblc snc vss gc3t
+VRBLA rbla vss {vdd}
+VRBLB rblb vss {vdd}
+VRBLC rblc vss {vdd}
+
+* Edge guides: a breakpoint every 50 ps over 0-60 ns and 1020-1070 ns, so the
+* coarse hold steps finely through every write.
+VGUIDE1 guide1 vss pulse(0 1 0 50p 50p 50p 200p 300)
+VGUIDE2 guide2 vss pulse(0 1 1020n 50p 50p 50p 200p 250)
+RGUIDE1 guide1 vss 1meg
+RGUIDE2 guide2 vss 1meg
+
+.control
+set num_threads=1
+* Critical SN level of a stored 1, 20 ns sampling: crit1_20ns of case 1, tt.
+set crit1 = 0.826445
+op
+let sn_dc = v(snc)
+echo "sn_dc = $&sn_dc V"
+tran 1u 4000u 0 1u
+foreach cell a b c
+  meas tran sn_{$cell} find v(sn{$cell}) at=1090.25n
+  let tx_{$cell} = 4001.04025u
+  meas tran tx_{$cell} when v(sn{$cell})=$crit1 fall=1 td=1040.25n
+  let ret_{$cell} = (tx_{$cell} - 1040.25n) * 1e6
+end
+echo "sn_a = $&sn_a V"
+echo "sn_b = $&sn_b V"
+echo "sn_c = $&sn_c V"
+meas tran sn_a_200us find v(sna) at=201.04025u
+let loss_a_200us = sn_a - sn_a_200us
+echo "loss_a_200us = $&loss_a_200us V"
+echo "ret_a = $&ret_a us"
+echo "ret_b = $&ret_b us"
+echo "ret_c = $&ret_c us"
+* Decay rate of cell a at its crossing, over +-20 us.
+let t_lo = tx_a - 20u
+let t_hi = tx_a + 20u
+meas tran sn_lo find v(sna) at=$&t_lo
+meas tran sn_hi find v(sna) at=$&t_hi
+let rate_a = (sn_lo - sn_hi) / 40u * 1e-3
+echo "rate_a = $&rate_a mV/us"
+.endc
+.end
