@@ -9,6 +9,7 @@ from dataclasses import asdict, dataclass
 from ..cell import Canvas
 from ..schematic import fill
 from ..templates import mos, tap, via
+from ..templates.tap import min_length
 
 DEVICE = "sg13_hv_nmos"
 PORTS = ["G", "S", "VSS"]
@@ -31,13 +32,13 @@ def build(grid, params=PinProbeParams()):
     c = Canvas("pin_probe")
 
     x_dev = r("TGO.c")
-    x_col = x_dev + (dev.width - cnt) // 2 // 5 * 5
+    x_col = x_dev + (dev.width - cnt) // 2 // 5 * 5       # the device's contact column
     s_pad_right = x_col + cnt
     d_pad_right = x_dev + dev.width
     # G contact: Cnt.e from Activ, its Metal1 pad M1.b clear of the S and D pads.
     x_gate = max(x_dev + dev.width + r("Cnt.e"), max(s_pad_right, d_pad_right) + m1_space + m1_end)
-    # The ptap's pSD must reach pSD.k in area: at least 0.25 um2.
-    width = max(x_dev + dev.width + r("TGO.c"), x_gate + cnt + r("Cnt.d"), 1400)
+    width = max(x_dev + dev.width + r("TGO.c"), x_gate + cnt + r("Cnt.d"),
+                min_length(grid, "ptap") + 2 * r("TGO.a"))
     ptap = tap(grid, "ptap", width - 2 * r("TGO.a"))
     y_tap = r("TGO.a")
     y_dev = y_tap + ptap.params["height"] + max(r("Act.b"), r("pSD.c1") + r("pSD.d"))
@@ -49,30 +50,32 @@ def build(grid, params=PinProbeParams()):
     (s0, s1), (d0, d1) = [(y_dev + a, y_dev + b) for a, b in dev.params["contacts"]]
     (g0, g1), = [(y_dev + a, y_dev + b) for a, b in dev.params["gates"]]
 
-    pad_half = grid.snap_up(-(-grid.area_rule("M1.d") // (2 * (cnt + 2 * m1_end))))
-    y_gc = (g0 + g1 - cnt) // 2
-    y_gc -= y_gc % 5
+    pad_half = grid.snap_up(-(-grid.area_rule("M1.d") // (2 * (cnt + 2 * m1_end))))  # M1.d
+    s_pad_length = grid.snap_up(-(-grid.area_rule("M1.d") // (cnt + 2 * m1_end)))
+    y_gc = (g0 + g1 - cnt) // 2 // 5 * 5
     c.rect("GatPoly", x_dev, g0, x_gate + cnt + r("Cnt.d"), g1)
     c.place(cut, x_gate, y_gc)
 
     vss = (r("TGO.a"), y_tap, width - r("TGO.a"), y_tap + ptap.params["height"])
-    src = (s_pad_right - 450, s0 - m1_end, s_pad_right, s1 + m1_end)  # 450 nm long for M1.d
+    src = (s_pad_right - s_pad_length, s0 - m1_end, s_pad_right, s1 + m1_end)
     gate = (x_gate - m1_end, y_gc + cnt // 2 - pad_half, x_gate + cnt + m1_end, y_gc + cnt // 2 + pad_half)
     drain = (x_dev, d0 - r("Cnt.c"), x_dev + dev.width, d1 + r("Cnt.c"))
 
-    # Ports: drawn Metal1, the pin purpose, a label on the text purpose.
+    # Ports: drawn Metal1, the pin purpose, a label on the text purpose. Each
+    # label sits on plain Metal1, off any contact, so only the metal can carry it.
+    inset = r("Cnt.c") // 2 // 5 * 5   # inside the pad's margin around its contacts
     c.box("Metal1", vss)
     c.box("Metal1", vss, purpose="pin")
-    c.label("VSS", "Metal1", (vss[0] + vss[2]) // 2 // 5 * 5, (vss[1] + vss[3]) // 2 // 5 * 5)
+    c.label("VSS", "Metal1", vss[0] + inset, vss[1] + inset)
     c.box("Metal1", src)
     c.box("Metal1", src, purpose="pin")
-    c.label("S", "Metal1", src[0] + 50, src[1] + 50)
+    c.label("S", "Metal1", src[0] + inset, src[1] + inset)
     c.box("Metal1", gate)
     c.box("Metal1", gate, purpose="pin")
-    c.label("G", "Metal1", gate[0] + 25, gate[1] + 25)
+    c.label("G", "Metal1", gate[0] + inset, gate[1] + inset)
     # The inner drain net: Metal1 and a text label, no pin shape.
     c.box("Metal1", drain)
-    c.label("D", "Metal1", drain[0] + 150, drain[1] + 150)
+    c.label("D", "Metal1", drain[0] + inset, drain[1] + inset)
 
     values = asdict(params) | {"cell": "pin_probe"}
     return c.finish(width, height, PORTS, fill("pin_probe", values), params)

@@ -29,8 +29,21 @@ def _tap(grid, kind, length):
     return cell
 
 
+def min_length(grid, kind):
+    """The shortest tap (nm) whose Activ meets Act.d and, for a ptap, whose pSD meets pSD.k."""
+    height = grid.rule("Cnt.a") + 2 * grid.rule("Cnt.c")
+    length = -(-grid.area_rule("Act.d") // height)
+    if kind == "ptap":
+        e = grid.rule("pSD.c1")
+        length = max(length, -(-grid.area_rule("pSD.k") // (height + 2 * e)) - 2 * e)
+    return grid.snap_up(length)
+
+
 def tap(grid, kind, length_nm):
     """A straight tie strip of `length_nm` along x."""
     if kind not in ("ptap", "ntap"):
         raise ValueError(f"unknown tap kind {kind!r}: use 'ptap' or 'ntap'")
+    if length_nm < min_length(grid, kind):
+        raise ValueError(f"{kind} of {length_nm} nm is shorter than its area rules allow "
+                         f"({min_length(grid, kind)} nm)")
     return _tap(grid, kind, length_nm)

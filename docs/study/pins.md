@@ -1,0 +1,132 @@
+# Pin study: which Metal1 datatypes name a net
+
+pin_probe carries one sg13_hv_nmos (W/L 0.30/0.45 um). Its ports G, S and VSS are
+each a Metal1 box on drawing (8/0), the same box on pin (8/2) and a label on text
+(8/25). The drain D is an inner net with a Metal1 box and a text label only. This
+study moves the G label over every Metal1 datatype that the tech file names and
+lets LVS judge whether the label still names the gate net. LVS checks connectivity
+only: no corner applies.
+
+## Runs
+
+| run | command | commit | tools | time |
+|---|---|---|---|---|
+| R1 | `bash flow/pin_study.sh` (a fresh clone; `LOCK` set to the project's shared lock folder, as the clone lies outside the project folder) | d1ec2ded9f70d4dfcc12d062a4a6cbca99d54354 | signoff 1.6c, Magic 8.3 revision 629, Netgen 1.5.321 | 37 s wall; 12 builds, 12 LVS runs and 2 extractions in series |
+| R2 | `patch -p1 --dry-run < tests/faults/pin_wrong_texttype.patch`, then `patch -p1`, `python3 -m linret build`, `signoff run signoff/gcram.toml --only lvs -v` | same | same | 2 s |
+| R3 | `signoff run signoff/gcram.toml --only faults -v` | same, with the new patch | same | 23 s |
+| R4 | `python3 flow/png.py build/gds/CELL.gds docs/CELL.png` | same | KLayout 0.30.12 (Python module) | under 2 s each |
+
+R1 also ran at the earlier commit 04c375259876539b7f8fe8809c7f051f1b635a2f and
+printed the same rows.
+
+## Result
+
+| Metal1 datatype | purpose | label names the net | LVS of pin_probe | run | line printed |
+|---|---|---|---|---|---|
+| 8/0 | drawing | yes | pass | R1 | `signoff: pass pin_probe: 1 devices and 3 ports match` |
+| 8/2 | pin | yes | pass | R1 | `signoff: pass pin_probe: 1 devices and 3 ports match` |
+| 8/20 | mask | no | fail | R1 | `signoff: fail pin_probe: the port G has no label on a drawn shape of the top cell (its text at (0.845,1.195) is on 8/20; ...)` |
+| 8/22 | filler | **yes** | pass | R1 | `Moving label "label3x" from m1fill to metal1 in cell flat.` |
+| 8/23 | nofill | yes | pass | R1 | `Moving label "label3x" from obsm1 to metal1 in cell flat.` |
+| 8/24 | slit | yes | pass | R1 | `Moving label "label3x" from space to metal1 in cell flat.` |
+| 8/25 | text | yes | pass | R1 | `signoff: pass pin_probe: 1 devices and 3 ports match` |
+| 8/26 | OPC | no | fail | R1 | `signoff: fail pin_probe: the port G has no label on a drawn shape of the top cell (its text at (0.845,1.195) is on 8/26; ...)` |
+| 8/28 | noqrc | no | fail | R1 | `signoff: fail pin_probe: the port G has no label on a drawn shape of the top cell (its text at (0.845,1.195) is on 8/28; ...)` |
+| 8/29 | res | yes | pass | R1 | `Moving label "label3x" from rmetal1 to metal1 in cell flat.` |
+
+signoff copies the layout with its labels renamed `label0x`, `label1x`, ...; the
+study finds the G label's new name by its position. `label3x` above is the G label.
+The full output of R1 closes this document.
+
+- A label names the Metal1 net on 8/0, 8/2, 8/22, 8/23, 8/24, 8/25 and 8/29. On
+  8/22, 8/23, 8/24 and 8/29 Magic's GDS input reads the label onto its layers
+  m1fill, obsm1, space and rmetal1 and moves it to metal1; the gate node of Magic's
+  netlist then carries the label's name.
+- A label names nothing on 8/20, 8/26 and 8/28. signoff refuses the port before
+  the match, and Magic's own netlist leaves the gate node unnamed (`a_32_224#`).
+  The two agree.
+- signoff's message says that a label lies on type 25. The runs show that it
+  accepts the six other naming datatypes as well.
+- The fill datatype 8/22 **does** name the net on this machine. The plan ("linret:
+  architecture", section 4.2, GDS discipline) assumed that fill 8/22 names nothing.
+  That assumption is wrong here: a label moved to 8/22 is no fault that LVS can see.
+
+## The fault pin_wrong_texttype
+
+The fault moves the G label from text (8/25) to noqrc (8/28), a datatype that names
+no net in R1. It changes the G label line of the pin_probe generator and nothing
+else. This answers finding DR8 of the design review ("Design review of the linret
+plan"): the fault uses a kit-named datatype that LVS shows names nothing.
+
+| check | run | result |
+|---|---|---|
+| the patch applies to the tree at the commit above | R2 | `checking file linret/cells/pin_probe.py`, exit 0 |
+| LVS of pin_probe with the fault | R2 | `fail pin_probe: the port G has no label on a drawn shape of the top cell (its text at (0.845,1.195) is on 8/28; a label lies on its metal's layer, with type 25)`; gc3t and gc3t_wl0p45 pass |
+| LVS after the patch is reversed | R2 | `pass pin_probe: 1 devices and 3 ports match` |
+| signoff's faults check | R3 | `pass pin_wrong_texttype: caught by lvs:pin_probe: ...` |
+
+In R3 the other fault, off_grid, stood at `error`: its patch did not apply to the
+committed gc3t generator. That row is not part of this study.
+
+## DR4: a text label names an inner net without making it a port
+
+Finding DR4 of the design review needs inner nets that a probe can name under a
+layout fault, with no extra port. pin_probe's drain shows it.
+
+| case | LVS of pin_probe | drain node in Magic's netlist | drain in the extracted netlist |
+|---|---|---|---|
+| D label on text (8/25), as drawn | pass, 1 device and 3 ports (G S VSS) | `label3x`, the D label | `d` |
+| control: no D label | pass, 1 device and 3 ports | `a_68_314#`, unnamed | `d` |
+
+- The text label names the drain node in Magic's netlist; without it the node is
+  unnamed. LVS matches 3 ports in both cases: the label makes no port.
+- `signoff extract signoff/gcram.toml pin_probe` writes the extracted netlist
+  with `.subckt pin_probe G S VSS` and `X0 d G S VSS sg13_hv_nmos ... w=0.3u
+  l=0.45u pre_layout=0`. The drain net is named `d`, in lower case; the schematic
+  names it `D`. The control gives the same `d`, so this netlist takes the drain's
+  name through the match with the schematic, not from the layout label. The
+  label's effect shows only in Magic's netlist above.
+
+## Figures
+
+| figure | cell | extent | image | made by |
+|---|---|---|---|---|
+| ![pin_probe](../pin_probe.png) | pin_probe | 1.400 x 2.180 um | 800 x 1345 px, 38 kB | R4 on the tree as drawn |
+| ![gc3t](../gc3t.png) | gc3t | 2.090 x 5.220 um | 800 x 1600 px, 85 kB | R4 on the tree as drawn |
+
+Colours and stipples are the kit's layer properties; every hierarchy level is
+shown.
+
+## Limits of this study
+
+| limit | what follows |
+|---|---|
+| Metal1 only | Metal2 to Metal4 carry the same purposes in the tech file; their labels are not tested here. |
+| one extractor: Magic with Netgen, as signoff runs them | the kit's KLayout LVS deck may read the datatypes otherwise; it was not run. |
+| one label moved at a time, on a port | an inner-net label on 8/20, 8/26 or 8/28 was not run. |
+
+## Output of R1
+
+```
+pin_study: clone of d1ec2ded9f70d4dfcc12d062a4a6cbca99d54354; locked files copied
+
+G label on each Metal1 purpose (ports G S VSS; pin shapes unchanged)
+purpose | GDS pair | LVS pin_probe | gate node in Magic's netlist | line
+drawing | 8/0 | PASS | label0x (the G label) | signoff: pass pin_probe: 1 devices and 3 ports match
+pin | 8/2 | PASS | label0x (the G label) | signoff: pass pin_probe: 1 devices and 3 ports match
+mask | 8/20 | FAIL | a_32_224# (unnamed) | signoff: fail pin_probe: the port G has no label on a drawn shape of the top cell (its text at (0.845,1.195) is on 8/20; a label lies on its metal's layer, with type 25)
+filler | 8/22 | PASS | label3x (the G label) | Moving label "label3x" from m1fill to metal1 in cell flat.
+nofill | 8/23 | PASS | label3x (the G label) | Moving label "label3x" from obsm1 to metal1 in cell flat.
+slit | 8/24 | PASS | label3x (the G label) | Moving label "label3x" from space to metal1 in cell flat.
+text | 8/25 | PASS | label2x (the G label) | signoff: pass pin_probe: 1 devices and 3 ports match
+OPC | 8/26 | FAIL | a_32_224# (unnamed) | signoff: fail pin_probe: the port G has no label on a drawn shape of the top cell (its text at (0.845,1.195) is on 8/26; a label lies on its metal's layer, with type 25)
+noqrc | 8/28 | FAIL | a_32_224# (unnamed) | signoff: fail pin_probe: the port G has no label on a drawn shape of the top cell (its text at (0.845,1.195) is on 8/28; a label lies on its metal's layer, with type 25)
+res | 8/29 | PASS | label3x (the G label) | Moving label "label3x" from rmetal1 to metal1 in cell flat.
+
+Inner drain label D (text only, no pin shape)
+case | GDS pair | LVS pin_probe | drain node in Magic's netlist | line
+D as drawn | 8/25 | PASS | label3x (the D label) | signoff: pass pin_probe: 1 devices and 3 ports match
+extracted netlist (as drawn): .subckt pin_probe G S VSS / X0 d G S VSS sg13_hv_nmos ad=0.102p pd=1.28u as=0.102p ps=1.28u w=0.3u l=0.45u pre_layout=0
+control, no D label | - | PASS | a_68_314# (no label drawn) | signoff: pass pin_probe: 1 devices and 3 ports match
+extracted netlist (no D label): .subckt pin_probe G S VSS / X0 d G S VSS sg13_hv_nmos ad=0.102p pd=1.28u as=0.102p ps=1.28u w=0.3u l=0.45u pre_layout=0
+```
