@@ -5,7 +5,8 @@
 #   TREE  a linret tree to copy (default: a fresh clone of this repository)
 # Environment:
 #   PY    the Python that builds (default python3)
-#   LOCK  the locked sign-off files, copied into the tree (default ../shared/lock beside the repository)
+#   LOCK  a folder of locked sign-off files to copy into the tree (default: none; the
+#         tree's signoff/gcram.limits.toml is already the locked copy)
 #
 # For each Metal1 purpose of the tech file, the G label of pin_probe is moved to that
 # purpose, the cells are built and `signoff run signoff/gcram.toml --only lvs` judges them;
