@@ -27,8 +27,10 @@ test: venv
 drc lvs pex: gds
 	$(SIGNOFF) --only $@
 
+# Small committed views of the layouts, for readers of docs/.
 png: gds
 	$(PY) flow/png.py build/gds/gc3t.gds docs/gc3t.png
+	$(PY) flow/png.py build/gds/pin_probe.gds docs/pin_probe.png
 
 # Tests, every cell, then sign-off whole; each step's time goes to the log.
 check: venv

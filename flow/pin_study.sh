@@ -50,8 +50,8 @@ cp "$CELL_FILE" "$work/pin_probe.py.drawn"
 echo "pin_study: $origin; $lock"
 
 # The G label line as drawn; every run rewrites this line alone.
-G_LINE='c.label("G", "Metal1", gate[0] + 25, gate[1] + 25)'
-D_LINE='c.label("D", "Metal1", drain[0] + 150, drain[1] + 150)'
+G_LINE='c.label("G", "Metal1", gate[0] + inset, gate[1] + inset)'
+D_LINE='c.label("D", "Metal1", drain[0] + inset, drain[1] + inset)'
 grep -qF "$G_LINE" "$CELL_FILE" || die "the G label line is not in $CELL_FILE"
 grep -qF "$D_LINE" "$CELL_FILE" || die "the D label line is not in $CELL_FILE"
 
