@@ -11,13 +11,13 @@ only: no corner applies.
 
 | run | command | commit | tools | time |
 |---|---|---|---|---|
-| R1 | `bash flow/pin_study.sh` (a fresh clone; `LOCK` set to the project's shared lock folder, as the clone lies outside the project folder) | d1ec2ded9f70d4dfcc12d062a4a6cbca99d54354 | signoff 1.6c, Magic 8.3 revision 629, Netgen 1.5.321 | 37 s wall; 12 builds, 12 LVS runs and 2 extractions in series |
-| R2 | `patch -p1 --dry-run < tests/faults/pin_wrong_texttype.patch`, then `patch -p1`, `python3 -m linret build`, `signoff run signoff/gcram.toml --only lvs -v` | same | same | 2 s |
-| R3 | `signoff run signoff/gcram.toml --only faults -v` | same, with the new patch | same | 23 s |
-| R4 | `python3 flow/png.py build/gds/CELL.gds docs/CELL.png` | same | KLayout 0.30.12 (Python module) | under 2 s each |
+| R1 | `bash flow/pin_study.sh` (a fresh clone of the repository; the clone's signoff/gcram.limits.toml is the locked copy) | 0e64da2c7c63d831aaec9f9e5ec16fcc9f0ecb1f | signoff 1.6c, Magic 8.3 revision 629, Netgen 1.5.321 | under 1 min wall; 12 builds, 12 LVS runs and 2 extractions in series |
+| R2 | `patch -p1 --dry-run < tests/faults/pin_wrong_texttype.patch`, then `patch -p1`, `python3 -m linret build`, `signoff run signoff/gcram.toml --only lvs -v`; then `patch -p1 -R`, build and lvs again | same | same | 2 s each |
+| R3 | `signoff run signoff/gcram.toml` (whole) | 8d51da8, whose linret/ and tests/faults/ equal the commit above | same | 57 s, faults 47 s |
+| R4 | `make png` (flow/png.py on build/gds/CELL.gds) | 1ff0b90 | KLayout 0.30.12 (Python module) | under 2 s each |
 
-R1 also ran at the earlier commit 04c375259876539b7f8fe8809c7f051f1b635a2f and
-printed the same rows.
+R1 also ran at two earlier commits (04c3752, d1ec2de), where the labels sat at
+other points of their pads, and printed the same verdicts.
 
 ## Result
 
@@ -25,13 +25,13 @@ printed the same rows.
 |---|---|---|---|---|---|
 | 8/0 | drawing | yes | pass | R1 | `signoff: pass pin_probe: 1 devices and 3 ports match` |
 | 8/2 | pin | yes | pass | R1 | `signoff: pass pin_probe: 1 devices and 3 ports match` |
-| 8/20 | mask | no | fail | R1 | `signoff: fail pin_probe: the port G has no label on a drawn shape of the top cell (its text at (0.845,1.195) is on 8/20; ...)` |
+| 8/20 | mask | no | fail | R1 | `signoff: fail pin_probe: the port G has no label on a drawn shape of the top cell (its text at (0.855,1.205) is on 8/20; ...)` |
 | 8/22 | filler | **yes** | pass | R1 | `Moving label "label3x" from m1fill to metal1 in cell flat.` |
 | 8/23 | nofill | yes | pass | R1 | `Moving label "label3x" from obsm1 to metal1 in cell flat.` |
 | 8/24 | slit | yes | pass | R1 | `Moving label "label3x" from space to metal1 in cell flat.` |
 | 8/25 | text | yes | pass | R1 | `signoff: pass pin_probe: 1 devices and 3 ports match` |
-| 8/26 | OPC | no | fail | R1 | `signoff: fail pin_probe: the port G has no label on a drawn shape of the top cell (its text at (0.845,1.195) is on 8/26; ...)` |
-| 8/28 | noqrc | no | fail | R1 | `signoff: fail pin_probe: the port G has no label on a drawn shape of the top cell (its text at (0.845,1.195) is on 8/28; ...)` |
+| 8/26 | OPC | no | fail | R1 | `signoff: fail pin_probe: the port G has no label on a drawn shape of the top cell (its text at (0.855,1.205) is on 8/26; ...)` |
+| 8/28 | noqrc | no | fail | R1 | `signoff: fail pin_probe: the port G has no label on a drawn shape of the top cell (its text at (0.855,1.205) is on 8/28; ...)` |
 | 8/29 | res | yes | pass | R1 | `Moving label "label3x" from rmetal1 to metal1 in cell flat.` |
 
 signoff copies the layout with its labels renamed `label0x`, `label1x`, ...; the
@@ -61,12 +61,9 @@ plan"): the fault uses a kit-named datatype that LVS shows names nothing.
 | check | run | result |
 |---|---|---|
 | the patch applies to the tree at the commit above | R2 | `checking file linret/cells/pin_probe.py`, exit 0 |
-| LVS of pin_probe with the fault | R2 | `fail pin_probe: the port G has no label on a drawn shape of the top cell (its text at (0.845,1.195) is on 8/28; a label lies on its metal's layer, with type 25)`; gc3t and gc3t_wl0p45 pass |
+| LVS of pin_probe with the fault | R2 | `fail pin_probe: the port G has no label on a drawn shape of the top cell (its text at (0.855,1.205) is on 8/28; a label lies on its metal's layer, with type 25)`; gc3t and gc3t_wl0p45 pass |
 | LVS after the patch is reversed | R2 | `pass pin_probe: 1 devices and 3 ports match` |
-| signoff's faults check | R3 | `pass pin_wrong_texttype: caught by lvs:pin_probe: ...` |
-
-In R3 the other fault, off_grid, stood at `error`: its patch did not apply to the
-committed gc3t generator. That row is not part of this study.
+| signoff's faults check | R3 | `PASS  faults       2 of 2 items passed` (pin_wrong_texttype caught by lvs:pin_probe; off_grid by the build) |
 
 ## DR4: a text label names an inner net without making it a port
 
@@ -91,7 +88,7 @@ layout fault, with no extra port. pin_probe's drain shows it.
 
 | figure | cell | extent | image | made by |
 |---|---|---|---|---|
-| ![pin_probe](../pin_probe.png) | pin_probe | 1.400 x 2.180 um | 800 x 1345 px, 38 kB | R4 on the tree as drawn |
+| ![pin_probe](../pin_probe.png) | pin_probe | 1.175 x 2.180 um | 800 x 1600 px, 44 kB | R4 on the tree as drawn |
 | ![gc3t](../gc3t.png) | gc3t | 2.090 x 5.220 um | 800 x 1600 px, 85 kB | R4 on the tree as drawn |
 
 Colours and stipples are the kit's layer properties; every hierarchy level is
@@ -108,19 +105,19 @@ shown.
 ## Output of R1
 
 ```
-pin_study: clone of d1ec2ded9f70d4dfcc12d062a4a6cbca99d54354; locked files copied
+pin_study: clone of 0e64da2c7c63d831aaec9f9e5ec16fcc9f0ecb1f; no lock found; the tree's own limits stand
 
 G label on each Metal1 purpose (ports G S VSS; pin shapes unchanged)
 purpose | GDS pair | LVS pin_probe | gate node in Magic's netlist | line
 drawing | 8/0 | PASS | label0x (the G label) | signoff: pass pin_probe: 1 devices and 3 ports match
 pin | 8/2 | PASS | label0x (the G label) | signoff: pass pin_probe: 1 devices and 3 ports match
-mask | 8/20 | FAIL | a_32_224# (unnamed) | signoff: fail pin_probe: the port G has no label on a drawn shape of the top cell (its text at (0.845,1.195) is on 8/20; a label lies on its metal's layer, with type 25)
+mask | 8/20 | FAIL | a_32_224# (unnamed) | signoff: fail pin_probe: the port G has no label on a drawn shape of the top cell (its text at (0.855,1.205) is on 8/20; a label lies on its metal's layer, with type 25)
 filler | 8/22 | PASS | label3x (the G label) | Moving label "label3x" from m1fill to metal1 in cell flat.
 nofill | 8/23 | PASS | label3x (the G label) | Moving label "label3x" from obsm1 to metal1 in cell flat.
 slit | 8/24 | PASS | label3x (the G label) | Moving label "label3x" from space to metal1 in cell flat.
 text | 8/25 | PASS | label2x (the G label) | signoff: pass pin_probe: 1 devices and 3 ports match
-OPC | 8/26 | FAIL | a_32_224# (unnamed) | signoff: fail pin_probe: the port G has no label on a drawn shape of the top cell (its text at (0.845,1.195) is on 8/26; a label lies on its metal's layer, with type 25)
-noqrc | 8/28 | FAIL | a_32_224# (unnamed) | signoff: fail pin_probe: the port G has no label on a drawn shape of the top cell (its text at (0.845,1.195) is on 8/28; a label lies on its metal's layer, with type 25)
+OPC | 8/26 | FAIL | a_32_224# (unnamed) | signoff: fail pin_probe: the port G has no label on a drawn shape of the top cell (its text at (0.855,1.205) is on 8/26; a label lies on its metal's layer, with type 25)
+noqrc | 8/28 | FAIL | a_32_224# (unnamed) | signoff: fail pin_probe: the port G has no label on a drawn shape of the top cell (its text at (0.855,1.205) is on 8/28; a label lies on its metal's layer, with type 25)
 res | 8/29 | PASS | label3x (the G label) | Moving label "label3x" from rmetal1 to metal1 in cell flat.
 
 Inner drain label D (text only, no pin shape)
