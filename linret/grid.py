@@ -133,3 +133,7 @@ class Grid:
         """The nearest placement-grid coordinate at or above `value` (nm)."""
         pitch = self.placement_pitch[0]
         return -(-value // pitch) * pitch
+
+    def snap_down(self, value):
+        """The nearest placement-grid coordinate at or below `value` (nm)."""
+        return value - value % self.placement_pitch[0]

@@ -54,10 +54,6 @@ class Gc3tParams:
         return "gc3t" + "".join(f"_{c}" for c in changed)
 
 
-def on_grid(value, pitch=5):
-    return value - value % pitch
-
-
 def build(grid, params=Gc3tParams()):
     if params.cs_extra != 0:
         raise NotBuiltError(f"gc3t --cs-extra {params.cs_extra}: extra storage capacitance is not built yet "
@@ -81,7 +77,7 @@ def build(grid, params=Gc3tParams()):
 
     # x: MW strip and the MS gate contact share a column; the stack sits right of it.
     x_mw = r("TGO.c")
-    x_col = x_mw + on_grid((mw.width - cnt) // 2)       # contact column of MW and of SN on poly
+    x_col = x_mw + grid.snap_down((mw.width - cnt) // 2)       # contact column of MW and of SN on poly
     x_stack = x_col + cnt + cnt_to_act
     x_stack_r = x_stack + ms_mr.width
     row = [x_stack + x for x in contact_row(grid, ms_mr.width)]
@@ -123,7 +119,7 @@ def build(grid, params=Gc3tParams()):
 
     # SN: MS gate poly out to a contact under MW's SN contact, Metal1 between them.
     c.rect("GatPoly", x_col - poly_enc, ms0, x_stack, ms1)
-    y_sn = on_grid((ms0 + ms1 - cnt) // 2)
+    y_sn = grid.snap_down((ms0 + ms1 - cnt) // 2)
     c.place(sn_cut, x_col, y_sn)
     c.rect("Metal1", x_col, y_sn - m1_end, x_col + cnt, sn1 + m1_end)
     mw_row = [x_mw + x for x in contact_row(grid, mw.width)]
@@ -134,7 +130,7 @@ def build(grid, params=Gc3tParams()):
     pad_half = grid.snap_up(max(cnt // 2 + m1_end, -(-grid.area_rule("M1.d") // (2 * pad_width))))  # M1.d
     for net, (g0, g1) in (("RWL", (mr0, mr1)), ("WWL", (ww0, ww1))):
         c.rect("GatPoly", 0, g0, width, g1)
-        yc = on_grid((g0 + g1 - cnt) // 2)
+        yc = grid.snap_down((g0 + g1 - cnt) // 2)
         c.place(wl_cut, x_wl, yc)
         c.pin(net, "Metal1", x_wl - m1_end, yc + cnt // 2 - pad_half, x_wl + cnt + m1_end, yc + cnt // 2 + pad_half)
 

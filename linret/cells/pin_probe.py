@@ -32,7 +32,7 @@ def build(grid, params=PinProbeParams()):
     c = Canvas("pin_probe")
 
     x_dev = r("TGO.c")
-    x_col = x_dev + (dev.width - cnt) // 2 // 5 * 5       # the device's contact column
+    x_col = x_dev + grid.snap_down((dev.width - cnt) // 2)   # the device's contact column
     s_pad_right = x_col + cnt
     d_pad_right = x_dev + dev.width
     # G contact: Cnt.e from Activ, its Metal1 pad M1.b clear of the S and D pads.
@@ -52,7 +52,7 @@ def build(grid, params=PinProbeParams()):
 
     pad_half = grid.snap_up(-(-grid.area_rule("M1.d") // (2 * (cnt + 2 * m1_end))))  # M1.d
     s_pad_length = grid.snap_up(-(-grid.area_rule("M1.d") // (cnt + 2 * m1_end)))
-    y_gc = (g0 + g1 - cnt) // 2 // 5 * 5
+    y_gc = grid.snap_down((g0 + g1 - cnt) // 2)
     c.rect("GatPoly", x_dev, g0, x_gate + cnt + r("Cnt.d"), g1)
     c.place(cut, x_gate, y_gc)
 
@@ -63,7 +63,7 @@ def build(grid, params=PinProbeParams()):
 
     # Ports: drawn Metal1, the pin purpose, a label on the text purpose. Each
     # label sits on plain Metal1, off any contact, so only the metal can carry it.
-    inset = r("Cnt.c") // 2 // 5 * 5   # inside the pad's margin around its contacts
+    inset = grid.snap_down(r("Cnt.c") // 2)   # inside the pad's margin around its contacts
     c.box("Metal1", vss)
     c.box("Metal1", vss, purpose="pin")
     c.label("VSS", "Metal1", vss[0] + inset, vss[1] + inset)

@@ -35,8 +35,7 @@ def contact_row(grid, width):
     cnt, space, enc = grid.rule("Cnt.a"), grid.rule("Cnt.b"), grid.rule("Cnt.c")
     count = max(1, (width - 2 * enc + space) // (cnt + space))
     span = count * cnt + (count - 1) * space
-    start = (width - span) // 2
-    start -= start % grid.placement_pitch[0]
+    start = grid.snap_down((width - span) // 2)
     return [start + i * (cnt + space) for i in range(count)]
 
 
