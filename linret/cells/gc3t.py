@@ -122,8 +122,6 @@ def build(grid, params=Gc3tParams()):
     y_sn = grid.snap_down((ms0 + ms1 - cnt) // 2)
     c.place(sn_cut, x_col, y_sn)
     c.rect("Metal1", x_col, y_sn - m1_end, x_col + cnt, sn1 + m1_end)
-    mw_row = [x_mw + x for x in contact_row(grid, mw.width)]
-    c.rect("Metal1", mw_row[0] - m1_end, sn0, mw_row[-1] + cnt + m1_end, sn1)
 
     # Word lines: GatPoly edge to edge, each with a contact and a Metal1 pin pad.
     pad_width = cnt + 2 * m1_end

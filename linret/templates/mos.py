@@ -1,7 +1,8 @@
 """Thick-oxide MOS templates: sg13_hv_nmos and sg13_hv_pmos.
 
 The device is drawn upright: an Activ strip of width W along x, gates as
-horizontal GatPoly stripes of length L along y, contact rows between them. The
+horizontal GatPoly stripes of length L along y, contact rows between them, each
+row under a Metal1 strip. The
 cell origin is the lower left corner of Activ. Each gate stripe ends Gat.c
 beyond Activ on both sides; the parent extends it to a word line or a contact
 pad. ThickGateOx, and for PMOS pSD and NWell, are drawn with the kit's
@@ -60,9 +61,13 @@ def _draw(canvas, grid, dev, width, lengths, contacted):
             y += lengths[i]
     top = y
     canvas.rect("Activ", 0, 0, width, top)
+    xs = contact_row(grid, width)
+    m1_end = grid.rule("M1.c1")
     for c0, c1 in rows:
-        for x in contact_row(grid, width):
+        for x in xs:
             canvas.rect("Cont", x, c0, x + cnt, c1)
+        # Metal1 over the row, its end enclosure along y (towards the gates).
+        canvas.rect("Metal1", xs[0], c0 - m1_end, xs[-1] + cnt, c1 + m1_end)
     end_cap = grid.rule("Gat.c")
     for g0, g1 in gates:
         canvas.rect("GatPoly", -end_cap, g0, width + end_cap, g1)
