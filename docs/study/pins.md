@@ -14,7 +14,7 @@ only: no corner applies.
 | R1 | `bash flow/pin_study.sh` (a fresh clone of the repository; the clone's signoff/gcram.limits.toml is the locked copy) | 0e64da2c7c63d831aaec9f9e5ec16fcc9f0ecb1f | signoff 1.6c, Magic 8.3 revision 629, Netgen 1.5.321 | under 1 min wall; 12 builds, 12 LVS runs and 2 extractions in series |
 | R2 | `patch -p1 --dry-run < tests/faults/pin_wrong_texttype.patch`, then `patch -p1`, `python3 -m linret build`, `signoff run signoff/gcram.toml --only lvs -v`; then `patch -p1 -R`, build and lvs again | same | same | 2 s each |
 | R3 | `signoff run signoff/gcram.toml` (whole) | 8d51da8, whose linret/ and tests/faults/ equal the commit above | same | 57 s, faults 47 s |
-| R4 | `make png` (flow/png.py on build/gds/CELL.gds) | 1ff0b90 | KLayout 0.30.12 (Python module) | under 2 s each |
+| R4 | `make png` (flow/png.py on build/gds/CELL.gds) | 337d21f | KLayout 0.30.12 (Python module) | under 2 s each |
 
 R1 also ran at two earlier commits (04c3752, d1ec2de), where the labels sat at
 other points of their pads, and printed the same verdicts.
