@@ -15,6 +15,8 @@ from pathlib import Path
 import gdstk
 from laygo2.object.physical import Instance, Pin, Rect, Text
 
+from .units import GRID_NM
+
 UNIT = 1e-6
 PRECISION = 1e-9
 MAX_VERTICES = 8190
@@ -22,6 +24,8 @@ BACKEND = f"laygo2 {version('laygo2')}, gdstk {gdstk.__version__}"
 
 # laygo2 transform -> (gdstk x_reflection, rotation in multiples of 90 degrees)
 TRANSFORMS = {"R0": (False, 0), "MX": (True, 0), "MY": (True, 2), "R180": (False, 2)}
+# laygo2 transform -> signs it gives x and y
+SIGNS = {"R0": (1, 1), "MX": (1, -1), "MY": (-1, 1), "R180": (-1, -1)}
 
 
 class GdsError(RuntimeError):
@@ -77,9 +81,9 @@ def _pair(grid, cell, what, layer):
 
 def _transform_box(box, transform):
     x0, y0, x1, y1 = box
-    mx = {"R0": (1, 1), "MX": (1, -1), "MY": (-1, 1), "R180": (-1, -1)}[transform]
-    xs = sorted((x0 * mx[0], x1 * mx[0]))
-    ys = sorted((y0 * mx[1], y1 * mx[1]))
+    sx, sy = SIGNS[transform]
+    xs = sorted((x0 * sx, x1 * sx))
+    ys = sorted((y0 * sy, y1 * sy))
     return xs[0], ys[0], xs[1], ys[1]
 
 
@@ -121,7 +125,8 @@ def build_library(top, grid):
                 (x0, y0), (x1, y1) = item.xy.tolist()
                 name = item.layer[0]
                 add_box(_pair(grid, cell, what, (name, "pin")), (x0, y0, x1, y1))
-                add_label(item.netname, _pair(grid, cell, what, (name, "text")), (x0 + x1) // 2, (y0 + y1) // 2)
+                xc, yc = (x0 + x1) // 2, (y0 + y1) // 2
+                add_label(item.netname, _pair(grid, cell, what, (name, "text")), xc - xc % GRID_NM, yc - yc % GRID_NM)
             elif isinstance(item, Rect):
                 (x0, y0), (x1, y1) = item.xy.tolist()
                 add_box(_pair(grid, cell, what, tuple(item.layer)), (x0, y0, x1, y1))
@@ -141,7 +146,7 @@ def build_library(top, grid):
                                           spacing=(px / 1000, py / 1000) if cols * rows > 1 else None))
                 refs += 1
                 # gdstk steps an array along the transformed pitch, as laygo2 does.
-                sx, sy = {"R0": (1, 1), "MX": (1, -1), "MY": (-1, 1), "R180": (-1, -1)}[item.transform]
+                sx, sy = SIGNS[item.transform]
                 cx0, cy0, cx1, cy1 = _transform_box(manifest[item.cellname]["extent_nm"], item.transform)
                 dx, dy = (cols - 1) * px * sx, (rows - 1) * py * sy
                 extent = _union(extent, (x + cx0 + min(0, dx), y + cy0 + min(0, dy),
