@@ -134,6 +134,10 @@ class Grid:
         pitch = self.placement_pitch[0]
         return -(-value // pitch) * pitch
 
+    def length_for_area(self, rule, width):
+        """The shortest grid length (nm) that gives a shape of `width` nm the area of `rule`."""
+        return self.snap_up(-(-self.area_rule(rule) // width))
+
     def snap_down(self, value):
         """The nearest placement-grid coordinate at or below `value` (nm)."""
         return value - value % self.placement_pitch[0]

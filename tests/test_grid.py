@@ -58,3 +58,10 @@ def test_unknown_rule_fails(grid):
         grid.rule("M9.a")
     with pytest.raises(TechError, match="M9.d"):
         grid.area_rule("M9.d")
+
+
+@pytest.mark.parametrize("width, length", [(260, 350), (290, 315), (360, 250)])
+def test_length_for_area_meets_the_rule_on_the_grid(grid, width, length):
+    # M1.d is 0.09 um2: the shortest 5 nm step whose area reaches it.
+    assert grid.length_for_area("M1.d", width) == length
+    assert width * length >= 90000 > width * (length - 5)

@@ -1,9 +1,12 @@
 """Device, via and tap templates: model ranges, call checks and the cell cache."""
 import pytest
 
-from linret.grid import TechError
+import yaml
+
+from linret.grid import TECH_DIR, Grid, TechError
 from linret.templates import check_mos, mos, stack, tap, via
 from linret.templates.mos import DeviceError
+from linret.templates.tap import clearance as tap_clearance, min_length as tap_min_length
 
 NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
 
@@ -67,3 +70,30 @@ def test_bad_via_call_fails(grid, name, bottom, ends, shown):
 def test_unknown_tap_kind_fails(grid):
     with pytest.raises(ValueError, match="xtap"):
         tap(grid, "xtap", 1000)
+
+
+def test_ptap_length_follows_its_area_rules(grid):
+    # pSD.k 0.25 um2 over a pSD 0.36 um high (0.30 tap + 2 x 0.03) needs 0.695 um of
+    # pSD, so 0.635 um of tap; Act.d alone (0.122 um2 / 0.30 um) asks only 0.41 um.
+    assert tap_min_length(grid, "ptap") == 635
+    assert tap_min_length(grid, "ntap") == 410
+    assert tap(grid, "ptap", 635).params["length"] == 635
+
+
+@pytest.mark.parametrize("kind, length", [("ptap", 630), ("ntap", 405)])
+def test_tap_just_short_of_its_area_rules_fails(grid, kind, length):
+    with pytest.raises(ValueError, match=f"{kind} of {length} nm is shorter"):
+        tap(grid, kind, length)
+
+
+def test_ptap_clearance_is_the_larger_of_its_two_rules(grid):
+    # Act.b 0.21 um against pSD.c1 + pSD.d = 0.03 + 0.18 um: equal in this kit.
+    assert tap_clearance(grid) == 210
+
+
+@pytest.mark.parametrize("act_b, psd_d, expected", [(0.25, 0.18, 250), (0.21, 0.30, 330)])
+def test_ptap_clearance_takes_either_rule_when_it_is_larger(act_b, psd_d, expected):
+    data = yaml.safe_load((TECH_DIR / "sg13g2_hv.yaml").read_text())
+    data["rules"]["Act.b"]["value"] = act_b
+    data["rules"]["pSD.d"]["value"] = psd_d
+    assert tap_clearance(Grid("t", data)) == expected

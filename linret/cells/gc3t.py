@@ -25,6 +25,7 @@ from ..cell import Canvas
 from ..schematic import fill
 from ..templates import mos, stack, tap, via
 from ..templates.mos import contact_row
+from ..templates.tap import clearance
 from ..units import nm
 
 DEVICE = "sg13_hv_nmos"
@@ -90,7 +91,7 @@ def build(grid, params=Gc3tParams()):
     rbl_pad_height = v1.size + 2 * v1.bottom_end
     rbl_pad_left = min(row[0], x_rbl - v1.bottom_side)
     rbl_pad = (rbl_pad_left, max(row[-1] + cnt, x_rbl + v1.size + v1.bottom_side,
-                                 rbl_pad_left + grid.snap_up(-(-grid.area_rule("M1.d") // rbl_pad_height))))
+                                 rbl_pad_left + grid.length_for_area("M1.d", rbl_pad_height)))
     # Word-line contacts: Cnt.e from the stack, their Metal1 pads M1.b from the RBL pad.
     x_wl = grid.snap_up(max(x_stack_r + cnt_to_act, rbl_pad[1] + m1_space + m1_end))
     width = max(x_stack_r + r("TGO.c"), x_wl + cnt + poly_enc)
@@ -98,8 +99,7 @@ def build(grid, params=Gc3tParams()):
     # y: tap, stack, MW, from the bottom edge.
     ptap = tap(grid, "ptap", width - 2 * r("TGO.a"))
     y_tap = r("TGO.a")
-    y_stack = max(y_tap + ptap.params["height"] + r("Act.b"),
-                  y_tap + ptap.params["height"] + r("pSD.c1") + r("pSD.d"))
+    y_stack = y_tap + ptap.params["height"] + clearance(grid)
     y_mw = y_stack + ms_mr.height + r("Act.b")
     height = y_mw + mw.height + r("TGO.a")
 
@@ -125,7 +125,7 @@ def build(grid, params=Gc3tParams()):
 
     # Word lines: GatPoly edge to edge, each with a contact and a Metal1 pin pad.
     pad_width = cnt + 2 * m1_end
-    pad_half = grid.snap_up(max(cnt // 2 + m1_end, -(-grid.area_rule("M1.d") // (2 * pad_width))))  # M1.d
+    pad_half = max(cnt // 2 + m1_end, grid.length_for_area("M1.d", 2 * pad_width))
     for net, (g0, g1) in (("RWL", (mr0, mr1)), ("WWL", (ww0, ww1))):
         c.rect("GatPoly", 0, g0, width, g1)
         yc = grid.snap_down((g0 + g1 - cnt) // 2)

@@ -9,7 +9,7 @@ from dataclasses import asdict, dataclass
 from ..cell import Canvas
 from ..schematic import fill
 from ..templates import mos, tap, via
-from ..templates.tap import min_length
+from ..templates.tap import clearance, min_length
 
 DEVICE = "sg13_hv_nmos"
 PORTS = ["G", "S", "VSS"]
@@ -41,7 +41,7 @@ def build(grid, params=PinProbeParams()):
                 min_length(grid, "ptap") + 2 * r("TGO.a"))
     ptap = tap(grid, "ptap", width - 2 * r("TGO.a"))
     y_tap = r("TGO.a")
-    y_dev = y_tap + ptap.params["height"] + max(r("Act.b"), r("pSD.c1") + r("pSD.d"))
+    y_dev = y_tap + ptap.params["height"] + clearance(grid)
     height = y_dev + dev.height + r("TGO.a")
 
     c.rect("ThickGateOx", 0, 0, width, height)
@@ -50,8 +50,8 @@ def build(grid, params=PinProbeParams()):
     (s0, s1), (d0, d1) = [(y_dev + a, y_dev + b) for a, b in dev.params["contacts"]]
     (g0, g1), = [(y_dev + a, y_dev + b) for a, b in dev.params["gates"]]
 
-    pad_half = grid.snap_up(-(-grid.area_rule("M1.d") // (2 * (cnt + 2 * m1_end))))  # M1.d
-    s_pad_length = grid.snap_up(-(-grid.area_rule("M1.d") // (cnt + 2 * m1_end)))
+    pad_half = grid.length_for_area("M1.d", 2 * (cnt + 2 * m1_end))
+    s_pad_length = grid.length_for_area("M1.d", cnt + 2 * m1_end)
     y_gc = grid.snap_down((g0 + g1 - cnt) // 2)
     c.rect("GatPoly", x_dev, g0, x_gate + cnt + r("Cnt.d"), g1)
     c.place(cut, x_gate, y_gc)

@@ -32,11 +32,16 @@ def _tap(grid, kind, length):
 def min_length(grid, kind):
     """The shortest tap (nm) whose Activ meets Act.d and, for a ptap, whose pSD meets pSD.k."""
     height = grid.rule("Cnt.a") + 2 * grid.rule("Cnt.c")
-    length = -(-grid.area_rule("Act.d") // height)
+    length = grid.length_for_area("Act.d", height)
     if kind == "ptap":
         e = grid.rule("pSD.c1")
-        length = max(length, -(-grid.area_rule("pSD.k") // (height + 2 * e)) - 2 * e)
-    return grid.snap_up(length)
+        length = max(length, grid.length_for_area("pSD.k", height + 2 * e) - 2 * e)
+    return length
+
+
+def clearance(grid):
+    """Space (nm) from a ptap's Activ to N+ Activ: Act.b, and pSD.d beyond the pSD enclosure."""
+    return max(grid.rule("Act.b"), grid.rule("pSD.c1") + grid.rule("pSD.d"))
 
 
 def tap(grid, kind, length_nm):
