@@ -14,6 +14,9 @@ Second review, case 1: read margin and retention against the read sampling insta
 * bound.
 
 .lib cornerMOShv.lib mos_tt
+* gc3t.spice: the gc3t schematic as linret fills it from the gc3t record,
+* .subckt gc3t WBL WWL RBL RWL VSS with SN inner (probed as v(x<name>.sn)).
+.include gc3t.spice
 .include provisional_cells.sp
 .temp 125
 .param vdd=3.0
@@ -24,14 +27,15 @@ VSS vss 0 0
 * VM of the sense inverter: input tied to output.
 XVM vm vm vdd vss sense_inv
 
-* Ladder cell: SN preset by a source, read onto 40 fF of RBL.
+* Ladder cell: SN preset by a source, read onto 40 fF of RBL. SN is inner to
+* gc3t; the source sits on its flattened node xl.sn.
 * PRE_N rises 5.0-5.5 ns; RWL rises 10.0-10.5 ns, crossing 50 % at 10.25 ns.
-VSN snl vss 1.0
+VSN xl.sn vss 1.0
 VWBLL wbll vss 0
 VWWLL wwll vss 0
 VPRE pre_n vss pwl(0 0 5n 0 5.5n {vdd})
 VRWL rwl vss pwl(0 0 10n 0 10.5n {vdd})
-XL wbll wwll rwl rbl snl vss gc3t
+XL wbll wwll rbl rwl vss gc3t
 XPRE pre_n rbl vdd rbl_pre
 CRBL rbl vss 40f
 XSNS rbl dout vdd vss sense_inv
@@ -42,8 +46,8 @@ XSNS rbl dout vdd vss sense_inv
 VWWLH wwlh vss pwl(0 0 5n 0 5.5n {vdd} 15n {vdd} 15.5n 0 30n 0 30.5n {vdd} 40n {vdd} 40.5n 0)
 VWBL1 wbl1 vss pwl(0 0 20n 0 20.5n {vdd} 50n {vdd} 50.5n 0)
 VWBL0 wbl0 vss pwl(0 {vdd} 20n {vdd} 20.5n 0 50n 0 50.5n {vdd})
-XH1 wbl1 wwlh vss rbl1 sn1 vss gc3t
-XH0 wbl0 wwlh vss rbl0 sn0 vss gc3t
+XH1 wbl1 wwlh rbl1 vss vss gc3t
+XH0 wbl0 wwlh rbl0 vss vss gc3t
 VRBL1 rbl1 vss {vdd}
 VRBL0 rbl0 vss {vdd}
 
@@ -102,16 +106,16 @@ let tx1a = 4000.04025u
 let tx1b = 4000.04025u
 let tx0a = 4000.04025u
 let tx0b = 4000.04025u
-meas tran tx1a when v(sn1)=$crit1_20ns fall=1 td=40.25n
-meas tran tx1b when v(sn1)=$crit1_100ns fall=1 td=40.25n
-meas tran tx0a when v(sn0)=$crit0_20ns rise=1 td=40.25n
-meas tran tx0b when v(sn0)=$crit0_100ns rise=1 td=40.25n
-meas tran sn1_start find v(sn1) at=100n
-meas tran sn0_start find v(sn0) at=100n
+meas tran tx1a when v(xh1.sn)=$crit1_20ns fall=1 td=40.25n
+meas tran tx1b when v(xh1.sn)=$crit1_100ns fall=1 td=40.25n
+meas tran tx0a when v(xh0.sn)=$crit0_20ns rise=1 td=40.25n
+meas tran tx0b when v(xh0.sn)=$crit0_100ns rise=1 td=40.25n
+meas tran sn1_start find v(xh1.sn) at=100n
+meas tran sn0_start find v(xh0.sn) at=100n
 echo "sn1_start = $&sn1_start V"
 echo "sn0_start = $&sn0_start V"
-meas tran sn1_end find v(sn1) at=4000u
-meas tran sn0_end find v(sn0) at=4000u
+meas tran sn1_end find v(xh1.sn) at=4000u
+meas tran sn0_end find v(xh0.sn) at=4000u
 echo "sn1_end = $&sn1_end V"
 echo "sn0_end = $&sn0_end V"
 let ret1_20ns = (tx1a - 40.25n) * 1e6

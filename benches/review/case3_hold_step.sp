@@ -9,7 +9,9 @@ Second review, case 3: time step through the write that starts a hold
 * Prints the three levels (V) and the two errors against the fine run (mV).
 
 .lib cornerMOShv.lib mos_tt
-.include provisional_cells.sp
+* gc3t.spice: the gc3t schematic as linret fills it from the gc3t record,
+* .subckt gc3t WBL WWL RBL RWL VSS with SN inner (probed as v(x<name>.sn)).
+.include gc3t.spice
 .temp 125
 .param vdd=3.0
 
@@ -17,7 +19,7 @@ VDD vdd 0 {vdd}
 VSS vss 0 0
 VWWL wwl vss pwl(0 0 5n 0 5.5n {vdd} 15n {vdd} 15.5n 0 30n 0 30.5n {vdd} 40n {vdd} 40.5n 0)
 VWBL wbl vss pwl(0 0 20n 0 20.5n {vdd} 50n {vdd} 50.5n 0)
-XH wbl wwl vss rbl sn vss gc3t
+XH wbl wwl rbl vss vss gc3t
 VRBL rbl vss {vdd}
 VGUIDE guide vss pulse(0 1 0 50p 50p 50p 200p 300)
 RGUIDE guide vss 1meg
@@ -25,17 +27,17 @@ RGUIDE guide vss 1meg
 .control
 set num_threads=1
 tran 10p 200n 0 10p
-meas tran sn_fine find v(sn) at=100n
+meas tran sn_fine find v(xh.sn) at=100n
 set sn_fine = "$&sn_fine"
 destroy all
 tran 1u 20u 0 1u
-meas tran sn_guided find v(sn) at=100n
+meas tran sn_guided find v(xh.sn) at=100n
 set sn_guided = "$&sn_guided"
 destroy all
 * Move the guide's pulses past the end of the run: no extra breakpoints.
 alter @vguide[pulse] = [ 0 1 1 50p 50p 50p 200p 300 ]
 tran 1u 20u 0 1u
-meas tran sn_plain find v(sn) at=100n
+meas tran sn_plain find v(xh.sn) at=100n
 let err_guided = ($sn_guided - $sn_fine) * 1e3
 let err_plain = (sn_plain - $sn_fine) * 1e3
 echo "sn_fine = $sn_fine V"

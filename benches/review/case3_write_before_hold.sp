@@ -14,7 +14,9 @@ Second review, case 3: the write that starts a retention hold
 * (mV/us).
 
 .lib cornerMOShv.lib mos_tt
-.include provisional_cells.sp
+* gc3t.spice: the gc3t schematic as linret fills it from the gc3t record,
+* .subckt gc3t WBL WWL RBL RWL VSS with SN inner (probed as v(x<name>.sn)).
+.include gc3t.spice
 .temp 125
 .param vdd=3.0
 
@@ -27,9 +29,9 @@ VWWLB wwlb vss pwl(0 0 5n 0 5.5n {vdd} 15n {vdd} 15.5n 0 40n 0 40.5n {vdd} 1040n
 VWBLB wblb vss pwl(0 0 20n 0 20.5n {vdd} 1050n {vdd} 1050.5n 0)
 VWWLC wwlc vss pwl(0 {vdd} 1040n {vdd} 1040.5n 0)
 VWBLC wblc vss pwl(0 {vdd} 1050n {vdd} 1050.5n 0)
-XA wbla wwla vss rbla sna vss gc3t
-XB wblb wwlb vss rblb snb vss gc3t
-XC wblc wwlc vss rblc snc vss gc3t
+XA wbla wwla rbla vss vss gc3t
+XB wblb wwlb rblb vss vss gc3t
+XC wblc wwlc rblc vss vss gc3t
 VRBLA rbla vss {vdd}
 VRBLB rblb vss {vdd}
 VRBLC rblc vss {vdd}
@@ -46,19 +48,19 @@ set num_threads=1
 * Critical SN level of a stored 1, 20 ns sampling: crit1_20ns of case 1, tt.
 set crit1 = 0.826445
 op
-let sn_dc = v(snc)
+let sn_dc = v(xc.sn)
 echo "sn_dc = $&sn_dc V"
 tran 1u 4000u 0 1u
 foreach cell a b c
-  meas tran sn_{$cell} find v(sn{$cell}) at=1090.25n
+  meas tran sn_{$cell} find v(x{$cell}.sn) at=1090.25n
   let tx_{$cell} = 4001.04025u
-  meas tran tx_{$cell} when v(sn{$cell})=$crit1 fall=1 td=1040.25n
+  meas tran tx_{$cell} when v(x{$cell}.sn)=$crit1 fall=1 td=1040.25n
   let ret_{$cell} = (tx_{$cell} - 1040.25n) * 1e6
 end
 echo "sn_a = $&sn_a V"
 echo "sn_b = $&sn_b V"
 echo "sn_c = $&sn_c V"
-meas tran sn_a_200us find v(sna) at=201.04025u
+meas tran sn_a_200us find v(xa.sn) at=201.04025u
 let loss_a_200us = sn_a - sn_a_200us
 echo "loss_a_200us = $&loss_a_200us V"
 echo "ret_a = $&ret_a us"
@@ -67,8 +69,8 @@ echo "ret_c = $&ret_c us"
 * Decay rate of cell a at its crossing, over +-20 us.
 let t_lo = tx_a - 20u
 let t_hi = tx_a + 20u
-meas tran sn_lo find v(sna) at=$&t_lo
-meas tran sn_hi find v(sna) at=$&t_hi
+meas tran sn_lo find v(xa.sn) at=$&t_lo
+meas tran sn_hi find v(xa.sn) at=$&t_hi
 let rate_a = (sn_lo - sn_hi) / 40u * 1e-3
 echo "rate_a = $&rate_a mV/us"
 .endc

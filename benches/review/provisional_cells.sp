@@ -1,15 +1,8 @@
 * Provisional cells for the second review of the plan (schematic level).
 * Included by the case decks of benches/review; not a deck of its own.
-* Sizes are the provisional ones of the gc3t drawing in progress and
-* first guesses for the periphery, which is not built yet. W and L in m.
-
-* gc3t bitcell: MW writes WBL to SN, MS stores on its gate, MR reads onto RBL.
-.subckt gc3t wbl wwl rwl rbl sn vss
-+ wmw=0.30u lmw=0.90u wms=1.00u lms=1.00u wmr=1.00u lmr=0.45u
-XMW wbl wwl sn  vss sg13_hv_nmos w={wmw} l={lmw} ng=1
-XMS x   sn  vss vss sg13_hv_nmos w={wms} l={lms} ng=1
-XMR rbl rwl x   vss sg13_hv_nmos w={wmr} l={lmr} ng=1
-.ends gc3t
+* The periphery is not built yet; its sizes are first guesses. W and L in m.
+* The gc3t cell is not here: the decks include the schematic linret fills
+* from the gc3t record (gc3t.spice).
 
 * sense_inv: static inverter RBL -> DOUT. The P/N ratio puts VM near 1.5 V
 * at tt, 125 degC, 3.0 V.
