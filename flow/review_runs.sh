@@ -86,7 +86,7 @@ wait
 cat runs.txt
 
 figure='^[a-z][a-z0-9_]* = '
-valued='^[a-z][a-z0-9_]* = [-+]?[0-9][0-9.e+-]* [A-Za-z/]+$'
+valued='^[a-z][a-z0-9_]* = [-+]?[0-9][0-9.eE+-]* [A-Za-z/]+$'
 failed=()
 for deck in "${decks[@]}"; do
     if [[ $(cat "$deck.rc") != 0 ]]; then
