@@ -10,8 +10,8 @@ from dataclasses import replace
 from . import gds
 from .cells import CELLS
 from .grid import Grid
+from .tech import TECH
 
-TECH = "sg13g2_hv"
 # Every cell of the library that `linret build` makes, with its parameter changes.
 LIBRARY = [("pin_probe", {}), ("gc3t", {}), ("gc3t", {"l_write": 0.45})]
 
@@ -34,9 +34,7 @@ def make(name, changes, out):
     if unknown:
         raise ValueError(f"cell {name} has no parameter {', '.join(sorted(unknown))}")
     cell = module.build(grid, replace(record, **changes))
-    manifest = gds.write(cell, grid, f"{out}/gds")
-    gds.write_text(f"{out}/spice/{cell.name}.spice", cell.schematic)
-    return cell, manifest
+    return cell, gds.write_views(cell, grid, out)
 
 
 class Parser(argparse.ArgumentParser):
@@ -72,7 +70,7 @@ def main(argv=None):
         for name, changes in jobs:
             cell, manifest = make(name, changes, args.out)
             print(f"{cell.name}: {cell.width / 1000:.3f} x {cell.height / 1000:.3f} um = {cell.area_um2:.3f} um2, "
-                  f"{len(manifest['cells'])} cells, {manifest['backend']}")
+                  f"{len(manifest['cells'])} cells, {gds.BACKEND_SHORT}")
     except (ValueError, RuntimeError, OSError) as err:
         print(f"linret: error: {err}", file=sys.stderr)
         return 1

@@ -3,9 +3,13 @@
 Library unit 1 um, precision 1 nm. Every cell is defined once and placed by
 reference or array. Every shape takes its GDS pair from the tech file; a shape
 on a layer the tech file does not name, or on GDS layer 0, stops the build.
+Every coordinate written, labels and references included, must be an integer
+nm on the manufacturing grid, and a label must sit on the text pair of its
+metal; anything else stops the build, naming the cell and the shape.
 A polygon over 8190 vertices is split (GDSII holds at most 8191 points in a
-boundary, the closing point included). The file is written under a temporary
-name, read back and compared with the writer's manifest, then renamed.
+boundary, the closing point included). A cell's layout, manifest and schematic
+are written under temporary names, the layout read back and compared with the
+manifest, and only then are the three renamed together.
 """
 import json
 import os
@@ -15,12 +19,21 @@ from pathlib import Path
 import gdstk
 from laygo2.object.physical import Instance, Pin, Rect, Text
 
-from .units import GRID_NM
+from .cell import box_of
 
 UNIT = 1e-6
 PRECISION = 1e-9
 MAX_VERTICES = 8190
-BACKEND = f"laygo2 {version('laygo2')}, gdstk {gdstk.__version__}"
+LAYGO2 = f"laygo2 {version('laygo2')}"
+# The backend of each part of a build, written into every manifest.
+BACKEND = {
+    "grids": f"{LAYGO2} (laygo2.object.grid: PlacementGrid, RoutingGrid)",
+    "placement": f"{LAYGO2} (Design.place on the placement grid)",
+    "routing": f"{LAYGO2} (Design.route, Design.via, RoutingGrid.pin on the routing grids)",
+    "template insides": f"linret, drawn from rule values as {LAYGO2} Rect and Text",
+    "writer": f"gdstk {gdstk.__version__}",
+}
+BACKEND_SHORT = f"{LAYGO2}, gdstk {gdstk.__version__}"
 
 # laygo2 transform -> (gdstk x_reflection, rotation in multiples of 90 degrees)
 TRANSFORMS = {"R0": (False, 0), "MX": (True, 0), "MY": (True, 2), "R180": (False, 2)}
@@ -79,6 +92,31 @@ def _pair(grid, cell, what, layer):
     return pair
 
 
+def _label_pair(grid, cell, text, layer):
+    """A label's pair: the text pair of its metal, and no other."""
+    name, purpose = layer
+    text_pair = grid.layers.get(name, {}).get("text")
+    if text_pair is None:
+        raise GdsError(f"cell {cell.name}: label {text} is on {name}, which has no text pair in the tech file")
+    if purpose != "text":
+        shown = f"{name}/{purpose}"
+        pair = grid.layers[name].get(purpose)
+        if pair is not None:
+            shown += f" ({pair[0]}/{pair[1]})"
+        raise GdsError(f"cell {cell.name}: label {text} is on {shown}; labels go on the text pair "
+                       f"of {name} ({text_pair[0]}/{text_pair[1]})")
+    return text_pair
+
+
+def _on_grid(grid, cell, what, *values):
+    """Every coordinate the writer writes: an integer nm on the manufacturing grid."""
+    for v in values:
+        if not isinstance(v, int) or isinstance(v, bool):
+            raise GdsError(f"cell {cell.name}: {what} has coordinate {v!r}, not an integer nm")
+        if v % grid.manufacturing:
+            raise GdsError(f"cell {cell.name}: {what} has coordinate {v} nm, off the {grid.manufacturing} nm grid")
+
+
 def _transform_box(box, transform):
     x0, y0, x1, y1 = box
     sx, sy = SIGNS[transform]
@@ -93,6 +131,10 @@ def _union(a, b):
     return min(a[0], b[0]), min(a[1], b[1]), max(a[2], b[2]), max(a[3], b[3])
 
 
+def _ints(values):
+    return [int(v) for v in values]
+
+
 def build_library(top, grid):
     """gdstk library and manifest of `top` and everything it places."""
     lib = gdstk.Library("linret", unit=UNIT, precision=PRECISION)
@@ -105,42 +147,40 @@ def build_library(top, grid):
             key = f"{pair[0]}/{pair[1]}"
             table[key] = table.get(key, 0) + 1
 
-        def add_box(pair, box):
+        def add_box(what, pair, box):
             nonlocal extent
+            _on_grid(grid, cell, what, *box)
             x0, y0, x1, y1 = box
             gcell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000),
                                       layer=pair[0], datatype=pair[1]))
             count(shapes, pair)
             extent = _union(extent, box)
 
-        def add_label(text, pair, x, y):
-            nonlocal extent
-            gcell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=pair[0], texttype=pair[1]))
-            count(labels, pair)
-            extent = _union(extent, (x, y, x, y))
-
         for key, item in cell.design.elements.items():
             what = f"shape {key}"
             if isinstance(item, Pin):
-                (x0, y0), (x1, y1) = item.xy.tolist()
-                name = item.layer[0]
-                add_box(_pair(grid, cell, what, (name, "pin")), (x0, y0, x1, y1))
-                xc, yc = (x0 + x1) // 2, (y0 + y1) // 2
-                add_label(item.netname, _pair(grid, cell, what, (name, "text")), xc - xc % GRID_NM, yc - yc % GRID_NM)
+                add_box(what, _pair(grid, cell, what, (item.layer[0], "pin")), box_of(item))
             elif isinstance(item, Rect):
-                (x0, y0), (x1, y1) = item.xy.tolist()
-                add_box(_pair(grid, cell, what, tuple(item.layer)), (x0, y0, x1, y1))
+                add_box(what, _pair(grid, cell, what, tuple(item.layer)), box_of(item))
             elif isinstance(item, Text):
                 x, y = item.xy.tolist()[0]
-                add_label(item.text, _pair(grid, cell, what, tuple(item.layer)), x, y)
+                pair = _label_pair(grid, cell, item.text, tuple(item.layer))
+                _on_grid(grid, cell, f"label {item.text}", x, y)
+                gcell.add(gdstk.Label(item.text, (x / 1000, y / 1000), layer=pair[0], texttype=pair[1]))
+                count(labels, pair)
+                extent = _union(extent, (x, y, x, y))
             elif isinstance(item, Instance):
                 child = made.get(item.cellname)
                 if child is None:
                     raise GdsError(f"cell {cell.name}: {what} places {item.cellname}, which is not defined")
+                if item.transform not in TRANSFORMS:
+                    raise GdsError(f"cell {cell.name}: {what} has transform {item.transform}, "
+                                   f"which the writer does not write")
                 reflect, quarter = TRANSFORMS[item.transform]
-                x, y = item.xy.tolist()
-                cols, rows = item.shape.tolist() if item.shape is not None else (1, 1)
-                px, py = item.pitch.tolist() if item.pitch is not None else (0, 0)
+                x, y = _ints(item.xy.tolist())
+                cols, rows = _ints(item.shape.tolist()) if item.shape is not None else (1, 1)
+                px, py = _ints(item.pitch.tolist()) if item.pitch is not None and cols * rows > 1 else (0, 0)
+                _on_grid(grid, cell, f"reference {key} to {item.cellname}", x, y, px, py)
                 gcell.add(gdstk.Reference(child, (x / 1000, y / 1000), rotation=quarter * 1.5707963267948966,
                                           x_reflection=reflect, columns=cols, rows=rows,
                                           spacing=(px / 1000, py / 1000) if cols * rows > 1 else None))
@@ -154,7 +194,9 @@ def build_library(top, grid):
             else:
                 raise GdsError(f"cell {cell.name}: {what} is a {type(item).__name__}, which the writer does not write")
         for index, poly in enumerate(cell.polygons):
-            pair = _pair(grid, cell, f"polygon {index}", poly.layer)
+            what = f"polygon {index}"
+            pair = _pair(grid, cell, what, poly.layer)
+            _on_grid(grid, cell, what, *[v for p in poly.points for v in p])
             for piece in split_polygon([(x / 1000, y / 1000) for x, y in poly.points]):
                 gcell.add(gdstk.Polygon(piece, layer=pair[0], datatype=pair[1]))
                 count(shapes, pair)
@@ -207,36 +249,45 @@ def read_back(path, manifest):
             raise GdsError(f"{path}: cell {name} reads back extent {got} nm, written {want['extent_nm']} nm")
 
 
-def _atomic_text(path, text):
-    tmp = path.with_name(f".{path.name}.tmp{os.getpid()}")
-    try:
-        tmp.write_text(text)
-        os.replace(tmp, path)
-    finally:
-        if tmp.exists():
-            tmp.unlink()
+def _temporary(path):
+    return path.with_name(f".{path.name}.tmp{os.getpid()}")
 
 
-def write(top, grid, folder):
-    """Write build/gds/TOP.gds with its manifest; return the manifest."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    lib, manifest = build_library(top, grid)
-    final = folder / f"{top.name}.gds"
-    tmp = folder / f".{top.name}.gds.tmp{os.getpid()}"
+def write_views(top, grid, out):
+    """Write OUT/gds/TOP.gds, its manifest and OUT/spice/TOP.spice, all or none; return the manifest.
+
+    A cell without a schematic (a template or a test shape) writes the first two.
+
+    The three go to temporary names first; the layout is read back against the
+    manifest; then all three are renamed. A failure before the renames leaves
+    the folder as it was; a failure among them removes all three, so no layout
+    stands beside another build's schematic.
+    """
+    out = Path(out)
+    gds_dir, spice_dir = out / "gds", out / "spice"
+    final = [gds_dir / f"{top.name}.gds", gds_dir / f"{top.name}.manifest.json"]
+    if top.schematic:           # a layout-only cell (a template, a test shape) has none
+        final.append(spice_dir / f"{top.name}.spice")
+    temps = [_temporary(p) for p in final]
+    renaming = False
     try:
-        lib.write_gds(str(tmp), max_points=MAX_VERTICES)  # gdstk would split at 199
-        read_back(tmp, manifest)
-        os.replace(tmp, final)
+        lib, manifest = build_library(top, grid)
+        for folder in {p.parent for p in final}:
+            folder.mkdir(parents=True, exist_ok=True)
+        lib.write_gds(str(temps[0]), max_points=MAX_VERTICES)  # gdstk would split at 199
+        read_back(temps[0], manifest)
+        temps[1].write_text(json.dumps(manifest, indent=1, sort_keys=True) + "\n")
+        if top.schematic:
+            temps[2].write_text(top.schematic)
+        renaming = True
+        for tmp, path in zip(temps, final):
+            os.replace(tmp, path)
+    except BaseException:
+        if renaming:
+            for path in final:
+                path.unlink(missing_ok=True)
+        raise
     finally:
-        if tmp.exists():
-            tmp.unlink()
-    _atomic_text(folder / f"{top.name}.manifest.json", json.dumps(manifest, indent=1, sort_keys=True) + "\n")
+        for tmp in temps:
+            tmp.unlink(missing_ok=True)
     return manifest
-
-
-def write_text(path, text):
-    """Write a text view (a schematic netlist) under a temporary name and rename it."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    _atomic_text(path, text)

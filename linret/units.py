@@ -1,24 +1,20 @@
 """The one conversion from a length in um to a layout coordinate in integer nm.
 
-Every coordinate that linret draws passes through nm(). The kit's manufacturing
-grid is 5 nm (SG13G2 layout rules, section 3.1, grid rules), so a length that is
-not a whole nm, or is a whole nm off that grid, is refused with the value named.
+Every length that linret takes from a caller passes through nm(). The kit's
+manufacturing grid is read once, from the tech file (its entry
+manufacturing_grid_um); a length that is not a whole nm, or is a whole nm off
+that grid, is refused with the value named.
 """
 from decimal import Decimal, InvalidOperation
 
-GRID_NM = 5
+from .tech import TECH, read
 
 
 class GridError(ValueError):
-    """A length that is not a whole number of nm on the kit's 5 nm grid."""
+    """A length that is not a whole number of nm on the kit's manufacturing grid."""
 
 
-def nm(um, grid=GRID_NM):
-    """Return the length `um` (micrometres) as an integer number of nanometres.
-
-    Accepts int, float, str or Decimal. Floats are read through their shortest
-    decimal form, so 0.45 is 450 nm and never 449.99999 nm.
-    """
+def _decimal(um):
     if isinstance(um, bool):
         raise GridError(f"length {um!r} is not a number of um")
     try:
@@ -27,15 +23,42 @@ def nm(um, grid=GRID_NM):
         raise GridError(f"length {um!r} is not a number of um") from None
     if not value.is_finite():
         raise GridError(f"length {um!r} is not a finite number of um")
-    scaled = value * 1000
+    return value
+
+
+def _whole_nm(um):
+    scaled = _decimal(um) * 1000
     if scaled != scaled.to_integral_value():
         raise GridError(f"length {um} um is not a whole number of nm")
-    whole = int(scaled)
+    return int(scaled)
+
+
+def _manufacturing_grid():
+    try:
+        step = _whole_nm(read(TECH)["manufacturing_grid_um"])
+    except (KeyError, TypeError, GridError) as err:
+        raise GridError(f"tech file {TECH}.yaml: bad or missing manufacturing_grid_um ({err})") from None
+    if step <= 0:
+        raise GridError(f"tech file {TECH}.yaml: manufacturing_grid_um must be positive")
+    return step
+
+
+GRID_NM = _manufacturing_grid()
+
+
+def nm(um, grid=GRID_NM):
+    """Return the length `um` (micrometres) as an integer number of nanometres.
+
+    Accepts int, float, str or Decimal. Floats are read through their shortest
+    decimal form, so 0.45 is 450 nm and never 449.99999 nm.
+    """
+    whole = _whole_nm(um)
     if whole % grid:
         raise GridError(f"length {um} um ({whole} nm) is off the {grid} nm grid")
     return whole
 
 
-def um(nm_value):
-    """Return an integer nm coordinate as um, for reports and schematics."""
-    return Decimal(int(nm_value)) / 1000
+def canonical_um(value):
+    """A length or capacitance as its shortest decimal text: 1, 1.0 and '1.00' all give '1'."""
+    text = format(_decimal(value).normalize(), "f")
+    return text

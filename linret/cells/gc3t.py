@@ -1,39 +1,48 @@
-"""gc3t: the three-transistor gain-cell bitcell.
+"""gc3t: the three-transistor gain-cell bitcell, drawn on the grids.
 
 Devices (all sg13_hv_nmos): MW writes WBL to the storage node SN (gate WWL);
 MS stores on its gate SN (source VSS); MR connects MS's drain X to RBL (gate
-RWL). The cell is drawn upright, its boundary equal to the array pitch:
+RWL). The cell is drawn upright, its boundary equal to the array pitch, a
+whole number of track pitches each way (Metal2 across, Metal1 and Metal3 up):
 
-    top     WBL contact (Via1 to the WBL track on Metal2)
-            MW gate on the WWL poly line, full cell width
-            SN contact, Metal1 down to the MS gate contact
-            RBL contacts (Via1 to the RBL track on Metal2)
-            MR gate on the RWL poly line, full cell width
+    top     WBL contacts, Via1 onto the WBL track (Metal2)
+            MW gate on the WWL poly line, full cell width; WWL pin on a Metal1 track
+            SN contacts, a Metal1 strap down to the MS gate contact
+            RBL contacts, Via1 onto the RBL track (Metal2)
+            MR gate on the RWL poly line, full cell width; RWL pin on a Metal1 track
             X, an uncontacted diffusion
             MS gate, its poly contact left of the strip
-            VSS contacts, Metal1 tab to the rail
-    bottom  ptap row under the VSS rail (LU.b holds for the cell alone)
+            VSS contacts, a Metal1 strap to the rail
+    bottom  ptap under the VSS rail, on a Metal1 track (LU.b holds for the cell alone)
 
-Every Activ lies TGO.a inside the cell edge and every gate TGO.c, so the
-ThickGateOx that covers the whole cell is legal alone and merges in an array.
-Word lines run in GatPoly edge to edge; bit lines in Metal2 bottom to top;
-VSS in Metal1 side to side.
+The bit lines run on Metal2 tracks from the bottom edge to the top edge; the
+VSS rail on a Metal1 track from edge to edge; each word-line pin is a Metal1
+track segment ending on the right edge. Inside, the devices, the SN and VSS
+straps and the poly word lines are drawn from rule values. Every Activ lies
+TGO.a inside the cell edge and every gate TGO.c, so the ThickGateOx that covers
+the whole cell is legal alone and merges in an array.
 """
-from dataclasses import asdict, dataclass
+from dataclasses import asdict, dataclass, fields
+from math import lcm
 
 from ..cell import Canvas
 from ..schematic import fill
 from ..templates import mos, stack, tap, via
 from ..templates.mos import contact_row
-from ..templates.tap import clearance
-from ..units import nm
+from ..templates.tap import clearance, under_rail
+from ..units import canonical_um
 
 DEVICE = "sg13_hv_nmos"
 PORTS = ["WBL", "WWL", "RBL", "RWL", "VSS"]
+ROUTING = "m1m2"
 
 
 class NotBuiltError(ValueError):
     """A cell option that linret does not draw yet."""
+
+
+class FitError(ValueError):
+    """Sizes that leave no legal place for a wire on its track."""
 
 
 @dataclass(frozen=True)
@@ -47,105 +56,132 @@ class Gc3tParams:
     l_read: float = 0.45
     cs_extra: float = 0.0
 
+    def values(self):
+        """Every field as its shortest decimal text, so 1, 1.0 and '1.00' are one value."""
+        return {f.name: canonical_um(getattr(self, f.name)) for f in fields(self)}
+
     def name(self):
         """'gc3t' for the defaults, else the changed values in the name: gc3t_wl0p45."""
         short = {"l_write": "wl", "cs_extra": "cs"}
-        changed = [f"{short.get(k, k)}{str(v).replace('.', 'p')}" for k, v in asdict(self).items()
-                   if v != getattr(Gc3tParams, k)]
+        default = Gc3tParams().values()
+        changed = [f"{short.get(k, k)}{v.replace('.', 'p')}" for k, v in self.values().items() if v != default[k]]
         return "gc3t" + "".join(f"_{c}" for c in changed)
 
 
 def build(grid, params=Gc3tParams()):
-    if params.cs_extra != 0:
+    if canonical_um(params.cs_extra) != "0":
         raise NotBuiltError(f"gc3t --cs-extra {params.cs_extra}: extra storage capacitance is not built yet "
                             "(the sizing study issue adds it); use 0")
-    if params.w_read != params.w_storage:
+    if canonical_um(params.w_read) != canonical_um(params.w_storage):
         raise NotBuiltError(f"gc3t: w_read {params.w_read} um differs from w_storage {params.w_storage} um; "
                             "MS and MR share one Activ strip of one width")
     r = grid.rule
-    cnt = r("Cnt.a")
-    poly_enc, cnt_to_act = r("Cnt.d"), r("Cnt.e")
+    cnt, half_cnt = r("Cnt.a"), r("Cnt.a") // 2
+    poly_enc, cnt_to_act, act_enc = r("Cnt.d"), r("Cnt.e"), r("Cnt.c")
     m1_end, m1_space = r("M1.c1"), r("M1.b")
+    g12 = grid.routing_grid(ROUTING)
+    m1, m2 = grid.tracks["Metal1"], grid.tracks["Metal2"]
     v1 = grid.vias["Via1"]
+    v1_m1_half = v1.size // 2 + v1.bottom_end          # Via1's Metal1 pad along a Metal1 track
+    rise = lcm(m1.pitch, grid.tracks["Metal3"].pitch)  # the height steps in whole Metal1 and Metal3 pitches
 
     mw = mos(grid, DEVICE, params.w_write, params.l_write)
     ms_mr = stack(grid, DEVICE, params.w_storage, [params.l_storage, params.l_read])
     sn_cut = via(grid, "Cont", "GatPoly", ends="y")
     wl_cut = via(grid, "Cont", "GatPoly", ends="x")
-    via1 = via(grid, "Via1", ends="y")
-    name = params.name()
-    c = Canvas(name)
+    via1 = via(grid, "Via1")
 
-    # x: MW strip and the MS gate contact share a column; the stack sits right of it.
+    # x: MW strip and the MS gate contact share a column; the stack sits right of
+    # it; the word-line contacts sit right of the stack, under the word-line pins.
     x_mw = r("TGO.c")
     x_col = x_mw + grid.snap_down((mw.width - cnt) // 2)       # contact column of MW and of SN on poly
     x_stack = x_col + cnt + cnt_to_act
-    x_stack_r = x_stack + ms_mr.width
+    stack_right = x_stack + ms_mr.width
     row = [x_stack + x for x in contact_row(grid, ms_mr.width)]
-    x_wbl = x_col - (v1.size - cnt) // 2
-    # RBL via: at the right end of the drain contacts, M1.b clear of the SN bar
-    # and its Metal2 track Mn.b clear of the WBL track.
-    x_rbl = max(row[-1] + cnt - v1.bottom_side - v1.size,
-                x_col + cnt + m1_space + v1.bottom_side,
-                x_wbl + v1.size + 2 * v1.top_side + r("Mn.b"))
-    rbl_pad_height = v1.size + 2 * v1.bottom_end
-    rbl_pad_left = min(row[0], x_rbl - v1.bottom_side)
-    rbl_pad = (rbl_pad_left, max(row[-1] + cnt, x_rbl + v1.size + v1.bottom_side,
-                                 rbl_pad_left + grid.length_for_area("M1.d", rbl_pad_height)))
-    # Word-line contacts: Cnt.e from the stack, their Metal1 pads M1.b from the RBL pad.
-    x_wl = grid.snap_up(max(x_stack_r + cnt_to_act, rbl_pad[1] + m1_space + m1_end))
-    width = max(x_stack_r + r("TGO.c"), x_wl + cnt + poly_enc)
+    width = grid.pitches("Metal2", stack_right + r("TGO.c"))
+    while True:
+        pin_left = width - m2.pitch                              # word-line pins: last pitch to the edge
+        x_wl = max(stack_right + cnt_to_act, pin_left + m1_end)
+        if x_wl + cnt + max(poly_enc, m1_end) <= width:
+            break
+        width += m2.pitch
 
-    # y: tap, stack, MW, from the bottom edge.
+    # Bit-line tracks: WBL the Metal2 track nearest MW's contact column; RBL the
+    # first track right of it whose Via1 pad keeps M1.b from the SN strap.
+    m_wbl = max(1, round((x_col + half_cnt) / m2.pitch))
+    x_wbl = m2.centre(m_wbl)
+    if x_wbl - v1_m1_half < 0:
+        raise FitError(f"gc3t: the WBL via at {x_wbl} nm leaves the cell")
+    sn_strap_right = x_col + cnt
+    for m_rbl in range(m_wbl + 1, width // m2.pitch):
+        x_rbl = m2.centre(m_rbl)
+        if (x_rbl - m2.width // 2 - (x_wbl + m2.width // 2) >= r("Mn.b")
+                and x_rbl - v1_m1_half - sn_strap_right >= m1_space
+                and x_rbl + m2.width // 2 <= width):
+            break
+    else:
+        raise FitError(f"gc3t: no Metal2 track for RBL in a cell {width} nm wide")
+    rbl_strip = (min(row[0], x_rbl - v1_m1_half), max(row[-1] + cnt, x_rbl + v1_m1_half))
+
+    # y: the ptap under the VSS track, then the stack with RWL's contact on a
+    # Metal1 track, then MW with WWL's contact on a track; each moves up only
+    # as far as its track needs.
     ptap = tap(grid, "ptap", width - 2 * r("TGO.a"))
-    y_tap = r("TGO.a")
-    y_stack = y_tap + ptap.params["height"] + clearance(grid)
-    y_mw = y_stack + ms_mr.height + r("Act.b")
-    height = y_mw + mw.height + r("TGO.a")
+    tap_height = ptap.params["height"]
+    n_vss, y_tap = under_rail(grid)
+    half_wire = m1.width // 2
+    (s0, s1), (d0, d1) = ms_mr.params["contacts"]
+    (ms0, ms1), (mr0, mr1) = ms_mr.params["gates"]
+    contact_on_gate = poly_enc + half_cnt
+    rwl_window = (max(mr0 + contact_on_gate, s1 + m1_end + m1_space + half_wire),
+                  min(mr1 - contact_on_gate, d0 - m1_end - m1_space - half_wire))
+    y_stack, n_rwl = m1.lift(y_tap + tap_height + clearance(grid), rwl_window)
+    (sn0, sn1), (wb0, wb1) = mw.params["contacts"]
+    (ww0, ww1), = mw.params["gates"]
+    drain_top = y_stack + d1 + m1_end
+    y_mw_min = y_stack + ms_mr.height + r("Act.b")
+    wwl_window = (max(ww0 + contact_on_gate, drain_top + m1_space + half_wire - y_mw_min),
+                  ww1 - contact_on_gate)
+    y_mw, n_wwl = m1.lift(y_mw_min, wwl_window)
+    if n_wwl * m1.pitch - (drain_top + m1_space + half_wire) < 0:
+        raise FitError("gc3t: the WWL pin would come within M1.b of the RBL strip")
+    height = -(-(y_mw + mw.height + r("TGO.a")) // rise) * rise
 
+    name = params.name()
+    c = Canvas(name)
+    P = grid.placement
     c.rect("ThickGateOx", 0, 0, width, height)
-    c.place(ptap, r("TGO.a"), y_tap)
-    c.place(ms_mr, x_stack, y_stack)
-    c.place(mw, x_mw, y_mw)
+    c.place(ptap, P, grid.index(r("TGO.a"), y_tap))
+    c.place(ms_mr, P, grid.index(x_stack, y_stack))
+    c.place(mw, P, grid.index(x_mw, y_mw))
 
-    (s0, s1), (d0, d1) = [(y_stack + a, y_stack + b) for a, b in ms_mr.params["contacts"]]
-    (ms0, ms1), (mr0, mr1) = [(y_stack + a, y_stack + b) for a, b in ms_mr.params["gates"]]
-    (sn0, sn1), (wb0, wb1) = [(y_mw + a, y_mw + b) for a, b in mw.params["contacts"]]
-    (ww0, ww1), = [(y_mw + a, y_mw + b) for a, b in mw.params["gates"]]
+    # VSS: the rail on its track; a strap down onto the MS source contacts.
+    c.pin("VSS", g12, [[0, n_vss], [width // m2.pitch, n_vss]])
+    c.rect("Metal1", row[0], y_tap, row[-1] + cnt, y_stack + s1 + m1_end)
 
-    # VSS: rail over the tap, tab down onto the MS source contacts.
-    c.pin("VSS", "Metal1", 0, y_tap, width, y_tap + ptap.params["height"])
-    c.rect("Metal1", row[0], y_tap, row[-1] + cnt, s1 + m1_end)
+    # SN: MS gate poly out to a contact under MW's SN contact, a Metal1 strap between them.
+    c.rect("GatPoly", x_col - poly_enc, y_stack + ms0, x_stack, y_stack + ms1)
+    y_sn = grid.snap_down(y_stack + (ms0 + ms1) // 2)
+    c.place(sn_cut, P, grid.index(x_col + half_cnt, y_sn))
+    c.rect("Metal1", x_col, y_sn - half_cnt - m1_end, x_col + cnt, y_mw + sn1 + m1_end)
 
-    # SN: MS gate poly out to a contact under MW's SN contact, Metal1 between them.
-    c.rect("GatPoly", x_col - poly_enc, ms0, x_stack, ms1)
-    y_sn = grid.snap_down((ms0 + ms1 - cnt) // 2)
-    c.place(sn_cut, x_col, y_sn)
-    c.rect("Metal1", x_col, y_sn - m1_end, x_col + cnt, sn1 + m1_end)
+    # Word lines: GatPoly edge to edge, a contact on the pin's track, the pin to the edge.
+    for net, (g0, g1), y0, n in (("RWL", (mr0, mr1), y_stack, n_rwl), ("WWL", (ww0, ww1), y_mw, n_wwl)):
+        c.rect("GatPoly", 0, y0 + g0, width, y0 + g1)
+        c.place(wl_cut, P, grid.index(x_wl + half_cnt, m1.centre(n)))
+        c.pin(net, g12, [[pin_left // m2.pitch, n], [width // m2.pitch, n]])
 
-    # Word lines: GatPoly edge to edge, each with a contact and a Metal1 pin pad.
-    pad_width = cnt + 2 * m1_end
-    pad_half = max(cnt // 2 + m1_end, grid.length_for_area("M1.d", 2 * pad_width))
-    for net, (g0, g1) in (("RWL", (mr0, mr1)), ("WWL", (ww0, ww1))):
-        c.rect("GatPoly", 0, g0, width, g1)
-        yc = grid.snap_down((g0 + g1 - cnt) // 2)
-        c.place(wl_cut, x_wl, yc)
-        c.pin(net, "Metal1", x_wl - m1_end, yc + cnt // 2 - pad_half, x_wl + cnt + m1_end, yc + cnt // 2 + pad_half)
+    # RBL: Metal1 over the MR drain contacts, Via1 onto the RBL track, the track edge to edge.
+    c.rect("Metal1", rbl_strip[0], y_stack + d0 - m1_end, rbl_strip[1], y_stack + d1 + m1_end)
+    c.place(via1, P, grid.index(x_rbl, y_stack + (d0 + d1) // 2))
+    c.pin("RBL", g12, [[m_rbl, 0], [m_rbl, height // m1.pitch]])
 
-    # RBL: Metal1 over the MR drain contacts, Via1 at the right end, Metal2 track.
-    pad_lo = d0 - (v1.size - cnt) // 2 - v1.bottom_end
-    pad_hi = pad_lo + rbl_pad_height
-    c.rect("Metal1", rbl_pad[0], pad_lo, rbl_pad[1], pad_hi)
-    c.place(via1, x_rbl, d0 - (v1.size - cnt) // 2)
-    c.pin("RBL", "Metal2", x_rbl - v1.top_side, 0, x_rbl + v1.size + v1.top_side, height)
+    # WBL: Metal1 over the MW drain contacts, Via1 onto the WBL track, the track edge to edge.
+    c.rect("Metal1", min(x_mw, x_wbl - v1_m1_half), y_mw + wb0 - act_enc, x_mw + mw.width, y_mw + wb1 + act_enc)
+    c.place(via1, P, grid.index(x_wbl, y_mw + (wb0 + wb1) // 2))
+    c.pin("WBL", g12, [[m_wbl, 0], [m_wbl, height // m1.pitch]])
 
-    # WBL: Metal1 pad over the MW drain contacts, Via1 on it, Metal2 track.
-    c.rect("Metal1", x_mw, wb0 - r("Cnt.c"), x_mw + mw.width, wb1 + r("Cnt.c"))
-    c.place(via1, x_wbl, wb0 - (v1.size - cnt) // 2)
-    c.pin("WBL", "Metal2", x_wbl - v1.top_side, 0, x_wbl + v1.size + v1.top_side, height)
-
-    values = {k: v for k, v in asdict(params).items()}
-    values["cell"] = name
+    values = params.values() | {"cell": name}
     return c.finish(width, height, PORTS, fill("gc3t", values), params)
 
 

@@ -1,18 +1,25 @@
 """pin_probe: one sg13_hv_nmos whose Metal1 ports prove the pin pair by LVS.
 
-Each port is a Metal1 shape, the same box on the pin purpose (8/2) and a label
-on the text purpose (8/25). The drain D is an inner net: a text label alone
-names it, and LVS shows that it does not become a port (design review DR4).
+Each port is drawn by the pin call that every cell uses: a Metal1 track
+segment on the drawing purpose (8/0), the same box on the pin purpose (8/2) and
+a label on the text purpose (8/25) at the box's centre. The drain D is an
+inner net: a text label alone names it, and LVS shows that it does not become a
+port (design review DR4). The ports sit on the Metal1/Metal2 routing grid:
+
+    G    a track segment over the gate contact, right of the device
+    S    a track segment over the source contacts
+    VSS  the rail over the ptap, edge to edge
 """
 from dataclasses import asdict, dataclass
 
 from ..cell import Canvas
 from ..schematic import fill
 from ..templates import mos, tap, via
-from ..templates.tap import clearance, min_length
+from ..templates.tap import clearance, min_length, under_rail
 
 DEVICE = "sg13_hv_nmos"
 PORTS = ["G", "S", "VSS"]
+ROUTING = "m1m2"
 
 
 @dataclass(frozen=True)
@@ -26,56 +33,56 @@ class PinProbeParams:
 
 def build(grid, params=PinProbeParams()):
     r = grid.rule
-    cnt, m1_end, m1_space = r("Cnt.a"), r("M1.c1"), r("M1.b")
+    cnt, half_cnt, m1_end = r("Cnt.a"), r("Cnt.a") // 2, r("M1.c1")
+    g12 = grid.routing_grid(ROUTING)
+    m1, m2 = grid.tracks["Metal1"], grid.tracks["Metal2"]
     dev = mos(grid, DEVICE, params.w, params.l)
     cut = via(grid, "Cont", "GatPoly", ends="x")
-    c = Canvas("pin_probe")
 
+    # x: the device, then the gate contact Cnt.e right of it, under the G pin,
+    # which runs from a Metal2 track crossing to the right edge.
     x_dev = r("TGO.c")
-    x_col = x_dev + grid.snap_down((dev.width - cnt) // 2)   # the device's contact column
-    s_pad_right = x_col + cnt
-    d_pad_right = x_dev + dev.width
-    # G contact: Cnt.e from Activ, its Metal1 pad M1.b clear of the S and D pads.
-    x_gate = max(x_dev + dev.width + r("Cnt.e"), max(s_pad_right, d_pad_right) + m1_space + m1_end)
-    width = max(x_dev + dev.width + r("TGO.c"), x_gate + cnt + r("Cnt.d"),
-                min_length(grid, "ptap") + 2 * r("TGO.a"))
+    dev_right = x_dev + dev.width
+    width = grid.pitches("Metal2", max(dev_right + r("TGO.c"), min_length(grid, "ptap") + 2 * r("TGO.a")))
+    while True:
+        g_pin_left = width - m2.pitch
+        x_gate = max(dev_right + r("Cnt.e"), g_pin_left + m1_end)
+        if x_gate + cnt + max(r("Cnt.d"), m1_end) <= width:
+            break
+        width += m2.pitch
+    # The S pin: from the Metal2 track left of the source contacts' centre, one pitch right.
+    m_s = (x_dev + dev.width // 2) // m2.pitch
+
+    # y: ptap under the rail; the device with its source contacts on a Metal1
+    # track; the gate contact on the next track, inside the gate.
     ptap = tap(grid, "ptap", width - 2 * r("TGO.a"))
-    y_tap = r("TGO.a")
-    y_dev = y_tap + ptap.params["height"] + clearance(grid)
-    height = y_dev + dev.height + r("TGO.a")
+    n_vss, y_tap = under_rail(grid)
+    (s0, s1), (d0, d1) = dev.params["contacts"]
+    (g0, g1), = dev.params["gates"]
+    s_centre = (s0 + s1) // 2
+    y_dev, n_s = m1.lift(y_tap + ptap.params["height"] + clearance(grid), (s_centre, s_centre))
+    n_g = n_s + 1
+    y_gc = m1.centre(n_g)
+    if not y_dev + g0 + r("Cnt.d") + half_cnt <= y_gc <= y_dev + g1 - r("Cnt.d") - half_cnt:
+        raise ValueError(f"pin_probe: L = {params.l} um leaves no gate contact on the Metal1 track above the source")
+    height = grid.pitches("Metal1", y_dev + dev.height + r("TGO.a"))
 
+    c = Canvas("pin_probe")
+    P = grid.placement
     c.rect("ThickGateOx", 0, 0, width, height)
-    c.place(ptap, r("TGO.a"), y_tap)
-    c.place(dev, x_dev, y_dev)
-    (s0, s1), (d0, d1) = [(y_dev + a, y_dev + b) for a, b in dev.params["contacts"]]
-    (g0, g1), = [(y_dev + a, y_dev + b) for a, b in dev.params["gates"]]
+    c.place(ptap, P, grid.index(r("TGO.a"), y_tap))
+    c.place(dev, P, grid.index(x_dev, y_dev))
+    c.rect("GatPoly", x_dev, y_dev + g0, x_gate + cnt + r("Cnt.d"), y_dev + g1)
+    c.place(cut, P, grid.index(x_gate + half_cnt, y_gc))
 
-    pad_half = grid.length_for_area("M1.d", 2 * (cnt + 2 * m1_end))
-    s_pad_length = grid.length_for_area("M1.d", cnt + 2 * m1_end)
-    y_gc = grid.snap_down((g0 + g1 - cnt) // 2)
-    c.rect("GatPoly", x_dev, g0, x_gate + cnt + r("Cnt.d"), g1)
-    c.place(cut, x_gate, y_gc)
-
-    vss = (r("TGO.a"), y_tap, width - r("TGO.a"), y_tap + ptap.params["height"])
-    src = (s_pad_right - s_pad_length, s0 - m1_end, s_pad_right, s1 + m1_end)
-    gate = (x_gate - m1_end, y_gc + cnt // 2 - pad_half, x_gate + cnt + m1_end, y_gc + cnt // 2 + pad_half)
-    drain = (x_dev, d0 - r("Cnt.c"), x_dev + dev.width, d1 + r("Cnt.c"))
-
-    # Ports: drawn Metal1, the pin purpose, a label on the text purpose. Each
-    # label sits on plain Metal1, off any contact, so only the metal can carry it.
-    inset = grid.snap_down(r("Cnt.c") // 2)   # inside the pad's margin around its contacts
-    c.box("Metal1", vss)
-    c.box("Metal1", vss, purpose="pin")
-    c.label("VSS", "Metal1", vss[0] + inset, vss[1] + inset)
-    c.box("Metal1", src)
-    c.box("Metal1", src, purpose="pin")
-    c.label("S", "Metal1", src[0] + inset, src[1] + inset)
-    c.box("Metal1", gate)
-    c.box("Metal1", gate, purpose="pin")
-    c.label("G", "Metal1", gate[0] + inset, gate[1] + inset)
-    # The inner drain net: Metal1 and a text label, no pin shape.
+    last = width // m2.pitch
+    c.pin("VSS", g12, [[0, n_vss], [last, n_vss]])
+    c.pin("S", g12, [[m_s, n_s], [m_s + 1, n_s]])
+    c.pin("G", g12, [[last - 1, n_g], [last, n_g]])
+    # The inner drain net: Metal1 over its contacts and a text label, no pin shape.
+    drain = (x_dev, y_dev + d0 - r("Cnt.c"), dev_right, y_dev + d1 + r("Cnt.c"))
     c.box("Metal1", drain)
-    c.label("D", "Metal1", drain[0] + inset, drain[1] + inset)
+    c.label("D", "Metal1", grid.snap_down((drain[0] + drain[2]) // 2), grid.snap_down((drain[1] + drain[3]) // 2))
 
     values = asdict(params) | {"cell": "pin_probe"}
     return c.finish(width, height, PORTS, fill("pin_probe", values), params)

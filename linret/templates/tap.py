@@ -39,6 +39,15 @@ def min_length(grid, kind):
     return length
 
 
+def under_rail(grid, metal="Metal1"):
+    """The rail track of a cell's tap and the tap's origin y: the lowest track of
+    `metal` that centres a tap TGO.a or more above the cell's bottom edge."""
+    height = grid.rule("Cnt.a") + 2 * grid.rule("Cnt.c")
+    tracks = grid.tracks[metal]
+    n = -(-(grid.rule("TGO.a") + height // 2) // tracks.pitch)
+    return n, tracks.centre(n) - height // 2
+
+
 def clearance(grid):
     """Space (nm) from a ptap's Activ to N+ Activ: Act.b, and pSD.d beyond the pSD enclosure."""
     return max(grid.rule("Act.b"), grid.rule("pSD.c1") + grid.rule("pSD.d"))

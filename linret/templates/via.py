@@ -1,42 +1,67 @@
-"""Via template: one cut with its lower and upper metal enclosures.
+"""Via template: one cut with its lower and upper metal enclosures, centred on its origin.
 
-Each metal pad takes its end enclosure along the wire's axis (`ends`, 'x' or
-'y') and its side enclosure across it, as the rules for Cont, Via1 and Via(n)
-allow. A contact onto GatPoly also draws its poly pad (Cnt.d on all sides).
+Each metal pad takes its end enclosure along its metal's tracks and its side
+enclosure across them, as the rules for Cont, Via1 and Via(n) allow; a Via(n)
+reads the direction of each metal from the tech file's tracks, so the same
+cell sits at every crossing of a routing grid. A contact has only its Metal1
+pad, whose end direction the caller gives; onto GatPoly it also draws its poly
+pad (Cnt.d on all sides). The origin is the cut's centre: a routing grid puts
+it on a track crossing.
 """
 from functools import lru_cache
 
 from ..cell import Canvas
 
 
-def _pad(canvas, layer, size, side, end, ends):
+class ViaError(ValueError):
+    """An unknown via, or a via call the template cannot draw."""
+
+
+def _pad(canvas, layer, half, side, end, ends):
     ex, ey = (end, side) if ends == "x" else (side, end)
-    canvas.rect(layer, -ex, -ey, size + ex, size + ey)
+    canvas.rect(layer, -half - ex, -half - ey, half + ex, half + ey)
+
+
+def _ends(grid, metal):
+    return "x" if grid.tracks[metal].direction == "horizontal" else "y"
 
 
 @lru_cache(maxsize=None)
 def _via(grid, name, bottom, ends):
-    tpl = grid.vias[name]
-    size = tpl.size
-    canvas = Canvas(f"via_{name}" + (f"_{bottom}" if name == "Cont" else "") + f"_{ends}")
-    canvas.rect(tpl.cut, 0, 0, size, size)
-    _pad(canvas, tpl.top, size, tpl.top_side, tpl.top_end, ends)
-    if name != "Cont":
-        _pad(canvas, tpl.bottom[0], size, tpl.bottom_side, tpl.bottom_end, ends)
-    elif bottom == "GatPoly":
-        enc = grid.rule("Cnt.d")
-        canvas.rect("GatPoly", -enc, -enc, size + enc, size + enc)
-    cell = canvas.finish(size, size, ports=[])
-    cell.params = {"size": size}
+    rule = grid.vias[name]
+    if rule.size % (2 * grid.manufacturing):
+        raise ViaError(f"via {name}: a cut of {rule.size} nm has no centre on the {grid.manufacturing} nm grid")
+    half = rule.size // 2
+    suffix = f"_{bottom}_{ends}" if name == "Cont" else ""
+    canvas = Canvas(f"via_{name}{suffix}")
+    canvas.rect(rule.cut, -half, -half, half, half)
+    if name == "Cont":
+        _pad(canvas, rule.top, half, rule.top_side, rule.top_end, ends)
+        if bottom == "GatPoly":
+            enc = grid.rule("Cnt.d")
+            canvas.rect("GatPoly", -half - enc, -half - enc, half + enc, half + enc)
+    else:
+        _pad(canvas, rule.top, half, rule.top_side, rule.top_end, _ends(grid, rule.top))
+        _pad(canvas, rule.bottom[0], half, rule.bottom_side, rule.bottom_end, _ends(grid, rule.bottom[0]))
+    cell = canvas.finish(rule.size, rule.size, ports=[], origin=(-half, -half))
+    cell.params = {"size": rule.size}
     return cell
 
 
-def via(grid, name, bottom=None, ends="y"):
-    """The via cell `name` (Cont, Via1, Via2, Via3); origin at the cut's lower left."""
+def via(grid, name, bottom=None, ends=None):
+    """The via cell `name` (Cont, Via1, Via2, Via3), its origin on the cut's centre.
+
+    A Cont lands on `bottom` (Activ or GatPoly) and takes the end enclosure of
+    its Metal1 pad along `ends` ('x' or 'y'); a Via(n) takes both from the tracks.
+    """
     if name not in grid.vias:
-        raise ValueError(f"unknown via {name!r}: the tech file has {', '.join(sorted(grid.vias))}")
-    if name == "Cont" and bottom not in ("Activ", "GatPoly"):
-        raise ValueError(f"a Cont lands on Activ or GatPoly, not {bottom!r}")
-    if ends not in ("x", "y"):
-        raise ValueError(f"via ends {ends!r}: use 'x' or 'y'")
-    return _via(grid, name, bottom if name == "Cont" else None, ends)
+        raise ViaError(f"unknown via {name!r}: the tech file has {', '.join(sorted(grid.vias))}")
+    if name == "Cont":
+        if bottom not in ("Activ", "GatPoly"):
+            raise ViaError(f"a Cont lands on Activ or GatPoly, not {bottom!r}")
+        if ends not in ("x", "y"):
+            raise ViaError(f"Cont ends {ends!r}: use 'x' or 'y'")
+        return _via(grid, name, bottom, ends)
+    if bottom is not None or ends is not None:
+        raise ViaError(f"{name} takes its metals and their ends from the tech file, not from the call")
+    return _via(grid, name, None, None)
