@@ -7,13 +7,17 @@ SIGNOFF := signoff run signoff/gcram.toml
 .PHONY: all venv gds test drc lvs pex png check clean
 all: gds
 
-# Only the dependencies go into the venv; linret itself runs from this tree
-# (python -m linret), so a patched copy of the tree builds its own code.
+# The pinned dependencies, then linret itself as a development install of this
+# tree (setuptools' develop, which needs no package beyond the venv's own), so
+# that .venv/bin/linret runs from any folder. The make targets run
+# `python -m linret` from the tree's root, which imports the tree's own code
+# first: a patched copy of the tree (a sign-off fault) builds its own code.
 $(VENV)/ready: pyproject.toml
-	rm -rf $(VENV)
+	rm -rf $(VENV) linret.egg-info
 	$(PYTHON_BASE) -m venv $(VENV)
 	$(PY) -m pip install --quiet --disable-pip-version-check $$($(PYTHON_BASE) -c \
 	  "import tomllib; print(' '.join(tomllib.load(open('pyproject.toml', 'rb'))['project']['dependencies']))")
+	$(PY) -c "import setuptools; setuptools.setup()" --quiet develop --no-deps
 	touch $@
 
 venv: $(VENV)/ready

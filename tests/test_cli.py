@@ -1,4 +1,10 @@
-"""Command line: a good cell writes its three views; bad input fails in one line and writes nothing."""
+"""Command line: a good cell writes its three views; bad input fails in one line and writes nothing;
+the installed command and the shipped package run outside the repository."""
+import os
+import subprocess
+import sys
+from pathlib import Path
+
 import pytest
 
 from linret.cli import main
@@ -33,3 +39,46 @@ def test_bad_input_fails_in_one_line_writing_nothing(tmp_path, capsys, argv, sho
     assert code != 0
     assert len(err.splitlines()) == 1 and shown in err
     assert not out.exists() or not any(out.rglob("*"))
+
+
+# The client's command as typed, from a folder outside the repository (design review RL5).
+REPO = Path(__file__).resolve().parent.parent
+CLIENT = ["cell", "gc3t", "--wl", "0.45", "--cs-extra", "0"]
+VIEWS = ["build/gds/gc3t_wl0p45.gds", "build/gds/gc3t_wl0p45.manifest.json", "build/spice/gc3t_wl0p45.spice"]
+
+
+def files_under(folder):
+    return sorted(str(p.relative_to(folder)) for p in folder.rglob("*") if p.is_file())
+
+
+def test_installed_linret_runs_the_clients_command_outside_the_repository(tmp_path):
+    bin_dir = Path(sys.executable).parent
+    assert (bin_dir / "linret").is_file(), f"no linret command beside {sys.executable}: run `make venv`"
+    env = dict(os.environ, PATH=f"{bin_dir}{os.pathsep}{os.environ.get('PATH', '')}")
+    env.pop("PYTHONPATH", None)
+    result = subprocess.run("linret " + " ".join(CLIENT), shell=True, cwd=tmp_path, env=env,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.startswith("gc3t_wl0p45: 2.100 x ")
+    assert files_under(tmp_path) == VIEWS
+
+
+def test_package_as_shipped_carries_its_templates_and_tech_file(tmp_path):
+    # setuptools' build_py copies what a wheel of linret would hold: the modules
+    # and the package data that pyproject.toml names, nothing else of the tree.
+    ship, work = tmp_path / "ship", tmp_path / "work"
+    ship.mkdir()
+    work.mkdir()
+    built = subprocess.run([sys.executable, "-c", "import setuptools; setuptools.setup()", "--quiet",
+                            "egg_info", "--egg-base", str(ship), "build_py", "--build-lib", str(ship / "lib")],
+                           cwd=REPO, capture_output=True, text=True)
+    assert built.returncode == 0, built.stderr
+    assert {"linret/schematics/gc3t.spice", "linret/schematics/pin_probe.spice",
+            "linret/tech/sg13g2_hv.yaml"} <= set(files_under(ship / "lib"))
+    env = dict(os.environ, PYTHONPATH=str(ship / "lib"))
+    run = subprocess.run([sys.executable, "-c", "import sys, linret.cli; print(linret.cli.__file__); "
+                          f"sys.exit(linret.cli.main({CLIENT!r}))"],
+                         cwd=work, env=env, capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    assert run.stdout.splitlines()[0].startswith(str(ship / "lib"))
+    assert files_under(work) == VIEWS

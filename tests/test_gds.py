@@ -1,15 +1,16 @@
-"""GDS writer: layer pairs, polygon splitting, read-back against the manifest, atomic writes."""
+"""GDS writer: layer pairs, labels, the 5 nm grid, polygon splitting, read-back, views written together."""
 import copy
+import os
+from pathlib import Path
 
 import gdstk
 import pytest
 import yaml
 
-import linret.grid
 from linret import gds
 from linret.cell import Canvas
 from linret.gds import GdsError, read_back, split_polygon
-from linret.grid import Grid
+from linret.grid import TECH_DIR, Grid
 
 
 def comb(vertices, step=1, height=3):
@@ -45,8 +46,7 @@ def test_union_of_unequal_extents_is_order_free():
 def _child():
     c = Canvas("child")
     c.rect("Metal1", 10, 20, 100, 300)
-    c.pin("A", "Metal2", 0, 0, 100, 100)
-    return c.finish(100, 300, ["A"])
+    return c.finish(100, 300, [])
 
 
 CHILD = _child()
@@ -54,20 +54,26 @@ CHILD = _child()
 
 @pytest.fixture
 def written(grid, tmp_path):
-    """A small two-level library written to tmp_path: (path, manifest)."""
+    """A small two-level library written to tmp_path/gds: (path, manifest)."""
     top = Canvas("top")
     top.rect("Metal1", 0, 0, 200, 200)
-    top.place(CHILD, 1000, 1000)
-    manifest = gds.write(top.finish(2000, 2000, []), grid, tmp_path)
-    return tmp_path / "top.gds", manifest
+    top.place(CHILD, grid.placement, grid.index(1000, 1000))
+    manifest = gds.write_views(top.finish(2000, 2000, []), grid, tmp_path)
+    return tmp_path / "gds" / "top.gds", manifest
 
 
 def test_good_write_reads_back_and_leaves_no_temporary_file(written, tmp_path):
     path, manifest = written
     read_back(path, manifest)
-    assert sorted(p.name for p in tmp_path.iterdir()) == ["top.gds", "top.manifest.json"]
-    assert manifest["backend"].startswith("laygo2 ")
+    assert sorted(p.name for p in (tmp_path / "gds").iterdir()) == ["top.gds", "top.manifest.json"]
+    assert manifest["backend"]["writer"].startswith("gdstk ")
     assert manifest["cells"]["top"]["references"] == 1
+
+
+def test_manifest_names_the_backend_of_each_part(written):
+    backend = written[1]["backend"]
+    assert sorted(backend) == ["grids", "placement", "routing", "template insides", "writer"]
+    assert backend["grids"].startswith("laygo2 0.6.9") and "RoutingGrid" in backend["grids"]
 
 
 def test_missing_file_fails_read_back(written, tmp_path):
@@ -114,13 +120,123 @@ def test_manifest_difference_fails_read_back(written, change, shown):
         read_back(path, wrong)
 
 
-def test_failed_write_leaves_no_file(grid, tmp_path, monkeypatch):
+# Views written together (design review RL6): a failure anywhere leaves none of them.
+
+def _with_schematic(name="pair"):
+    c = Canvas(name)
+    c.rect("Metal1", 0, 0, 200, 200)
+    return c.finish(200, 200, ["A"], schematic=f".subckt {name} A\n.ends {name}\n")
+
+
+def _written_files(folder):
+    return sorted(str(p.relative_to(folder)) for p in folder.rglob("*") if p.is_file())
+
+
+def test_views_are_written_together(grid, tmp_path):
+    gds.write_views(_with_schematic(), grid, tmp_path)
+    assert _written_files(tmp_path) == ["gds/pair.gds", "gds/pair.manifest.json", "spice/pair.spice"]
+
+
+def test_failed_read_back_leaves_no_view(grid, tmp_path, monkeypatch):
     def refuse(path, manifest):
         raise GdsError(f"{path}: refused by the test")
     monkeypatch.setattr(gds, "read_back", refuse)
     with pytest.raises(GdsError, match="refused"):
-        gds.write(CHILD, grid, tmp_path)
-    assert list(tmp_path.iterdir()) == []
+        gds.write_views(_with_schematic(), grid, tmp_path)
+    assert _written_files(tmp_path) == []
+
+
+def test_failed_schematic_write_leaves_no_view(grid, tmp_path, monkeypatch):
+    real = Path.write_text
+
+    def refuse_spice(self, *args, **kwargs):
+        if ".spice" in self.name:
+            raise OSError(f"{self}: refused by the test")
+        return real(self, *args, **kwargs)
+    monkeypatch.setattr(Path, "write_text", refuse_spice)
+    with pytest.raises(OSError, match="refused"):
+        gds.write_views(_with_schematic(), grid, tmp_path)
+    assert _written_files(tmp_path) == []
+
+
+@pytest.mark.parametrize("failing", [1, 2, 3])
+def test_failed_rename_leaves_none_of_the_three(grid, tmp_path, monkeypatch, failing):
+    gds.write_views(_with_schematic(), grid, tmp_path)     # an earlier build of the same cell
+    real, calls = os.replace, []
+
+    def replace(src, dst):
+        calls.append(dst)
+        if len(calls) == failing:
+            raise OSError(f"{dst}: refused by the test")
+        real(src, dst)
+    monkeypatch.setattr(gds.os, "replace", replace)
+    with pytest.raises(OSError, match="refused"):
+        gds.write_views(_with_schematic(), grid, tmp_path)
+    assert _written_files(tmp_path) == []
+
+
+def test_failed_build_keeps_the_earlier_pair_whole(grid, tmp_path):
+    gds.write_views(_with_schematic(), grid, tmp_path)
+    before = {p: (tmp_path / p).read_bytes() for p in _written_files(tmp_path)}
+    broken = Canvas("pair")
+    broken.rect("Metal1", 0, 0, 452, 200)
+    with pytest.raises(GdsError, match="452"):
+        gds.write_views(broken.finish(452, 200, ["A"], schematic=".subckt pair A\n.ends pair\n"), grid, tmp_path)
+    assert {p: (tmp_path / p).read_bytes() for p in _written_files(tmp_path)} == before
+
+
+# Every coordinate on the manufacturing grid, labels included (RL2).
+
+def _one_label(x, y, purpose="text", layer="Metal1"):
+    c = Canvas("labelled")
+    c.rect("Metal1", 0, 0, 1000, 1000)
+    c.label("A", layer, x, y, purpose=purpose)
+    return c.finish(1000, 1000, [])
+
+
+def test_good_label_passes_on_the_text_pair(grid, tmp_path):
+    gds.write_views(_one_label(500, 500), grid, tmp_path)
+    label, = gdstk.read_gds(str(tmp_path / "gds" / "labelled.gds")).cells[0].labels
+    assert (label.text, label.layer, label.texttype) == ("A", 8, 25)
+    assert tuple(round(v * 1000) for v in label.origin) == (500, 500)
+
+
+@pytest.mark.parametrize("x, y", [(502, 500), (500, 498)])
+def test_label_2nm_off_the_grid_fails_naming_cell_and_label(grid, tmp_path, x, y):
+    with pytest.raises(GdsError, match=r"cell labelled: label A has coordinate \d+ nm, off the 5 nm grid"):
+        gds.write_views(_one_label(x, y), grid, tmp_path)
+    assert _written_files(tmp_path) == []
+
+
+@pytest.mark.parametrize("purpose, shown", [("drawing", r"Metal1/drawing \(8/0\)"), ("pin", r"Metal1/pin \(8/2\)"),
+                                            ("noqrc", r"Metal1/noqrc \(8/28\)")])
+def test_label_off_the_text_pair_fails_naming_cell_and_label(grid, tmp_path, purpose, shown):
+    with pytest.raises(GdsError, match=f"cell labelled: label A is on {shown}; labels go on the text pair"):
+        gds.write_views(_one_label(500, 500, purpose), grid, tmp_path)
+    assert _written_files(tmp_path) == []
+
+
+def test_label_on_a_layer_without_text_pair_fails(grid):
+    with pytest.raises(GdsError, match="cell labelled: label A is on Activ, which has no text pair"):
+        gds.build_library(_one_label(500, 500, layer="Activ"), grid)
+
+
+def test_box_off_the_grid_fails_naming_cell_and_shape(grid):
+    c = Canvas("offgrid")
+    c.rect("Metal1", 0, 0, 452, 100)
+    shape = next(iter(c.design.elements))
+    with pytest.raises(GdsError, match=f"cell offgrid: shape {shape} has coordinate 452 nm, off the 5 nm grid"):
+        gds.build_library(c.finish(455, 100, []), grid)
+
+
+def test_reference_off_the_grid_fails(grid):
+    c = Canvas("offref")
+    inst = CHILD.template().generate(name="I0")
+    c.design.place(inst, grid.placement, [0, 0])
+    inst.xy = [1002, 0]          # moved past the placement grid, as no linret call does
+    c._adopt(CHILD)
+    with pytest.raises(GdsError, match="cell offref: reference I0 to child has coordinate 1002 nm"):
+        gds.build_library(c.finish(2000, 300, []), grid)
 
 
 def test_unnamed_pair_stops_build_naming_cell_and_shape(grid):
@@ -139,7 +255,7 @@ def test_unnamed_polygon_pair_stops_build(grid):
 
 
 def test_gds_layer_0_stops_build():
-    data = yaml.safe_load((linret.grid.TECH_DIR / "sg13g2_hv.yaml").read_text())
+    data = yaml.safe_load((TECH_DIR / "sg13g2_hv.yaml").read_text())
     data["layers"]["Metal1"]["drawing"] = [0, 0]
     c = Canvas("zero")
     c.rect("Metal1", 0, 0, 100, 100)
@@ -154,12 +270,12 @@ def test_empty_cell_stops_build(grid):
 
 def test_two_different_cells_of_one_name_stop_build(grid):
     inner = Canvas("inner")
-    inner.place(CHILD, 0, 0)
+    inner.place(CHILD, grid.placement, [0, 0])
     other = Canvas("child")
     other.rect("Metal1", 0, 0, 500, 500)
     top = Canvas("top")
-    top.place(inner.finish(100, 300, []), 0, 0)
-    top.place(other.finish(500, 500, []), 1000, 0)
+    top.place(inner.finish(100, 300, []), grid.placement, [0, 0])
+    top.place(other.finish(500, 500, []), grid.placement, grid.index(1000, 0))
     with pytest.raises(GdsError, match="two different cells are named child"):
         gds.hierarchy(top.finish(2000, 500, []))
 
@@ -167,15 +283,16 @@ def test_two_different_cells_of_one_name_stop_build(grid):
 def test_polygon_of_8191_vertices_writes_and_reads_back(grid, tmp_path):
     c = Canvas("comb")
     c.polygon("Metal1", comb(8191, step=10, height=5))
-    manifest = gds.write(c.finish(81890, 50, []), grid, tmp_path)
+    manifest = gds.write_views(c.finish(81890, 50, []), grid, tmp_path)
     assert manifest["cells"]["comb"]["shapes"]["8/0"] >= 2
 
 
 @pytest.mark.parametrize("transform", ["R0", "MX", "MY", "R180"])
 def test_reflected_array_writes_and_reads_back(grid, tmp_path, transform):
     top = Canvas(f"top_{transform}")
-    inst = top.place(CHILD, 5000, 5000, transform=transform, columns=3, rows=2, pitch=(200, 400))
-    manifest = gds.write(top.finish(6000, 6000, []), grid, tmp_path)
+    inst = top.place(CHILD, grid.placement, grid.index(5000, 5000), transform=transform,
+                     shape=[3, 2], pitch=[200, 400])
+    manifest = gds.write_views(top.finish(6000, 6000, []), grid, tmp_path)
     (x0, y0), (x1, y1) = inst.bbox.tolist()   # laygo2's own footprint of the array
     ex0, ey0, ex1, ey1 = manifest["cells"][f"top_{transform}"]["extent_nm"]
     assert x0 <= ex0 and y0 <= ey0 and ex1 <= x1 and ey1 <= y1

@@ -14,9 +14,9 @@ def run(*args):
 
 
 def test_good_gds_gives_a_png(grid, tmp_path):
-    gds.write(pin_probe.build(grid), grid, tmp_path)
+    gds.write_views(pin_probe.build(grid), grid, tmp_path)
     out = tmp_path / "pin_probe.png"
-    result = run(tmp_path / "pin_probe.gds", out)
+    result = run(tmp_path / "gds" / "pin_probe.gds", out)
     assert result.returncode == 0, result.stderr
     assert out.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
 

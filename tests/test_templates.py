@@ -3,10 +3,11 @@ import pytest
 
 import yaml
 
+from linret.cell import box_of
 from linret.grid import TECH_DIR, Grid, TechError
 from linret.templates import check_mos, mos, stack, tap, via
 from linret.templates.mos import DeviceError
-from linret.templates.tap import clearance as tap_clearance, min_length as tap_min_length
+from linret.templates.tap import clearance as tap_clearance, min_length as tap_min_length, under_rail
 
 NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
 
@@ -53,13 +54,15 @@ def test_same_parameters_give_same_cell(grid):
     assert mos(grid, NMOS, "0.3", "0.45", nf=2) is one
     assert mos(grid, NMOS, 0.30, 0.50, nf=2) is not one
     assert stack(grid, NMOS, 1.0, [1.0, 0.45]) is stack(grid, NMOS, 1.0, (1.0, 0.45))
-    assert via(grid, "Via1") is via(grid, "Via1", ends="y")
+    assert via(grid, "Via1") is via(grid, "Via1")
+    assert via(grid, "Cont", "GatPoly", "x") is not via(grid, "Cont", "GatPoly", "y")
     assert tap(grid, "ptap", 1000) is tap(grid, "ptap", 1000)
 
 
 @pytest.mark.parametrize("name, bottom, ends, shown", [
-    ("Via9", None, "y", "Via9"),
-    ("Via1", None, "z", "'z'"),
+    ("Via9", None, None, "Via9"),
+    ("Via1", None, "y", "from the tech file"),   # a Via(n) takes its pads' ends from the tracks
+    ("Cont", "Activ", "z", "'z'"),
     ("Cont", None, "y", "None"),    # a contact must say whether it lands on Activ or GatPoly
 ])
 def test_bad_via_call_fails(grid, name, bottom, ends, shown):
@@ -97,3 +100,29 @@ def test_ptap_clearance_takes_either_rule_when_it_is_larger(act_b, psd_d, expect
     data["rules"]["Act.b"]["value"] = act_b
     data["rules"]["pSD.d"]["value"] = psd_d
     assert tap_clearance(Grid("t", data)) == expected
+
+
+def _boxes(cell):
+    return {e.layer[0]: box_of(e) for e in cell.design.elements.values()}
+
+
+def test_via1_is_centred_with_each_pad_long_along_its_track(grid):
+    # V1.a 0.19 um; Metal1 runs across (x): V1.c1 0.05 at the ends, V1.c 0.01 at the
+    # sides; Metal2 runs up (y): Mn.c1 0.05 at the ends, Mn.c 0.005 at the sides.
+    boxes = _boxes(via(grid, "Via1"))
+    assert boxes["Via1"] == (-95, -95, 95, 95)
+    assert boxes["Metal1"] == (-145, -105, 145, 105)
+    assert boxes["Metal2"] == (-100, -145, 100, 145)
+
+
+def test_contact_pad_takes_the_ends_the_caller_gives(grid):
+    across, up = _boxes(via(grid, "Cont", "GatPoly", "x")), _boxes(via(grid, "Cont", "GatPoly", "y"))
+    assert across["Cont"] == up["Cont"] == (-80, -80, 80, 80)
+    assert across["Metal1"] == (-130, -80, 130, 80) and up["Metal1"] == (-80, -130, 80, 130)
+    assert across["GatPoly"] == (-150, -150, 150, 150)
+
+
+def test_tap_under_rail_puts_the_rail_track_over_the_contacts(grid):
+    n, y_tap = under_rail(grid)
+    height = tap(grid, "ptap", 1000).params["height"]
+    assert grid.tracks["Metal1"].centre(n) == y_tap + height // 2

@@ -1,7 +1,8 @@
 """units.nm(): um in, integer nm out, on the kit's 5 nm manufacturing grid."""
 import pytest
 
-from linret.units import GridError, nm
+from linret import units
+from linret.units import GridError, canonical_um, nm
 
 
 @pytest.mark.parametrize("length, expected", [
@@ -28,3 +29,29 @@ def test_just_off_grid_fails_naming_value(length, shown):
 def test_garbled_input_fails_naming_value(length, shown):
     with pytest.raises(GridError, match=shown):
         nm(length)
+
+
+@pytest.mark.parametrize("value", [1, 1.0, "1.00", "1", 1.000])
+def test_one_value_has_one_text(value):
+    assert canonical_um(value) == "1"
+
+
+@pytest.mark.parametrize("value, text", [(0.45, "0.45"), ("0.450", "0.45"), (100, "100"), (0, "0"), (0.0, "0")])
+def test_shortest_text_keeps_the_value(value, text):
+    assert canonical_um(value) == text
+
+
+def test_manufacturing_grid_is_read_from_the_tech_file():
+    assert units.GRID_NM == 5
+
+
+@pytest.mark.parametrize("entry, shown", [
+    ({}, "missing manufacturing_grid_um"),
+    ({"manufacturing_grid_um": 0.0025}, "not a whole number of nm"),
+    ({"manufacturing_grid_um": "abc"}, "'abc'"),
+    ({"manufacturing_grid_um": 0}, "must be positive"),
+])
+def test_bad_manufacturing_grid_fails(monkeypatch, entry, shown):
+    monkeypatch.setattr(units, "read", lambda name: entry)
+    with pytest.raises(GridError, match=shown):
+        units._manufacturing_grid()
