@@ -4,25 +4,32 @@
 # Usage: bash flow/pin_study.sh [TREE]
 #   TREE  a linret tree to copy (default: a fresh clone of this repository)
 # Environment:
-#   PY    the Python that builds (default python3)
+#   PY    the Python that builds (default python3; a path must be absolute, as the runs
+#         are made in a copy of the tree)
 #   LOCK  a folder of locked sign-off files to copy into the tree (default: none; the
 #         tree's signoff/gcram.limits.toml is already the locked copy)
 #
-# For each Metal1 purpose of the tech file, the G label of pin_probe is moved to that
-# purpose, the cells are built and `signoff run signoff/gcram.toml --only lvs` judges them;
-# one row is printed per run. Then the tree as drawn (the inner drain label D on 8/25)
-# shows that the text label names D without making it a port, and a control without the
-# D label shows where the drain's name in the extracted netlist comes from.
-# Runs are in series in one temporary tree. A build or sign-off run that cannot run stops
-# the study with a non-zero exit: a crash is no result.
+# For each Metal1 purpose of the tech file, the cells are built as drawn, the G label of
+# pin_probe is moved to that purpose in the built GDS by flow/move_label.py (the GDS writer
+# refuses a label off its metal's text pair, so the source cannot carry it), and
+# `signoff run signoff/gcram.toml --only lvs` judges them; one row is printed per run.
+# Then the tree as drawn (the inner drain label D on the text pair) shows that the text
+# label names D without making it a port, and a control with the D label removed from the
+# GDS shows where the drain's name in the extracted netlist comes from.
+# Runs are in series in one temporary tree. A build, label move or sign-off run that cannot
+# run stops the study with a non-zero exit: a crash is no result.
 set -euo pipefail
 
 PY=${PY:-python3}
 repo=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 LOCK=${LOCK:-}
 CELL_FILE=linret/cells/pin_probe.py
+MOVE=flow/move_label.py
 TECH_FILE=linret/tech/sg13g2_hv.yaml
+GDS=build/gds/pin_probe.gds
 LOGS=build/signoff/gcram/cells/pin_probe
+# The labels pin_probe draws: the ports G S VSS and the inner drain D, sorted by text.
+DRAWN="D G S VSS"
 
 die() { echo "pin_study: $*" >&2; exit 1; }
 
@@ -40,41 +47,55 @@ else
 fi
 command -v signoff > /dev/null || die "signoff is not on the PATH"
 cd "$tree"
+[[ -f $MOVE ]] || die "the tree has no $MOVE"
 if [[ -d $LOCK ]]; then
     rsync -rl --exclude pending "$LOCK"/ .
     lock="locked files copied"
 else
     lock="no lock found; the tree's own limits stand"
 fi
-cp "$CELL_FILE" "$work/pin_probe.py.drawn"
 echo "pin_study: $origin; $lock"
 
-# The G label line as drawn; every run rewrites this line alone.
-G_LINE='c.label("G", "Metal1", gate[0] + inset, gate[1] + inset)'
-D_LINE='c.label("D", "Metal1", drain[0] + inset, drain[1] + inset)'
-grep -qF "$G_LINE" "$CELL_FILE" || die "the G label line is not in $CELL_FILE"
-grep -qF "$D_LINE" "$CELL_FILE" || die "the D label line is not in $CELL_FILE"
-
-set_g_purpose() {
-    cp "$work/pin_probe.py.drawn" "$CELL_FILE"
-    "$PY" - "$CELL_FILE" "$G_LINE" "$1" <<'EOF'
-import sys
-path, line, purpose = sys.argv[1:]
-text = open(path).read()
-assert text.count(line) == 1, "the G label line is not unique"
-open(path, "w").write(text.replace(line, line[:-1] + f', purpose="{purpose}")'))
+"$PY" - "$TECH_FILE" <<'EOF' > "$work/purposes" || true
+import sys, yaml
+for purpose, (layer, datatype) in yaml.safe_load(open(sys.argv[1]))["layers"]["Metal1"].items():
+    print(purpose, f"{layer}/{datatype}")
 EOF
-    [[ $(diff "$work/pin_probe.py.drawn" "$CELL_FILE" | grep -c '^[<>]') == 2 ]] \
-        || die "rewriting the G label changed more than its line"
+[[ -s $work/purposes ]] || die "no Metal1 purposes read from $TECH_FILE"
+text_pair=$(awk '$1 == "text" { print $2 }' "$work/purposes")
+[[ -n $text_pair ]] || die "Metal1 has no text purpose in $TECH_FILE"
+
+# The top cell's labels of pin_probe, one a line: TEXT LAYER/TEXTTYPE X Y (um), sorted.
+labels_of() {
+    "$PY" - "$GDS" <<'EOF'
+import sys
+import gdstk
+top, = gdstk.read_gds(sys.argv[1]).top_level()
+for l in sorted(top.labels, key=lambda l: (l.text, tuple(l.origin))):
+    print(l.text, f"{l.layer}/{l.texttype}", f"{l.origin[0]:.3f}", f"{l.origin[1]:.3f}")
+EOF
 }
 
-drop_d_label() {
-    cp "$work/pin_probe.py.drawn" "$CELL_FILE"
-    grep -vF "$D_LINE" "$work/pin_probe.py.drawn" > "$CELL_FILE"
-}
-
+# Builds the tree as drawn; pin_probe must carry the labels D G S VSS, each once on the text pair.
 build() {
     "$PY" -m linret build > "$work/build.log" 2>&1 || { cat "$work/build.log" >&2; die "build failed ($1)"; }
+    labels_of > "$work/labels.drawn" || die "the labels of $GDS cannot be read ($1)"
+    local want got
+    want=$(for t in $DRAWN; do printf '%s %s ' "$t" "$text_pair"; done)
+    got=$(awk '{ printf "%s %s ", $1, $2 }' "$work/labels.drawn")
+    [[ $got == "$want" ]] || { cat "$work/labels.drawn" >&2; die "pin_probe as built does not carry the labels $DRAWN, each once on $text_pair"; }
+}
+
+# Moves LABEL of the built pin_probe to a pair, or removes it (--remove); nothing else may change.
+move() {
+    "$PY" "$MOVE" "$GDS" "$1" "$2" > "$work/move.log" 2>&1 || { cat "$work/move.log" >&2; die "moving the $1 label failed"; }
+    if [[ $2 == --remove ]]; then
+        awk -v t="$1" '$1 != t' "$work/labels.drawn" > "$work/labels.want"
+    else
+        awk -v t="$1" -v p="$2" '$1 == t { $2 = p } { print }' "$work/labels.drawn" > "$work/labels.want"
+    fi
+    labels_of > "$work/labels.moved" || die "the labels of $GDS cannot be read after the move"
+    cmp -s "$work/labels.want" "$work/labels.moved" || die "moving the $1 label changed more than its layer/texttype"
 }
 
 # Runs LVS and prints: verdict | a device terminal's node in Magic's netlist | evidence line.
@@ -82,7 +103,7 @@ build() {
 # signoff renames labels to labelNx in its flat copy, so the label is found there by position.
 lvs() {
     local rc=0
-    signoff run signoff/gcram.toml --only lvs > "$work/lvs.log" 2>&1 || rc=$?
+    signoff run signoff/gcram.toml --only lvs < /dev/null > "$work/lvs.log" 2>&1 || rc=$?
     if [[ $rc -ne 0 && $rc -ne 1 ]]; then
         cat "$work/lvs.log" >&2; die "signoff exited $rc"
     fi
@@ -114,23 +135,17 @@ if label:
     if moving and item["status"] == "pass":
         evidence = moving[0]
 else:
-    named = f"{node} (no label drawn)"
+    named = f"{node} (no label)"
 print(f"{item['status'].upper()} | {named} | {evidence}")
 EOF
 }
 
 echo
-echo "G label on each Metal1 purpose (ports G S VSS; pin shapes unchanged)"
+echo "G label on each Metal1 purpose, moved in the built GDS (ports G S VSS; pin shapes unchanged)"
 echo "purpose | GDS pair | LVS pin_probe | gate node in Magic's netlist | line"
-"$PY" - "$TECH_FILE" <<'EOF' > "$work/purposes" || true
-import sys, yaml
-for purpose, (layer, datatype) in yaml.safe_load(open(sys.argv[1]))["layers"]["Metal1"].items():
-    print(purpose, f"{layer}/{datatype}")
-EOF
-[[ -s $work/purposes ]] || die "no Metal1 purposes read from $TECH_FILE"
 while read -r purpose pair; do
-    set_g_purpose "$purpose"
     build "G on $purpose"
+    move G "$pair"
     row=$(lvs gate G)  # an assignment, so that a failed run stops the study
     echo "$purpose | $pair | $row"
 done < "$work/purposes"
@@ -138,19 +153,18 @@ done < "$work/purposes"
 echo
 echo "Inner drain label D (text only, no pin shape)"
 echo "case | GDS pair | LVS pin_probe | drain node in Magic's netlist | line"
-cp "$work/pin_probe.py.drawn" "$CELL_FILE"
 build "as drawn"
 row=$(lvs drain D)
-echo "D as drawn | 8/25 | $row"
+echo "D as drawn | $text_pair | $row"
 [[ $row == *"3 ports match"* ]] || die "the tree as drawn does not match with 3 ports"
-signoff extract signoff/gcram.toml pin_probe > "$work/extract.log" 2>&1 \
+signoff extract signoff/gcram.toml pin_probe < /dev/null > "$work/extract.log" 2>&1 \
     || { cat "$work/extract.log" >&2; die "signoff extract failed"; }
 echo "extracted netlist (as drawn): $(grep -m1 '^\.subckt' build/extracted/pin_probe.spice) / $(grep -m1 '^X0 ' build/extracted/pin_probe.spice)"
 
-drop_d_label
 build "no D label"
+move D --remove
 row=$(lvs drain)
-echo "control, no D label | - | $row"
-signoff extract signoff/gcram.toml pin_probe > "$work/extract.log" 2>&1 \
+echo "control, D label removed | - | $row"
+signoff extract signoff/gcram.toml pin_probe < /dev/null > "$work/extract.log" 2>&1 \
     || { cat "$work/extract.log" >&2; die "signoff extract failed (no D label)"; }
 echo "extracted netlist (no D label): $(grep -m1 '^\.subckt' build/extracted/pin_probe.spice) / $(grep -m1 '^X0 ' build/extracted/pin_probe.spice)"

@@ -30,7 +30,8 @@ BACKEND = {
     "grids": f"{LAYGO2} (laygo2.object.grid: PlacementGrid, RoutingGrid)",
     "placement": f"{LAYGO2} (Design.place on the placement grid)",
     "routing": f"{LAYGO2} (Design.route, Design.via, RoutingGrid.pin on the routing grids)",
-    "template insides": f"linret, drawn from rule values as {LAYGO2} Rect and Text",
+    "shapes from rule values": f"linret Canvas.rect and Canvas.label (template insides, in-cell straps), "
+                               f"as {LAYGO2} Rect and Text",
     "writer": f"gdstk {gdstk.__version__}",
 }
 BACKEND_SHORT = f"{LAYGO2}, gdstk {gdstk.__version__}"

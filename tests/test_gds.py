@@ -72,7 +72,7 @@ def test_good_write_reads_back_and_leaves_no_temporary_file(written, tmp_path):
 
 def test_manifest_names_the_backend_of_each_part(written):
     backend = written[1]["backend"]
-    assert sorted(backend) == ["grids", "placement", "routing", "template insides", "writer"]
+    assert sorted(backend) == ["grids", "placement", "routing", "shapes from rule values", "writer"]
     assert backend["grids"].startswith("laygo2 0.6.9") and "RoutingGrid" in backend["grids"]
 
 

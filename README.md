@@ -8,8 +8,15 @@ parameter record as its layout, never from the layout.
 
 ## Set up and run on a fresh machine
 
-    make          # makes .venv and builds every cell into build/gds and build/spice
-    make check    # tests, builds, and runs `signoff run signoff/gcram.toml` whole
+    make                        # makes .venv, installs linret into it, builds every cell
+    . .venv/bin/activate        # puts `linret` on the PATH
+    linret cell gc3t --wl 0.45 --cs-extra 0
+    make check                  # tests, builds, and runs `signoff run signoff/gcram.toml` whole
+
+`make` installs the pinned packages of pyproject.toml and linret itself into
+.venv, linret as a development install of this tree, so `linret` runs this
+tree's code from any folder and writes into ./build there (`--out` elsewhere).
+Without activating, call `.venv/bin/linret`.
 
 ## Tools the project needs
 
@@ -28,18 +35,23 @@ signoff/pending with its reason; that list is printed by CI.
 
 | cell | what it is | built by |
 |---|---|---|
-| gc3t | gain-cell bitcell: MW write, MS storage, MR read, own ptap | `linret cell gc3t [--wl UM] [--cs-extra FF]` |
+| gc3t | gain-cell bitcell: MW write, MS storage, MR read, own ptap; 5 x 13 track pitches (2.100 x 5.460 um) | `linret cell gc3t [--wl UM] [--cs-extra FF]` |
 | gc3t_wl0p45 | gc3t with a 0.45 um write device (the client's short-L cell) | `linret cell gc3t --wl 0.45` |
 | pin_probe | one device; proves the Metal1 pin pair and a text-only inner label by LVS | `linret cell pin_probe` |
 
 `linret build` builds all of them (it is what `make` runs). Bad input stops
-with one line naming it, and nothing half-written is left under build/.
+with one line naming it, and nothing half-written is left under build/: a
+cell's GDS, manifest and schematic are renamed into place together. The
+manifest names the backend of each part (laygo2 grids, placement and routing;
+gdstk writer). Cells are placed on laygo2 grids and wired on routing tracks:
+see docs/grids.md. `--cs-extra` other than 0 is not built yet (pending).
 
 ## Layout
 
-    linret/         units, tech/ (sg13g2_hv.yaml), grid, templates/, cells/, gds writer, cli
-    schematics/     SPICE subcircuit templates, one per cell
+    linret/         units, tech/ (sg13g2_hv.yaml), grid, cell, templates/, cells/,
+                    schematics/ (SPICE templates, package data), gds writer, cli
     signoff/        gcram.toml, gcram.limits.toml (the locked specification), pending
-    tests/          pytest; tests/cases (own inputs), tests/faults (planted bugs)
-    flow/           KLayout Python and scripts used by make and the studies
-    docs/           studies, the review table, CI timing, layout pictures
+    tests/          pytest; tests/faults (planted bugs: patches and build steps)
+    benches/        ngspice decks (the second review's runs)
+    flow/           scripts used by make and the studies (png, pin study, review runs, grid table)
+    docs/           grids, studies, the review tables, CI timing, layout pictures
