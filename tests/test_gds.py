@@ -221,11 +221,15 @@ def test_label_on_a_layer_without_text_pair_fails(grid):
         gds.build_library(_one_label(500, 500, layer="Activ"), grid)
 
 
-def test_box_off_the_grid_fails_naming_cell_and_shape(grid):
-    c = Canvas("offgrid")
-    c.rect("Metal1", 0, 0, 452, 100)
+@pytest.mark.parametrize("layer, right, shown", [
+    ("Metal1", 452, "has coordinate 452 nm, off the 5 nm grid"),
+    ("Metal9", 450, "is on Metal9/drawing"),
+])
+def test_bad_box_stops_build_naming_cell_and_shape(grid, layer, right, shown):
+    c = Canvas("stray")
+    c.rect(layer, 0, 0, right, 100)
     shape = next(iter(c.design.elements))
-    with pytest.raises(GdsError, match=f"cell offgrid: shape {shape} has coordinate 452 nm, off the 5 nm grid"):
+    with pytest.raises(GdsError, match=f"cell stray: shape {shape} {shown}"):
         gds.build_library(c.finish(455, 100, []), grid)
 
 
@@ -237,14 +241,6 @@ def test_reference_off_the_grid_fails(grid):
     c._adopt(CHILD)
     with pytest.raises(GdsError, match="cell offref: reference I0 to child has coordinate 1002 nm"):
         gds.build_library(c.finish(2000, 300, []), grid)
-
-
-def test_unnamed_pair_stops_build_naming_cell_and_shape(grid):
-    c = Canvas("stray")
-    c.rect("Metal9", 0, 0, 100, 100)
-    shape = next(iter(c.design.elements))
-    with pytest.raises(GdsError, match=f"cell stray: shape {shape} is on Metal9/drawing"):
-        gds.build_library(c.finish(100, 100, []), grid)
 
 
 def test_unnamed_polygon_pair_stops_build(grid):
