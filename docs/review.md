@@ -23,12 +23,12 @@ row names the part and the issue that builds it, and signoff/pending carries it.
 
 | id | finding | fix | shown by |
 |---|---|---|---|
-| RL1 | routing grids loaded but drawn on by nothing; gc3t's bit lines and pitch on no track | laygo2 PlacementGrid and RoutingGrid objects (m1m2, m2m3, m3m4, via templates at the crossings) from the tech file; templates placed by grid index, ports and wires by track index; gc3t 5 x 13 pitches (2100 x 5460 nm), WBL and RBL on Metal2 tracks 1 and 3, VSS and the word-line pins on Metal1 tracks | tests test_grid (the grids are laygo2 objects, via at the crossings), test_canvas (place, route, via, pin by index), test_cells::test_gc3t_bit_lines_rail_and_word_lines_on_tracks (reads the written GDS of gc3t and gc3t_wl0p45); `python flow/grid_table.py gc3t` (page "Grids"); `signoff run signoff/gcram.toml`: drc, lvs, pex pass on all three cells, bitcell_area 11.466 um2 |
+| RL1 | routing grids loaded but drawn on by nothing; gc3t's bit lines and pitch on no track | laygo2 PlacementGrid and RoutingGrid objects (m1m2, m2m3, m3m4, via templates at the crossings) from the tech file; templates placed by grid index, ports and wires by track index; gc3t 5 x 13 pitches (2100 x 5460 nm), WBL and RBL on Metal2 tracks 1 and 3, VSS and the word-line pins on Metal1 tracks | tests test_grid (the grids are laygo2 objects, via at the crossings), test_canvas (place, route, via, pin by index), test_cells::test_gc3t_bit_lines_rail_and_word_lines_on_tracks (reads the written GDS of gc3t and gc3t_wl0p45); `python flow/grid_table.py gc3t` (page "Grids"); `signoff run signoff/gcram.toml` in `bash .ci/run` on a fresh clone of 9e784ba: drc, lvs, pex pass on all three cells, bitcell_area 11.466 um2 |
 | RL2 | labels escaped the grid and texttype checks | the writer checks every coordinate it writes, labels and references included, and each label's pair against its metal's text pair, naming cell and label | test_gds: a label 2 nm off the grid in x and in y fails, a label on 8/0, 8/2 or 8/28 fails, a label on a layer with no text pair fails, a good label reads back on 8/25; a box and a reference off the grid fail |
-| RL3 | pin_probe and gc3t drew pins by different paths | both draw every port with `Canvas.pin` (wire, pin box, label at the box's centre) | test_cells::test_pin_probe_ports_on_tracks; `signoff run`: lvs passes on pin_probe with 3 ports, and the fault pin_wrong_texttype is caught by lvs:pin_probe |
+| RL3 | pin_probe and gc3t drew pins by different paths | both draw every port with `Canvas.pin` (wire, pin box, label at the box's centre) | test_cells::test_pin_probe_ports_on_tracks; the same run at 9e784ba: lvs passes on pin_probe with 3 ports, and the fault pin_wrong_texttype is caught by lvs:pin_probe |
 | RL4 | DR10's guard was absent | a test of the record's default write L | test_cells::test_gc3t_default_write_length_is_dr10s (0.90 um, a multiple of 10 nm); it fails with a default of 0.455 um |
-| RL5 | `linret` not on the path after `make`; an installed copy could not find its schematics | `make` installs linret into .venv (setuptools develop); the README's set-up activates it; schematic templates moved into the package (linret/schematics) and ship as package data | test_cli::test_installed_linret_runs_the_clients_command_outside_the_repository (`linret cell gc3t --wl 0.45 --cs-extra 0` as typed, from a temporary folder); test_cli::test_package_as_shipped_carries_its_templates_and_tech_file (setuptools build_py, run from outside the tree); `signoff run`: faults 2 of 2, each built in signoff's patched copy |
+| RL5 | `linret` not on the path after `make`; an installed copy could not find its schematics | `make` installs linret into .venv (setuptools develop); the README's set-up activates it; schematic templates moved into the package (linret/schematics) and ship as package data | test_cli::test_installed_linret_runs_the_clients_command_outside_the_repository (`linret cell gc3t --wl 0.45 --cs-extra 0` as typed, from a temporary folder); test_cli::test_package_as_shipped_carries_its_templates_and_tech_file (setuptools build_py, run from outside the tree); the same run at 9e784ba: faults 2 of 2, each built in signoff's patched copy |
 | RL6 | layout and schematic not written as a pair | `gds.write_views` writes GDS, manifest and schematic to temporary names, reads the GDS back, then renames the three; a failure among the renames removes all three | test_gds: a failed read-back, a failed schematic write and a failed first, second or third rename each leave none of the views; a failed build leaves an earlier pair whole |
-| RL7 | two document folders, dead code, values given twice | one folder (docs/); units.um, Grid.named and Grid.document removed; the 5 nm grid read once from the tech file; the via enclosures given once, by rule name; the same-name check only in the writer; one name for `l_write=1` and `1.0`; the off_grid patch brings its own import of nm | test_units (grid from the tech file, one text per value), test_grid::test_one_source_for_the_via_enclosures, test_gds::test_two_different_cells_of_one_name_stop_build, test_cells::test_gc3t_one_value_gives_one_name; `signoff run`: the fault off_grid is caught |
+| RL7 | two document folders, dead code, values given twice | one folder (docs/); units.um, Grid.named and Grid.document removed; the 5 nm grid read once from the tech file; the via enclosures given once, by rule name; the same-name check only in the writer; one name for `l_write=1` and `1.0`; the off_grid patch brings its own import of nm | test_units (grid from the tech file, one text per value), test_grid::test_one_source_for_the_via_enclosures, test_gds::test_two_different_cells_of_one_name_stop_build, test_cells::test_gc3t_one_value_gives_one_name; the same run at 9e784ba: the fault off_grid is caught |
 | RL8 | the second review's figures named no commit or tool version; its decks carried a hand-copied gc3t | the decks include the schematic that linret fills from the gc3t record; `bash flow/review_runs.sh RUNDIR` runs them and records commit, ngspice and kit versions | the second review ("Second review of the plan", the runs table): runs at f9cf9db |
 

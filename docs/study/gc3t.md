@@ -35,16 +35,15 @@ and wired".
 
 ## Area before and after the cell went on tracks
 
-| cell | before, at 298f0fe | after, at 9e3776f | change | limit (bitcell_area) |
+| cell | before, at 298f0fe | after, at 9e784ba | change | limit (bitcell_area) |
 |---|---|---|---|---|
 | gc3t | 2.090 x 5.220 um = 10.910 um2 | 2.100 x 5.460 um = 11.466 um2 | +0.556 um2 (+5.1 %) | < 15 um2: met |
 | gc3t_wl0p45 | 2.090 x 4.770 um = 9.969 um2 | 2.100 x 5.040 um = 10.584 um2 | +0.615 um2 (+6.2 %) | (not a row) |
 
 Runs: `python -m linret build --out DIR` in a checkout of each commit (the
 printed line of each cell). signoff's figure `gc3t.area_um2` is 11.466 in
-`signoff run signoff/gcram.toml` at 9e3776f with the uncommitted changes of
-the same issue (gds.py manifest keys, the fault configuration; no cell
-drawing changed).
+`bash .ci/run` (which runs `signoff run signoff/gcram.toml` whole) in a fresh
+clone of 9e784ba.
 
 The width grows 10 nm to five Metal2 pitches (2100 nm). The height grows to a
 whole number of 420 nm pitches: Metal1 and Metal3 share the pitch, so the
@@ -54,10 +53,10 @@ high, the `--wl 0.45` cell 12.
 
 ## Sign-off of the cell
 
-`signoff run signoff/gcram.toml` at 9e3776f with the same uncommitted changes
-(8 cores, 9.8 s wall): drc, lvs and pex pass on gc3t, gc3t_wl0p45 and
-pin_probe; faults 2 of 2 (off_grid, pin_wrong_texttype); bitcell_area met at
-11.466 um2. The verdict is SIGNOFF OPEN: the specification rows that need the
+`bash .ci/run` in a fresh clone of 9e784ba, 8 cores (`signoff run
+signoff/gcram.toml` whole, 8 s wall): drc, lvs and pex pass on gc3t,
+gc3t_wl0p45 and pin_probe; faults 2 of 2 (off_grid, pin_wrong_texttype);
+bitcell_area met at 11.466 um2. The verdict is SIGNOFF OPEN: the specification rows that need the
 benches and the tile are on the pending list.
 
 ## Picture
@@ -65,5 +64,5 @@ benches and the tile are on the pending list.
 ![gc3t](../gc3t.png)
 
 Drawn by `make png` (flow/png.py on build/gds/gc3t.gds, KLayout 0.30.12 Python
-module) at 9e3776f: Metal2 bit lines (hatched, grey) on tracks 1 and 3, the VSS
+module) at 9e3776f with uncommitted changes that drew no cell: Metal2 bit lines (hatched, grey) on tracks 1 and 3, the VSS
 rail and the word-line pins (blue) on Metal1 tracks.
