@@ -257,7 +257,8 @@ def _temporary(path):
 def write_views(top, grid, out):
     """Write OUT/gds/TOP.gds, its manifest and OUT/spice/TOP.spice, all or none; return the manifest.
 
-    A cell without a schematic (a template or a test shape) writes the first two.
+    A cell without a schematic (a template or a test shape) writes the first two
+    and removes an earlier build's schematic of that name.
 
     The three go to temporary names first; the layout is read back against the
     manifest; then all three are renamed. A failure before the renames leaves
@@ -267,8 +268,9 @@ def write_views(top, grid, out):
     out = Path(out)
     gds_dir, spice_dir = out / "gds", out / "spice"
     final = [gds_dir / f"{top.name}.gds", gds_dir / f"{top.name}.manifest.json"]
+    spice = spice_dir / f"{top.name}.spice"
     if top.schematic:           # a layout-only cell (a template, a test shape) has none
-        final.append(spice_dir / f"{top.name}.spice")
+        final.append(spice)
     temps = [_temporary(p) for p in final]
     renaming = False
     try:
@@ -283,9 +285,11 @@ def write_views(top, grid, out):
         renaming = True
         for tmp, path in zip(temps, final):
             os.replace(tmp, path)
+        if not top.schematic:
+            spice.unlink(missing_ok=True)
     except BaseException:
         if renaming:
-            for path in final:
+            for path in final + [spice]:
                 path.unlink(missing_ok=True)
         raise
     finally:

@@ -60,5 +60,4 @@ def nm(um, grid=GRID_NM):
 
 def canonical_um(value):
     """A length or capacitance as its shortest decimal text: 1, 1.0 and '1.00' all give '1'."""
-    text = format(_decimal(value).normalize(), "f")
-    return text
+    return format(_decimal(value).normalize(), "f")

@@ -175,6 +175,14 @@ def test_failed_rename_leaves_none_of_the_three(grid, tmp_path, monkeypatch, fai
     assert _written_files(tmp_path) == []
 
 
+def test_layout_only_cell_removes_an_earlier_schematic_of_its_name(grid, tmp_path):
+    gds.write_views(_with_schematic(), grid, tmp_path)
+    layout_only = Canvas("pair")
+    layout_only.rect("Metal1", 0, 0, 300, 200)
+    gds.write_views(layout_only.finish(300, 200, []), grid, tmp_path)
+    assert _written_files(tmp_path) == ["gds/pair.gds", "gds/pair.manifest.json"]
+
+
 def test_failed_build_keeps_the_earlier_pair_whole(grid, tmp_path):
     gds.write_views(_with_schematic(), grid, tmp_path)
     before = {p: (tmp_path / p).read_bytes() for p in _written_files(tmp_path)}

@@ -22,7 +22,7 @@ straps and the poly word lines are drawn from rule values. Every Activ lies
 TGO.a inside the cell edge and every gate TGO.c, so the ThickGateOx that covers
 the whole cell is legal alone and merges in an array.
 """
-from dataclasses import asdict, dataclass, fields
+from dataclasses import dataclass, fields
 from math import lcm
 
 from ..cell import Canvas
@@ -143,8 +143,6 @@ def build(grid, params=Gc3tParams()):
     wwl_window = (max(ww0 + contact_on_gate, drain_top + m1_space + half_wire - y_mw_min),
                   ww1 - contact_on_gate)
     y_mw, n_wwl = m1.lift(y_mw_min, wwl_window)
-    if n_wwl * m1.pitch - (drain_top + m1_space + half_wire) < 0:
-        raise FitError("gc3t: the WWL pin would come within M1.b of the RBL strip")
     height = -(-(y_mw + mw.height + r("TGO.a")) // rise) * rise
 
     name = params.name()

@@ -9,43 +9,48 @@ from ..cell import Canvas
 from .mos import contact_row
 
 
+def height(grid):
+    """A tap's Activ height (nm): one contact row with its Activ enclosure above and below."""
+    return grid.rule("Cnt.a") + 2 * grid.rule("Cnt.c")
+
+
 @lru_cache(maxsize=None)
 def _tap(grid, kind, length):
     cnt, enc = grid.rule("Cnt.a"), grid.rule("Cnt.c")
-    height = cnt + 2 * enc
+    tap_height = height(grid)
     canvas = Canvas(f"{kind}_l{length}")
-    canvas.rect("Activ", 0, 0, length, height)
+    canvas.rect("Activ", 0, 0, length, tap_height)
     for x in contact_row(grid, length):
         canvas.rect("Cont", x, enc, x + cnt, enc + cnt)
-    canvas.rect("Metal1", 0, 0, length, height)
+    canvas.rect("Metal1", 0, 0, length, tap_height)
     if kind == "ptap":
         e = grid.rule("pSD.c1")
-        canvas.rect("pSD", -e, -e, length + e, height + e)
+        canvas.rect("pSD", -e, -e, length + e, tap_height + e)
     else:
         e = grid.rule("NW.e1")
-        canvas.rect("NWell", -e, -e, length + e, height + e)
-    cell = canvas.finish(length, height, ports=[])
-    cell.params = {"kind": kind, "length": length, "height": height}
+        canvas.rect("NWell", -e, -e, length + e, tap_height + e)
+    cell = canvas.finish(length, tap_height, ports=[])
+    cell.params = {"kind": kind, "length": length, "height": tap_height}
     return cell
 
 
 def min_length(grid, kind):
     """The shortest tap (nm) whose Activ meets Act.d and, for a ptap, whose pSD meets pSD.k."""
-    height = grid.rule("Cnt.a") + 2 * grid.rule("Cnt.c")
-    length = grid.length_for_area("Act.d", height)
+    tap_height = height(grid)
+    length = grid.length_for_area("Act.d", tap_height)
     if kind == "ptap":
         e = grid.rule("pSD.c1")
-        length = max(length, grid.length_for_area("pSD.k", height + 2 * e) - 2 * e)
+        length = max(length, grid.length_for_area("pSD.k", tap_height + 2 * e) - 2 * e)
     return length
 
 
 def under_rail(grid, metal="Metal1"):
     """The rail track of a cell's tap and the tap's origin y: the lowest track of
     `metal` that centres a tap TGO.a or more above the cell's bottom edge."""
-    height = grid.rule("Cnt.a") + 2 * grid.rule("Cnt.c")
+    half = height(grid) // 2
     tracks = grid.tracks[metal]
-    n = -(-(grid.rule("TGO.a") + height // 2) // tracks.pitch)
-    return n, tracks.centre(n) - height // 2
+    n = -(-(grid.rule("TGO.a") + half) // tracks.pitch)
+    return n, tracks.centre(n) - half
 
 
 def clearance(grid):
