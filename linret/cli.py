@@ -13,7 +13,7 @@ from .grid import Grid
 from .tech import TECH
 
 # Every cell of the library that `linret build` makes, with its parameter changes.
-LIBRARY = [("pin_probe", {}), ("gc3t", {}), ("gc3t", {"l_write": 0.45})]
+LIBRARY = [("pin_probe", {}), ("gc3t", {}), ("gc3t", {"l_write": 0.45}), ("gc3t", {"cs_extra": 3.0})]
 
 
 def number(text):

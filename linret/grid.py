@@ -71,6 +71,7 @@ class DeviceRange:
     l_max: int
     w_min: int
     w_max: int
+    cox_ff_um2: float   # gate oxide capacitance per area, typical corner
 
 
 class Grid:
@@ -87,7 +88,8 @@ class Grid:
             }
             self._rules = {rule: Decimal(str(entry["value"])) for rule, entry in data["rules"].items()}
             self.devices = {
-                dev: DeviceRange(dev, d["kind"], nm(d["l_min"]), nm(d["l_max"]), nm(d["w_min"]), nm(d["w_max"]))
+                dev: DeviceRange(dev, d["kind"], nm(d["l_min"]), nm(d["l_max"]), nm(d["w_min"]), nm(d["w_max"]),
+                            float(d["cox_ff_um2"]))
                 for dev, d in data["devices"].items()
             }
             self.tracks = {

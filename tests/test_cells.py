@@ -28,9 +28,33 @@ def test_gc3t_default_write_length_is_dr10s(grid):
     assert nm(l_write) % 10 == 0
 
 
-def test_gc3t_extra_storage_capacitance_is_not_built_yet(grid):
-    with pytest.raises(ValueError, match="not built yet"):
-        gc3t.build(grid, gc3t.Gc3tParams(cs_extra=2.0))
+@pytest.mark.parametrize("cs, l_cap_nm", [(5.0, 1080), (2.0925, 450), (10, 2155)])
+def test_gc3t_storage_capacitor_length_is_set_by_the_oxide_capacitance(grid, cs, l_cap_nm):
+    # Cox = 3.9 eps0 / 7.4256 nm = 4.650 fF/um2; at W = 1.0 um, 5 fF needs 1.0753 um, up to 1.080 on the grid.
+    assert gc3t.storage_cap_length(grid, gc3t.Gc3tParams(cs_extra=cs)) == l_cap_nm
+
+
+@pytest.mark.parametrize("cs, l_cap_nm", [(2.0925, 450), (3.0, 650), (3.72, 800)])
+def test_gc3t_storage_capacitor_fits_the_cell(grid, cs, l_cap_nm):
+    params = gc3t.Gc3tParams(cs_extra=cs)
+    assert gc3t.storage_cap_length(grid, params) == l_cap_nm
+    cell = gc3t.build(grid, params)
+    assert cell.area_um2 <= gc3t.AREA_MAX_UM2
+    assert f"XMC VSS SN VSS VSS sg13_hv_nmos w=1u l={l_cap_nm / 1000:g}u" in cell.schematic
+
+
+def test_gc3t_without_storage_capacitor_has_no_mc(grid):
+    assert "XMC" not in gc3t.build(grid).schematic
+
+
+@pytest.mark.parametrize("cs, says", [
+    (2.09, "the least is 2.0925 fF"),        # just under the shortest legal gate (0.45 um)
+    (3.73, "over the 15.0 um2"),             # one pitch more than the 3.72 fF cell: 15.876 um2
+    (-0.5, "0 or more"),
+])
+def test_gc3t_storage_capacitor_that_does_not_fit_fails(grid, cs, says):
+    with pytest.raises(ValueError, match=says):
+        gc3t.build(grid, gc3t.Gc3tParams(cs_extra=cs))
 
 
 def test_gc3t_name_says_changed_parameters():

@@ -30,7 +30,9 @@ def test_cell_gc3t_writes_layout_manifest_and_schematic(tmp_path, capsys):
     (["cell", "gc3t", "--wl", "0.445"], "0.445"),
     (["cell", "gc3t", "--wl", "0.452"], "0.452"),
     (["cell", "gc3t", "--wl", "abc"], "abc"),
-    (["cell", "gc3t", "--cs-extra", "2"], "not built yet"),
+    (["cell", "gc3t", "--cs-extra", "2"], "the least is 2.0925 fF"),
+    (["cell", "gc3t", "--cs-extra", "3.73"], "over the 15.0 um2"),
+    (["cell", "gc3t", "--cs-extra", "-1"], "0 or more"),
     (["cell", "pin_probe", "--wl", "0.9"], "pin_probe"),
 ])
 def test_bad_input_fails_in_one_line_writing_nothing(tmp_path, capsys, argv, shown):

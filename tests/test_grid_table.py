@@ -22,8 +22,8 @@ def test_gc3t_table_gives_its_ports_in_track_indices():
     result = run("gc3t")
     assert result.returncode == 0, result.stderr
     rows = result.stdout.splitlines()
-    assert rows[0] == "gc3t: 2100 x 5460 nm = 5 Metal2 pitches x 13 Metal1 pitches"
-    assert "| WBL | Metal2 | [1, 0] to [1, 13] | (320, 0, 520, 5460) |" in rows
+    assert rows[0] == "gc3t: 2100 x 6300 nm = 5 Metal2 pitches x 15 Metal1 pitches"
+    assert "| WBL | Metal2 | [1, 0] to [1, 15] | (320, 0, 520, 6300) |" in rows
     assert "| VSS | Metal1 | [0, 1] to [5, 1] | (0, 310, 2100, 530) |" in rows
 
 

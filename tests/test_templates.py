@@ -126,3 +126,15 @@ def test_tap_under_rail_puts_the_rail_track_over_the_contacts(grid):
     n, y_tap = under_rail(grid)
     height = tap(grid, "ptap", 1000).params["height"]
     assert grid.tracks["Metal1"].centre(n) == y_tap + height // 2
+
+
+def test_stack_with_an_inner_contact_row(grid):
+    s = stack(grid, NMOS, 1.0, [0.5, 1.0, 0.45], contacted=[True, True, False, True])
+    assert len(s.params["contacts"]) == 3 and len(s.params["gates"]) == 3
+    assert s is not stack(grid, NMOS, 1.0, [0.5, 1.0, 0.45])
+
+
+@pytest.mark.parametrize("contacted", [[True, False, True], [False, True, False, True], [True, True, False, False]])
+def test_stack_contacts_must_cover_both_ends_and_every_diffusion(grid, contacted):
+    with pytest.raises(ValueError, match="diffusions"):
+        stack(grid, NMOS, 1.0, [0.5, 1.0, 0.45], contacted=contacted)

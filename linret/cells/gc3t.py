@@ -13,6 +13,8 @@ whole number of track pitches each way (Metal2 across, Metal1 and Metal3 up):
             X, an uncontacted diffusion
             MS gate, its poly contact left of the strip
             VSS contacts, a Metal1 strap to the rail
+            (--cs-extra) MC gate on SN, joined to the MS gate left of the strip;
+            VSS contacts below it as well: a MOS capacitor SN to VSS
     bottom  ptap under the VSS rail, on a Metal1 track (LU.b holds for the cell alone)
 
 The bit lines run on Metal2 tracks from the bottom edge to the top edge; the
@@ -23,7 +25,8 @@ TGO.a inside the cell edge and every gate TGO.c, so the ThickGateOx that covers
 the whole cell is legal alone and merges in an array.
 """
 from dataclasses import dataclass, fields
-from math import lcm
+from decimal import Decimal
+from math import ceil, lcm
 
 from ..cell import Canvas
 from ..schematic import fill
@@ -35,6 +38,7 @@ from ..units import canonical_um
 DEVICE = "sg13_hv_nmos"
 PORTS = ["WBL", "WWL", "RBL", "RWL", "VSS"]
 ROUTING = "m1m2"
+AREA_MAX_UM2 = 15.0    # the specification's bitcell_area row; --cs-extra may not grow the cell past it
 
 
 class NotBuiltError(ValueError):
@@ -42,16 +46,22 @@ class NotBuiltError(ValueError):
 
 
 class FitError(ValueError):
-    """Sizes that leave no legal place for a wire on its track."""
+    """Sizes that leave no legal place for a wire on its track, or a cell past its area."""
 
 
 @dataclass(frozen=True)
 class Gc3tParams:
-    """Sizes in um; cs_extra in fF. Provisional until the sizing study."""
+    """Sizes in um; cs_extra in fF.
+
+    The defaults are the choice of the study "gc3t sizing at the worst corners":
+    write L 0.90 um (longer L leaks little less, and its halved twin escapes the
+    write_l_halved fault), storage L 1.50 um (worst-corner retention 1.77 times
+    the 1 ms goal, halved twin still under 200 us), no storage capacitor.
+    """
     w_write: float = 0.30
     l_write: float = 0.90    # a multiple of 10 nm, so that half of it is still on the grid
     w_storage: float = 1.00
-    l_storage: float = 1.00
+    l_storage: float = 1.50
     w_read: float = 1.00
     l_read: float = 0.45
     cs_extra: float = 0.0
@@ -68,10 +78,33 @@ class Gc3tParams:
         return "gc3t" + "".join(f"_{c}" for c in changed)
 
 
+def storage_cap_length(grid, params):
+    """Gate length (nm) of the storage capacitor MC for params.cs_extra fF, 0 for none.
+
+    MC is an sg13_hv_nmos of the storage width with its gate on SN and both
+    diffusions on VSS. cs_extra is its oxide capacitance, Cox W L at the typical
+    corner, with L rounded up to the 5 nm grid; the capacitance seen at SN falls
+    below that where SN is under the device's threshold (a stored 0).
+    """
+    cs = Decimal(canonical_um(params.cs_extra))
+    if cs < 0:
+        raise FitError(f"gc3t --cs-extra {canonical_um(params.cs_extra)}: the extra capacitance must be 0 or more fF")
+    if cs == 0:
+        return 0
+    dev = grid.device(DEVICE)
+    w_nm = Decimal(canonical_um(params.w_storage)) * 1000
+    per_nm = Decimal(str(dev.cox_ff_um2)) * w_nm / Decimal(10) ** 6      # fF per nm of gate length
+    exact_nm = cs / per_nm
+    if not dev.l_min <= exact_nm <= dev.l_max:
+        raise FitError(f"gc3t --cs-extra {canonical_um(params.cs_extra)}: a storage capacitor of that size needs "
+                       f"L = {float(exact_nm) / 1000:.4f} um at W = {canonical_um(params.w_storage)} um, outside "
+                       f"{DEVICE}'s {dev.l_min / 1000} to {dev.l_max / 1000} um; the least is "
+                       f"{float(per_nm * dev.l_min):g} fF")
+    return grid.snap_up(ceil(exact_nm))
+
+
 def build(grid, params=Gc3tParams()):
-    if canonical_um(params.cs_extra) != "0":
-        raise NotBuiltError(f"gc3t --cs-extra {params.cs_extra}: extra storage capacitance is not built yet "
-                            "(the sizing study issue adds it); use 0")
+    l_cap = storage_cap_length(grid, params)
     if canonical_um(params.w_read) != canonical_um(params.w_storage):
         raise NotBuiltError(f"gc3t: w_read {params.w_read} um differs from w_storage {params.w_storage} um; "
                             "MS and MR share one Activ strip of one width")
@@ -86,7 +119,11 @@ def build(grid, params=Gc3tParams()):
     rise = lcm(m1.pitch, grid.tracks["Metal3"].pitch)  # the height steps in whole Metal1 and Metal3 pitches
 
     mw = mos(grid, DEVICE, params.w_write, params.l_write)
-    ms_mr = stack(grid, DEVICE, params.w_storage, [params.l_storage, params.l_read])
+    if l_cap:
+        ms_mr = stack(grid, DEVICE, params.w_storage, [l_cap / 1000, params.l_storage, params.l_read],
+                      contacted=[True, True, False, True])
+    else:
+        ms_mr = stack(grid, DEVICE, params.w_storage, [params.l_storage, params.l_read])
     sn_cut = via(grid, "Cont", "GatPoly", ends="y")
     wl_cut = via(grid, "Cont", "GatPoly", ends="x")
     via1 = via(grid, "Via1")
@@ -130,8 +167,8 @@ def build(grid, params=Gc3tParams()):
     tap_height = ptap.params["height"]
     n_vss, y_tap = under_rail(grid)
     half_wire = m1.width // 2
-    (s0, s1), (d0, d1) = ms_mr.params["contacts"]
-    (ms0, ms1), (mr0, mr1) = ms_mr.params["gates"]
+    (s0, s1), (d0, d1) = ms_mr.params["contacts"][-2:]
+    (ms0, ms1), (mr0, mr1) = ms_mr.params["gates"][-2:]
     contact_on_gate = poly_enc + half_cnt
     rwl_window = (max(mr0 + contact_on_gate, s1 + m1_end + m1_space + half_wire),
                   min(mr1 - contact_on_gate, d0 - m1_end - m1_space - half_wire))
@@ -144,6 +181,10 @@ def build(grid, params=Gc3tParams()):
                   ww1 - contact_on_gate)
     y_mw, n_wwl = m1.lift(y_mw_min, wwl_window)
     height = -(-(y_mw + mw.height + r("TGO.a")) // rise) * rise
+    if l_cap and width * height / 1e6 > AREA_MAX_UM2:
+        raise FitError(f"gc3t --cs-extra {canonical_um(params.cs_extra)}: the storage capacitor makes the cell "
+                       f"{width / 1000:.3f} x {height / 1000:.3f} um = {width * height / 1e6:.3f} um2, "
+                       f"over the {AREA_MAX_UM2} um2 of the bitcell_area row")
 
     name = params.name()
     c = Canvas(name)
@@ -162,6 +203,11 @@ def build(grid, params=Gc3tParams()):
     y_sn = grid.snap_down(y_stack + (ms0 + ms1) // 2)
     c.place(sn_cut, P, grid.index(x_col + half_cnt, y_sn))
     c.rect("Metal1", x_col, y_sn - half_cnt - m1_end, x_col + cnt, y_mw + sn1 + m1_end)
+    if l_cap:
+        # MC's gate out to the SN column, and a poly strap up to the MS gate, Gat.d clear of the strip.
+        (mc0, mc1) = ms_mr.params["gates"][0]
+        c.rect("GatPoly", x_col - poly_enc, y_stack + mc0, x_stack, y_stack + mc1)
+        c.rect("GatPoly", x_col - poly_enc, y_stack + mc0, x_stack - r("Gat.d"), y_stack + ms1)
 
     # Word lines: GatPoly edge to edge, a contact on the pin's track, the pin to the edge.
     for net, (g0, g1), y0, n in (("RWL", (mr0, mr1), y_stack, n_rwl), ("WWL", (ww0, ww1), y_mw, n_wwl)):
@@ -179,7 +225,9 @@ def build(grid, params=Gc3tParams()):
     c.place(via1, P, grid.index(x_wbl, y_mw + (wb0 + wb1) // 2))
     c.pin("WBL", g12, [[m_wbl, 0], [m_wbl, height // m1.pitch]])
 
-    values = params.values() | {"cell": name}
+    cap_line = (f"XMC VSS SN VSS VSS {DEVICE} w={canonical_um(params.w_storage)}u l={canonical_um(l_cap / 1000)}u "
+                f"ng=1 m=1" if l_cap else "* no storage capacitor (cs_extra 0)")
+    values = params.values() | {"cell": name, "storage_cap": cap_line}
     return c.finish(width, height, PORTS, fill("gc3t", values), params)
 
 

@@ -103,19 +103,29 @@ def mos(grid, dev, w, l, nf=1):
 
 
 @lru_cache(maxsize=None)
-def _stack(grid, dev, w_nm, lengths):
-    canvas = Canvas(f"{dev.removeprefix('sg13_')}_stack_w{w_nm}_l" + "_".join(str(l) for l in lengths))
-    contacted = [True] + [False] * (len(lengths) - 1) + [True]
-    rows, gates, top = _draw(canvas, grid, dev, w_nm, list(lengths), contacted)
+def _stack(grid, dev, w_nm, lengths, contacted):
+    inner = "".join("c" if c else "o" for c in contacted[1:-1])
+    canvas = Canvas(f"{dev.removeprefix('sg13_')}_stack_w{w_nm}_l" + "_".join(str(l) for l in lengths)
+                    + ("" if "c" not in inner else f"_{inner}"))
+    rows, gates, top = _draw(canvas, grid, dev, w_nm, list(lengths), list(contacted))
     return _finish(canvas, dev, w_nm, rows, gates, top)
 
 
-def stack(grid, dev, w, lengths):
-    """Devices of one width W in series, inner diffusions without contacts.
+def stack(grid, dev, w, lengths, contacted=None):
+    """Devices of one width W on one strip, gates from the bottom up.
 
-    `lengths` lists the gate lengths (um) from the bottom source to the top drain.
+    `lengths` lists the gate lengths (um) from the bottom diffusion to the top
+    one. `contacted` tells for each diffusion, bottom to top, whether it carries
+    a contact row; the two ends always do, and by default no inner one does
+    (devices in series).
     """
     if len(lengths) < 2:
         raise DeviceError(f"{dev}: a stack needs two or more gates, got {len(lengths)}")
+    if contacted is None:
+        contacted = [True] + [False] * (len(lengths) - 1) + [True]
+    contacted = tuple(bool(c) for c in contacted)
+    if len(contacted) != len(lengths) + 1 or not (contacted[0] and contacted[-1]):
+        raise DeviceError(f"{dev}: a stack of {len(lengths)} gates needs {len(lengths) + 1} diffusions "
+                          f"with contacts at both ends, got {list(contacted)}")
     checked = [check_mos(grid, dev, w, l) for l in lengths]
-    return _stack(grid, dev, checked[0][0], tuple(l for _, l in checked))
+    return _stack(grid, dev, checked[0][0], tuple(l for _, l in checked), contacted)

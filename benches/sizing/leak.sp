@@ -1,0 +1,46 @@
+gc3t sizing study: leakage current out of the storage node at DC
+* Run by linret.bench for the hand calculation of retention, C x dV / I_off.
+* setup.inc gives the corner as for hold.sp and .param v_hi, v_lo: the level
+* a stored 1 starts its hold at and its critical level, from the hold run at
+* the same corner. The cell holds a 1: WBL, WWL and RWL low, RBL at VDD; SN is
+* held by a source, whose current is the leakage out of SN.
+* Prints (pA): ileak_hi, ileak_mid, ileak_lo at v_hi, (v_hi + v_lo) / 2, v_lo.
+
+.include setup.inc
+
+VDD vdd 0 {vdd}
+VSS vss 0 0
+VSN xi.sn vss {v_hi}
+XI vss vss vdd vss vss dut
+* The levels as control vectors.
+.csparam v_hi = {v_hi}
+.csparam v_lo = {v_lo}
+
+.control
+set num_threads=1
+* Each op makes a new plot: values are carried in control variables.
+let lv_hi = v_hi
+let lv_mid = (v_hi + v_lo) / 2
+let lv_lo = v_lo
+set lv_hi = "$&lv_hi"
+set lv_mid = "$&lv_mid"
+set lv_lo = "$&lv_lo"
+alter vsn dc = $lv_hi
+op
+let ileak = -i(vsn) * 1e12
+set ileak_hi = "$&ileak"
+destroy all
+alter vsn dc = $lv_mid
+op
+let ileak = -i(vsn) * 1e12
+set ileak_mid = "$&ileak"
+destroy all
+alter vsn dc = $lv_lo
+op
+let ileak = -i(vsn) * 1e12
+set ileak_lo = "$&ileak"
+echo "ileak_hi = $ileak_hi pA"
+echo "ileak_mid = $ileak_mid pA"
+echo "ileak_lo = $ileak_lo pA"
+.endc
+.end

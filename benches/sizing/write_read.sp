@@ -1,0 +1,155 @@
+gc3t sizing study: write time, read current and read of one cell
+* Run by linret.bench (flow/sizing_study.py), which writes setup.inc as for
+* hold.sp: library section, .temp, .param vdd, .subckt dut WBL WWL RBL RWL VSS,
+* and the provisional periphery (wdrv, rbl_pre, sense_inv) of benches/review.
+*
+* Write time (plan, section 2; design review DR9): from WWL crossing 50 % to SN
+* reaching 90 % of the swing from its level before the write to its DC level
+* with WWL held high at this corner (cells XD1, XD0 in the operating point),
+* measured before WWL falls, with a 15 ns WWL pulse. Cell XW1 writes a 1 over
+* a 0, cell XW0 a 0 over a 1; each is first written with the opposite value.
+* WBL is driven by the provisional wdrv and carries 40 fF.
+* Read: after the writes, each cell's RBL (40 fF, rbl_pre, sense_inv) is
+* precharged, PRE_N rises, and RWL rises through 50 % at 70.25 ns. The read of
+* the stored 1 gives the access time (RWL 50 % to DOUT 50 %) and the RBL
+* discharge in 20 ns; the stored 0 gives its RBL droop in 20 ns.
+* Read current: the DC current into RBL held at VDD, with RWL at VDD and SN
+* held at the level the write of a 1 left at 70 ns.
+* Long write: cell XL1 writes a 1 over a 0 with WWL held high from 30 ns on;
+* a second run of 10 us finds when its SN reaches the same 90 % target, and,
+* for comparison with other definitions, when it reaches 90 % of the swing to
+* the level it has after 1 us of WWL high.
+* Prints (V): sn_dc1, sn_dc0, sn_w1, sn_w0 (levels at 70 ns); (%): reach1,
+* the share of the DC swing a 1 reaches when WWL falls; (ns): write1,
+* write0, read1 (wbound1, wbound0, rbound1 are 1 where the crossing was not
+* found and the time printed is the pulse or window length, a lower bound);
+* (V): dv1_20ns, dv0_20ns; (uA): iread; (us): write1_long (lbound1 as above,
+* the 10 us run's length); (V): sn_1us; (ns): write1_1us.
+
+.include setup.inc
+
+VDD vdd 0 {vdd}
+VSS vss 0 0
+
+* DC levels with WWL held high.
+VWWLD wwld vss {vdd}
+VWBLD1 wbld1 vss {vdd}
+VRBLD rbld vss {vdd}
+XD1 wbld1 wwld rbld vss vss dut
+XD0 vss wwld rbld vss vss dut
+
+* WWL high 5.0-20.5 ns (the opposite value), then 30.0-45.5 ns (the write; 50 %
+* at 30.25 ns rising, 45.25 ns falling). DIN changes at 25 ns; WE stays high
+* until 60 ns, well past the write.
+VWWL wwl vss pwl(0 0 5n 0 5.5n {vdd} 20n {vdd} 20.5n 0 30n 0 30.5n {vdd} 45n {vdd} 45.5n 0)
+VWE we vss pwl(0 {vdd} 60n {vdd} 60.5n 0)
+VDIN1 din1 vss pwl(0 0 25n 0 25.5n {vdd})
+VDIN0 din0 vss pwl(0 {vdd} 25n {vdd} 25.5n 0)
+XDRV1 din1 we wbl1 vdd vss wdrv
+XDRV0 din0 we wbl0 vdd vss wdrv
+CWBL1 wbl1 vss 40f
+CWBL0 wbl0 vss 40f
+
+VWWLL wwll vss pwl(0 0 5n 0 5.5n {vdd} 20n {vdd} 20.5n 0 30n 0 30.5n {vdd})
+XDRVL din1 we_l wbll vdd vss wdrv
+VWEL we_l vss {vdd}
+CWBLL wbll vss 40f
+XL1 wbll wwll rbll vss vss dut
+VRBLL rbll vss {vdd}
+
+* Read: PRE_N low until 60 ns, RWL 70.0-70.5 ns.
+VPRE pre_n vss pwl(0 0 60n 0 60.5n {vdd})
+VRWL rwl vss pwl(0 0 70n 0 70.5n {vdd})
+XW1 wbl1 wwl rbl1 rwl vss dut
+XW0 wbl0 wwl rbl0 rwl vss dut
+XPRE1 pre_n rbl1 vdd rbl_pre
+XPRE0 pre_n rbl0 vdd rbl_pre
+CRBL1 rbl1 vss 40f
+CRBL0 rbl0 vss 40f
+XSNS1 rbl1 dout1 vdd vss sense_inv
+XSNS0 rbl0 dout0 vdd vss sense_inv
+
+* Read current: SN held by a source on the cell's inner node.
+VSNI xi.sn vss 0
+VRBLI rbli vss {vdd}
+VRWLI rwli vss {vdd}
+XI vss vss rbli rwli vss dut
+
+.control
+set num_threads=1
+op
+let dc1 = v(xd1.sn)
+let dc0 = v(xd0.sn)
+set dc1 = "$&dc1"
+set dc0 = "$&dc0"
+echo "sn_dc1 = $dc1 V"
+echo "sn_dc0 = $dc0 V"
+
+tran 10p 91n
+meas tran sn_init1 find v(xw1.sn) at=30n
+meas tran sn_init0 find v(xw0.sn) at=30n
+let target1 = sn_init1 + 0.9 * ($dc1 - sn_init1)
+let target0 = sn_init0 + 0.9 * ($dc0 - sn_init0)
+* A measure that finds no crossing before WWL falls leaves its preset, the
+* 15 ns pulse (and for the read, the 20 ns window).
+let tw1 = 45.25n
+let tw0 = 45.25n
+let tr1 = 90.25n
+meas tran tw1 when v(xw1.sn)=$&target1 rise=1 td=30.25n
+meas tran tw0 when v(xw0.sn)=$&target0 fall=1 td=30.25n
+let half = v(vdd)[0] / 2
+meas tran tr1 when v(dout1)=$&half rise=1 td=70.25n
+let wbound1 = tw1 ge 45.25n
+let wbound0 = tw0 ge 45.25n
+let rbound1 = tr1 ge 90.25n
+let tw1c = (tw1 lt 45.25n) * tw1 + (tw1 ge 45.25n) * 45.25n
+let tw0c = (tw0 lt 45.25n) * tw0 + (tw0 ge 45.25n) * 45.25n
+let tr1c = (tr1 lt 90.25n) * tr1 + (tr1 ge 90.25n) * 90.25n
+let write1 = (tw1c - 30.25n) * 1e9
+let write0 = (tw0c - 30.25n) * 1e9
+let read1 = (tr1c - 70.25n) * 1e9
+meas tran sn_end1 find v(xw1.sn) at=45.25n
+let reach1 = (sn_end1 - sn_init1) / ($dc1 - sn_init1) * 100
+meas tran sn_w1 find v(xw1.sn) at=70n
+meas tran sn_w0 find v(xw0.sn) at=70n
+meas tran rbl1_a find v(rbl1) at=70.25n
+meas tran rbl1_b find v(rbl1) at=90.25n
+meas tran rbl0_a find v(rbl0) at=70.25n
+meas tran rbl0_b find v(rbl0) at=90.25n
+let dv1_20ns = rbl1_a - rbl1_b
+let dv0_20ns = rbl0_a - rbl0_b
+set snw1 = "$&sn_w1"
+echo "sn_w1 = $&sn_w1 V"
+echo "sn_w0 = $&sn_w0 V"
+echo "write1 = $&write1 ns"
+echo "write0 = $&write0 ns"
+echo "read1 = $&read1 ns"
+echo "wbound1 = $&wbound1 flag"
+echo "wbound0 = $&wbound0 flag"
+echo "rbound1 = $&rbound1 flag"
+echo "dv1_20ns = $&dv1_20ns V"
+echo "dv0_20ns = $&dv0_20ns V"
+echo "reach1 = $&reach1 %"
+set target1 = "$&target1"
+
+alter vsni dc = $snw1
+op
+let iread = -i(vrbli) * 1e6
+echo "iread = $&iread uA"
+
+tran 1n 10.0005u
+let tl1 = 10.0005u
+meas tran tl1 when v(xl1.sn)=$target1 rise=1 td=30.25n
+let lbound1 = tl1 ge 10.0005u
+let write1_long = (tl1 - 30.25n) * 1e6
+echo "write1_long = $&write1_long us"
+echo "lbound1 = $&lbound1 flag"
+meas tran sn_l0 find v(xl1.sn) at=30n
+meas tran sn_1us find v(xl1.sn) at=1.03025u
+let target_1us = sn_l0 + 0.9 * (sn_1us - sn_l0)
+meas tran t1us when v(xl1.sn)=$&target_1us rise=1 td=30.25n
+let write1_1us = (t1us - 30.25n) * 1e9
+echo "sn_1us = $&sn_1us V"
+echo "write1_1us = $&write1_1us ns"
+.endc
+.end

@@ -1,0 +1,72 @@
+"""gc3t sizing study: run every candidate at the study's corners, or print the report's tables.
+
+    python flow/sizing_study.py run STUDY [--jobs N]   build, extract and simulate into STUDY (new, outside the repository)
+    python flow/sizing_study.py tables STUDY           the tables of docs/study/gc3t-sizing.md from STUDY/results.csv
+    python flow/sizing_study.py corners STUDY CELL     one cell's retention, write and read at every corner
+
+run writes STUDY/runs.txt: the commit, the ngspice and kit versions, the wall
+time and every run that failed (a failed run leaves its figures out and makes
+the command exit 1).
+"""
+import argparse
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from linret.bench import sizing
+from linret.bench.ngspice import BenchError
+
+
+def versions():
+    repo = sizing.REPO
+    commit = subprocess.run(["git", "-C", str(repo), "describe", "--always", "--dirty", "--abbrev=40"],
+                            capture_output=True, text=True).stdout.strip() or "unknown"
+    spice = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
+    spice = next((w for w in spice.split() if w.startswith("ngspice-")), "unknown")
+    lib = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models" / "cornerMOShv.lib"
+    rev = next((l.strip("* \n") for l in lib.open() if "Revision" in l), "no revision line") if lib.is_file() else "none"
+    return commit, spice, rev
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="sizing_study")
+    sub = parser.add_subparsers(dest="command", required=True)
+    run = sub.add_parser("run")
+    run.add_argument("study")
+    run.add_argument("--jobs", type=int, default=4)
+    tables = sub.add_parser("tables")
+    tables.add_argument("study")
+    corners = sub.add_parser("corners")
+    corners.add_argument("study")
+    corners.add_argument("cell")
+    corners.add_argument("--netlist", choices=("schematic", "extracted"), default="extracted")
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "run":
+            if not 1 <= args.jobs <= 8:
+                raise BenchError(f"--jobs {args.jobs}: give 1 to 8")
+            start = time.time()
+            commit, spice, rev = versions()
+            failed = sizing.study_run(args.study, args.jobs)
+            lines = [f"commit: {commit}", f"ngspice: {spice}", f"cornerMOShv.lib: {rev}",
+                     f"jobs: {args.jobs}, wall: {time.time() - start:.0f} s", f"failed runs: {len(failed)}"]
+            lines += failed
+            (Path(args.study) / "runs.txt").write_text("\n".join(lines) + "\n")
+            print("\n".join(lines))
+            return 1 if failed else 0
+        if args.command == "corners":
+            print(sizing.corner_table(args.study, args.cell, args.netlist))
+            print()
+            print(sizing.write_corner_table(args.study, args.cell, args.netlist))
+        else:
+            print(sizing.report(args.study))
+    except BenchError as err:
+        print(f"sizing_study: error: {err}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

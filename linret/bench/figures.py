@@ -1,0 +1,111 @@
+"""Figures of the gc3t sizing study from the decks' printed values.
+
+Retention (plan, section 2): the hold until the read margin of a stored 1 or
+0 falls below 100 mV; the cell's figure is the lesser of the two. A value
+whose SN never crossed its critical level within the hold is the hold length,
+a lower bound. Write time (design review DR9): the greater of the 0 -> 1 and
+1 -> 0 writes; a write that never reached its target within the pulse is the
+pulse length, a lower bound.
+"""
+from dataclasses import dataclass
+
+from .ngspice import BenchError, spice_number
+
+
+@dataclass(frozen=True)
+class Bounded:
+    """A time (us or ns) and whether it is only a lower bound; `which` names the value or edge that set it."""
+    value: float
+    bound: bool
+    which: str
+
+    def text(self, digits=0):
+        return f"{'>= ' if self.bound else ''}{self.value:.{digits}f}"
+
+
+def _flag(figures, name):
+    flag = figures[name]
+    if flag not in (0.0, 1.0):
+        raise BenchError(f"flag {name} is {flag:g}, not 0 or 1")
+    return flag == 1.0
+
+
+def least(items):
+    """The least time; where two are equal, a crossing found ranks before a bound."""
+    items = list(items)
+    if not items:
+        raise BenchError("no figures to pick the least of")
+    return min(items, key=lambda b: (b.value, b.bound))
+
+
+def greatest(items):
+    """The greatest time; where two are equal, a bound ranks before a crossing found."""
+    items = list(items)
+    if not items:
+        raise BenchError("no figures to pick the greatest of")
+    return max(items, key=lambda b: (b.value, b.bound))
+
+
+def retention(figures):
+    """The cell's retention (us) from hold.sp's figures: the lesser of a stored 1 and a stored 0."""
+    return least([Bounded(figures["ret1"], _flag(figures, "bound1"), "1"),
+                  Bounded(figures["ret0"], _flag(figures, "bound0"), "0")])
+
+
+def write_time(figures):
+    """The write time (ns) from write_read.sp's figures: the greater of the 0 -> 1 and 1 -> 0 writes."""
+    return greatest([Bounded(figures["write1"], _flag(figures, "wbound1"), "0->1"),
+                     Bounded(figures["write0"], _flag(figures, "wbound0"), "1->0")])
+
+
+def meets_min(time, limit):
+    """A retention row: met where the time, bound or not, reaches the limit."""
+    return time.value >= limit
+
+
+def meets_max(time, limit):
+    """A write- or read-time row: met where a crossing was found at or under the limit."""
+    return not time.bound and time.value <= limit
+
+
+# Hand calculation of retention (plan, section 6): t = C x dV / I_off.
+
+def sn_capacitance(netlist, cox_ff_um2, node="sn"):
+    """The storage node's capacitance (fF) read from an extracted netlist.
+
+    gate: Cox W L of every device whose gate is the node (the storage device,
+    and the storage capacitor where one is drawn), at inversion; wiring: every
+    capacitor on the node. Junction and overlap capacitances are left out.
+    """
+    gate = wiring = 0.0
+    devices = 0
+    for raw in netlist.splitlines():
+        line = raw.strip()
+        if not line or line[0] in "*." or line.startswith("+"):
+            continue
+        words = line.split()
+        head = words[0][0].upper()
+        if head == "X" and any(w.lower().startswith("sg13_") for w in words):
+            size = dict(w.split("=", 1) for w in words if "=" in w)
+            if "w" not in size or "l" not in size or len(words) < 6:
+                raise BenchError(f"device line without w and l: {line!r}")
+            if words[2].lower() == node:
+                gate += cox_ff_um2 * spice_number(size["w"]) * 1e6 * spice_number(size["l"]) * 1e6
+                devices += 1
+        elif head == "C":
+            if len(words) < 4:
+                raise BenchError(f"capacitor line without a value: {line!r}")
+            if node in (words[1].lower(), words[2].lower()):
+                wiring += spice_number(words[3]) * 1e15
+    if devices == 0:
+        raise BenchError(f"no device has its gate on {node} in the netlist")
+    return {"gate_ff": gate, "wiring_ff": wiring, "total_ff": gate + wiring}
+
+
+def retention_estimate_us(c_ff, v_start, v_crit, i_pa):
+    """C x dV / I in us: fF x V / pA = 1e-3 s."""
+    if i_pa <= 0:
+        raise BenchError(f"leakage current {i_pa} pA is not positive")
+    if v_start <= v_crit:
+        raise BenchError(f"start level {v_start} V is not above the critical level {v_crit} V")
+    return c_ff * (v_start - v_crit) / i_pa * 1e3

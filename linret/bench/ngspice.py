@@ -1,0 +1,141 @@
+"""Run one ngspice deck of benches/ on one cell at one corner, and read its figures.
+
+A run folder holds the deck, setup.inc (the corner's library section, .temp,
+.param vdd, the cell as `.subckt dut`, and the included periphery), the kit's
+.spiceinit and run.log. ngspice runs in batch mode on one thread. A deck
+prints each figure as "name = value unit"; the caller names the figures it
+expects with their units, and the measures that may find no crossing.
+"""
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+) (\S+)$")
+FIGURE_START = re.compile(r"^[a-z][a-z0-9_]* =")
+MEASURE_MISS = re.compile(r"^Error: measure\s+(\w+)\s+when\(WHEN\) : out of interval$")
+# ngspice goes on after these, so a run that printed one is void.
+VOID = ("Timestep too small", "singular matrix", "fatal error", "no such variable",
+        "no such vector", "invalid", "could not find", "Warning: can't find")
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.IGNORECASE)
+
+
+class BenchError(RuntimeError):
+    """A run that can't be used: a missing file, an ngspice error, a missing or garbled figure."""
+
+
+@dataclass(frozen=True)
+class Corner:
+    """A MOS corner of cornerMOShv.lib at one supply (V) and temperature (degC)."""
+    process: str
+    vdd: float
+    temp: float
+
+    def __post_init__(self):
+        if self.process not in ("tt", "ss", "ff", "sf", "fs"):
+            raise BenchError(f"corner {self.process!r}: cornerMOShv.lib has tt, ss, ff, sf and fs")
+
+    @property
+    def name(self):
+        return f"{self.process}_{self.vdd:g}V_{self.temp:g}C".replace("-", "m")
+
+
+def spice_number(text):
+    """A SPICE number with an optional scale suffix and unit letters: '0.3u' -> 3e-07."""
+    m = NUMBER.match(text.strip())
+    if not m:
+        raise BenchError(f"{text!r} is not a SPICE number")
+    return float(m.group(1)) * SUFFIX.get((m.group(2) or "").lower(), 1.0)
+
+
+def rename_subckt(netlist, new="dut"):
+    """The netlist text with its one subcircuit renamed; a netlist of none or of several fails."""
+    heads = re.findall(r"^\.subckt\s+(\S+)", netlist, flags=re.IGNORECASE | re.MULTILINE)
+    if len(heads) != 1:
+        raise BenchError(f"the cell netlist holds {len(heads)} subcircuits, not one")
+    old = re.escape(heads[0])
+    text = re.sub(rf"^(\.subckt\s+){old}(?=\s)", rf"\g<1>{new}", netlist, flags=re.IGNORECASE | re.MULTILINE)
+    return re.sub(rf"^(\.ends)(\s+{old})?\s*$", rf"\g<1> {new}", text, flags=re.IGNORECASE | re.MULTILINE)
+
+
+def parse_log(text, expected, may_miss=()):
+    """{name: value} of the expected figures, each with its unit, from an ngspice log.
+
+    `expected` maps each figure's name to its unit. A measure in `may_miss`
+    may report no crossing; any other error line voids the run.
+    """
+    figures = {}
+    for line in text.splitlines():
+        line = line.rstrip()
+        m = FIGURE.match(line)
+        if m:
+            name, value, unit = m.groups()
+            if name in figures:
+                raise BenchError(f"figure {name} printed twice")
+            try:
+                figures[name] = (float(value), unit)
+            except ValueError:
+                raise BenchError(f"figure {name}: {value!r} is not a number") from None
+            continue
+        if FIGURE_START.match(line):
+            raise BenchError(f"garbled figure line: {line!r}")
+        miss = MEASURE_MISS.match(line)
+        if miss:
+            if miss.group(1) not in may_miss:
+                raise BenchError(f"measure {miss.group(1)} found no crossing")
+            continue
+        if line.startswith("Error") or any(v in line for v in VOID):
+            raise BenchError(f"ngspice: {line.strip()}")
+    out = {}
+    for name, unit in expected.items():
+        if name not in figures:
+            raise BenchError(f"figure {name} is missing")
+        value, printed = figures[name]
+        if printed != unit:
+            raise BenchError(f"figure {name} is in {printed}, not {unit}")
+        out[name] = value
+    return out
+
+
+def setup_text(corner, params=None):
+    lines = [f".lib cornerMOShv.lib mos_{corner.process}", f".temp {corner.temp:g}",
+             f".param vdd={corner.vdd:g}", ".include dut.spice", ".include periphery.sp"]
+    lines += [f".param {k}={v:.6g}" for k, v in (params or {}).items()]
+    return "\n".join(lines) + "\n"
+
+
+def run_deck(deck, folder, corner, netlist, periphery, expected, may_miss=(), params=None):
+    """Run `deck` on the cell `netlist` at `corner` in a new `folder`; return its figures."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise BenchError("PDK_ROOT is not set")
+    spiceinit = Path(pdk_root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    for path in (Path(deck), Path(netlist), Path(periphery), spiceinit):
+        if not path.is_file():
+            raise BenchError(f"no file {path}")
+    if shutil.which("ngspice") is None:
+        raise BenchError("ngspice is not on the PATH")
+    folder = Path(folder)
+    if folder.exists() and any(folder.iterdir()):
+        raise BenchError(f"run folder {folder} is not empty")
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(deck, folder / Path(deck).name)
+    shutil.copy(periphery, folder / "periphery.sp")
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    (folder / "dut.spice").write_text(rename_subckt(Path(netlist).read_text()))
+    (folder / "setup.inc").write_text(setup_text(corner, params))
+    env = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+    with open(folder / "run.log", "w") as log:
+        rc = subprocess.run(["ngspice", "-b", Path(deck).name], cwd=folder, env=env,
+                            stdout=log, stderr=subprocess.STDOUT).returncode
+    text = (folder / "run.log").read_text(errors="replace")
+    if rc != 0:
+        raise BenchError(f"ngspice exited {rc} in {folder}")
+    try:
+        return parse_log(text, expected, may_miss)
+    except BenchError as err:
+        raise BenchError(f"{folder}: {err}") from None

@@ -1,0 +1,372 @@
+"""The gc3t sizing study: candidates, the runs of each, and the tables of the report.
+
+`run` builds every candidate and its write-L-halved twin, extracts them with
+`signoff extract`, and runs benches/sizing/*.sp on the schematic and the
+extracted netlist at the study's corners, JOBS runs at once, one ngspice
+thread each. Every figure goes to results.csv in the study folder, one row per
+figure. `tables` reads that file back and prints the report's tables.
+"""
+import csv
+import json
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+from .. import gds
+from ..cells import gc3t
+from ..grid import Grid
+from ..tech import TECH
+from .figures import (Bounded, greatest, least, meets_max, meets_min, retention, retention_estimate_us,
+                      sn_capacitance, write_time)
+from .ngspice import BenchError, Corner, run_deck
+
+REPO = Path(__file__).resolve().parents[2]
+BENCHES = REPO / "benches" / "sizing"
+PERIPHERY = REPO / "benches" / "review" / "provisional_cells.sp"
+
+RETENTION_MIN_US = 200      # the specification's retention row
+STRETCH_MIN_US = 1000       # its retention_stretch row
+WRITE_MAX_NS = 10           # its write_time row
+READ_MAX_NS = 20            # its read_access row
+
+DECKS = {
+    "hold": ({"vm": "V", "crit1": "V", "crit0": "V", "sn1_start": "V", "sn0_start": "V", "sn1_end": "V",
+              "sn0_end": "V", "ret1": "us", "ret0": "us", "bound1": "flag", "bound0": "flag"}, ("tx1", "tx0")),
+    "write_read": ({"sn_dc1": "V", "sn_dc0": "V", "sn_w1": "V", "sn_w0": "V", "write1": "ns", "write0": "ns",
+                    "read1": "ns", "wbound1": "flag", "wbound0": "flag", "rbound1": "flag", "dv1_20ns": "V",
+                    "dv0_20ns": "V", "iread": "uA", "reach1": "%", "write1_long": "us", "lbound1": "flag",
+                    "sn_1us": "V", "write1_1us": "ns"},
+                   ("tw1", "tw0", "tr1", "tl1")),
+    "leak": ({"ileak_hi": "pA", "ileak_mid": "pA", "ileak_lo": "pA"}, ()),
+}
+NETLISTS = ("schematic", "extracted")
+HOT = 125
+HOLD_CORNERS = [Corner(p, v, HOT) for p in ("ff", "tt", "ss", "sf", "fs") for v in (3.0, 3.6)]
+WRITE_CORNERS = [Corner(p, v, t) for p in ("ss", "tt", "ff", "sf", "fs") for v in (3.0, 3.6) for t in (-40, HOT)]
+SLOW_WRITE = [Corner("ss", 3.0, -40), Corner("ss", 3.0, HOT)]
+HANDCALC_CORNER = Corner("ff", 3.0, HOT)
+FULL_CORNERS_L_WRITE = 0.9   # write and read at every corner for the candidates of this write L
+
+
+def candidates():
+    """The study's full-length candidates: write L x storage L, and the storage capacitor at the first storage L."""
+    full = [gc3t.Gc3tParams(l_write=lw, l_storage=ls) for lw in (0.9, 1.2, 1.8) for ls in (1.0, 1.5, 2.0)]
+    full += [gc3t.Gc3tParams(l_write=lw, cs_extra=cs) for lw in (0.9, 1.2, 1.8) for cs in (2.5, 5.0)]
+    return full
+
+
+def halved(params):
+    """The write_l_halved fault's cell: the write L halved in the record, layout and schematic alike."""
+    return replace(params, l_write=round(params.l_write / 2, 3))
+
+
+@dataclass(frozen=True)
+class Job:
+    cell: str
+    netlist: str      # "schematic" or "extracted"
+    deck: str
+    corner: Corner
+    params: tuple = ()
+
+    @property
+    def folder(self):
+        return Path("runs") / self.cell / self.netlist / f"{self.deck}_{self.corner.name}"
+
+
+def build_cells(study, records):
+    """Write every candidate that fits into STUDY/build; return {name: record} and {name: why it does not fit}."""
+    grid = Grid.load(TECH)
+    built, refused = {}, {}
+    for record in records:
+        name = record.name()
+        try:
+            cell = gc3t.build(grid, record)
+        except ValueError as err:
+            refused[name] = str(err)
+            continue
+        gds.write_views(cell, grid, study / "build")
+        built[name] = record
+    return built, refused
+
+
+def extract(study, names):
+    """`signoff extract` on every built cell, from a configuration of the study's own."""
+    if shutil.which("signoff") is None:
+        raise BenchError("signoff is not on the PATH")
+    config = study / "signoff" / "study.toml"
+    config.parent.mkdir(parents=True, exist_ok=True)
+    cells = ", ".join(f'"{n}"' for n in sorted(names))
+    config.write_text('# Written by linret.bench.sizing: the study\'s cells, for `signoff extract`.\n'
+                      'kind = "analog"\nkit = "ihp-sg13g2"\n[library]\n'
+                      f'cells = [{cells}]\nlayout = "build/gds/{{cell}}.gds"\n'
+                      'schematic = "build/spice/{cell}.spice"\n')
+    result = subprocess.run(["signoff", "extract", "signoff/study.toml"], cwd=study,
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"signoff extract failed: {(result.stdout + result.stderr).strip().splitlines()[-1:]}")
+    for name in names:
+        if not (study / "build" / "extracted" / f"{name}.spice").is_file():
+            raise BenchError(f"signoff extract wrote no netlist for {name}")
+
+
+def netlist_path(study, job):
+    folder = "spice" if job.netlist == "schematic" else "extracted"
+    return study / "build" / folder / f"{job.cell}.spice"
+
+
+def run_job(study, job):
+    expected, may_miss = DECKS[job.deck]
+    figures = run_deck(BENCHES / f"{job.deck}.sp", study / job.folder, job.corner, netlist_path(study, job),
+                       PERIPHERY, expected, may_miss, dict(job.params))
+    return [{"cell": job.cell, "netlist": job.netlist, "deck": job.deck, "process": job.corner.process,
+             "vdd": job.corner.vdd, "temp": job.corner.temp, "figure": k, "value": v} for k, v in figures.items()]
+
+
+def run_all(study, jobs, workers):
+    rows, failed = [], []
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(run_job, study, job): job for job in jobs}
+        for future, job in futures.items():
+            try:
+                rows += future.result()
+            except BenchError as err:
+                failed.append(f"{job.cell} {job.netlist} {job.deck} {job.corner.name}: {err}")
+    return rows, failed
+
+
+FIELDS = ["cell", "netlist", "deck", "process", "vdd", "temp", "figure", "value"]
+
+
+def write_results(path, rows):
+    with open(path, "w", newline="") as f:
+        out = csv.DictWriter(f, FIELDS)
+        out.writeheader()
+        out.writerows(rows)
+
+
+def read_results(path):
+    """{(cell, netlist, deck, process, vdd, temp): {figure: value}} from results.csv."""
+    if not Path(path).is_file():
+        raise BenchError(f"no results file {path}")
+    table = {}
+    with open(path, newline="") as f:
+        reader = csv.DictReader(f)
+        if reader.fieldnames != FIELDS:
+            raise BenchError(f"{path}: header {reader.fieldnames} is not {FIELDS}")
+        for n, row in enumerate(reader, start=2):
+            try:
+                key = (row["cell"], row["netlist"], row["deck"], row["process"], float(row["vdd"]),
+                       float(row["temp"]))
+                table.setdefault(key, {})[row["figure"]] = float(row["value"])
+            except (TypeError, ValueError):
+                raise BenchError(f"{path}, line {n}: garbled row {row}") from None
+    return table
+
+
+def study_run(study, workers):
+    """Build, extract and run the whole study into STUDY; the study folder must be new or empty."""
+    study = Path(study).resolve()
+    if study.exists() and any(study.iterdir()):
+        raise BenchError(f"study folder {study} is not empty")
+    if str(study).startswith(str(REPO) + "/"):
+        raise BenchError(f"study folder {study} is inside the repository")
+    study.mkdir(parents=True, exist_ok=True)
+    records = []
+    for record in candidates():
+        records += [record, halved(record)]
+    built, refused = build_cells(study, records)
+    full = [r.name() for r in candidates() if r.name() in built]
+    extract(study, list(built))
+    jobs = [Job(name, net, "hold", c) for name in built for net in NETLISTS for c in HOLD_CORNERS]
+    jobs += [Job(name, net, "write_read", c) for name in full for net in NETLISTS for c in SLOW_WRITE]
+    jobs += [Job(name, "extracted", "write_read", c) for name in full for c in WRITE_CORNERS
+             if c not in SLOW_WRITE and built[name].l_write == FULL_CORNERS_L_WRITE]
+    rows, failed = run_all(study, jobs, workers)
+    # The hand calculation's leakage runs hold SN between the levels of the hold run at its corner.
+    holds = {}
+    for r in rows:
+        if r["netlist"] == "extracted" and r["deck"] == "hold" and Corner(r["process"], r["vdd"], r["temp"]) == HANDCALC_CORNER:
+            holds.setdefault(r["cell"], {})[r["figure"]] = r["value"]
+    leak_jobs = [Job(name, "extracted", "leak", HANDCALC_CORNER,
+                     (("v_hi", holds[name]["sn1_start"]), ("v_lo", holds[name]["crit1"])))
+                 for name in full if name in holds]
+    more, more_failed = run_all(study, leak_jobs, workers)
+    rows += more
+    failed += more_failed
+    write_results(study / "results.csv", rows)
+    (study / "cells.json").write_text(json.dumps(
+        {"built": {n: r.values() for n, r in built.items()}, "refused": refused, "full": full}, indent=1))
+    return failed
+
+
+# The report's tables, from results.csv and cells.json.
+
+def _row(cells):
+    return "| " + " | ".join(str(c) for c in cells) + " |"
+
+
+def _table(head, rows):
+    return "\n".join([_row(head), _row(["---"] * len(head))] + [_row(r) for r in rows])
+
+
+def worst_retention(table, cell, netlist, corners=HOLD_CORNERS):
+    """The least retention of a cell over the corners, with the corner that gave it; a missing run fails."""
+    found = []
+    for c in corners:
+        key = (cell, netlist, "hold", c.process, c.vdd, c.temp)
+        if key not in table:
+            raise BenchError(f"no hold run of {cell} ({netlist}) at {c.name}")
+        ret = retention(table[key])
+        found.append(Bounded(ret.value, ret.bound, f"{ret.which} at {c.process} {c.vdd:g} V"))
+    return least(found)
+
+
+def _load(study):
+    study = Path(study)
+    table = read_results(study / "results.csv")
+    try:
+        cells = json.loads((study / "cells.json").read_text())
+        built, full = cells["built"], cells["full"]
+    except (OSError, ValueError, KeyError) as err:
+        raise BenchError(f"{study / 'cells.json'} can't be read: {err}") from None
+    return table, built, full, cells.get("refused", {})
+
+
+def complete(tables):
+    """A table maker whose results lack a figure fails with one line, not a KeyError."""
+    def made(*args, **kwargs):
+        try:
+            return tables(*args, **kwargs)
+        except KeyError as err:
+            raise BenchError(f"results.csv lacks the figure or run {err}") from None
+    made.__doc__ = tables.__doc__
+    return made
+
+
+@complete
+def report(study):
+    table, built, full, refused = _load(study)
+    grid = Grid.load(TECH)
+    out = []
+    # Candidates.
+    rows = []
+    for name in full + sorted(set(built) - set(full)):
+        v = built[name]
+        cell = gc3t.build(grid, gc3t.Gc3tParams(**{k: float(x) for k, x in v.items()}))
+        l_cap = gc3t.storage_cap_length(grid, cell.params) / 1000
+        rows.append([name, f"{v['w_write']} / {v['l_write']}", f"{v['w_storage']} / {v['l_storage']}",
+                     f"{v['cs_extra']} fF, L {l_cap:g}" if l_cap else "none",
+                     f"{cell.width / 1000:.3f} x {cell.height / 1000:.3f}", f"{cell.area_um2:.3f}",
+                     "met" if cell.area_um2 <= 15 else "**over**"])
+    out.append("Candidates (um; area against bitcell_area, 15 um2)\n\n" + _table(
+        ["cell", "MW W / L", "MS W / L", "MC", "size", "area um2", "bitcell_area"], rows))
+    if refused:
+        out.append("Not built:\n\n" + "\n".join(f"- {n}: {why}" for n, why in refused.items()))
+    # Retention, worst corner.
+    rows = []
+    for name in full:
+        twin = halved(gc3t.Gc3tParams(**{k: float(x) for k, x in built[name].items()})).name()
+        sch, ext = worst_retention(table, name, "schematic"), worst_retention(table, name, "extracted")
+        half = worst_retention(table, twin, "extracted") if twin in built else None
+        rows.append([name, f"{sch.text()} ({sch.which})", f"{ext.text()} ({ext.which})",
+                     "met" if meets_min(ext, RETENTION_MIN_US) else "**unmet**",
+                     "met" if meets_min(ext, STRETCH_MIN_US) else "unmet",
+                     f"{twin}: {half.text()} ({half.which})" if half else "not built",
+                     ("caught" if not meets_min(half, RETENTION_MIN_US) else "**escapes**") if half else "-"])
+    out.append("Retention at 125 degC, least over ff, tt, ss, sf, fs at 3.0 and 3.6 V (us)\n\n" + _table(
+        ["cell", "schematic", "extracted", ">= 200 us", ">= 1000 us", "write L halved, extracted",
+         "write_l_halved"], rows))
+    # Supply ends at tt and ff.
+    rows = []
+    for name in full:
+        row = [name]
+        for process in ("tt", "ff"):
+            r30 = retention(table[(name, "extracted", "hold", process, 3.0, HOT)])
+            r36 = retention(table[(name, "extracted", "hold", process, 3.6, HOT)])
+            worse = "equal" if (r30.value, r30.bound) == (r36.value, r36.bound) else (
+                "3.0 V" if least([r30, r36]) is r30 else "3.6 V")
+            row += [r30.text(), r36.text(), worse]
+        rows.append(row)
+    out.append("Supply ends at 125 degC, extracted (us)\n\n" + _table(
+        ["cell", "tt 3.0 V", "tt 3.6 V", "worse at tt", "ff 3.0 V", "ff 3.6 V", "worse at ff"], rows))
+    # Write and read at the slow corner.
+    writes, reads = [], []
+    for name in full:
+        for net in NETLISTS:
+            for c in SLOW_WRITE:
+                f = table.get((name, net, "write_read", c.process, c.vdd, c.temp))
+                if f is None:
+                    raise BenchError(f"no write_read run of {name} ({net}) at {c.name}")
+                w = write_time(f)
+                held = Bounded(f["write1_long"], f["lbound1"] == 1.0, "")
+                one = Bounded(f["write1"], f["wbound1"] == 1.0, "")
+                writes.append([name, net, f"{c.temp:g}", one.text(2), f"{f['reach1']:.1f}", f"{f['sn_dc1']:.3f}",
+                               held.text(2), f"{f['write1_1us']:.2f}", f"{f['write0']:.2f}",
+                               "met" if meets_max(w, WRITE_MAX_NS) else "**unmet**"])
+                read = Bounded(f["read1"], f["rbound1"] == 1.0, "")
+                reads.append([name, net, f"{c.temp:g}", f"{f['sn_w1']:.3f}", f"{f['iread']:.1f}",
+                              f"{f['dv1_20ns']:.3f}", f"{f['dv0_20ns'] * 1000:.1f}", read.text(2)])
+    out.append("Write at ss, 3.0 V: DR9 definition, 15 ns WWL pulse\n\n" + _table(
+        ["cell", "netlist", "degC", "0->1 ns", "reached at WWL fall, % of DC swing", "SN DC level V",
+         "0->1 with WWL held, us", "0->1 to 90 % of the 1 us level, ns", "1->0 ns", "write_time"], writes))
+    out.append("Read at ss, 3.0 V: 40 fF of RBL, sampled 20 ns after RWL crosses 50 %\n\n" + _table(
+        ["cell", "netlist", "degC", "SN of a 1 V", "read current uA", "RBL fall, a 1, V",
+         "RBL fall, a 0, mV", "read access ns"], reads))
+    # Hand calculation.
+    rows = []
+    c = HANDCALC_CORNER
+    cox = grid.device(gc3t.DEVICE).cox_ff_um2
+    for name in full:
+        hold = table.get((name, "extracted", "hold", c.process, c.vdd, c.temp))
+        leak = table.get((name, "extracted", "leak", c.process, c.vdd, c.temp))
+        if hold is None or leak is None:
+            raise BenchError(f"no hold or leak run of {name} at {c.name} for the hand calculation")
+        netlist = (Path(study) / "build" / "extracted" / f"{name}.spice").read_text()
+        cap = sn_capacitance(netlist, cox)
+        est = retention_estimate_us(cap["total_ff"], hold["sn1_start"], hold["crit1"], leak["ileak_mid"])
+        sim = hold["ret1"]
+        rows.append([name, f"{cap['gate_ff']:.2f}", f"{cap['wiring_ff']:.2f}", f"{cap['total_ff']:.2f}",
+                     f"{hold['sn1_start']:.3f}", f"{hold['crit1']:.3f}", f"{leak['ileak_mid']:.2f}",
+                     f"{est:.0f}", f"{sim:.0f}{' (bound)' if hold['bound1'] else ''}", f"{est / sim:.2f}"])
+    out.append(f"Hand calculation of a stored 1 at {c.process}, {c.vdd:g} V, {c.temp:g} degC, extracted\n\n" + _table(
+        ["cell", "C gate fF", "C wiring fF", "C fF", "SN start V", "SN critical V", "I_off at mid-level pA",
+         "C dV / I us", "simulated us", "ratio"], rows))
+    return "\n\n".join(out)
+
+
+@complete
+def corner_table(study, name, netlist="extracted"):
+    """Retention of one cell at every hold corner: both values, levels and the verdicts."""
+    table, built, full, _ = _load(study)
+    rows = []
+    for c in HOLD_CORNERS:
+        f = table.get((name, netlist, "hold", c.process, c.vdd, c.temp))
+        if f is None:
+            raise BenchError(f"no hold run of {name} ({netlist}) at {c.name}")
+        one = Bounded(f["ret1"], f["bound1"] == 1.0, "1")
+        zero = Bounded(f["ret0"], f["bound0"] == 1.0, "0")
+        rows.append([c.process, f"{c.vdd:g}", f"{f['vm']:.3f}", f"{f['crit1']:.3f}", f"{f['crit0']:.3f}",
+                     f"{f['sn1_start']:.3f}", f"{f['sn0_start']:.3f}", one.text(), zero.text()])
+    return _table(["corner", "VDD V", "VM V", "critical 1 V", "critical 0 V", "SN 1 start V", "SN 0 start V",
+                   "retention 1 us", "retention 0 us"], rows)
+
+
+@complete
+def write_corner_table(study, name, netlist="extracted"):
+    """Write and read of one cell at every write corner."""
+    table, _, _, _ = _load(study)
+    rows = []
+    for c in WRITE_CORNERS:
+        f = table.get((name, netlist, "write_read", c.process, c.vdd, c.temp))
+        if f is None:
+            raise BenchError(f"no write_read run of {name} ({netlist}) at {c.name}")
+        one = Bounded(f["write1"], f["wbound1"] == 1.0, "")
+        read = Bounded(f["read1"], f["rbound1"] == 1.0, "")
+        rows.append([c.process, f"{c.vdd:g}", f"{c.temp:g}", one.text(2), f"{f['reach1']:.1f}",
+                     f"{f['write1_1us']:.2f}", f"{f['write0']:.2f}", f"{f['sn_w1']:.3f}", f"{f['iread']:.1f}",
+                     read.text(2)])
+    return _table(["corner", "VDD V", "degC", "0->1 ns (DR9)", "reached %", "0->1 to 1 us level ns", "1->0 ns",
+                   "SN of a 1 V", "read current uA", "read access ns"], rows)
