@@ -52,9 +52,11 @@ FULL_CORNERS_L_WRITE = 0.9   # write and read at every corner for the candidates
 
 
 def candidates():
-    """The study's full-length candidates: write L x storage L, and the storage capacitor at the first storage L."""
+    """The study's full-length candidates: write L x storage L, and the storage capacitor beside the
+    shortest storage device and beside the 1.5 um one (those over the area limit are refused by gc3t)."""
     full = [gc3t.Gc3tParams(l_write=lw, l_storage=ls) for lw in (0.9, 1.2, 1.8) for ls in (1.0, 1.5, 2.0)]
-    full += [gc3t.Gc3tParams(l_write=lw, cs_extra=cs) for lw in (0.9, 1.2, 1.8) for cs in (2.5, 5.0)]
+    full += [gc3t.Gc3tParams(l_write=lw, l_storage=1.0, cs_extra=cs) for lw in (0.9, 1.2, 1.8) for cs in (2.5, 5.0)]
+    full += [gc3t.Gc3tParams(l_write=lw, l_storage=1.5, cs_extra=2.5) for lw in (0.9, 1.2)]
     return full
 
 
