@@ -34,6 +34,7 @@ drc lvs pex: gds
 # Small committed views of the layouts, for readers of docs/.
 png: gds
 	$(PY) flow/png.py build/gds/gc3t.gds docs/gc3t.png
+	$(PY) flow/png.py build/gds/gc3t_cs3.gds docs/gc3t_cs3.png
 	$(PY) flow/png.py build/gds/pin_probe.gds docs/pin_probe.png
 
 # Tests, every cell, then sign-off whole; each step's time goes to the log.

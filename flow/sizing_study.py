@@ -3,6 +3,8 @@
     python flow/sizing_study.py run STUDY [--jobs N]   build, extract and simulate into STUDY (new, outside the repository)
     python flow/sizing_study.py tables STUDY           the tables of docs/study/gc3t-sizing.md from STUDY/results.csv
     python flow/sizing_study.py corners STUDY CELL     one cell's retention, write and read at every corner
+    python flow/sizing_study.py attempts STUDY [--jobs N]  stronger write devices, 0 -> 1 write at ss, 3.0 V (new STUDY)
+    python flow/sizing_study.py attempts-table STUDY   their table
 
 run writes STUDY/runs.txt: the commit, the ngspice and kit versions, the wall
 time and every run that failed (a failed run leaves its figures out and makes
@@ -38,25 +40,33 @@ def main(argv=None):
     run.add_argument("--jobs", type=int, default=4)
     tables = sub.add_parser("tables")
     tables.add_argument("study")
+    attempts = sub.add_parser("attempts")
+    attempts.add_argument("study")
+    attempts.add_argument("--jobs", type=int, default=4)
+    attempts_table = sub.add_parser("attempts-table")
+    attempts_table.add_argument("study")
     corners = sub.add_parser("corners")
     corners.add_argument("study")
     corners.add_argument("cell")
     corners.add_argument("--netlist", choices=("schematic", "extracted"), default="extracted")
     args = parser.parse_args(argv)
     try:
-        if args.command == "run":
+        if args.command in ("run", "attempts"):
             if not 1 <= args.jobs <= 8:
                 raise BenchError(f"--jobs {args.jobs}: give 1 to 8")
             start = time.time()
             commit, spice, rev = versions()
-            failed = sizing.study_run(args.study, args.jobs)
+            run = sizing.study_run if args.command == "run" else sizing.attempts_run
+            failed = run(args.study, args.jobs)
             lines = [f"commit: {commit}", f"ngspice: {spice}", f"cornerMOShv.lib: {rev}",
                      f"jobs: {args.jobs}, wall: {time.time() - start:.0f} s", f"failed runs: {len(failed)}"]
             lines += failed
             (Path(args.study) / "runs.txt").write_text("\n".join(lines) + "\n")
             print("\n".join(lines))
             return 1 if failed else 0
-        if args.command == "corners":
+        if args.command == "attempts-table":
+            print(sizing.attempts_table(args.study))
+        elif args.command == "corners":
             print(sizing.corner_table(args.study, args.cell, args.netlist))
             print()
             print(sizing.write_corner_table(args.study, args.cell, args.netlist))

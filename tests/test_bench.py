@@ -228,3 +228,20 @@ def test_a_run_in_a_used_folder_fails(tmp_path, grid):
     with pytest.raises(BenchError, match="not empty"):
         run_deck(sizing.BENCHES / "leak.sp", tmp_path / "run", Corner("ff", 3.0, 125), netlist,
                         sizing.PERIPHERY, expected, may_miss, {"v_hi": 2.0, "v_lo": 0.8})
+
+
+@pytest.mark.parametrize("low, high, worse", [
+    (fig.Bounded(1770, False, "1"), fig.Bounded(1900, False, "1"), "3.0 V"),
+    (fig.Bounded(1900, False, "1"), fig.Bounded(1770, False, "1"), "3.6 V"),
+    (fig.Bounded(4000, True, "0"), fig.Bounded(4000, False, "1"), "3.6 V"),   # a crossing is worse than a bound
+    (fig.Bounded(4000, True, "0"), fig.Bounded(4000, True, "0"), "equal"),
+])
+def test_worse_supply_end_in_both_orders(low, high, worse):
+    assert fig.worse_supply(low, high) == worse
+
+
+def test_a_table_of_a_study_that_lacks_a_figure_fails_with_one_line(tmp_path):
+    results_file(tmp_path / "results.csv", hold_rows("c", "ff", 3.0, 900, 4000)[:3])    # no bound0
+    (tmp_path / "cells.json").write_text('{"built": {"c": {}}, "full": ["c"]}')
+    with pytest.raises(BenchError, match="lacks the figure or run"):
+        sizing.corner_table(tmp_path, "c")

@@ -46,6 +46,13 @@ def greatest(items):
     return max(items, key=lambda b: (b.value, b.bound))
 
 
+def worse_supply(low, high):
+    """Which supply end gives the shorter retention: "3.0 V" (low), "3.6 V" (high) or "equal"."""
+    if (low.value, low.bound) == (high.value, high.bound):
+        return "equal"
+    return "3.0 V" if least([low, high]) is low else "3.6 V"
+
+
 def retention(figures):
     """The cell's retention (us) from hold.sp's figures: the lesser of a stored 1 and a stored 0."""
     return least([Bounded(figures["ret1"], _flag(figures, "bound1"), "1"),

@@ -19,8 +19,8 @@ from .. import gds
 from ..cells import gc3t
 from ..grid import Grid
 from ..tech import TECH
-from .figures import (Bounded, greatest, least, meets_max, meets_min, retention, retention_estimate_us,
-                      sn_capacitance, write_time)
+from .figures import (Bounded, least, meets_max, meets_min, retention, retention_estimate_us,
+                      sn_capacitance, worse_supply, write_time)
 from .ngspice import BenchError, Corner, run_deck
 
 REPO = Path(__file__).resolve().parents[2]
@@ -168,14 +168,19 @@ def read_results(path):
     return table
 
 
-def study_run(study, workers):
-    """Build, extract and run the whole study into STUDY; the study folder must be new or empty."""
+def _new_folder(study):
     study = Path(study).resolve()
     if study.exists() and any(study.iterdir()):
         raise BenchError(f"study folder {study} is not empty")
     if str(study).startswith(str(REPO) + "/"):
         raise BenchError(f"study folder {study} is inside the repository")
     study.mkdir(parents=True, exist_ok=True)
+    return study
+
+
+def study_run(study, workers):
+    """Build, extract and run the whole study into STUDY; the study folder must be new or empty."""
+    study = _new_folder(study)
     records = []
     for record in candidates():
         records += [record, halved(record)]
@@ -214,14 +219,19 @@ def _table(head, rows):
     return "\n".join([_row(head), _row(["---"] * len(head))] + [_row(r) for r in rows])
 
 
+def figures_of(table, name, netlist, deck, corner):
+    """The figures of one run in the results, or one line saying which run is missing."""
+    f = table.get((name, netlist, deck, corner.process, corner.vdd, corner.temp))
+    if f is None:
+        raise BenchError(f"no {deck} run of {name} ({netlist}) at {corner.name}")
+    return f
+
+
 def worst_retention(table, cell, netlist, corners=HOLD_CORNERS):
     """The least retention of a cell over the corners, with the corner that gave it; a missing run fails."""
     found = []
     for c in corners:
-        key = (cell, netlist, "hold", c.process, c.vdd, c.temp)
-        if key not in table:
-            raise BenchError(f"no hold run of {cell} ({netlist}) at {c.name}")
-        ret = retention(table[key])
+        ret = retention(figures_of(table, cell, netlist, "hold", c))
         found.append(Bounded(ret.value, ret.bound, f"{ret.which} at {c.process} {c.vdd:g} V"))
     return least(found)
 
@@ -286,11 +296,9 @@ def report(study):
     for name in full:
         row = [name]
         for process in ("tt", "ff"):
-            r30 = retention(table[(name, "extracted", "hold", process, 3.0, HOT)])
-            r36 = retention(table[(name, "extracted", "hold", process, 3.6, HOT)])
-            worse = "equal" if (r30.value, r30.bound) == (r36.value, r36.bound) else (
-                "3.0 V" if least([r30, r36]) is r30 else "3.6 V")
-            row += [r30.text(), r36.text(), worse]
+            r30 = retention(figures_of(table, name, "extracted", "hold", Corner(process, 3.0, HOT)))
+            r36 = retention(figures_of(table, name, "extracted", "hold", Corner(process, 3.6, HOT)))
+            row += [r30.text(), r36.text(), worse_supply(r30, r36)]
         rows.append(row)
     out.append("Supply ends at 125 degC, extracted (us)\n\n" + _table(
         ["cell", "tt 3.0 V", "tt 3.6 V", "worse at tt", "ff 3.0 V", "ff 3.6 V", "worse at ff"], rows))
@@ -299,9 +307,7 @@ def report(study):
     for name in full:
         for net in NETLISTS:
             for c in SLOW_WRITE:
-                f = table.get((name, net, "write_read", c.process, c.vdd, c.temp))
-                if f is None:
-                    raise BenchError(f"no write_read run of {name} ({net}) at {c.name}")
+                f = figures_of(table, name, net, "write_read", c)
                 w = write_time(f)
                 held = Bounded(f["write1_long"], f["lbound1"] == 1.0, "")
                 one = Bounded(f["write1"], f["wbound1"] == 1.0, "")
@@ -322,10 +328,8 @@ def report(study):
     c = HANDCALC_CORNER
     cox = grid.device(gc3t.DEVICE).cox_ff_um2
     for name in full:
-        hold = table.get((name, "extracted", "hold", c.process, c.vdd, c.temp))
-        leak = table.get((name, "extracted", "leak", c.process, c.vdd, c.temp))
-        if hold is None or leak is None:
-            raise BenchError(f"no hold or leak run of {name} at {c.name} for the hand calculation")
+        hold = figures_of(table, name, "extracted", "hold", c)
+        leak = figures_of(table, name, "extracted", "leak", c)
         netlist = (Path(study) / "build" / "extracted" / f"{name}.spice").read_text()
         cap = sn_capacitance(netlist, cox)
         est = retention_estimate_us(cap["total_ff"], hold["sn1_start"], hold["crit1"], leak["ileak_mid"])
@@ -342,12 +346,10 @@ def report(study):
 @complete
 def corner_table(study, name, netlist="extracted"):
     """Retention of one cell at every hold corner: both values, levels and the verdicts."""
-    table, built, full, _ = _load(study)
+    table = _load(study)[0]
     rows = []
     for c in HOLD_CORNERS:
-        f = table.get((name, netlist, "hold", c.process, c.vdd, c.temp))
-        if f is None:
-            raise BenchError(f"no hold run of {name} ({netlist}) at {c.name}")
+        f = figures_of(table, name, netlist, "hold", c)
         one = Bounded(f["ret1"], f["bound1"] == 1.0, "1")
         zero = Bounded(f["ret0"], f["bound0"] == 1.0, "0")
         rows.append([c.process, f"{c.vdd:g}", f"{f['vm']:.3f}", f"{f['crit1']:.3f}", f"{f['crit0']:.3f}",
@@ -359,12 +361,10 @@ def corner_table(study, name, netlist="extracted"):
 @complete
 def write_corner_table(study, name, netlist="extracted"):
     """Write and read of one cell at every write corner."""
-    table, _, _, _ = _load(study)
+    table = _load(study)[0]
     rows = []
     for c in WRITE_CORNERS:
-        f = table.get((name, netlist, "write_read", c.process, c.vdd, c.temp))
-        if f is None:
-            raise BenchError(f"no write_read run of {name} ({netlist}) at {c.name}")
+        f = figures_of(table, name, netlist, "write_read", c)
         one = Bounded(f["write1"], f["wbound1"] == 1.0, "")
         read = Bounded(f["read1"], f["rbound1"] == 1.0, "")
         rows.append([c.process, f"{c.vdd:g}", f"{c.temp:g}", one.text(2), f"{f['reach1']:.1f}",
@@ -372,3 +372,37 @@ def write_corner_table(study, name, netlist="extracted"):
                      read.text(2)])
     return _table(["corner", "VDD V", "degC", "0->1 ns (DR9)", "reached %", "0->1 to 1 us level ns", "1->0 ns",
                    "SN of a 1 V", "read current uA", "read access ns"], rows)
+
+
+def write_attempts():
+    """Stronger write devices than the candidates', for the 0 -> 1 write by DR9's definition."""
+    return [gc3t.Gc3tParams(w_write=0.6), gc3t.Gc3tParams(w_write=1.0), gc3t.Gc3tParams(l_write=0.45),
+            gc3t.Gc3tParams(w_write=1.0, l_write=0.45)]
+
+
+def attempts_run(study, workers):
+    """Write and read of write_attempts() at the slow write corners, schematic level, into a new STUDY."""
+    study = _new_folder(study)
+    built, refused = build_cells(study, write_attempts())
+    if refused:
+        raise BenchError(f"write attempts not built: {refused}")
+    jobs = [Job(name, "schematic", "write_read", c) for name in built for c in SLOW_WRITE]
+    rows, failed = run_all(study, jobs, workers)
+    write_results(study / "results.csv", rows)
+    (study / "cells.json").write_text(json.dumps(
+        {"built": {n: r.values() for n, r in built.items()}, "refused": {}, "full": list(built)}, indent=1))
+    return failed
+
+
+@complete
+def attempts_table(study):
+    table, built, full, _ = _load(study)
+    rows = []
+    for name in full:
+        for c in SLOW_WRITE:
+            f = figures_of(table, name, "schematic", "write_read", c)
+            one = Bounded(f["write1"], f["wbound1"] == 1.0, "")
+            rows.append([name, f"{built[name]['w_write']} / {built[name]['l_write']}", f"{c.temp:g}", one.text(2),
+                         f"{f['reach1']:.1f}", f"{f['sn_dc1']:.3f}", f"{f['write1_1us']:.2f}", f"{f['write0']:.2f}"])
+    return _table(["cell", "MW W / L", "degC", "0->1 ns (DR9)", "reached %", "SN DC level V",
+                   "0->1 to 1 us level ns", "1->0 ns"], rows)

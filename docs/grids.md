@@ -21,36 +21,39 @@ V1.c, V1.c1, Mn.c, Mn.c1), so the Via1 enclosure has one source.
 
 ## gc3t in indices
 
-Printed by `python flow/grid_table.py gc3t` at commit 9e3776f (tech file
-sg13g2_hv, default record: write W/L 0.30/0.90 um).
+Printed by `python flow/grid_table.py gc3t` at commit f7eb404 (tech file
+sg13g2_hv, default record: write W/L 0.30/0.90 um, storage W/L 1.00/1.50 um,
+read W/L 1.00/0.45 um, the sizing of "gc3t sizing at the worst corners").
 
-gc3t: 2100 x 5460 nm = 5 Metal2 pitches x 13 Metal1 pitches (11.466 um2).
+gc3t: 2100 x 6300 nm = 5 Metal2 pitches x 15 Metal1 pitches (13.230 um2).
 
 | template | placement index [m, n] | origin, nm |
 |---|---|---|
 | ptap_l1560 | [54, 54] | (270, 270) |
-| hv_nmos_stack_w1000_l1000_450 (MS, MR) | [142, 156] | (710, 780) |
-| hv_nmos_w300_l900_nf1 (MW) | [68, 674] | (340, 3370) |
-| via_Cont_GatPoly_y (SN on the MS gate) | [98, 324] | (490, 1620) |
-| via_Cont_GatPoly_x (RWL) | [386, 504] | (1930, 2520) |
-| via_Cont_GatPoly_x (WWL) | [386, 840] | (1930, 4200) |
-| via_Via1 (RBL onto MR's drain strip) | [252, 602] | (1260, 3010) |
-| via_Via1 (WBL onto MW's drain strip) | [84, 960] | (420, 4800) |
+| hv_nmos_stack_w1000_l1500_450 (MS, MR) | [142, 210] | (710, 1050) |
+| hv_nmos_w300_l900_nf1 (MW) | [68, 828] | (340, 4140) |
+| via_Cont_GatPoly_y (SN on the MS gate) | [98, 428] | (490, 2140) |
+| via_Cont_GatPoly_x (RWL) | [386, 672] | (1930, 3360) |
+| via_Cont_GatPoly_x (WWL) | [386, 1008] | (1930, 5040) |
+| via_Via1 (RBL onto MR's drain strip) | [252, 756] | (1260, 3780) |
+| via_Via1 (WBL onto MW's drain strip) | [84, 1114] | (420, 5570) |
 
 | port | metal | tracks on m1m2, [m, n] to [m, n] | box, nm |
 |---|---|---|---|
 | VSS | Metal1 | [0, 1] to [5, 1] | (0, 310, 2100, 530) |
-| RWL | Metal1 | [4, 6] to [5, 6] | (1680, 2410, 2100, 2630) |
-| WWL | Metal1 | [4, 10] to [5, 10] | (1680, 4090, 2100, 4310) |
-| RBL | Metal2 | [3, 0] to [3, 13] | (1160, 0, 1360, 5460) |
-| WBL | Metal2 | [1, 0] to [1, 13] | (320, 0, 520, 5460) |
+| RWL | Metal1 | [4, 8] to [5, 8] | (1680, 3250, 2100, 3470) |
+| WWL | Metal1 | [4, 12] to [5, 12] | (1680, 4930, 2100, 5150) |
+| RBL | Metal2 | [3, 0] to [3, 15] | (1160, 0, 1360, 6300) |
+| WBL | Metal2 | [1, 0] to [1, 15] | (320, 0, 520, 6300) |
 
 The bit lines run from the bottom edge to the top edge on Metal2 tracks 1 and
 3; the VSS rail runs edge to edge on Metal1 track 1; each word-line pin is a
 Metal1 track segment from the crossing with Metal2 track 4 to the right edge.
 A cell placed beside gc3t, or above it, meets these on the same tracks. The
-`--wl 0.45` cell (gc3t_wl0p45) is 5 x 12 pitches (2100 x 5040 nm) with the
-same tracks; only WBL's via moves (to [84, 908]).
+`--wl 0.45` cell (gc3t_wl0p45) is 5 x 14 pitches (2100 x 5880 nm) with the
+same tracks; only MW and WBL's via move (to [68, 880] and [84, 1076]). A cell
+with `--cs-extra` has its storage capacitor MC below MS on the same strip and
+grows by whole pitches; its word-line pins move up by as many tracks.
 
 Each port is drawn by `Canvas.pin`: the wire from `Design.route`, the same box
 from `RoutingGrid.pin` on the metal's pin purpose, and a label on its text
@@ -60,7 +63,7 @@ purpose at the box's centre. pin_probe draws its three ports by the same call
 ## What lies off the tracks
 
 The placement grid holds the parts that land on a device rather than on a
-crossing: a word-line contact sits on its pin's Metal1 track (n = 6, 10) but
+crossing: a word-line contact sits on its pin's Metal1 track (n = 8, 12) but
 at an x under the pin segment, not on a Metal2 track; each Via1 sits on its
 bit line's Metal2 track (m = 1, 3) at the height of the device's drain contact
 row, not on a Metal1 track. Inside the cell, four kinds of shape are drawn
@@ -68,7 +71,8 @@ from rule values with `Canvas.rect`, as a template's inside is: the Metal1
 straps from the VSS rail to MS's source contacts and from MW's SN contacts to
 the MS gate contact (both vertical, while Metal1 tracks run horizontal), the
 Metal1 strips over the MR and MW drain contacts out to their Via1, and the
-GatPoly word lines from edge to edge; and the ThickGateOx that covers the
+GatPoly word lines from edge to edge (with `--cs-extra`, also MC's gate
+extension and the GatPoly strap that joins it to the MS gate); and the ThickGateOx that covers the
 whole cell. Of these only the word lines and ThickGateOx reach the cell edge,
 and they abut the same layer in an array.
 

@@ -3,17 +3,18 @@
 gc3t stores a bit as charge on the gate of MS (the storage node SN). MW writes
 WBL onto SN while WWL is high. MR connects MS's drain to RBL while RWL is high,
 so a stored 1 discharges the precharged RBL. All three devices are
-sg13_hv_nmos (3.3 V, thick oxide). The sizes below are provisional until the
-sizing study ("gc3t sizing study at the worst corners"); signoff/pending
-carries that row.
+sg13_hv_nmos (3.3 V, thick oxide). The sizes below are the choice of the
+study "gc3t sizing at the worst corners", which gives the reasons and the
+figures.
 
 ## Devices
 
 | device | role | W / L, um | gate | drain | source |
 |---|---|---|---|---|---|
 | MW | write | 0.30 / 0.90 | WWL | WBL | SN |
-| MS | storage | 1.00 / 1.00 | SN | X | VSS |
+| MS | storage | 1.00 / 1.50 | SN | X | VSS |
 | MR | read | 1.00 / 0.45 | RWL | RBL | X |
+| MC | storage capacitor, only with `--cs-extra` | 1.00 / set by the value | SN | VSS | VSS |
 
 The write L of the record is 0.90 um, a multiple of 10 nm, so that the halved
 cell of the write_l_halved fault (0.45 um) is on the 5 nm grid and at the
@@ -30,39 +31,65 @@ and wired".
 | WBL | Metal2 | vertical track 1 (x = 420 nm) | bottom edge to top edge |
 | RBL | Metal2 | vertical track 3 (x = 1260 nm) | bottom edge to top edge |
 | VSS | Metal1 | horizontal track 1 (y = 420 nm), over the cell's ptap | left edge to right edge |
-| RWL | Metal1 | horizontal track 6 (y = 2520 nm) | vertical track 4 to the right edge |
-| WWL | Metal1 | horizontal track 10 (y = 4200 nm) | vertical track 4 to the right edge |
+| RWL | Metal1 | horizontal track 8 (y = 3360 nm) | vertical track 4 to the right edge |
+| WWL | Metal1 | horizontal track 12 (y = 5040 nm) | vertical track 4 to the right edge |
 
-## Area before and after the cell went on tracks
+## Area
 
-| cell | before, at 298f0fe | after, at 9e784ba | change | limit (bitcell_area) |
-|---|---|---|---|---|
-| gc3t | 2.090 x 5.220 um = 10.910 um2 | 2.100 x 5.460 um = 11.466 um2 | +0.556 um2 (+5.1 %) | < 15 um2: met |
-| gc3t_wl0p45 | 2.090 x 4.770 um = 9.969 um2 | 2.100 x 5.040 um = 10.584 um2 | +0.615 um2 (+6.2 %) | (not a row) |
+| cell | at 9e784ba (on tracks, provisional sizes) | now | limit (bitcell_area) |
+|---|---|---|---|
+| gc3t | 2.100 x 5.460 um = 11.466 um2 (MS 1.00 / 1.00) | 2.100 x 6.300 um = 13.230 um2 (MS 1.00 / 1.50) | <= 15 um2: met |
+| gc3t_wl0p45 | 2.100 x 5.040 um = 10.584 um2 | 2.100 x 5.880 um = 12.348 um2 | (not a row) |
+| gc3t_cs3 (`--cs-extra 3`) | not built | 2.100 x 7.140 um = 14.994 um2 | (not a row; gc3t refuses a capacitor that takes the cell past 15 um2) |
 
-Runs: `python -m linret build --out DIR` in a checkout of each commit (the
-printed line of each cell). signoff's figure `gc3t.area_um2` is 11.466 in
-`bash .ci/run` (which runs `signoff run signoff/gcram.toml` whole) in a fresh
-clone of 9e784ba.
+Runs: `python -m linret build --out DIR` at each commit (the printed line of
+each cell); "now" is commit CI_COMMIT, where signoff's figures are
+gc3t.area_um2 = 13.23, gc3t_wl0p45.area_um2 = 12.348 and gc3t_cs3.area_um2 =
+14.994 in `bash .ci/run` on a fresh clone.
 
-The width grows 10 nm to five Metal2 pitches (2100 nm). The height grows to a
-whole number of 420 nm pitches: Metal1 and Metal3 share the pitch, so the
-height steps by 420 nm, and the stack and MW move up only as far as RWL's and
-WWL's contacts need to sit on a Metal1 track. The default cell is 13 pitches
-high, the `--wl 0.45` cell 12.
+The width is five Metal2 pitches (2100 nm); the height is a whole number of
+420 nm pitches, 15 for the default cell, 14 for the `--wl 0.45` cell and 17 for
+gc3t_cs3. The longer storage device added two pitches to the default cell.
+
+## The storage capacitor (`--cs-extra N`)
+
+`--cs-extra N` adds a MOS capacitor MC of N fF: an sg13_hv_nmos of the storage
+width with its gate on SN and both diffusions on VSS, drawn on the MS/MR strip
+below MS. MC's drain is MS's source contact row; its own source is a second
+VSS contact row under the same Metal1 strap to the rail. Its gate leaves the
+strip to the left and a GatPoly strap joins it to the MS gate, Gat.d clear of
+the strip. N is MC's oxide capacitance at the typical corner, Cox W L with
+Cox = 4.650 fF/um2 (epsroxo x eps0 / toxo of the kit's model card, toxo
+7.4256 nm), and L rounded up to the 5 nm grid. Below the device's threshold
+(a stored 0) the capacitance seen at SN is lower.
+
+| N, fF | MC W / L, um | cell | area, um2 |
+|---|---|---|---|
+| under 2.0925 | - | refused: MC would be shorter than 0.45 um | - |
+| 2.0925 | 1.00 / 0.45 | 2.100 x 7.140 um | 14.994 |
+| 3 (gc3t_cs3, signed off) | 1.00 / 0.65 | 2.100 x 7.140 um | 14.994 |
+| 3.72 | 1.00 / 0.80 | 2.100 x 7.140 um | 14.994 |
+| 3.73 and over | - | refused: 2.100 x 7.560 um = 15.876 um2, over bitcell_area | - |
+
+A value that does not fit stops the build with one line and writes nothing
+(`linret: error: gc3t --cs-extra 3.73: the storage capacitor makes the cell
+2.100 x 7.560 um = 15.876 um2, over the 15.0 um2 of the bitcell_area row`).
+Tests hold both edges (tests/test_cells.py, tests/test_cli.py).
+
+![gc3t_cs3](../gc3t_cs3.png)
 
 ## Sign-off of the cell
 
-`bash .ci/run` in a fresh clone of 9e784ba, 8 cores (`signoff run
-signoff/gcram.toml` whole, 8 s wall): drc, lvs and pex pass on gc3t,
-gc3t_wl0p45 and pin_probe; faults 2 of 2 (off_grid, pin_wrong_texttype);
-bitcell_area met at 11.466 um2. The verdict is SIGNOFF OPEN: the specification rows that need the
-benches and the tile are on the pending list.
+`bash .ci/run` in a fresh clone of CI_COMMIT (`signoff run signoff/gcram.toml`
+whole): drc, lvs and pex pass on gc3t, gc3t_wl0p45, gc3t_cs3 and pin_probe;
+faults 2 of 2 (off_grid, pin_wrong_texttype); bitcell_area met at 13.23 um2.
+The verdict is SIGNOFF OPEN: the specification rows that need the benches and
+the tile are on the pending list.
 
-## Picture
+## Pictures
 
 ![gc3t](../gc3t.png)
 
-Drawn by `make png` (flow/png.py on build/gds/gc3t.gds, KLayout 0.30.12 Python
-module) at 9e3776f with uncommitted changes that drew no cell: Metal2 bit lines (hatched, grey) on tracks 1 and 3, the VSS
-rail and the word-line pins (blue) on Metal1 tracks.
+Drawn by `make png` (flow/png.py on build/gds/gc3t.gds and gc3t_cs3.gds,
+KLayout 0.30.12 Python module) at f7eb404: Metal2 bit lines (hatched, grey) on
+tracks 1 and 3, the VSS rail and the word-line pins (blue) on Metal1 tracks.
