@@ -283,25 +283,32 @@ def report(study):
         twin = halved(gc3t.Gc3tParams(**{k: float(x) for k, x in built[name].items()})).name()
         sch, ext = worst_retention(table, name, "schematic"), worst_retention(table, name, "extracted")
         half = worst_retention(table, twin, "extracted") if twin in built else None
+        half_sch = worst_retention(table, twin, "schematic") if twin in built else None
         rows.append([name, f"{sch.text()} ({sch.which})", f"{ext.text()} ({ext.which})",
                      "met" if meets_min(ext, RETENTION_MIN_US) else "**unmet**",
                      "met" if meets_min(ext, STRETCH_MIN_US) else "unmet",
-                     f"{twin}: {half.text()} ({half.which})" if half else "not built",
+                     f"{twin}: {half_sch.text()} / {half.text()} ({half.which})" if half else "not built",
                      ("caught" if not meets_min(half, RETENTION_MIN_US) else "**escapes**") if half else "-"])
     out.append("Retention at 125 degC, least over ff, tt, ss, sf, fs at 3.0 and 3.6 V (us)\n\n" + _table(
-        ["cell", "schematic", "extracted", ">= 200 us", ">= 1000 us", "write L halved, extracted",
+        ["cell", "schematic", "extracted", ">= 200 us", ">= 1000 us", "write L halved: schematic / extracted",
          "write_l_halved"], rows))
     # Supply ends at tt and ff.
     rows = []
     for name in full:
         row = [name]
         for process in ("tt", "ff"):
-            r30 = retention(figures_of(table, name, "extracted", "hold", Corner(process, 3.0, HOT)))
-            r36 = retention(figures_of(table, name, "extracted", "hold", Corner(process, 3.6, HOT)))
+            f30 = figures_of(table, name, "extracted", "hold", Corner(process, 3.0, HOT))
+            f36 = figures_of(table, name, "extracted", "hold", Corner(process, 3.6, HOT))
+            r30, r36 = retention(f30), retention(f36)
             row += [r30.text(), r36.text(), worse_supply(r30, r36)]
+            if process == "tt":
+                # Where neither crosses, the level left at the end of the hold still ranks the ends.
+                row.append(" / ".join(f"{(f['sn1_end'] - f['crit1']) * 1000:.0f}" for f in (f30, f36)))
         rows.append(row)
-    out.append("Supply ends at 125 degC, extracted (us)\n\n" + _table(
-        ["cell", "tt 3.0 V", "tt 3.6 V", "worse at tt", "ff 3.0 V", "ff 3.6 V", "worse at ff"], rows))
+    out.append("Supply ends at 125 degC, extracted (us; the last stored-1 level of the 4 ms hold above its "
+               "critical level, mV)\n\n" + _table(
+        ["cell", "tt 3.0 V", "tt 3.6 V", "worse at tt", "tt, SN 1 at 4 ms over critical, 3.0 / 3.6 V",
+         "ff 3.0 V", "ff 3.6 V", "worse at ff"], rows))
     # Write and read at the slow corner.
     writes, reads = [], []
     for name in full:

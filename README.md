@@ -35,8 +35,9 @@ signoff/pending with its reason; that list is printed by CI.
 
 | cell | what it is | built by |
 |---|---|---|
-| gc3t | gain-cell bitcell: MW write, MS storage, MR read, own ptap; 5 x 13 track pitches (2.100 x 5.460 um) | `linret cell gc3t [--wl UM] [--cs-extra FF]` |
-| gc3t_wl0p45 | gc3t with a 0.45 um write device (the client's short-L cell) | `linret cell gc3t --wl 0.45` |
+| gc3t | gain-cell bitcell: MW write, MS storage, MR read, own ptap; sizes from the sizing study; 5 x 15 track pitches (2.100 x 6.300 um) | `linret cell gc3t [--wl UM] [--cs-extra FF]` |
+| gc3t_wl0p45 | gc3t with a 0.45 um write device (the client's short-L cell); 2.100 x 5.880 um | `linret cell gc3t --wl 0.45` |
+| gc3t_cs3 | gc3t with a 3 fF MOS storage capacitor; 2.100 x 7.140 um | `linret cell gc3t --cs-extra 3` |
 | pin_probe | one device; proves the Metal1 pin pair and a text-only inner label by LVS | `linret cell pin_probe` |
 
 `linret build` builds all of them (it is what `make` runs). Bad input stops
@@ -44,14 +45,25 @@ with one line naming it, and nothing half-written is left under build/: a
 cell's GDS, manifest and schematic are renamed into place together. The
 manifest names the backend of each part (laygo2 grids, placement and routing;
 gdstk writer). Cells are placed on laygo2 grids and wired on routing tracks:
-see docs/grids.md. `--cs-extra` other than 0 is not built yet (pending).
+see docs/grids.md. `--cs-extra N` draws a MOS capacitor of N fF on SN; at
+the default sizes it takes 2.0925 to 3.72 fF, and a value outside that stops
+with one line (under the shortest device, or over the 15 um2 of bitcell_area).
+
+## Studies
+
+| study | page | run (from the tree's root, after `make venv`) |
+|---|---|---|
+| gc3t sizing at the worst corners | docs/study/gc3t-sizing.md | `.venv/bin/python flow/sizing_study.py run DIR --jobs 6`, then `tables DIR`, `corners DIR gc3t`; DIR is a new folder outside the tree |
+| which Metal1 datatypes name a net | docs/study/pins.md | `PY="$PWD/.venv/bin/python" bash flow/pin_study.sh .` |
 
 ## Layout
 
     linret/         units, tech/ (sg13g2_hv.yaml), grid, cell, templates/, cells/,
-                    schematics/ (SPICE templates, package data), gds writer, cli
+                    schematics/ (SPICE templates, package data), gds writer, cli,
+                    bench/ (ngspice runner and the studies' figures)
     signoff/        gcram.toml, gcram.limits.toml (the locked specification), pending
     tests/          pytest; tests/faults (planted bugs: patches and build steps)
-    benches/        ngspice decks (the second review's runs)
-    flow/           scripts used by make and the studies (png, pin study, review runs, grid table)
+    benches/        ngspice decks: the second review's runs (review/), the sizing study's (sizing/)
+    flow/           scripts used by make and the studies (png, pin study, review runs, grid table,
+                    sizing study)
     docs/           grids, studies, the review tables, CI timing, layout pictures
