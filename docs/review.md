@@ -7,17 +7,17 @@ row names the part and the issue that builds it, and signoff/pending carries it.
 
 | id | finding | fix | shown by, or built by |
 |---|---|---|---|
-| DR1 | the retention hold as first written could not finish | coarse hold (tstep = tmax = 1 us), fine steps only at edges; critical level from one read | not built yet: the retention bench (gcram16 benches; pending row gcram:spec:retention) |
-| DR2 | retention gave no value where the cell is best | 4 ms hold; no crossing prints a stated lower bound; tested in the bench's post-processing | not built yet: the retention bench and its post script with the no-crossing test |
+| DR1 | the retention hold as first written could not finish | coarse hold (tstep = tmax = 1 us), fine steps only at edges; critical level from one read | at cell level, the sizing study's hold deck (run R1 at 0961009) holds 4 ms at that step on every candidate; not built yet: the retention bench of the tile (pending row gcram:spec:retention) |
+| DR2 | retention gave no value where the cell is best | 4 ms hold; no crossing prints a stated lower bound; tested in the bench's post-processing | at cell level, the sizing study prints ">= 4000" where SN never crosses (run R1 at 0961009); test_bench::test_hold_deck_gives_a_crossing_for_a_1_and_a_lower_bound_for_a_0; not built yet: the tile's retention bench and its post script |
 | DR3 | cells had no substrate ties | gc3t carries its own ptap row under its VSS rail; pin_probe too | `signoff run signoff/gcram.toml` at e8ba098: drc passes on gc3t, gc3t_wl0p45 and pin_probe checked alone (LU.b among the kit's rules); the tile's ptap columns are not built yet |
 | DR4 | probes failed under a layout fault | text labels that name inner nets without making ports, proven on pin_probe | pin study: pin_probe's drain D carries a text label only; Magic's netlist names the node by it and LVS matches 3 ports (G S VSS). signoff's extracted netlist names the drain `d` with or without the label. The tile's labels are not built yet |
 | DR5 | the default solver made extracted runs hopeless | `[spice] options = "klu"` for every simulation | signoff/gcram.toml sets it; no bench runs yet |
 | DR6 | the CI budget was unfounded and 8-core only | budget in core-minutes, measured | docs/ci.md measures this issue's CI; the bench budgets wait for the benches |
 | DR7 | `make check` did not build the LEF that [[rebuilt]] compares | `check` builds every compared view before `signoff run` | no view is compared yet; the LEF view is pending (linret:view:lef) |
 | DR8 | the pin-texttype fault would be missed or crash | the fault moves a label to a kit-named Metal1 datatype that names no net, chosen by LVS runs on pin_probe | pin study (docs/study): labels on 8/0, 8/2, 8/22, 8/23, 8/24, 8/25 and 8/29 name the net, so fill 8/22 is no fault here; 8/20, 8/26 and 8/28 name nothing. pin_wrong_texttype moves pin_probe's G label to 8/28 (noqrc) and is caught by lvs:pin_probe in `signoff run signoff/gcram.toml` at e8ba098 (faults 2 of 2) |
-| DR9 | write time could not exceed the word-line pulse | 90 % of SN's DC level with WWL held high; 15 ns WWL pulse | not built yet: the pattern bench; the sizing study measures write time by this definition |
-| DR10 | `--wl 0.45` carried neither the fault nor the row | `--wl 0.45` builds a legal cell; the signed-off write length is at least 0.90 um and a multiple of 10 nm | gc3t_wl0p45 passes drc and lvs in `signoff run signoff/gcram.toml` at e8ba098; the gc3t record's default l_write is 0.90 um (test of the record); its datasheet line waits for the retention bench |
-| DR11 | write_l_halved escapes a well-sized cell | the study simulates the halved cell beside each candidate; above the window the fault stays a listed miss | not built yet: the sizing study (issue "gc3t sizing study at the worst corners") and the fault write_l_halved (pending) |
+| DR9 | write time could not exceed the word-line pulse | 90 % of SN's DC level with WWL held high; 15 ns WWL pulse | the sizing study ("gc3t sizing at the worst corners", runs R1 and R2 at 0961009, section "Write time") measures by this definition: a 0 -> 1 write is not complete within the pulse at any corner of any candidate (68 % of the swing at ss, 3.0 V, -40 degC, 82 % at 125 degC), nor with four stronger write devices; the row is open as out of reach for an NMOS write device (pending row gcram:spec:write_time). The pattern bench is not built yet |
+| DR10 | `--wl 0.45` carried neither the fault nor the row | `--wl 0.45` builds a legal cell; the signed-off write length is at least 0.90 um and a multiple of 10 nm | gc3t_wl0p45 passes drc and lvs in `signoff run signoff/gcram.toml` at e8ba098 and since; the gc3t record's default l_write is 0.90 um (test of the record); the sizing study (run R1 at 0961009, section "Retention") puts gc3t_wl0p45 at 164 us worst, under the 200 us row; its datasheet line waits for the retention bench |
+| DR11 | write_l_halved escapes a well-sized cell | the study simulates the halved cell beside each candidate; above the window the fault stays a listed miss | the sizing study (run R1 at 0961009, section "The window of write_l_halved"): the halved twin of every candidate, schematic and extracted; the window is a write L of 0.90 um and a worst-corner retention under about 2.14 ms; gc3t (1770 us) has its twin at 164 us, caught. The fault itself needs the retention bench on the tile (pending row linret:fault:write_l_halved) |
 
 ## Review of the first landing (298f0fe)
 

@@ -1,0 +1,480 @@
+# gc3t sizing at the worst corners
+
+This study chooses the sizes of the gain cell gc3t from simulation. It
+simulates candidate cells at 125 degC, the five MOS corners and both supply
+ends, at schematic level and on the netlist that `signoff extract` writes, and
+sets the chosen sizes as the defaults of the gc3t parameter record.
+
+## Result
+
+| item | value |
+|---|---|
+| chosen sizing (gc3t defaults) | MW 0.30 / 0.90 um, MS 1.00 / 1.50 um, MR 1.00 / 0.45 um, no storage capacitor |
+| cell | 2.100 x 6.300 um = 13.230 um2 (bitcell_area, 15 um2: met) |
+| predicted worst-corner retention | 1770 us extracted, 1691 us schematic: a stored 1 at ff, 3.0 V, 125 degC |
+| margin to the retention row (200 us) | 1570 us, 8.85 x |
+| margin to the retention_stretch row (1000 us) | 770 us, 1.77 x |
+| the write_l_halved cell (write L 0.45 um) | 164 us extracted, 156 us schematic, at ff, 3.0 V, 125 degC: under 200 us by 36 us, so the fault is caught on the cell |
+| window in which write_l_halved is caught | a write L of 0.90 um and a worst-corner retention under about 2.14 ms (10.7 x 200 us) |
+| write time by the plan's definition (DR9) | not met by any candidate: a 0 -> 1 write reaches 68 % (-40 degC) and 82 % (125 degC) of the swing to SN's DC level when the 15 ns pulse ends (ss, 3.0 V) |
+| read at ss, 3.0 V | 42.1 uA (125 degC) to 68.9 uA (-40 degC); RBL falls 2.96 to 2.98 V in 20 ns; read access 0.85 to 1.34 ns |
+| worse supply end for retention | 3.0 V, at tt and at ff |
+| hand calculation, C x dV / I_off | 1742 us against 1770 us simulated (ratio 0.98), ff, 3.0 V, 125 degC, extracted |
+
+All figures are from runs R1 to R3 (section "Runs") unless a row says
+otherwise. Retention figures are the least over ff, tt, ss, sf and fs at 3.0
+and 3.6 V, 125 degC, and over a stored 1 and a stored 0.
+
+## Why this sizing
+
+- **Write L 0.90 um.** Every candidate meets the retention row by 6.6 x or
+  more, so the binding row alone would take the smallest cell. The fault
+  write_l_halved decides the write length. Halving 0.90 um gives 0.45 um,
+  whose leakage cuts retention by 10.7 to 10.9 x. Halving 1.2 um gives 0.6 um
+  (a cut of 2.3 x) and halving 1.8 um gives 0.9 um (1.3 x): every such twin
+  keeps 673 us or more and the fault escapes. Only a write L of 0.90 um lets
+  the planned fault be caught.
+- **Storage device MS 1.00 / 1.50 um.** At a write L of 0.90 um, MS 1.00 /
+  1.00 um holds 1332 us (1.33 x the stretch row) and MS 1.00 / 2.00 um holds
+  2138 us but puts its halved twin at 197 us, 3 us under the limit. MS 1.00 /
+  1.50 um holds 1770 us (1.77 x the stretch row) with its twin 36 us (18 %)
+  under the limit, and leaves room in the 15 um2 for a storage capacitor of
+  up to 3.72 fF.
+- **No storage capacitor by default.** 2.5 fF beside MS 1.00 / 1.50 um
+  raises the worst retention to 2404 us, but its twin keeps 224 us and the
+  fault escapes. Storage capacitance is never cut to catch a fault; it is
+  left off the default because the rows do not need it. `--cs-extra` stays
+  for a user who trades area for retention, and the fault then escapes.
+- **Read device MR 1.00 / 0.45 um and write width 0.30 um** are the record's
+  earlier values; the read figures below meet the read_access limit by more
+  than 14 x at ss, 3.0 V, so the study did not vary them.
+
+## The window of write_l_halved (design review DR11)
+
+The fault halves the write L in the parameter record, layout and schematic
+alike. The full cell's worst retention over its halved twin's:
+
+| write L | MS W / L, um | MC | full cell, us | halved twin, us | ratio | fault |
+|---|---|---|---|---|---|---|
+| 0.90 | 1.00 / 1.00 | - | 1332 | 124 | 10.7 | caught |
+| 0.90 | 1.00 / 1.50 | - | 1770 | 164 | 10.8 | caught (gc3t) |
+| 0.90 | 1.00 / 2.00 | - | 2138 | 197 | 10.9 | caught, 3 us under |
+| 0.90 | 1.00 / 1.00 | 2.5 fF | 2026 | 189 | 10.7 | caught |
+| 0.90 | 1.00 / 1.00 | 5 fF | 2632 | 247 | 10.7 | escapes |
+| 0.90 | 1.00 / 1.50 | 2.5 fF | 2404 | 224 | 10.7 | escapes |
+| 1.2 | 1.00 / 1.00 to 2.00, with and without MC | | 1526 to 2995 | 673 to 1337 | 2.2 to 2.3 | escapes |
+| 1.8 | 1.00 / 1.00 to 2.00 | - | 1743 to 2739 | 1332 to 2138 | 1.3 | escapes |
+
+Extracted, worst corner (ff, 3.0 V, 125 degC for every row). The ratio at a
+write L of 0.90 um is 10.7 to 10.9 whatever the capacitance, so the fault is
+caught while the full cell's worst-corner retention is under about
+10.7 x 200 us = 2.14 ms. The plan ("linret: architecture", section 6) put the
+window at about 13 x 200 us = 2.6 ms; the measured ratio narrows it. Above the
+window, or at any longer write L, the fault stays as a listed miss.
+
+## Method
+
+| item | how |
+|---|---|
+| candidates | write L 0.90, 1.2, 1.8 um x storage device MS 1.00 / 1.00, 1.50, 2.00 um (three storage devices); a storage capacitor of 2.5 and 5 fF beside MS 1.00 / 1.00 um at each write L, and of 2.5 fF beside MS 1.00 / 1.50 um at write L 0.90 and 1.2 um; each with its write-L-halved twin. MW W 0.30 um and MR 1.00 / 0.45 um throughout |
+| cells | built by linret from the gc3t record (layout and schematic), as `linret cell gc3t` builds them; a candidate whose capacitor takes the cell past 15 um2 is refused by gc3t and not simulated |
+| extraction | `signoff extract` on a configuration of the study's own, default parasitics ("c"); the netlist is flat with the schematic's ports |
+| hold (retention) | benches/sizing/hold.sp. The critical SN levels come from successive preset reads (bisection) on a ladder cell against the VM of the same sense inverter in the same run, for a 100 mV read margin at the sampling instant, 20 ns after RWL crosses 50 % (plan, section 2). A stored 1 and a stored 0 are each written over the opposite value with WWL high 10 ns, then held 4 ms with WBL at the opposite data and all word lines low; step tstep = tmax = 1 us, 50 ps steps through the writes (DR1). Where SN never crosses, the hold length is printed as a lower bound, ">= 4000" (DR2) |
+| write and read | benches/sizing/write_read.sp, WBL through the provisional write driver, 40 fF on WBL and on RBL. Write time by DR9's definition: WWL 50 % to SN at 90 % of the swing to its DC level with WWL held high at that corner, with a 15 ns pulse; where it is not reached in the pulse the pulse length is printed as a lower bound. A second run holds WWL high for 10 us. Read: precharge, RWL 50 % to DOUT 50 %, RBL fall in 20 ns; read current is the DC current into RBL at VDD with SN at the written level |
+| leakage (hand calculation) | benches/sizing/leak.sp: the current out of SN held by a source at the start, middle and critical level of a stored 1 |
+| periphery | the provisional sense inverter, precharge and write driver of the second review of the plan (benches/review/provisional_cells.sp), not yet drawn cells; RBL is one 40 fF capacitor for a 16-cell column |
+| corners | cornerMOShv.lib sections mos_tt, mos_ss, mos_ff, mos_sf, mos_fs; hold at 125 degC, 3.0 and 3.6 V; write and read at ss, 3.0 V, -40 and 125 degC for every candidate, and at all 20 write corners for the extracted write-L-0.90 candidates |
+| runs | one ngspice thread a run, one run folder a run, six runs at once; no random draw |
+
+## Candidates
+
+Printed by `tables` (run R3). gc3t_wl1p8_l_storage2 is over the bitcell_area
+row and was simulated for the trend only.
+
+| cell | MW W / L | MS W / L | MC | size | area um2 | bitcell_area |
+| --- | --- | --- | --- | --- | --- | --- |
+| gc3t_l_storage1 | 0.3 / 0.9 | 1 / 1 | none | 2.100 x 5.460 | 11.466 | met |
+| gc3t | 0.3 / 0.9 | 1 / 1.5 | none | 2.100 x 6.300 | 13.230 | met |
+| gc3t_l_storage2 | 0.3 / 0.9 | 1 / 2 | none | 2.100 x 6.720 | 14.112 | met |
+| gc3t_wl1p2_l_storage1 | 0.3 / 1.2 | 1 / 1 | none | 2.100 x 5.880 | 12.348 | met |
+| gc3t_wl1p2 | 0.3 / 1.2 | 1 / 1.5 | none | 2.100 x 6.300 | 13.230 | met |
+| gc3t_wl1p2_l_storage2 | 0.3 / 1.2 | 1 / 2 | none | 2.100 x 6.720 | 14.112 | met |
+| gc3t_wl1p8_l_storage1 | 0.3 / 1.8 | 1 / 1 | none | 2.100 x 6.300 | 13.230 | met |
+| gc3t_wl1p8 | 0.3 / 1.8 | 1 / 1.5 | none | 2.100 x 7.140 | 14.994 | met |
+| gc3t_wl1p8_l_storage2 | 0.3 / 1.8 | 1 / 2 | none | 2.100 x 7.560 | 15.876 | **over** |
+| gc3t_l_storage1_cs2p5 | 0.3 / 0.9 | 1 / 1 | 2.5 fF, L 0.54 | 2.100 x 6.720 | 14.112 | met |
+| gc3t_l_storage1_cs5 | 0.3 / 0.9 | 1 / 1 | 5 fF, L 1.08 | 2.100 x 7.140 | 14.994 | met |
+| gc3t_wl1p2_l_storage1_cs2p5 | 0.3 / 1.2 | 1 / 1 | 2.5 fF, L 0.54 | 2.100 x 6.720 | 14.112 | met |
+| gc3t_wl1p2_l_storage1_cs5 | 0.3 / 1.2 | 1 / 1 | 5 fF, L 1.08 | 2.100 x 7.140 | 14.994 | met |
+| gc3t_cs2p5 | 0.3 / 0.9 | 1 / 1.5 | 2.5 fF, L 0.54 | 2.100 x 7.140 | 14.994 | met |
+| gc3t_wl1p2_cs2p5 | 0.3 / 1.2 | 1 / 1.5 | 2.5 fF, L 0.54 | 2.100 x 7.140 | 14.994 | met |
+| gc3t_wl0p45 | 0.3 / 0.45 | 1 / 1.5 | none | 2.100 x 5.880 | 12.348 | met |
+| gc3t_wl0p45_cs2p5 | 0.3 / 0.45 | 1 / 1.5 | 2.5 fF, L 0.54 | 2.100 x 6.720 | 14.112 | met |
+| gc3t_wl0p45_l_storage1 | 0.3 / 0.45 | 1 / 1 | none | 2.100 x 5.040 | 10.584 | met |
+| gc3t_wl0p45_l_storage1_cs2p5 | 0.3 / 0.45 | 1 / 1 | 2.5 fF, L 0.54 | 2.100 x 6.300 | 13.230 | met |
+| gc3t_wl0p45_l_storage1_cs5 | 0.3 / 0.45 | 1 / 1 | 5 fF, L 1.08 | 2.100 x 6.720 | 14.112 | met |
+| gc3t_wl0p45_l_storage2 | 0.3 / 0.45 | 1 / 2 | none | 2.100 x 6.300 | 13.230 | met |
+| gc3t_wl0p6 | 0.3 / 0.6 | 1 / 1.5 | none | 2.100 x 5.880 | 12.348 | met |
+| gc3t_wl0p6_cs2p5 | 0.3 / 0.6 | 1 / 1.5 | 2.5 fF, L 0.54 | 2.100 x 6.720 | 14.112 | met |
+| gc3t_wl0p6_l_storage1 | 0.3 / 0.6 | 1 / 1 | none | 2.100 x 5.040 | 10.584 | met |
+| gc3t_wl0p6_l_storage1_cs2p5 | 0.3 / 0.6 | 1 / 1 | 2.5 fF, L 0.54 | 2.100 x 6.300 | 13.230 | met |
+| gc3t_wl0p6_l_storage1_cs5 | 0.3 / 0.6 | 1 / 1 | 5 fF, L 1.08 | 2.100 x 6.720 | 14.112 | met |
+| gc3t_wl0p6_l_storage2 | 0.3 / 0.6 | 1 / 2 | none | 2.100 x 6.300 | 13.230 | met |
+
+Not built, refused by gc3t with its one line:
+
+- gc3t_wl1p8_l_storage1_cs2p5: gc3t --cs-extra 2.5: the storage capacitor makes the cell 2.100 x 7.560 um = 15.876 um2, over the 15.0 um2 of the bitcell_area row
+- gc3t_wl1p8_l_storage1_cs5: gc3t --cs-extra 5: the storage capacitor makes the cell 2.100 x 7.980 um = 16.758 um2, over the 15.0 um2 of the bitcell_area row
+
+## Retention
+
+Printed by `tables` (run R3), from run R1. A stored 0 never crosses its
+critical level within the 4 ms hold at any corner of any candidate: its SN
+ends at 0.15 to 0.18 V against a critical level of 0.82 to 0.88 V (gc3t,
+extracted), so every figure below is a stored 1's.
+
+| cell | schematic | extracted | >= 200 us | >= 1000 us | write L halved: schematic / extracted | write_l_halved |
+| --- | --- | --- | --- | --- | --- | --- |
+| gc3t_l_storage1 | 1274 (1 at ff 3 V) | 1332 (1 at ff 3 V) | met | met | gc3t_wl0p45_l_storage1: 118 / 124 (1 at ff 3 V) | caught |
+| gc3t | 1691 (1 at ff 3 V) | 1770 (1 at ff 3 V) | met | met | gc3t_wl0p45: 156 / 164 (1 at ff 3 V) | caught |
+| gc3t_l_storage2 | 2043 (1 at ff 3 V) | 2138 (1 at ff 3 V) | met | met | gc3t_wl0p45_l_storage2: 188 / 197 (1 at ff 3 V) | caught |
+| gc3t_wl1p2_l_storage1 | 1460 (1 at ff 3 V) | 1526 (1 at ff 3 V) | met | met | gc3t_wl0p6_l_storage1: 643 / 673 (1 at ff 3 V) | **escapes** |
+| gc3t_wl1p2 | 1934 (1 at ff 3 V) | 2023 (1 at ff 3 V) | met | met | gc3t_wl0p6: 853 / 894 (1 at ff 3 V) | **escapes** |
+| gc3t_wl1p2_l_storage2 | 2330 (1 at ff 3 V) | 2437 (1 at ff 3 V) | met | met | gc3t_wl0p6_l_storage2: 1031 / 1081 (1 at ff 3 V) | **escapes** |
+| gc3t_wl1p8_l_storage1 | 1668 (1 at ff 3 V) | 1743 (1 at ff 3 V) | met | met | gc3t_l_storage1: 1274 / 1332 (1 at ff 3 V) | **escapes** |
+| gc3t_wl1p8 | 2196 (1 at ff 3 V) | 2295 (1 at ff 3 V) | met | met | gc3t: 1691 / 1770 (1 at ff 3 V) | **escapes** |
+| gc3t_wl1p8_l_storage2 | 2625 (1 at ff 3 V) | 2739 (1 at ff 3 V) | met | met | gc3t_l_storage2: 2043 / 2138 (1 at ff 3 V) | **escapes** |
+| gc3t_l_storage1_cs2p5 | 1999 (1 at ff 3 V) | 2026 (1 at ff 3 V) | met | met | gc3t_wl0p45_l_storage1_cs2p5: 186 / 189 (1 at ff 3 V) | caught |
+| gc3t_l_storage1_cs5 | 2566 (1 at ff 3 V) | 2632 (1 at ff 3 V) | met | met | gc3t_wl0p45_l_storage1_cs5: 240 / 247 (1 at ff 3 V) | **escapes** |
+| gc3t_wl1p2_l_storage1_cs2p5 | 2282 (1 at ff 3 V) | 2313 (1 at ff 3 V) | met | met | gc3t_wl0p6_l_storage1_cs2p5: 1011 / 1027 (1 at ff 3 V) | **escapes** |
+| gc3t_wl1p2_l_storage1_cs5 | 2921 (1 at ff 3 V) | 2995 (1 at ff 3 V) | met | met | gc3t_wl0p6_l_storage1_cs5: 1302 / 1337 (1 at ff 3 V) | **escapes** |
+| gc3t_cs2p5 | 2354 (1 at ff 3 V) | 2404 (1 at ff 3 V) | met | met | gc3t_wl0p45_cs2p5: 218 / 224 (1 at ff 3 V) | **escapes** |
+| gc3t_wl1p2_cs2p5 | 2682 (1 at ff 3 V) | 2738 (1 at ff 3 V) | met | met | gc3t_wl0p6_cs2p5: 1192 / 1219 (1 at ff 3 V) | **escapes** |
+
+gc3t at each hold corner, extracted (printed by `corners STUDY gc3t`, run R3):
+
+| corner | VDD V | VM V | critical 1 V | critical 0 V | SN 1 start V | SN 0 start V | retention 1 us | retention 0 us |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| ff | 3 | 1.503 | 0.859 | 0.825 | 2.054 | -0.092 | 1770 | >= 4000 |
+| ff | 3.6 | 1.810 | 0.894 | 0.863 | 2.568 | -0.097 | 2401 | >= 4000 |
+| tt | 3 | 1.500 | 0.913 | 0.879 | 2.001 | -0.092 | >= 4000 | >= 4000 |
+| tt | 3.6 | 1.804 | 0.949 | 0.918 | 2.512 | -0.098 | >= 4000 | >= 4000 |
+| ss | 3 | 1.500 | 0.965 | 0.930 | 1.950 | -0.092 | >= 4000 | >= 4000 |
+| ss | 3.6 | 1.801 | 1.002 | 0.970 | 2.458 | -0.098 | >= 4000 | >= 4000 |
+| sf | 3 | 1.551 | 0.933 | 0.897 | 1.976 | -0.092 | >= 4000 | >= 4000 |
+| sf | 3.6 | 1.864 | 0.969 | 0.936 | 2.485 | -0.098 | >= 4000 | >= 4000 |
+| fs | 3 | 1.451 | 0.892 | 0.858 | 2.028 | -0.092 | 2721 | >= 4000 |
+| fs | 3.6 | 1.745 | 0.928 | 0.897 | 2.540 | -0.098 | 3739 | >= 4000 |
+
+The worst corner is ff, where MW leaks most; fs (fast NMOS) is next. At tt,
+ss and sf a stored 1 outlasts the 4 ms hold.
+
+## Which supply end is worse for retention
+
+Printed by `tables` (run R3), from run R1.
+
+| cell | tt 3.0 V | tt 3.6 V | worse at tt | tt, SN 1 at 4 ms over critical, 3.0 / 3.6 V | ff 3.0 V | ff 3.6 V | worse at ff |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| gc3t_l_storage1 | 3196 | >= 4000 | 3.0 V | -310 / 130 | 1332 | 1780 | 3.0 V |
+| gc3t | >= 4000 | >= 4000 | equal | 52 / 466 | 1770 | 2401 | 3.0 V |
+| gc3t_l_storage2 | >= 4000 | >= 4000 | equal | 198 / 616 | 2138 | 2949 | 3.0 V |
+| gc3t_wl1p2_l_storage1 | 3423 | >= 4000 | 3.0 V | -203 / 251 | 1526 | 2072 | 3.0 V |
+| gc3t_wl1p2 | >= 4000 | >= 4000 | equal | 116 / 553 | 2023 | 2793 | 3.0 V |
+| gc3t_wl1p2_l_storage2 | >= 4000 | >= 4000 | equal | 243 / 679 | 2437 | 3426 | 3.0 V |
+| gc3t_wl1p8_l_storage1 | 3740 | >= 4000 | 3.0 V | -81 / 386 | 1743 | 2409 | 3.0 V |
+| gc3t_wl1p8 | >= 4000 | >= 4000 | equal | 183 / 636 | 2295 | 3233 | 3.0 V |
+| gc3t_wl1p8_l_storage2 | >= 4000 | >= 4000 | equal | 280 / 728 | 2739 | 3944 | 3.0 V |
+| gc3t_l_storage1_cs2p5 | >= 4000 | >= 4000 | equal | 199 / 626 | 2026 | 2717 | 3.0 V |
+| gc3t_l_storage1_cs5 | >= 4000 | >= 4000 | equal | 411 / 848 | 2632 | 3538 | 3.0 V |
+| gc3t_wl1p2_l_storage1_cs2p5 | >= 4000 | >= 4000 | equal | 259 / 707 | 2313 | 3155 | 3.0 V |
+| gc3t_wl1p2_l_storage1_cs5 | >= 4000 | >= 4000 | equal | 451 / 905 | 2995 | >= 4000 | 3.0 V |
+| gc3t_cs2p5 | >= 4000 | >= 4000 | equal | 312 / 739 | 2404 | 3274 | 3.0 V |
+| gc3t_wl1p2_cs2p5 | >= 4000 | >= 4000 | equal | 353 / 797 | 2738 | 3798 | 3.0 V |
+
+3.0 V is the worse end at ff for every candidate. At tt, where gc3t holds
+past 4 ms at both ends, the level left at the end of the hold ranks them: a
+stored 1 is 52 mV above its critical level at 3.0 V and 466 mV at 3.6 V. The
+candidates with MS 1.00 / 1.00 um and no capacitor cross at tt, 3.0 V only
+(3196 to 3740 us).
+The higher supply writes a higher 1 (2.568 V against 2.054 V at ff) while the
+critical level rises only 35 mV, so 3.0 V is worse at tt and at ff. The
+mismatch row (retention_mc) runs at tt, 125 degC, 3.0 V: the worse end.
+
+## Write time (design review DR9)
+
+Printed by `tables` (run R3), from run R1: every candidate at ss, 3.0 V,
+-40 and 125 degC.
+
+| cell | netlist | degC | 0->1 ns | reached at WWL fall, % of DC swing | SN DC level V | 0->1 with WWL held, us | 0->1 to 90 % of the 1 us level, ns | 1->0 ns | write_time |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| gc3t_l_storage1 | schematic | -40 | >= 15.00 | 68.8 | 2.840 | >= 9.97 | 1.22 | 0.27 | **unmet** |
+| gc3t_l_storage1 | schematic | 125 | >= 15.00 | 82.1 | 2.488 | 1.76 | 3.91 | 0.34 | **unmet** |
+| gc3t_l_storage1 | extracted | -40 | >= 15.00 | 68.3 | 2.841 | >= 9.97 | 1.32 | 0.28 | **unmet** |
+| gc3t_l_storage1 | extracted | 125 | >= 15.00 | 82.1 | 2.488 | 2.35 | 4.37 | 0.35 | **unmet** |
+| gc3t | schematic | -40 | >= 15.00 | 68.5 | 2.843 | >= 9.97 | 1.61 | 0.34 | **unmet** |
+| gc3t | schematic | 125 | >= 15.00 | 81.7 | 2.488 | 2.69 | 4.98 | 0.43 | **unmet** |
+| gc3t | extracted | -40 | >= 15.00 | 68.1 | 2.841 | >= 9.97 | 1.72 | 0.35 | **unmet** |
+| gc3t | extracted | 125 | >= 15.00 | 81.5 | 2.488 | 3.53 | 5.56 | 0.46 | **unmet** |
+| gc3t_l_storage2 | schematic | -40 | >= 15.00 | 68.3 | 2.840 | >= 9.97 | 2.04 | 0.40 | **unmet** |
+| gc3t_l_storage2 | schematic | 125 | >= 15.00 | 81.2 | 2.488 | 3.69 | 6.05 | 0.53 | **unmet** |
+| gc3t_l_storage2 | extracted | -40 | >= 15.00 | 67.8 | 2.842 | >= 9.97 | 2.18 | 0.42 | **unmet** |
+| gc3t_l_storage2 | extracted | 125 | >= 15.00 | 80.9 | 2.488 | 4.76 | 6.70 | 0.56 | **unmet** |
+| gc3t_wl1p2_l_storage1 | schematic | -40 | >= 15.00 | 69.0 | 2.841 | >= 9.97 | 1.48 | 0.32 | **unmet** |
+| gc3t_wl1p2_l_storage1 | schematic | 125 | >= 15.00 | 82.3 | 2.482 | 1.51 | 4.56 | 0.43 | **unmet** |
+| gc3t_wl1p2_l_storage1 | extracted | -40 | >= 15.00 | 68.6 | 2.841 | >= 9.97 | 1.59 | 0.33 | **unmet** |
+| gc3t_wl1p2_l_storage1 | extracted | 125 | >= 15.00 | 82.2 | 2.482 | 1.96 | 5.06 | 0.44 | **unmet** |
+| gc3t_wl1p2 | schematic | -40 | >= 15.00 | 68.7 | 2.841 | >= 9.97 | 2.01 | 0.40 | **unmet** |
+| gc3t_wl1p2 | schematic | 125 | >= 15.00 | 81.7 | 2.482 | 2.32 | 5.89 | 0.54 | **unmet** |
+| gc3t_wl1p2 | extracted | -40 | >= 15.00 | 68.2 | 2.840 | >= 9.97 | 2.16 | 0.42 | **unmet** |
+| gc3t_wl1p2 | extracted | 125 | >= 15.00 | 81.5 | 2.482 | 3.04 | 6.53 | 0.57 | **unmet** |
+| gc3t_wl1p2_l_storage2 | schematic | -40 | >= 15.00 | 68.4 | 2.843 | >= 9.97 | 2.44 | 0.48 | **unmet** |
+| gc3t_wl1p2_l_storage2 | schematic | 125 | >= 15.00 | 81.1 | 2.482 | 3.24 | 7.20 | 0.66 | **unmet** |
+| gc3t_wl1p2_l_storage2 | extracted | -40 | >= 15.00 | 67.9 | 2.840 | >= 9.97 | 2.59 | 0.50 | **unmet** |
+| gc3t_wl1p2_l_storage2 | extracted | 125 | >= 15.00 | 80.8 | 2.482 | 4.20 | 7.95 | 0.70 | **unmet** |
+| gc3t_wl1p8_l_storage1 | schematic | -40 | >= 15.00 | 69.9 | 2.842 | >= 9.97 | 1.99 | 0.42 | **unmet** |
+| gc3t_wl1p8_l_storage1 | schematic | 125 | >= 15.00 | 82.0 | 2.474 | 1.32 | 6.17 | 0.60 | **unmet** |
+| gc3t_wl1p8_l_storage1 | extracted | -40 | >= 15.00 | 69.5 | 2.840 | >= 9.97 | 2.19 | 0.44 | **unmet** |
+| gc3t_wl1p8_l_storage1 | extracted | 125 | >= 15.00 | 82.2 | 2.474 | 1.51 | 6.51 | 0.63 | **unmet** |
+| gc3t_wl1p8 | schematic | -40 | >= 15.00 | 69.4 | 2.843 | >= 9.97 | 2.62 | 0.53 | **unmet** |
+| gc3t_wl1p8 | schematic | 125 | >= 15.00 | 81.4 | 2.474 | 1.88 | 7.71 | 0.76 | **unmet** |
+| gc3t_wl1p8 | extracted | -40 | >= 15.00 | 68.9 | 2.843 | >= 9.97 | 2.77 | 0.55 | **unmet** |
+| gc3t_wl1p8 | extracted | 125 | >= 15.00 | 81.4 | 2.474 | 2.24 | 8.28 | 0.80 | **unmet** |
+| gc3t_wl1p8_l_storage2 | schematic | -40 | >= 15.00 | 68.9 | 2.843 | >= 9.97 | 3.31 | 0.64 | **unmet** |
+| gc3t_wl1p8_l_storage2 | schematic | 125 | >= 15.00 | 80.8 | 2.474 | 2.52 | 9.35 | 0.92 | **unmet** |
+| gc3t_wl1p8_l_storage2 | extracted | -40 | >= 15.00 | 68.4 | 2.843 | >= 9.97 | 3.51 | 0.67 | **unmet** |
+| gc3t_wl1p8_l_storage2 | extracted | 125 | >= 15.00 | 80.5 | 2.474 | 3.13 | 10.15 | 0.98 | **unmet** |
+| gc3t_l_storage1_cs2p5 | schematic | -40 | >= 15.00 | 68.1 | 2.854 | >= 9.97 | 1.69 | 0.37 | **unmet** |
+| gc3t_l_storage1_cs2p5 | schematic | 125 | >= 15.00 | 81.5 | 2.488 | 3.15 | 5.29 | 0.47 | **unmet** |
+| gc3t_l_storage1_cs2p5 | extracted | -40 | >= 15.00 | 68.1 | 2.840 | >= 9.97 | 1.79 | 0.37 | **unmet** |
+| gc3t_l_storage1_cs2p5 | extracted | 125 | >= 15.00 | 81.4 | 2.488 | 3.81 | 5.72 | 0.47 | **unmet** |
+| gc3t_l_storage1_cs5 | schematic | -40 | >= 15.00 | 68.1 | 2.848 | >= 9.97 | 2.03 | 0.44 | **unmet** |
+| gc3t_l_storage1_cs5 | schematic | 125 | >= 15.00 | 81.0 | 2.488 | 4.23 | 6.32 | 0.56 | **unmet** |
+| gc3t_l_storage1_cs5 | extracted | -40 | >= 15.00 | 67.6 | 2.850 | >= 9.97 | 2.14 | 0.45 | **unmet** |
+| gc3t_l_storage1_cs5 | extracted | 125 | >= 15.00 | 80.9 | 2.488 | 5.12 | 6.82 | 0.58 | **unmet** |
+| gc3t_wl1p2_l_storage1_cs2p5 | schematic | -40 | >= 15.00 | 68.2 | 2.855 | >= 9.97 | 2.12 | 0.44 | **unmet** |
+| gc3t_wl1p2_l_storage1_cs2p5 | schematic | 125 | >= 15.00 | 81.5 | 2.482 | 2.77 | 6.32 | 0.58 | **unmet** |
+| gc3t_wl1p2_l_storage1_cs2p5 | extracted | -40 | >= 15.00 | 68.1 | 2.842 | >= 9.97 | 2.22 | 0.44 | **unmet** |
+| gc3t_wl1p2_l_storage1_cs2p5 | extracted | 125 | >= 15.00 | 81.4 | 2.482 | 3.33 | 6.78 | 0.59 | **unmet** |
+| gc3t_wl1p2_l_storage1_cs5 | schematic | -40 | >= 15.00 | 68.1 | 2.849 | >= 9.97 | 2.48 | 0.53 | **unmet** |
+| gc3t_wl1p2_l_storage1_cs5 | schematic | 125 | >= 15.00 | 80.9 | 2.482 | 3.78 | 7.57 | 0.70 | **unmet** |
+| gc3t_wl1p2_l_storage1_cs5 | extracted | -40 | >= 15.00 | 67.6 | 2.851 | >= 9.97 | 2.69 | 0.54 | **unmet** |
+| gc3t_wl1p2_l_storage1_cs5 | extracted | 125 | >= 15.00 | 80.7 | 2.482 | 4.59 | 8.18 | 0.72 | **unmet** |
+| gc3t_cs2p5 | schematic | -40 | >= 15.00 | 68.3 | 2.837 | >= 9.97 | 2.08 | 0.43 | **unmet** |
+| gc3t_cs2p5 | schematic | 125 | >= 15.00 | 81.0 | 2.488 | 4.15 | 6.29 | 0.56 | **unmet** |
+| gc3t_cs2p5 | extracted | -40 | >= 15.00 | 67.8 | 2.843 | >= 9.97 | 2.17 | 0.44 | **unmet** |
+| gc3t_cs2p5 | extracted | 125 | >= 15.00 | 80.9 | 2.488 | 5.05 | 6.80 | 0.57 | **unmet** |
+| gc3t_wl1p2_cs2p5 | schematic | -40 | >= 15.00 | 68.4 | 2.837 | >= 9.97 | 2.48 | 0.52 | **unmet** |
+| gc3t_wl1p2_cs2p5 | schematic | 125 | >= 15.00 | 80.9 | 2.482 | 3.71 | 7.56 | 0.69 | **unmet** |
+| gc3t_wl1p2_cs2p5 | extracted | -40 | >= 15.00 | 67.8 | 2.843 | >= 9.97 | 2.59 | 0.53 | **unmet** |
+| gc3t_wl1p2_cs2p5 | extracted | 125 | >= 15.00 | 80.7 | 2.482 | 4.52 | 8.15 | 0.71 | **unmet** |
+
+gc3t at every write corner, extracted (printed by `corners STUDY gc3t`, run
+R3; the read columns are described under "Read"):
+
+| corner | VDD V | degC | 0->1 ns (DR9) | reached % | 0->1 to 1 us level ns | 1->0 ns | SN of a 1 V | read current uA | read access ns |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| ss | 3 | -40 | >= 15.00 | 68.1 | 1.72 | 0.35 | 1.880 | 68.9 | 0.85 |
+| ss | 3 | 125 | >= 15.00 | 81.5 | 5.56 | 0.46 | 1.975 | 42.1 | 1.34 |
+| ss | 3.6 | -40 | >= 15.00 | 75.6 | 1.30 | 0.31 | 2.392 | 130.2 | 0.60 |
+| ss | 3.6 | 125 | >= 15.00 | 84.8 | 3.53 | 0.42 | 2.483 | 73.1 | 0.99 |
+| tt | 3 | -40 | >= 15.00 | 68.2 | 1.59 | 0.34 | 1.932 | 85.1 | 0.71 |
+| tt | 3 | 125 | >= 15.00 | 81.7 | 5.20 | 0.44 | 2.026 | 50.4 | 1.14 |
+| tt | 3.6 | -40 | >= 15.00 | 74.1 | 1.24 | 0.30 | 2.447 | 154.3 | 0.52 |
+| tt | 3.6 | 125 | >= 15.00 | 85.0 | 3.35 | 0.41 | 2.538 | 85.1 | 0.87 |
+| ff | 3 | -40 | >= 15.00 | 69.1 | 1.55 | 0.26 | 1.986 | 104.6 | 0.59 |
+| ff | 3 | 125 | >= 15.00 | 82.0 | 4.91 | 0.43 | 2.079 | 60.3 | 0.98 |
+| ff | 3.6 | -40 | >= 15.00 | 73.5 | 1.18 | 0.29 | 2.504 | 183.0 | 0.45 |
+| ff | 3.6 | 125 | >= 15.00 | 85.1 | 3.17 | 0.39 | 2.594 | 99.4 | 0.75 |
+| sf | 3 | -40 | >= 15.00 | 68.0 | 1.66 | 0.34 | 1.906 | 76.7 | 0.75 |
+| sf | 3 | 125 | >= 15.00 | 81.6 | 5.38 | 0.45 | 2.001 | 46.1 | 1.19 |
+| sf | 3.6 | -40 | >= 15.00 | 74.7 | 1.27 | 0.30 | 2.419 | 141.8 | 0.54 |
+| sf | 3.6 | 125 | >= 15.00 | 84.9 | 3.44 | 0.41 | 2.511 | 78.9 | 0.89 |
+| fs | 3 | -40 | >= 15.00 | 68.5 | 1.55 | 0.33 | 1.959 | 94.5 | 0.67 |
+| fs | 3 | 125 | >= 15.00 | 81.8 | 5.06 | 0.44 | 2.053 | 55.2 | 1.09 |
+| fs | 3.6 | -40 | >= 15.00 | 73.8 | 1.21 | 0.29 | 2.475 | 168.2 | 0.50 |
+| fs | 3.6 | 125 | >= 15.00 | 85.0 | 3.26 | 0.40 | 2.566 | 92.0 | 0.84 |
+
+By the plan's definition the 0 -> 1 write is never complete within the 15 ns
+pulse, at any corner of any candidate. The 1 -> 0 write takes 0.26 to 0.98 ns.
+An NMOS write device passes a 1 as a source follower: SN approaches its DC
+level (VDD less MW's threshold, raised by body effect) in subthreshold, about
+n x kT/q x ln 10 per decade of time (about 65 mV a decade at -40 degC and
+110 mV at 125 degC, for n of 1.4). At ss, 3.0 V the pulse leaves SN 0.64 V
+(-40 degC) and 0.22 V (125 degC) short of the 90 % target: some ten decades
+past 15 ns at -40 degC and two at 125 degC. The 10 us runs agree: the target
+is not reached within 10 us at -40 degC, and is reached after 1.3 to 5.1 us at
+125 degC. Measured against the level SN reaches after 1 us of WWL high
+instead, the same write takes 1.2 to 10.2 ns at ss, 3.0 V.
+
+Stronger write devices do not change this. Printed by `attempts-table`
+(run R3), from run R2, schematic level, ss, 3.0 V:
+
+| cell | MW W / L | degC | 0->1 ns (DR9) | reached % | SN DC level V | 0->1 to 1 us level ns | 1->0 ns |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| gc3t_w_write0p6 | 0.6 / 0.9 | -40 | >= 15.00 | 70.0 | 2.804 | 1.04 | 0.23 |
+| gc3t_w_write0p6 | 0.6 / 0.9 | 125 | >= 15.00 | 81.9 | 2.486 | 3.55 | 0.32 |
+| gc3t_w_write1 | 1 / 0.9 | -40 | >= 15.00 | 71.1 | 2.757 | 0.81 | 0.18 |
+| gc3t_w_write1 | 1 / 0.9 | 125 | >= 15.00 | 81.5 | 2.488 | 2.69 | 0.28 |
+| gc3t_wl0p45 | 0.3 / 0.45 | -40 | >= 15.00 | 70.5 | 2.841 | 1.02 | 0.22 |
+| gc3t_wl0p45 | 0.3 / 0.45 | 125 | >= 15.00 | 81.7 | 2.567 | 3.38 | 0.26 |
+| gc3t_w_write1_wl0p45 | 1 / 0.45 | -40 | >= 15.00 | 73.1 | 2.757 | 0.53 | 0.10 |
+| gc3t_w_write1_wl0p45 | 1 / 0.45 | 125 | >= 15.00 | 81.2 | 2.585 | 2.24 | 0.15 |
+
+Each attempt leaves SN at 70 to 73 % (-40 degC) and 81 to 82 % (125 degC) of
+the swing when the pulse ends: the limit is the source follower's
+subthreshold tail, not the device's strength. The write_time row as the plan
+defines it is out of reach for an NMOS write device with WWL at VDD. A WWL
+boosted above VDD by more than MW's threshold, or a write device that passes
+a full 1, would reach it; both are changes of the plan. The row stays open in
+signoff/pending with these figures, for the plan's decision before the pattern
+bench is fixed.
+
+## Read
+
+Printed by `tables` (run R3), from run R1: every candidate at ss, 3.0 V.
+
+| cell | netlist | degC | SN of a 1 V | read current uA | RBL fall, a 1, V | RBL fall, a 0, mV | read access ns |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| gc3t_l_storage1 | schematic | -40 | 1.872 | 104.9 | 2.978 | 19.0 | 0.64 |
+| gc3t_l_storage1 | schematic | 125 | 1.978 | 62.5 | 3.007 | 23.6 | 0.99 |
+| gc3t_l_storage1 | extracted | -40 | 1.874 | 105.0 | 2.951 | 5.7 | 0.64 |
+| gc3t_l_storage1 | extracted | 125 | 1.978 | 62.5 | 2.980 | 7.7 | 1.00 |
+| gc3t | schematic | -40 | 1.883 | 69.2 | 2.989 | 19.4 | 0.82 |
+| gc3t | schematic | 125 | 1.980 | 42.4 | 3.013 | 24.1 | 1.31 |
+| gc3t | extracted | -40 | 1.880 | 68.9 | 2.958 | 5.9 | 0.85 |
+| gc3t | extracted | 125 | 1.975 | 42.1 | 2.983 | 7.8 | 1.34 |
+| gc3t_l_storage2 | schematic | -40 | 1.886 | 49.0 | 2.995 | 19.7 | 1.05 |
+| gc3t_l_storage2 | schematic | 125 | 1.975 | 31.4 | 3.017 | 24.4 | 1.65 |
+| gc3t_l_storage2 | extracted | -40 | 1.881 | 48.6 | 2.963 | 6.0 | 1.09 |
+| gc3t_l_storage2 | extracted | 125 | 1.968 | 31.1 | 2.984 | 7.9 | 1.70 |
+| gc3t_wl1p2_l_storage1 | schematic | -40 | 1.861 | 103.3 | 2.978 | 19.0 | 0.64 |
+| gc3t_wl1p2_l_storage1 | schematic | 125 | 1.963 | 61.4 | 3.007 | 23.6 | 1.00 |
+| gc3t_wl1p2_l_storage1 | extracted | -40 | 1.863 | 103.5 | 2.949 | 5.7 | 0.65 |
+| gc3t_wl1p2_l_storage1 | extracted | 125 | 1.963 | 61.4 | 2.978 | 7.7 | 1.01 |
+| gc3t_wl1p2 | schematic | -40 | 1.871 | 67.9 | 2.989 | 19.4 | 0.83 |
+| gc3t_wl1p2 | schematic | 125 | 1.962 | 41.4 | 3.014 | 24.1 | 1.33 |
+| gc3t_wl1p2 | extracted | -40 | 1.868 | 67.7 | 2.958 | 5.8 | 0.86 |
+| gc3t_wl1p2 | extracted | 125 | 1.958 | 41.2 | 2.983 | 7.8 | 1.36 |
+| gc3t_wl1p2_l_storage2 | schematic | -40 | 1.873 | 48.0 | 2.996 | 19.7 | 1.07 |
+| gc3t_wl1p2_l_storage2 | schematic | 125 | 1.956 | 30.6 | 3.017 | 24.4 | 1.68 |
+| gc3t_wl1p2_l_storage2 | extracted | -40 | 1.868 | 47.6 | 2.963 | 5.9 | 1.11 |
+| gc3t_wl1p2_l_storage2 | extracted | 125 | 1.949 | 30.3 | 2.984 | 7.9 | 1.73 |
+| gc3t_wl1p8_l_storage1 | schematic | -40 | 1.847 | 101.3 | 2.978 | 18.9 | 0.65 |
+| gc3t_wl1p8_l_storage1 | schematic | 125 | 1.937 | 59.5 | 3.008 | 23.6 | 1.02 |
+| gc3t_wl1p8_l_storage1 | extracted | -40 | 1.848 | 101.5 | 2.948 | 5.6 | 0.65 |
+| gc3t_wl1p8_l_storage1 | extracted | 125 | 1.937 | 59.5 | 2.977 | 7.6 | 1.03 |
+| gc3t_wl1p8 | schematic | -40 | 1.854 | 66.2 | 2.989 | 19.4 | 0.85 |
+| gc3t_wl1p8 | schematic | 125 | 1.932 | 39.9 | 3.014 | 24.1 | 1.36 |
+| gc3t_wl1p8 | extracted | -40 | 1.851 | 65.9 | 2.955 | 5.8 | 0.87 |
+| gc3t_wl1p8 | extracted | 125 | 1.927 | 39.6 | 2.979 | 7.8 | 1.40 |
+| gc3t_wl1p8_l_storage2 | schematic | -40 | 1.854 | 46.5 | 2.996 | 19.7 | 1.09 |
+| gc3t_wl1p8_l_storage2 | schematic | 125 | 1.921 | 29.2 | 3.017 | 24.4 | 1.73 |
+| gc3t_wl1p8_l_storage2 | extracted | -40 | 1.849 | 46.1 | 2.960 | 5.9 | 1.14 |
+| gc3t_wl1p8_l_storage2 | extracted | 125 | 1.913 | 28.8 | 2.981 | 7.8 | 1.80 |
+| gc3t_l_storage1_cs2p5 | schematic | -40 | 1.884 | 106.5 | 2.977 | 19.6 | 0.68 |
+| gc3t_l_storage1_cs2p5 | schematic | 125 | 1.979 | 62.5 | 3.007 | 24.3 | 1.08 |
+| gc3t_l_storage1_cs2p5 | extracted | -40 | 1.882 | 106.1 | 2.945 | 6.0 | 0.69 |
+| gc3t_l_storage1_cs2p5 | extracted | 125 | 1.976 | 62.3 | 2.974 | 8.0 | 1.09 |
+| gc3t_l_storage1_cs5 | schematic | -40 | 1.887 | 106.8 | 2.977 | 19.8 | 0.70 |
+| gc3t_l_storage1_cs5 | schematic | 125 | 1.974 | 62.2 | 3.007 | 24.5 | 1.12 |
+| gc3t_l_storage1_cs5 | extracted | -40 | 1.883 | 106.3 | 2.943 | 6.1 | 0.71 |
+| gc3t_l_storage1_cs5 | extracted | 125 | 1.969 | 61.8 | 2.972 | 8.0 | 1.13 |
+| gc3t_wl1p2_l_storage1_cs2p5 | schematic | -40 | 1.872 | 104.8 | 2.978 | 19.6 | 0.69 |
+| gc3t_wl1p2_l_storage1_cs2p5 | schematic | 125 | 1.961 | 61.3 | 3.007 | 24.3 | 1.09 |
+| gc3t_wl1p2_l_storage1_cs2p5 | extracted | -40 | 1.869 | 104.4 | 2.945 | 5.9 | 0.69 |
+| gc3t_wl1p2_l_storage1_cs2p5 | extracted | 125 | 1.958 | 61.0 | 2.974 | 7.9 | 1.10 |
+| gc3t_wl1p2_l_storage1_cs5 | schematic | -40 | 1.874 | 105.0 | 2.977 | 19.8 | 0.71 |
+| gc3t_wl1p2_l_storage1_cs5 | schematic | 125 | 1.954 | 60.7 | 3.007 | 24.5 | 1.14 |
+| gc3t_wl1p2_l_storage1_cs5 | extracted | -40 | 1.870 | 104.5 | 2.944 | 6.0 | 0.72 |
+| gc3t_wl1p2_l_storage1_cs5 | extracted | 125 | 1.949 | 60.4 | 2.973 | 8.0 | 1.15 |
+| gc3t_cs2p5 | schematic | -40 | 1.886 | 69.6 | 2.988 | 19.8 | 0.90 |
+| gc3t_cs2p5 | schematic | 125 | 1.974 | 42.1 | 3.013 | 24.5 | 1.43 |
+| gc3t_cs2p5 | extracted | -40 | 1.882 | 69.1 | 2.954 | 6.0 | 0.92 |
+| gc3t_cs2p5 | extracted | 125 | 1.968 | 41.8 | 2.978 | 8.0 | 1.46 |
+| gc3t_wl1p2_cs2p5 | schematic | -40 | 1.873 | 68.2 | 2.988 | 19.8 | 0.91 |
+| gc3t_wl1p2_cs2p5 | schematic | 125 | 1.954 | 41.0 | 3.013 | 24.5 | 1.46 |
+| gc3t_wl1p2_cs2p5 | extracted | -40 | 1.869 | 67.7 | 2.954 | 6.0 | 0.93 |
+| gc3t_wl1p2_cs2p5 | extracted | 125 | 1.948 | 40.7 | 2.978 | 8.0 | 1.49 |
+
+The read of a stored 1 discharges the 40 fF RBL by nearly the whole supply in
+20 ns (2.94 to 3.02 V), and a stored 0 lets it droop by 5.6 to 8.0 mV
+(extracted) or 18.9 to 24.5 mV (schematic). Read access is 1.34 ns at most (gc3t, ss, 3.0 V, 125 degC),
+against the 20 ns read_access limit. A hand check of that figure: RBL must
+fall from VDD to the sense inverter's VM, 1.500 V at ss, 3.0 V, 125 degC, so
+C x dV / I = 40 fF x 1.50 V / 42.1 uA = 1.43 ns against 1.34 ns simulated
+(ratio 1.07); at -40 degC, 40 fF x 1.50 V / 68.9 uA = 0.87 ns against 0.85 ns.
+The read current falls as RBL falls, and the inverter adds its own delay; the
+two roughly cancel here.
+
+## Hand calculation of retention
+
+Printed by `tables` (run R3), from run R1: a stored 1 at ff, 3.0 V, 125 degC,
+extracted. C is the gate capacitance of the devices whose gate is SN in the
+extracted netlist (Cox x W x L, Cox = 4.650 fF/um2 from the kit's model card)
+plus the wiring capacitance on SN that the extraction gives; dV is the drop
+from the level the write leaves to the critical level; I_off is the leakage
+out of SN held at the middle of that range (leak.sp, the same corner).
+
+| cell | C gate fF | C wiring fF | C fF | SN start V | SN critical V | I_off at mid-level pA | C dV / I us | simulated us | ratio |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| gc3t_l_storage1 | 4.65 | 0.64 | 5.29 | 2.061 | 0.776 | 5.30 | 1283 | 1332 | 0.96 |
+| gc3t | 6.98 | 0.79 | 7.76 | 2.054 | 0.859 | 5.33 | 1742 | 1770 | 0.98 |
+| gc3t_l_storage2 | 9.30 | 0.94 | 10.24 | 2.044 | 0.932 | 5.36 | 2127 | 2138 | 1.00 |
+| gc3t_wl1p2_l_storage1 | 4.65 | 0.64 | 5.29 | 2.039 | 0.776 | 4.54 | 1472 | 1526 | 0.96 |
+| gc3t_wl1p2 | 6.98 | 0.79 | 7.76 | 2.029 | 0.859 | 4.56 | 1994 | 2023 | 0.99 |
+| gc3t_wl1p2_l_storage2 | 9.30 | 0.94 | 10.24 | 2.015 | 0.932 | 4.57 | 2427 | 2437 | 1.00 |
+| gc3t_wl1p8_l_storage1 | 4.65 | 0.64 | 5.29 | 2.002 | 0.776 | 3.85 | 1683 | 1743 | 0.97 |
+| gc3t_wl1p8 | 6.98 | 0.79 | 7.76 | 1.985 | 0.859 | 3.86 | 2263 | 2295 | 0.99 |
+| gc3t_wl1p8_l_storage2 | 9.30 | 0.94 | 10.24 | 1.964 | 0.932 | 3.87 | 2732 | 2739 | 1.00 |
+| gc3t_l_storage1_cs2p5 | 7.16 | 0.88 | 8.04 | 2.054 | 0.776 | 5.30 | 1941 | 2026 | 0.96 |
+| gc3t_l_storage1_cs5 | 9.67 | 1.06 | 10.74 | 2.045 | 0.776 | 5.29 | 2573 | 2632 | 0.98 |
+| gc3t_wl1p2_l_storage1_cs2p5 | 7.16 | 0.88 | 8.04 | 2.028 | 0.776 | 4.54 | 2219 | 2313 | 0.96 |
+| gc3t_wl1p2_l_storage1_cs5 | 9.67 | 1.06 | 10.74 | 2.015 | 0.776 | 4.53 | 2932 | 2995 | 0.98 |
+| gc3t_cs2p5 | 9.49 | 1.03 | 10.52 | 2.044 | 0.859 | 5.33 | 2340 | 2404 | 0.97 |
+| gc3t_wl1p2_cs2p5 | 9.49 | 1.03 | 10.52 | 2.014 | 0.859 | 4.55 | 2668 | 2738 | 0.97 |
+
+
+For gc3t: 7.76 fF x (2.054 - 0.859) V / 5.33 pA = 1742 us against 1770 us
+simulated, a ratio of 0.98; every candidate lies between 0.96 and 1.00. The
+sense of change with the write L matches: I_off falls from 5.33 to 4.56 to
+3.86 pA as the write L goes from 0.90 to 1.2 to 1.8 um (MS 1.00 / 1.50 um), and
+the simulated retention rises from 1770 to 2023 to 2295 us.
+
+## The storage capacitor (`--cs-extra`)
+
+`--cs-extra N` draws a MOS capacitor MC of N fF on SN (the page "gc3t: the
+three-transistor gain cell", section "The storage capacitor"). At the default
+sizes it takes 2.0925 to 3.72 fF; gc3t refuses a smaller value (MC under the
+device's 0.45 um minimum L) and a larger one (the cell over 15 um2), with one
+line. In the study a capacitor adds retention in proportion to the
+capacitance: 2.5 fF beside MS 1.00 / 1.00 um raises the worst retention from
+1332 to 2026 us, and 5 fF to 2632 us; 2.5 fF beside MS 1.00 / 1.50 um raises it
+from 1770 to 2404 us. gc3t_cs3 (3 fF at the default sizes) is signed off with
+the library as an example of the option; the study did not simulate it.
+
+## What was not done
+
+- The storage capacitor was simulated only beside MS 1.00 / 1.00 and
+  1.00 / 1.50 um, and not at a write L of 1.8 um, where gc3t refuses every
+  value tried (over 15 um2).
+- MS W, MW W and MR were not varied, except MW in the write attempts.
+- The periphery is provisional (the second review's sense inverter, precharge
+  and write driver), RBL and WBL are lumped 40 fF capacitors, and the cell is
+  simulated alone, not in a column or the tile; no mismatch was simulated.
+  The column issue draws the periphery and characterises a column.
+- Write and read ran at every write corner only for the extracted candidates
+  with a write L of 0.90 um; the others ran at ss, 3.0 V, -40 and 125 degC.
+- The 1 -> 0 write time and the read droop of a stored 0 have no hand
+  calculation beside them.
+
+## Runs
+
+| run | command | commit | tools | time |
+|---|---|---|---|---|
+| R1 | `.venv/bin/python flow/sizing_study.py run STUDY --jobs 6` in a fresh clone, STUDY a new folder outside it | 0961009 | ngspice-45; cornerMOShv.lib Revision 210511; `signoff extract` (parasitics "c") | 1607 s wall; 723 ngspice runs, none failed |
+| R2 | `.venv/bin/python flow/sizing_study.py attempts ATTEMPTS --jobs 2`, at the same time as R1 | 0961009 | as R1 | 31 s wall; 8 runs, none failed |
+| R3 | `tables STUDY`, `corners STUDY gc3t` and `attempts-table ATTEMPTS` of the same script, on R1's and R2's results | 4d29671 (the table code's only change since 0961009: the halved twin's schematic figure and the tt end-of-hold column) | Python 3.11 | seconds |
+
+Each run writes runs.txt in its folder with the commit, the ngspice and kit
+versions, the wall time and every run that failed. The study folders are not
+committed.
