@@ -220,6 +220,22 @@ def test_hold_deck_gives_a_crossing_for_a_1_and_a_lower_bound_for_a_0(tmp_path, 
     assert (r.which, r.bound) == ("1", False)
 
 
+def test_write_read_deck_bounds_a_slow_write_and_reads_a_1(tmp_path, grid):
+    # ss, 125 degC, 3.0 V on the gc3t schematic: the 0 -> 1 write does not reach 90 % of the swing to
+    # SN's DC level within the 15 ns pulse (a lower bound), the 1 -> 0 write does, and a stored 1 reads.
+    netlist = schematic_of_gc3t(tmp_path, grid)
+    expected, may_miss = sizing.DECKS["write_read"]
+    f = run_deck(sizing.BENCHES / "write_read.sp", tmp_path / "run", Corner("ss", 3.0, 125), netlist,
+                 sizing.PERIPHERY, expected, may_miss)
+    assert f["wbound1"] == 1 and f["write1"] == pytest.approx(15)
+    assert 70 < f["reach1"] < 90 and 2.0 < f["sn_dc1"] < 3.0
+    assert f["wbound0"] == 0 and f["write0"] < 1
+    t = fig.write_time(f)
+    assert (t.which, t.bound) == ("0->1", True)
+    assert f["rbound1"] == 0 and f["read1"] < 20 and 10 < f["iread"] < 200
+    assert f["dv1_20ns"] > 2.5 and f["dv0_20ns"] < 0.1
+
+
 def test_a_run_in_a_used_folder_fails(tmp_path, grid):
     netlist = schematic_of_gc3t(tmp_path, grid)
     (tmp_path / "run").mkdir()
