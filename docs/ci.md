@@ -6,7 +6,7 @@ It fails when any of them fails, and prints signoff/pending at the end.
 
 ## Measured on this machine
 
-Runs: `bash .ci/run` in a fresh clone of commit 9e784ba in /tmp, with
+Runs: `bash .ci/run` in a fresh clone of commit 91aa620 in /tmp, with
 `env -i` (PATH and PDK_ROOT only), HOME set to a folder that does not exist,
 CI=true, standard input closed. No shared folder lies beside the clone, so
 signoff's lock check had nothing to compare (N/A); in the working tree, beside
@@ -16,18 +16,22 @@ Makefile print them.
 
 | step | 8 cores | 2 cores |
 |---|---|---|
-| tool check | 1 s | 0 s |
-| .venv: pinned packages from PyPI, then linret installed (develop) | 13 s | 14 s |
-| tests (171, pytest) | 9 s | 10 s |
-| build of pin_probe, gc3t, gc3t_wl0p45 with read-back | 0 s | 1 s |
-| `signoff run`: drc | 4 s | 8 s |
+| tool check | 0 s | 0 s |
+| .venv: pinned packages from PyPI, then linret installed (develop) | 17 s | 18 s |
+| tests (250, pytest; three of them run the sizing decks in ngspice) | 35 s | 33 s |
+| build of pin_probe, gc3t, gc3t_wl0p45, gc3t_cs3 with read-back | 1 s | 1 s |
+| `signoff run`: drc | 5 s | 9 s |
 | `signoff run`: lvs, pex | under 1 s each | 1 s each |
-| `signoff run`: faults off_grid, pin_wrong_texttype | 3 s | 4 s |
-| `signoff run` whole | 8 s | 13 s |
-| whole `.ci/run` | 31 s | 38 s |
+| `signoff run`: faults off_grid, pin_wrong_texttype | 4 s | 5 s |
+| `signoff run` whole | 10 s | 15 s |
+| whole `.ci/run` | 63 s | 67 s |
 
 The verdict of both runs: SIGNOFF OPEN, everything that failed (the five
 specification rows that need benches and the tile) on the pending list.
+
+CI does not run the sizing study: it took 1607 s with six runs at once (the
+study "gc3t sizing at the worst corners", section "Runs"). The tests run each
+of its three decks on the gc3t schematic at one corner.
 
 ## Against the plan's budget
 

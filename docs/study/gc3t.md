@@ -43,7 +43,7 @@ and wired".
 | gc3t_cs3 (`--cs-extra 3`) | not built | 2.100 x 7.140 um = 14.994 um2 | (not a row; gc3t refuses a capacitor that takes the cell past 15 um2) |
 
 Runs: `python -m linret build --out DIR` at each commit (the printed line of
-each cell); "now" is commit CI_COMMIT, where signoff's figures are
+each cell); "now" is commit 91aa620, where signoff's figures are
 gc3t.area_um2 = 13.23, gc3t_wl0p45.area_um2 = 12.348 and gc3t_cs3.area_um2 =
 14.994 in `bash .ci/run` on a fresh clone.
 
@@ -80,7 +80,7 @@ Tests hold both edges (tests/test_cells.py, tests/test_cli.py).
 
 ## Sign-off of the cell
 
-`bash .ci/run` in a fresh clone of CI_COMMIT (`signoff run signoff/gcram.toml`
+`bash .ci/run` in a fresh clone of 91aa620 (`signoff run signoff/gcram.toml`
 whole): drc, lvs and pex pass on gc3t, gc3t_wl0p45, gc3t_cs3 and pin_probe;
 faults 2 of 2 (off_grid, pin_wrong_texttype); bitcell_area met at 13.23 um2.
 The verdict is SIGNOFF OPEN: the specification rows that need the benches and
