@@ -261,3 +261,24 @@ def test_a_table_of_a_study_that_lacks_a_figure_fails_with_one_line(tmp_path):
     (tmp_path / "cells.json").write_text('{"built": {"c": {}}, "full": ["c"]}')
     with pytest.raises(BenchError, match="lacks the figure or run"):
         sizing.corner_table(tmp_path, "c")
+
+
+def test_limits_come_from_the_specification_and_gc3t_keeps_its_area_row():
+    from linret.cells import gc3t
+    assert (sizing.RETENTION_MIN_US, sizing.STRETCH_MIN_US, sizing.WRITE_MAX_NS) == (200, 1000, 10)
+    assert gc3t.AREA_MAX_UM2 == sizing.AREA_MAX_UM2 == 15
+
+
+@pytest.mark.parametrize("text, says", [
+    (None, "no specification rows can be read"),
+    ("[[spec]\nname = ", "no specification rows can be read"),
+    ('[[spec]]\nname = "retention"\nmax = 200\n', "no single row retention with a number for min"),
+    ('[[spec]]\nname = "retention"\nmin = "200"\n', "no single row retention with a number for min"),
+    ('[[spec]]\nname = "retention"\nmin = 200\n[[spec]]\nname = "retention"\nmin = 300\n', "no single row"),
+])
+def test_a_missing_or_garbled_limits_file_fails(tmp_path, text, says):
+    path = tmp_path / "limits.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(BenchError, match=says):
+        sizing.spec_limit("retention", "min", path)

@@ -11,6 +11,7 @@ import json
 import shutil
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -27,10 +28,25 @@ REPO = Path(__file__).resolve().parents[2]
 BENCHES = REPO / "benches" / "sizing"
 PERIPHERY = REPO / "benches" / "review" / "provisional_cells.sp"
 
-RETENTION_MIN_US = 200      # the specification's retention row
-STRETCH_MIN_US = 1000       # its retention_stretch row
-WRITE_MAX_NS = 10           # its write_time row
-READ_MAX_NS = 20            # its read_access row
+LIMITS = REPO / "signoff" / "gcram.limits.toml"
+
+
+def spec_limit(row, bound, path=LIMITS):
+    """The `bound` ("min" or "max") of the specification's row `row`, from the limits file."""
+    try:
+        spec = tomllib.loads(Path(path).read_text())["spec"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError) as err:
+        raise BenchError(f"{path}: no specification rows can be read ({err})") from None
+    found = [r for r in spec if r.get("name") == row]
+    if len(found) != 1 or not isinstance(found[0].get(bound), (int, float)):
+        raise BenchError(f"{path}: no single row {row} with a number for {bound}")
+    return found[0][bound]
+
+
+RETENTION_MIN_US = spec_limit("retention", "min")
+STRETCH_MIN_US = spec_limit("retention_stretch", "min")
+WRITE_MAX_NS = spec_limit("write_time", "max")
+AREA_MAX_UM2 = spec_limit("bitcell_area", "max")
 
 DECKS = {
     "hold": ({"vm": "V", "crit1": "V", "crit0": "V", "sn1_start": "V", "sn0_start": "V", "sn1_end": "V",
@@ -272,8 +288,8 @@ def report(study):
         rows.append([name, f"{v['w_write']} / {v['l_write']}", f"{v['w_storage']} / {v['l_storage']}",
                      f"{v['cs_extra']} fF, L {l_cap:g}" if l_cap else "none",
                      f"{cell.width / 1000:.3f} x {cell.height / 1000:.3f}", f"{cell.area_um2:.3f}",
-                     "met" if cell.area_um2 <= 15 else "**over**"])
-    out.append("Candidates (um; area against bitcell_area, 15 um2)\n\n" + _table(
+                     "met" if cell.area_um2 <= AREA_MAX_UM2 else "**over**"])
+    out.append(f"Candidates (um; area against bitcell_area, {AREA_MAX_UM2:g} um2)\n\n" + _table(
         ["cell", "MW W / L", "MS W / L", "MC", "size", "area um2", "bitcell_area"], rows))
     if refused:
         out.append("Not built:\n\n" + "\n".join(f"- {n}: {why}" for n, why in refused.items()))
