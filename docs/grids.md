@@ -21,7 +21,8 @@ V1.c, V1.c1, Mn.c, Mn.c1), so the Via1 enclosure has one source.
 
 ## gc3t in indices
 
-Printed by `python flow/grid_table.py gc3t` at commit f7eb404 (tech file
+Printed by `python flow/grid_table.py gc3t` at commits f7eb404 and f8d0ad9,
+the same at both, with each template's role and the area added here (tech file
 sg13g2_hv, default record: write W/L 0.30/0.90 um, storage W/L 1.00/1.50 um,
 read W/L 1.00/0.45 um, the sizing of "gc3t sizing at the worst corners").
 
