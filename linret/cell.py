@@ -47,6 +47,7 @@ class Cell:
     children: list = field(default_factory=list)
     polygons: list = field(default_factory=list)
     params: object = None
+    body: tuple = None              # (tap kind, port): the port that ties the cell's body, if any
     _template: object = field(default=None, repr=False)
 
     @property
@@ -60,6 +61,11 @@ class Cell:
     @property
     def area_um2(self):
         return self.width * self.height / 1e6
+
+    def write(self, grid, out="build"):
+        """Write OUT/gds/NAME.gds (read back), its manifest and OUT/spice/NAME.spice; return the manifest."""
+        from .gds import write_views
+        return write_views(self, grid, out)
 
     def template(self):
         if self._template is None:
@@ -155,8 +161,8 @@ class Canvas:
         self.label(net, pin.layer[0], xc - xc % GRID_NM, yc - yc % GRID_NM)
         return (x0, y0, x1, y1)
 
-    def finish(self, width, height, ports, schematic="", params=None, origin=(0, 0)):
+    def finish(self, width, height, ports, schematic="", params=None, origin=(0, 0), body=None):
         x0, y0 = origin
         _check_int(self.name, x0, y0, width, height)
         return Cell(self.name, self.design, (x0, y0, x0 + width, y0 + height), list(ports), schematic,
-                    list(self.children), self.polygons, params)
+                    list(self.children), self.polygons, params, body)

@@ -10,6 +10,7 @@ from dataclasses import replace
 from . import gds
 from .cells import CELLS
 from .grid import Grid
+from .prim import examples
 from .tech import TECH
 
 # Every cell of the library that `linret build` makes, with its parameter changes.
@@ -67,8 +68,11 @@ def main(argv=None):
             jobs = [(args.name, changes)]
         else:
             jobs = LIBRARY
-        for name, changes in jobs:
-            cell, manifest = make(name, changes, args.out)
+        made = [make(name, changes, args.out) for name, changes in jobs]
+        if args.command == "build":
+            grid = Grid.load(TECH)
+            made += [(cell, cell.write(grid, args.out)) for cell in examples.build(grid)]
+        for cell, manifest in made:
             print(f"{cell.name}: {cell.width / 1000:.3f} x {cell.height / 1000:.3f} um = {cell.area_um2:.3f} um2, "
                   f"{len(manifest['cells'])} cells, {gds.BACKEND_SHORT}")
     except (ValueError, RuntimeError, OSError) as err:

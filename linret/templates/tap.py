@@ -44,12 +44,14 @@ def min_length(grid, kind):
     return length
 
 
-def under_rail(grid, metal="Metal1"):
+def under_rail(grid, metal="Metal1", margin=None):
     """The rail track of a cell's tap and the tap's origin y: the lowest track of
-    `metal` that centres a tap TGO.a or more above the cell's bottom edge."""
+    `metal` that centres a tap `margin` nm (by default TGO.a) or more above the
+    cell's bottom edge."""
     half = height(grid) // 2
     tracks = grid.tracks[metal]
-    n = -(-(grid.rule("TGO.a") + half) // tracks.pitch)
+    margin = grid.rule("TGO.a") if margin is None else margin
+    n = -(-(margin + half) // tracks.pitch)
     return n, tracks.centre(n) - half
 
 

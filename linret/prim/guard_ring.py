@@ -1,0 +1,227 @@
+"""prim.guard_ring: a closed tap ring around a cell, at the kit's spacing, on tracks.
+
+The ring is tap Activ (the tap height wide) with a contact row along each
+side and Metal1 over it: P+ in pSD for a ptap ring, N+ in an N-well for an
+ntap ring (NW.e1 on both sides of the Activ). Its sides are centred on
+tracks: the horizontal sides on Metal1 tracks, the vertical ones on Metal2
+tracks. The cell `around` is placed inside by reference, its origin on a
+track crossing, so its tracks are the ring cell's tracks.
+
+The spacing is read from the inner cell's own shapes: the ring's Activ keeps
+Act.b from the cell's Activ; a ptap ring keeps NW.f1 from its N-wells and
+pSD.j1 (beyond the ring's pSD.c1) from its gates; an ntap ring's well keeps
+NW.d1 from the cell's Activ and NW.b1 from its wells. Each side moves out to
+the next track.
+
+Where the ring ties the inner cell's own body (a ptap ring around a cell
+with a ptap, an ntap ring around a cell with an ntap), the well of an ntap
+ring covers the whole inside, and the ring is joined by Via1 and Via2 to the
+cell's body bus: one net, named by the cell's body port. Otherwise the ring
+is a net of its own (VSS for ptap, VDD for ntap, or `net`), pinned on its
+bottom side. Every port of the inner cell runs on its track to the ring
+cell's edge, across the ring on Metal2 or Metal3.
+"""
+from dataclasses import dataclass
+
+from laygo2.object.physical import Instance, Pin, Rect
+
+from ..cell import Canvas, box_of
+from ..schematic import fill
+from ..templates.mos import contact_row
+from ..templates.tap import height as tap_height
+from . import checks
+from .strips import PrimError
+
+KINDS = {"ptap": "VSS", "ntap": "VDD"}
+SIGNS = {"R0": (1, 1), "MX": (1, -1), "MY": (-1, 1), "R180": (-1, -1)}
+GRID_OF = {"Metal2": "m1m2", "Metal3": "m2m3", "Metal4": "m3m4"}
+
+
+@dataclass(frozen=True)
+class GuardRingParams:
+    around: str             # the inner cell's name
+    kind: str
+    net: str
+
+
+def layer_extents(cell):
+    """{layer: (x0, y0, x1, y1)} of every drawn layer in `cell`, over its whole hierarchy, in nm."""
+    extents = {}
+
+    def add(layer, box):
+        old = extents.get(layer)
+        extents[layer] = box if old is None else (min(old[0], box[0]), min(old[1], box[1]),
+                                                  max(old[2], box[2]), max(old[3], box[3]))
+
+    for item in cell.design.elements.values():
+        if isinstance(item, (Rect, Pin)):
+            add(item.layer[0], box_of(item))
+        elif isinstance(item, Instance):
+            child = next(c for c in cell.children if c.name == item.cellname)
+            x, y = (int(v) for v in item.xy.tolist())
+            sx, sy = SIGNS[item.transform]
+            cols, rows = (int(v) for v in item.shape.tolist()) if item.shape is not None else (1, 1)
+            px, py = (int(v) for v in item.pitch.tolist()) if item.pitch is not None else (0, 0)
+            for layer, (a, b, c, d) in layer_extents(child).items():
+                xs, ys = sorted((a * sx, c * sx)), sorted((b * sy, d * sy))
+                dx, dy = (cols - 1) * px * sx, (rows - 1) * py * sy
+                add(layer, (x + xs[0] + min(0, dx), y + ys[0] + min(0, dy),
+                            x + xs[1] + max(0, dx), y + ys[1] + max(0, dy)))
+    for poly in cell.polygons:
+        xs, ys = [p[0] for p in poly.points], [p[1] for p in poly.points]
+        add(poly.layer[0], (min(xs), min(ys), max(xs), max(ys)))
+    return extents
+
+
+def spacing_needs(grid, kind, filled):
+    """The least distance (nm) from the ring's Activ to each layer of the inner cell."""
+    r = grid.rule
+    need = {"Activ": r("Act.b")}
+    if kind == "ptap":
+        need["NWell"] = r("NW.f1")
+        need["GatPoly"] = r("pSD.c1") + r("pSD.j1")
+    elif filled:
+        need["pSD"] = r("pSD.d")
+    else:
+        need["Activ"] = r("NW.e1") + r("NW.d1")
+        need["NWell"] = r("NW.e1") + r("NW.b1")
+    return need
+
+
+def required_gap(grid, cell, kind, filled):
+    """The least distance (nm) from the cell's boundary to the ring's Activ, over its four sides."""
+    x0, y0, x1, y1 = cell.bbox
+    gap = 0
+    for layer, (a, b, c, d) in layer_extents(cell).items():
+        want = spacing_needs(grid, kind, filled).get(layer)
+        if want is not None:
+            gap = max(gap, want - (a - x0), want - (b - y0), want - (x1 - c), want - (y1 - d))
+    return gap
+
+
+def port_pins(cell):
+    """{net: (metal, box)} of the cell's pins."""
+    pins = {}
+    for pin in cell.design.pins.values():
+        pins.setdefault(pin.netname, (pin.layer[0], box_of(pin)))
+    return pins
+
+
+def name_of(around, kind):
+    return f"{around.name}_{kind}ring"
+
+
+def guard_ring(grid, around, kind, net=None):
+    """A new cell: `around` placed inside a closed `kind` tap ring ('ptap' or 'ntap')."""
+    checks.check_grid(grid)
+    checks.check_cell("around", around)
+    if kind not in KINDS:
+        raise PrimError(f"kind {kind!r} is not a ring kind; use 'ptap' or 'ntap'")
+    r = grid.rule
+    m1, m2 = grid.tracks["Metal1"], grid.tracks["Metal2"]
+    px, py = m2.pitch, m1.pitch
+    x0, y0, x1, y1 = around.bbox
+    if (x0, y0) != (0, 0) or around.width % px or around.height % py:
+        raise PrimError(f"around: cell {around.name} is not a whole number of track pitches from its origin")
+    merged = around.body is not None and around.body[0] == kind
+    if merged:
+        ring_net = around.body[1]
+        if net is not None and net != ring_net:
+            raise PrimError(f"net {net!r}: the ring ties {around.name}'s body, so its net is {ring_net}")
+    else:
+        ring_net = KINDS[kind] if net is None else net
+        if not isinstance(ring_net, str) or not ring_net.isidentifier():
+            raise PrimError(f"net {ring_net!r} is not a net name")
+        if ring_net in around.ports:
+            raise PrimError(f"net {ring_net!r} is already a port of {around.name}")
+    pins = port_pins(around)
+    for port in around.ports:
+        if port not in pins:
+            raise PrimError(f"around: port {port} of {around.name} has no pin")
+        metal, (a, b, c, d) = pins[port]
+        horizontal = grid.tracks.get(metal) and grid.tracks[metal].direction == "horizontal"
+        across = (a, c) == (0, around.width) if horizontal else (b, d) == (0, around.height)
+        if metal not in GRID_OF or not across:
+            raise PrimError(f"around: port {port} of {around.name} is on {metal}, not a Metal2 to Metal4 track "
+                            "from edge to edge, so it cannot cross the ring")
+
+    half = tap_height(grid) // 2
+    filled = merged and kind == "ntap"
+    gap = required_gap(grid, around, kind, filled)
+    outer = r("NW.e1") if kind == "ntap" else max(r("TGO.a"), r("pSD.c1"))
+    # The ring's centre lines: `edge` tracks in from the cell's edge, `k` tracks out from the inner cell.
+    kx, ky = -(-(gap + half) // px), -(-(gap + half) // py)
+    ex, ey = -(-(half + outer) // px), -(-(half + outer) // py)
+    m_l, n_b = ex, ey
+    m_r, n_t = m_l + 2 * kx + around.width // px, n_b + 2 * ky + around.height // py
+    width, height = (m_r + ex) * px, (n_t + ey) * py
+    ox, oy = (m_l + kx) * px, (n_b + ky) * py
+    xl, xr, yb, yt = m_l * px, m_r * px, n_b * py, n_t * py
+
+    name = name_of(around, kind)
+    c = Canvas(name)
+    P = grid.placement
+    c.rect("ThickGateOx", 0, 0, width, height)
+    c.place(around, P, grid.index(ox, oy))
+    sides = [(xl - half, yb - half, xr + half, yb + half), (xl - half, yt - half, xr + half, yt + half),
+             (xl - half, yb + half, xl + half, yt - half), (xr - half, yb + half, xr + half, yt - half)]
+    for box in sides:
+        c.box("Activ", box)
+        c.box("Metal1", box)
+    cnt, enc, space = r("Cnt.a"), r("Cnt.c"), r("Cnt.b")
+    for y in (yb, yt):
+        for x in contact_row(grid, xr - xl + 2 * half):
+            c.rect("Cont", xl - half + x, y - half + enc, xl - half + x + cnt, y - half + enc + cnt)
+    inner0, inner1 = yb + half + space - enc, yt - half - space + enc
+    for x in (xl, xr):
+        for y in contact_row(grid, inner1 - inner0):
+            c.rect("Cont", x - half + enc, inner0 + y, x - half + enc + cnt, inner0 + y + cnt)
+    if kind == "ptap":
+        e = r("pSD.c1")
+        for a, b, cc, d in sides[:2]:
+            c.rect("pSD", a - e, b - e, cc + e, d + e)
+        for a, b, cc, d in sides[2:]:
+            c.rect("pSD", a - e, b + e, cc + e, d - e)
+    elif filled:
+        e = r("NW.e1")
+        c.rect("NWell", xl - half - e, yb - half - e, xr + half + e, yt + half + e)
+    else:
+        e = r("NW.e1")
+        for a, b, cc, d in sides[:2]:
+            c.rect("NWell", a - e, b - e, cc + e, d + e)
+        for a, b, cc, d in sides[2:]:
+            c.rect("NWell", a - e, b + e, cc + e, d - e)
+
+    # The inner cell's ports, each on its track to the ring cell's edge.
+    for port in around.ports:
+        metal, (a, b, cc, d) = pins[port]
+        g = grid.routing_grid(GRID_OF[metal])
+        if grid.tracks[metal].direction == "horizontal":
+            n = (oy + (b + d) // 2) // py
+            c.pin(port, g, [[0, n], [width // px, n]])
+            if merged and port == ring_net:
+                # The ring joins the inner body bus: Via1, a Metal2 stub long enough for Mn.d, Via2.
+                g12, g23 = grid.routing_grid("m1m2"), grid.routing_grid("m2m3")
+                for m in (m_l, m_r):
+                    c.via(g12, [m, n])
+                    c.route(g12, [[m, n - 1], [m, n + 1]])
+                    c.via(g23, [m, n])
+        else:
+            m = (ox + (a + cc) // 2) // px
+            c.pin(port, g, [[m, 0], [m, height // py]])
+    ports = list(around.ports)
+    if not merged:
+        c.pin(ring_net, grid.routing_grid("m1m2"), [[m_l, n_b], [m_r, n_b]])
+        ports.append(ring_net)
+
+    inner = around.schematic
+    if inner.startswith("* Generated"):
+        inner = inner.split("\n", 1)[1]
+    connections = [ring_net if merged and p == ring_net else p for p in around.ports]
+    values = {"cell": name, "kind": kind, "net": ring_net, "inner_cell": around.name, "inner": inner.rstrip("\n"),
+              "ports": " ".join(ports), "inner_ports": " ".join(connections),
+              "tie": ("ties " + around.name + "'s body" if merged else "is a net of its own")}
+    cell = c.finish(width, height, ports, fill("prim_guard_ring", values),
+                    GuardRingParams(around.name, kind, ring_net), body=(kind, ring_net))
+    cell.layout_info = {"ring_tracks": (m_l, m_r, n_b, n_t), "inner_origin": (ox, oy), "gap_nm": gap}
+    return cell
