@@ -3,6 +3,10 @@ PYTHON_BASE ?= python3.11
 VENV := .venv
 PY := $(VENV)/bin/python
 SIGNOFF := signoff run signoff/gcram.toml
+# The primitives' example cells (linret.prim.examples), as signoff/gcram.toml lists them.
+PRIM_EXAMPLES := mirror_nmos_1to4_w2_l0p6_dum pair_pmos_abba_w2_l1 pair_pmos_abba_w2_l1_ptapring \
+                 array_pmos_1x1_w1_l0p5_ntapring array_nmos_2x2_w1_l0p5_dum pair_nmos_ab_ba_w2_l0p5 \
+                 mirror_nmos_1to4_w2_l0p6_dum_ntapring array_nmos_2x2_w1_l0p5_dum_ptapring
 
 .PHONY: all venv gds test drc lvs pex png check clean
 all: gds
@@ -36,6 +40,7 @@ png: gds
 	$(PY) flow/png.py build/gds/gc3t.gds docs/gc3t.png
 	$(PY) flow/png.py build/gds/gc3t_cs3.gds docs/gc3t_cs3.png
 	$(PY) flow/png.py build/gds/pin_probe.gds docs/pin_probe.png
+	for cell in $(PRIM_EXAMPLES); do $(PY) flow/png.py build/gds/$$cell.gds docs/primitives/$$cell.png || exit 1; done
 
 # Tests, every cell, then sign-off whole; each step's time goes to the log.
 check: venv

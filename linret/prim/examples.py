@@ -1,6 +1,10 @@
 """The primitives' example cells that `linret build` makes and sign-off judges.
 
 The first three are the calls of the plan, section 1, as a client types them.
+The four rings cover each case of prim.guard_ring: a ptap ring of its own net
+(around the PMOS pair), an ntap ring that ties the inner body (one PMOS
+device), an ntap ring of its own net (around the NMOS mirror) and a ptap ring
+that ties the inner body (around the NMOS array).
 """
 from . import array, guard_ring, mirror, pair
 
@@ -14,4 +18,4 @@ def build(g):
     n = guard_ring(g, around=one_pmos, kind='ntap')
     a = array(g, dev='sg13_hv_nmos', w=1.0, l=0.5, rows=2, cols=2, dummies=True)
     cross = pair(g, dev='sg13_hv_nmos', w=2.0, l=0.5, pattern='AB/BA')
-    return [m, p, r, n, a, cross]
+    return [m, p, r, n, a, cross, guard_ring(g, around=m, kind='ntap'), guard_ring(g, around=a, kind='ptap')]
