@@ -39,6 +39,7 @@ signoff/pending with its reason; that list is printed by CI.
 | gc3t_wl0p45 | gc3t with a 0.45 um write device (the client's short-L cell); 2.100 x 5.880 um | `linret cell gc3t --wl 0.45` |
 | gc3t_cs3 | gc3t with a 3 fF MOS storage capacitor; 2.100 x 7.140 um | `linret cell gc3t --cs-extra 3` |
 | pin_probe | one device; proves the Metal1 pin pair and a text-only inner label by LVS | `linret cell pin_probe` |
+| mirror_nmos_1to4_w2_l0p6_dum and seven more | the primitives' example cells: a mirror, two pairs, an array and four guard rings (see Primitives) | `linret build` |
 
 `linret build` builds all of them (it is what `make` runs). Bad input stops
 with one line naming it, and nothing half-written is left under build/: a
@@ -49,6 +50,28 @@ see docs/grids.md. `--cs-extra N` draws a MOS capacitor of N fF on SN; at
 the default sizes it takes 2.0925 to 3.72 fF, and a value outside that stops
 with one line (under the shortest device, or over the 15 um2 of bitcell_area).
 
+## Primitives
+
+    from linret import Grid, prim
+    g = Grid.load('sg13g2_hv')
+    m = prim.mirror(g, dev='sg13_hv_nmos', ratio='1:4', l=0.6, dummies=True)
+    p = prim.pair(g, dev='sg13_hv_pmos', w=2.0, l=1.0, pattern='ABBA')
+    r = prim.guard_ring(g, around=p, kind='ptap')
+    r.write(g, 'build')          # build/gds/NAME.gds and build/spice/NAME.spice
+
+| call | returns |
+|---|---|
+| `prim.mirror(g, dev, ratio, l, w=2.0, dummies=True)` | a current mirror, units interdigitated for the ratio; ports REF OUT S B |
+| `prim.pair(g, dev, w, l, pattern='ABBA', dummies=True)` | two devices in a common-centroid pattern ('ABBA', 'AB/BA'); ports DA DB GA GB S B |
+| `prim.array(g, dev, w, l, rows=1, cols=4, dummies=True)` | a grid of equal devices with their own drains; ports D0 .. G S B |
+| `prim.guard_ring(g, around, kind, net=None)` | the cell inside a closed ptap or ntap ring at the kit's spacing |
+
+Each is a cell with ports, a boundary, a schematic and a GDS, placeable in
+another cell. The page "Layout primitives" in docs/primitives says how each
+is drawn, what it refuses, and the example cells' sizes and pictures. The
+pair's centroid offset, which signoff does not judge, is measured from the GDS
+by `.venv/bin/python -m linret.checks.centroid GDS CELL`.
+
 ## Studies
 
 | study | page | run (from the tree's root, after `make venv`) |
@@ -58,7 +81,8 @@ with one line (under the shortest device, or over the 15 um2 of bitcell_area).
 
 ## Layout
 
-    linret/         units, tech/ (sg13g2_hv.yaml), grid, cell, templates/, cells/,
+    linret/         units, tech/ (sg13g2_hv.yaml), grid, cell, templates/, cells/, prim/ (the
+                    primitives and their example cells), checks/ (the pair's centroid offset),
                     schematics/ (SPICE templates, package data), gds writer, cli,
                     bench/ (ngspice runner and the studies' figures)
     signoff/        gcram.toml, gcram.limits.toml (the locked specification), pending
@@ -66,4 +90,4 @@ with one line (under the shortest device, or over the 15 um2 of bitcell_area).
     benches/        ngspice decks: the second review's runs (review/), the sizing study's (sizing/)
     flow/           scripts used by make and the studies (png, pin study, review runs, grid table,
                     sizing study)
-    docs/           grids, studies, the review tables, CI timing, layout pictures
+    docs/           grids, primitives, studies, the review tables, CI timing, layout pictures
