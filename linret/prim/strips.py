@@ -69,7 +69,7 @@ class Layout:
 
 
 def finger_nets(strip, dummies, source):
-    """(drain-side row net, gate net, unit name or None for a dummy, row below, row above) per finger."""
+    """(drain net, gate net, unit name) of each finger, bottom to top; a dummy is (S, S, None)."""
     fingers = []
     if dummies:
         fingers.append((source, source, None))
