@@ -127,6 +127,9 @@ Each refusal is one line naming the input; the call writes nothing.
 
 ## Not done
 
+- signoff's drc does not catch an N+ Activ shape that reaches past 20 um of its
+  substrate tie when part of it lies within (LU.b; see the pending list); the
+  primitives' own reach check stands in.
 - The extracted wiring of A and B is not tabulated here; only the drawn
   wiring is held equal (tests/test_prim.py). No simulation of the primitives
   was run.
