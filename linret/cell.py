@@ -48,6 +48,7 @@ class Cell:
     polygons: list = field(default_factory=list)
     params: object = None
     body: tuple = None              # (tap kind, port): the port that ties the cell's body, if any
+    layout_info: dict = field(default_factory=dict)   # a generator's track and placement record, for tests
     _template: object = field(default=None, repr=False)
 
     @property
@@ -161,8 +162,8 @@ class Canvas:
         self.label(net, pin.layer[0], xc - xc % GRID_NM, yc - yc % GRID_NM)
         return (x0, y0, x1, y1)
 
-    def finish(self, width, height, ports, schematic="", params=None, origin=(0, 0), body=None):
+    def finish(self, width, height, ports, schematic="", params=None, origin=(0, 0), body=None, layout_info=None):
         x0, y0 = origin
         _check_int(self.name, x0, y0, width, height)
         return Cell(self.name, self.design, (x0, y0, x0 + width, y0 + height), list(ports), schematic,
-                    list(self.children), self.polygons, params, body)
+                    list(self.children), self.polygons, params, body, dict(layout_info or {}))

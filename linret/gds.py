@@ -126,6 +126,20 @@ def _transform_box(box, transform):
     return xs[0], ys[0], xs[1], ys[1]
 
 
+def reference_extent(item, child_extent):
+    """The box (nm) that a reference (or array) `item` to a child of extent `child_extent` covers in its parent.
+
+    gdstk steps an array along the transformed pitch, as laygo2 does.
+    """
+    x, y = _ints(item.xy.tolist())
+    cols, rows = _ints(item.shape.tolist()) if item.shape is not None else (1, 1)
+    px, py = _ints(item.pitch.tolist()) if item.pitch is not None and cols * rows > 1 else (0, 0)
+    sx, sy = SIGNS[item.transform]
+    cx0, cy0, cx1, cy1 = _transform_box(child_extent, item.transform)
+    dx, dy = (cols - 1) * px * sx, (rows - 1) * py * sy
+    return x + cx0 + min(0, dx), y + cy0 + min(0, dy), x + cx1 + max(0, dx), y + cy1 + max(0, dy)
+
+
 def _union(a, b):
     if a is None:
         return b
@@ -186,12 +200,7 @@ def build_library(top, grid):
                                           x_reflection=reflect, columns=cols, rows=rows,
                                           spacing=(px / 1000, py / 1000) if cols * rows > 1 else None))
                 refs += 1
-                # gdstk steps an array along the transformed pitch, as laygo2 does.
-                sx, sy = SIGNS[item.transform]
-                cx0, cy0, cx1, cy1 = _transform_box(manifest[item.cellname]["extent_nm"], item.transform)
-                dx, dy = (cols - 1) * px * sx, (rows - 1) * py * sy
-                extent = _union(extent, (x + cx0 + min(0, dx), y + cy0 + min(0, dy),
-                                         x + cx1 + max(0, dx), y + cy1 + max(0, dy)))
+                extent = _union(extent, reference_extent(item, manifest[item.cellname]["extent_nm"]))
             else:
                 raise GdsError(f"cell {cell.name}: {what} is a {type(item).__name__}, which the writer does not write")
         for index, poly in enumerate(cell.polygons):

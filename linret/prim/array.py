@@ -65,7 +65,5 @@ def array(grid, dev, w, l, rows=1, cols=4, dummies=True):
     values = {k: str(v) for k, v in asdict(params).items()} | {
         "cell": name, "w": canonical_um(w), "l": canonical_um(l), "finger_w": canonical_um(finger_w / 1000),
         "ports": " ".join(ports), "devices": schematic_lines(layout)}
-    kind = "ntap" if grid.device(dev).kind == "pmos" else "ptap"
-    cell = c.finish(width, height, ports, fill("prim_array", values), params, body=(kind, "B"))
-    cell.layout_info = info
-    return cell
+    return c.finish(width, height, ports, fill("prim_array", values), params,
+                    body=(info["body_kind"], layout.body), layout_info=info)

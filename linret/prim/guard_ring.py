@@ -26,6 +26,7 @@ from dataclasses import dataclass
 from laygo2.object.physical import Instance, Pin, Rect
 
 from ..cell import Canvas, box_of
+from ..gds import reference_extent
 from ..schematic import fill
 from ..templates.mos import contact_row
 from ..templates.tap import height as tap_height
@@ -33,7 +34,6 @@ from . import checks
 from .strips import PrimError
 
 KINDS = {"ptap": "VSS", "ntap": "VDD"}
-SIGNS = {"R0": (1, 1), "MX": (1, -1), "MY": (-1, 1), "R180": (-1, -1)}
 GRID_OF = {"Metal2": "m1m2", "Metal3": "m2m3", "Metal4": "m3m4"}
 
 
@@ -58,15 +58,8 @@ def layer_extents(cell):
             add(item.layer[0], box_of(item))
         elif isinstance(item, Instance):
             child = next(c for c in cell.children if c.name == item.cellname)
-            x, y = (int(v) for v in item.xy.tolist())
-            sx, sy = SIGNS[item.transform]
-            cols, rows = (int(v) for v in item.shape.tolist()) if item.shape is not None else (1, 1)
-            px, py = (int(v) for v in item.pitch.tolist()) if item.pitch is not None else (0, 0)
-            for layer, (a, b, c, d) in layer_extents(child).items():
-                xs, ys = sorted((a * sx, c * sx)), sorted((b * sy, d * sy))
-                dx, dy = (cols - 1) * px * sx, (rows - 1) * py * sy
-                add(layer, (x + xs[0] + min(0, dx), y + ys[0] + min(0, dy),
-                            x + xs[1] + max(0, dx), y + ys[1] + max(0, dy)))
+            for layer, box in layer_extents(child).items():
+                add(layer, reference_extent(item, box))
     for poly in cell.polygons:
         xs, ys = [p[0] for p in poly.points], [p[1] for p in poly.points]
         add(poly.layer[0], (min(xs), min(ys), max(xs), max(ys)))
@@ -221,7 +214,6 @@ def guard_ring(grid, around, kind, net=None):
     values = {"cell": name, "kind": kind, "net": ring_net, "inner_cell": around.name, "inner": inner.rstrip("\n"),
               "ports": " ".join(ports), "inner_ports": " ".join(connections),
               "tie": ("ties " + around.name + "'s body" if merged else "is a net of its own")}
-    cell = c.finish(width, height, ports, fill("prim_guard_ring", values),
-                    GuardRingParams(around.name, kind, ring_net), body=(kind, ring_net))
-    cell.layout_info = {"ring_tracks": (m_l, m_r, n_b, n_t), "inner_origin": (ox, oy), "gap_nm": gap}
-    return cell
+    return c.finish(width, height, ports, fill("prim_guard_ring", values),
+                    GuardRingParams(around.name, kind, ring_net), body=(kind, ring_net),
+                    layout_info={"ring_tracks": (m_l, m_r, n_b, n_t), "inner_origin": (ox, oy), "gap_nm": gap})

@@ -88,7 +88,5 @@ def mirror(grid, dev, ratio, l, w=2.0, dummies=True):
         "cell": name, "w": canonical_um(w), "l": canonical_um(l), "ref_units": str(ref), "out_units": str(out),
         "order": " ".join(arrange(ref, out)), "finger_w": canonical_um(finger_w / 1000),
         "devices": schematic_lines(layout)}
-    kind = "ntap" if grid.device(dev).kind == "pmos" else "ptap"
-    cell = c.finish(width, height, PORTS, fill("prim_mirror", values), params, body=(kind, "B"))
-    cell.layout_info = info
-    return cell
+    return c.finish(width, height, PORTS, fill("prim_mirror", values), params,
+                    body=(info["body_kind"], layout.body), layout_info=info)

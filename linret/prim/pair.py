@@ -77,7 +77,5 @@ def pair(grid, dev, w, l, pattern="ABBA", dummies=True):
     values = {k: str(v) for k, v in asdict(params).items()} | {
         "cell": name, "w": canonical_um(w), "l": canonical_um(l), "units": str(units),
         "finger_w": canonical_um(finger_w / 1000), "devices": schematic_lines(layout)}
-    cell = c.finish(width, height, PORTS, fill("prim_pair", values), params, body=("ntap" if
-                    grid.device(dev).kind == "pmos" else "ptap", "B"))
-    cell.layout_info = info
-    return cell
+    return c.finish(width, height, PORTS, fill("prim_pair", values), params,
+                    body=(info["body_kind"], layout.body), layout_info=info)

@@ -240,6 +240,6 @@ def draw(grid, name, layout):
         c.via(g23, [m, bus[net]])
     for net in layout.ports:
         c.pin(net, g23, [[0, bus[net]], [width // pitch, bus[net]]])
-    info = {"taps": taps, "tracks": tracks, "bus": bus, "n_lo": n_lo, "n_top": n_top, "y_strip": y0,
+    info = {"body_kind": kind, "taps": taps, "tracks": tracks, "bus": bus, "n_lo": n_lo, "n_top": n_top, "y_strip": y0,
             "strip_x": [x for *_, x in placed], "rows": rows, "gates": gates}
     return c, width, height, info
