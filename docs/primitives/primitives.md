@@ -55,7 +55,7 @@ All lengths are in um. The devices are sg13_hv_nmos and sg13_hv_pmos.
 ## Example cells
 
 Built by `make gds` (`linret build`), judged by `signoff run signoff/gcram.toml`.
-Sizes from `.venv/bin/python -m linret build` at commit 6fee0eb.
+Sizes from `.venv/bin/python -m linret build` at commit c82f1ff.
 
 | cell | call | size (um) | area (um2) | picture |
 |---|---|---|---|---|
@@ -69,9 +69,9 @@ Sizes from `.venv/bin/python -m linret build` at commit 6fee0eb.
 | array_nmos_2x2_w1_l0p5_dum_ptapring | `prim.guard_ring(g, around=a, kind='ptap')`, a the array above: the ring ties its body B | 7.560 x 11.340 | 85.730 | array_nmos_2x2_w1_l0p5_dum_ptapring.png |
 
 The pictures are made by `make png` (the kit's layer colours, every level of
-the hierarchy shown) at commit 6fee0eb.
+the hierarchy shown) at commit c82f1ff.
 
-Sign-off at commit 6fee0eb (`signoff run signoff/gcram.toml`): drc, lvs and pex
+Sign-off at commit c82f1ff (`signoff run signoff/gcram.toml`): drc, lvs and pex
 pass on all eight cells; the fault ring_spacing_cut, which moves every ring one
 track in, fails drc on pair_pmos_abba_w2_l1_ptapring with NW.f1 (NWell space to
 a substrate tie inside ThickGateOx, 0.62 um) at four places, as it must.
@@ -95,7 +95,7 @@ counted.
 | pair_pmos_abba_w2_l1_ptapring | ABBA, in its ring | 4 / 4 | 2.0 / 2.0 | 0.0 | 0 |
 | pair_pmos_aabb_w2_l1 | AABB (not common-centroid) | 4 / 4 | 2.0 / 2.0 | 5520.0 | 5520 |
 
-Run at commit 6fee0eb; the AABB cell by
+Run at commit c82f1ff; the AABB cell by
 
     .venv/bin/python -c "from linret import Grid, prim; g = Grid.load('sg13g2_hv'); prim.pair(g, dev='sg13_hv_pmos', w=2.0, l=1.0, pattern='AABB').write(g, 'OUT')"
     .venv/bin/python -m linret.checks.centroid OUT/gds/pair_pmos_aabb_w2_l1.gds pair_pmos_aabb_w2_l1
