@@ -12,7 +12,7 @@ from dataclasses import replace
 
 from laygo2.object.physical import Instance, Pin
 
-from linret.cell import box_of
+from linret.geometry import box_of
 from linret.cells import CELLS
 from linret.grid import Grid
 from linret.tech import TECH

@@ -1,17 +1,12 @@
-"""A drawn cell: a laygo2 Design with its boundary, ports, schematic and subcells.
-
-Generators draw through Canvas. A template is placed on the placement grid by
-index (laygo2's Design.place); wires, vias and pins go on a routing grid by
-track index (laygo2's Design.route and Design.via, RoutingGrid.pin). A
-template's own inside is drawn with rect() from rule values. Coordinates are
-integer nm; the writer refuses any that is off the manufacturing grid.
-"""
+"""Drawn cells and the canvas that draws them."""
 from dataclasses import dataclass, field
 
 from laygo2.object.database import Design
 from laygo2.object.physical import Instance, Rect, Text
 from laygo2.object.template import NativeInstanceTemplate
 
+from .gds import write_views
+from .geometry import box_of
 from .units import GRID_NM
 
 LIBNAME = "linret"
@@ -65,7 +60,6 @@ class Cell:
 
     def write(self, grid, out="build"):
         """Write OUT/gds/NAME.gds (read back), its manifest and OUT/spice/NAME.spice; return the manifest."""
-        from .gds import write_views
         return write_views(self, grid, out)
 
     def template(self):
@@ -78,14 +72,6 @@ def _check_int(name, *values):
     for v in values:
         if not isinstance(v, int) or isinstance(v, bool):
             raise DrawError(f"{name}: coordinate {v!r} is not an integer nm (use linret.units.nm)")
-
-
-def box_of(obj):
-    """(x0, y0, x1, y1) of a laygo2 Rect or Pin, extensions included, as Python ints."""
-    (ax, ay), (bx, by) = obj.xy.tolist()
-    xs, ys = sorted((int(ax), int(bx))), sorted((int(ay), int(by)))
-    hx, vy = int(getattr(obj, "hextension", 0) or 0), int(getattr(obj, "vextension", 0) or 0)
-    return xs[0] - hx, ys[0] - vy, xs[1] + hx, ys[1] + vy
 
 
 class Canvas:

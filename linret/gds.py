@@ -1,16 +1,4 @@
-"""GDS writer: laygo2 designs to one hierarchical GDS library through gdstk.
-
-Library unit 1 um, precision 1 nm. Every cell is defined once and placed by
-reference or array. Every shape takes its GDS pair from the tech file; a shape
-on a layer the tech file does not name, or on GDS layer 0, stops the build.
-Every coordinate written, labels and references included, must be an integer
-nm on the manufacturing grid, and a label must sit on the text pair of its
-metal; anything else stops the build, naming the cell and the shape.
-A polygon over 8190 vertices is split (GDSII holds at most 8191 points in a
-boundary, the closing point included). A cell's layout, manifest and schematic
-are written under temporary names, the layout read back and compared with the
-manifest, and only then are the three renamed together.
-"""
+"""GDS writer."""
 import json
 import os
 from importlib.metadata import version
@@ -19,10 +7,11 @@ from pathlib import Path
 import gdstk
 from laygo2.object.physical import Instance, Pin, Rect, Text
 
-from .cell import box_of
+from .geometry import box_of
 
 UNIT = 1e-6
 PRECISION = 1e-9
+# Split polygons above this: a GDSII boundary holds 8191 points, the closing one included.
 MAX_VERTICES = 8190
 LAYGO2 = f"laygo2 {version('laygo2')}"
 # The backend of each part of a build, written into every manifest.

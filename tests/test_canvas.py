@@ -2,7 +2,8 @@
 import pytest
 from laygo2.object.physical import Pin, Rect, Text
 
-from linret.cell import Canvas, DrawError, box_of
+from linret.cell import Canvas, DrawError
+from linret.geometry import box_of
 
 
 @pytest.mark.parametrize("box, shown", [

@@ -3,7 +3,7 @@ import pytest
 
 import yaml
 
-from linret.cell import box_of
+from linret.geometry import box_of
 from linret.grid import TECH_DIR, Grid, TechError
 from linret.templates import check_mos, mos, stack, tap, via
 from linret.templates.mos import DeviceError

@@ -25,7 +25,8 @@ from dataclasses import dataclass
 
 from laygo2.object.physical import Instance, Pin, Rect
 
-from ..cell import Canvas, box_of
+from ..cell import Canvas
+from ..geometry import box_of
 from ..gds import reference_extent
 from ..schematic import fill
 from ..templates.mos import contact_row
