@@ -1,5 +1,5 @@
-"""linret.bench: the figures read from ngspice logs, the worst picks, the bounds, the hand calculation,
-and the study's results file. Every case that picks a least or a greatest runs in both orders."""
+"""Bench runner, figures and the sizing study."""
+import json
 from pathlib import Path
 
 import pytest
@@ -7,6 +7,7 @@ import pytest
 from linret.bench import figures as fig
 from linret.bench import sizing
 from linret.bench.ngspice import BenchError, Corner, parse_log, rename_subckt, run_deck, spice_number
+from linret.cells.gc3t import Gc3tParams
 
 CASES = Path(__file__).parent / "cases"
 EXPECTED = {"vm": "V", "ret1": "us"}
@@ -187,7 +188,6 @@ def test_study_refuses_a_used_folder_or_one_inside_the_repository(tmp_path):
 
 
 def test_halved_candidate_is_the_faults_cell():
-    from linret.cells.gc3t import Gc3tParams
     assert sizing.halved(Gc3tParams()).l_write == 0.45
     assert sizing.halved(Gc3tParams(l_write=1.8)).name() == "gc3t"
 
@@ -256,10 +256,40 @@ def test_worse_supply_end_in_both_orders(low, high, worse):
     assert fig.worse_supply(low, high) == worse
 
 
+def study_lacking_bound0(folder):
+    results_file(folder / "results.csv", hold_rows("c", "ff", 3.0, 900, 4000)[:3])
+    (folder / "cells.json").write_text(json.dumps({"built": {"c": Gc3tParams().values()}, "full": ["c"]}))
+
+
 def test_a_table_of_a_study_that_lacks_a_figure_fails_with_one_line(tmp_path):
-    results_file(tmp_path / "results.csv", hold_rows("c", "ff", 3.0, 900, 4000)[:3])    # no bound0
-    (tmp_path / "cells.json").write_text('{"built": {"c": {}}, "full": ["c"]}')
-    with pytest.raises(BenchError, match="lacks the figure or run"):
+    study_lacking_bound0(tmp_path)
+    with pytest.raises(BenchError, match="lacks the figure bound0 of the hold run of c .extracted. at ff_3V_125C"):
+        sizing.corner_table(tmp_path, "c")
+
+
+def test_a_slip_inside_a_table_maker_is_not_read_as_missing_data(tmp_path, monkeypatch):
+    results_file(tmp_path / "results.csv", hold_rows("c", "ff", 3.0, 900, 4000))
+    (tmp_path / "cells.json").write_text(json.dumps({"built": {"c": Gc3tParams().values()}, "full": ["c"]}))
+
+    def slip(*args):
+        return {}["ret1"]
+
+    monkeypatch.setattr(sizing, "Bounded", slip)
+    with pytest.raises(KeyError, match="ret1"):
+        sizing.corner_table(tmp_path, "c", corners=[Corner("ff", 3.0, 125)])
+
+
+@pytest.mark.parametrize("cells, says", [
+    (None, "can't be read"),
+    ('{"built": {"c": ', "can't be read"),
+    ('{"built": {}, "full": ["c"]}', "c is listed but its record is not"),
+    ('{"built": {"c": {"l_write": "0.9"}}, "full": ["c"]}', "the record of c is not a gc3t record"),
+])
+def test_a_missing_or_garbled_cell_list_fails(tmp_path, cells, says):
+    results_file(tmp_path / "results.csv", hold_rows("c", "ff", 3.0, 900, 4000))
+    if cells is not None:
+        (tmp_path / "cells.json").write_text(cells)
+    with pytest.raises(BenchError, match=says):
         sizing.corner_table(tmp_path, "c")
 
 

@@ -235,12 +235,23 @@ def _table(head, rows):
     return "\n".join([_row(head), _row(["---"] * len(head))] + [_row(r) for r in rows])
 
 
+class Figures(dict):
+    """One run's figures; asking for one that the run lacks fails with one line naming both."""
+
+    def __init__(self, values, run):
+        super().__init__(values)
+        self.run = run
+
+    def __missing__(self, name):
+        raise BenchError(f"results.csv lacks the figure {name} of {self.run}")
+
+
 def figures_of(table, name, netlist, deck, corner):
     """The figures of one run in the results, or one line saying which run is missing."""
     f = table.get((name, netlist, deck, corner.process, corner.vdd, corner.temp))
     if f is None:
         raise BenchError(f"no {deck} run of {name} ({netlist}) at {corner.name}")
-    return f
+    return Figures(f, f"the {deck} run of {name} ({netlist}) at {corner.name}")
 
 
 def worst_retention(table, cell, netlist, corners=HOLD_CORNERS):
@@ -258,23 +269,18 @@ def _load(study):
     try:
         cells = json.loads((study / "cells.json").read_text())
         built, full = cells["built"], cells["full"]
-    except (OSError, ValueError, KeyError) as err:
+    except (OSError, ValueError, KeyError, TypeError) as err:
         raise BenchError(f"{study / 'cells.json'} can't be read: {err}") from None
+    fields = set(gc3t.Gc3tParams().values())
+    for name in full:
+        if name not in built:
+            raise BenchError(f"{study / 'cells.json'}: {name} is listed but its record is not")
+    for name, record in built.items():
+        if not isinstance(record, dict) or set(record) != fields:
+            raise BenchError(f"{study / 'cells.json'}: the record of {name} is not a gc3t record")
     return table, built, full, cells.get("refused", {})
 
 
-def complete(tables):
-    """A table maker whose results lack a figure fails with one line, not a KeyError."""
-    def made(*args, **kwargs):
-        try:
-            return tables(*args, **kwargs)
-        except KeyError as err:
-            raise BenchError(f"results.csv lacks the figure or run {err}") from None
-    made.__doc__ = tables.__doc__
-    return made
-
-
-@complete
 def report(study):
     table, built, full, refused = _load(study)
     grid = Grid.load(TECH)
@@ -366,12 +372,11 @@ def report(study):
     return "\n\n".join(out)
 
 
-@complete
-def corner_table(study, name, netlist="extracted"):
+def corner_table(study, name, netlist="extracted", corners=HOLD_CORNERS):
     """Retention of one cell at every hold corner: both values, levels and the verdicts."""
     table = _load(study)[0]
     rows = []
-    for c in HOLD_CORNERS:
+    for c in corners:
         f = figures_of(table, name, netlist, "hold", c)
         one = Bounded(f["ret1"], f["bound1"] == 1.0, "1")
         zero = Bounded(f["ret0"], f["bound0"] == 1.0, "0")
@@ -381,7 +386,6 @@ def corner_table(study, name, netlist="extracted"):
                    "retention 1 us", "retention 0 us"], rows)
 
 
-@complete
 def write_corner_table(study, name, netlist="extracted"):
     """Write and read of one cell at every write corner."""
     table = _load(study)[0]
@@ -417,7 +421,6 @@ def attempts_run(study, workers):
     return failed
 
 
-@complete
 def attempts_table(study):
     table, built, full, _ = _load(study)
     rows = []
