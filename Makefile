@@ -1,4 +1,4 @@
-# linret: `make` sets up .venv and builds every cell; `make check` is what CI runs.
+# linret build, tests and sign-off
 PYTHON_BASE ?= python3.11
 VENV := .venv
 PY := $(VENV)/bin/python

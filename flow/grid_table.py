@@ -1,12 +1,4 @@
-"""Print a cell's placement and routing in grid indices, as Markdown tables (docs/grids.md).
-
-Usage: python flow/grid_table.py CELL [--wl UM]
-
-Placements are given on the placement grid (index = nm / manufacturing grid),
-ports as track indices of the routing grid they were drawn on: [m, n] is the
-crossing of vertical track m and horizontal track n. A port whose ends are not
-track crossings stops the table with one line naming it.
-"""
+"""Grid index tables of a cell."""
 import sys
 from dataclasses import replace
 

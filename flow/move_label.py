@@ -1,15 +1,4 @@
-"""Move one label of a built GDS's top cell to another layer/texttype, or remove it, in place.
-
-Usage: python flow/move_label.py GDS LABEL LAYER/DATATYPE
-       python flow/move_label.py GDS LABEL --remove
-
-The label is found by its text among the labels of the top cell and must be there
-exactly once; its position, text and presentation stay as they are. The file is
-read and written by gdstk (no KLayout): polygons are written unsplit and with the
-file's own timestamp, so a file that gdstk wrote changes only in that label. The
-new file goes to a temporary name in the same folder and is renamed over the old
-one; any bad input stops with one line naming it and leaves the file untouched.
-"""
+"""Move or remove a GDS label."""
 import os
 import re
 import sys
@@ -97,10 +86,12 @@ def apply(edit):
         label.layer, label.texttype = edit.pair
 
     folder = os.path.dirname(os.path.abspath(edit.gds))
+    # Write to a temporary name in the same folder and rename it, so a failed write leaves the file untouched.
     fd, tmp = tempfile.mkstemp(prefix=f".{os.path.basename(edit.gds)}.", suffix=".tmp", dir=folder)
     os.close(fd)
     try:
         os.chmod(tmp, os.stat(edit.gds).st_mode & 0o777)
+        # Keep polygons unsplit and the file's own timestamp, so a file that gdstk wrote changes only in the label.
         lib.write_gds(tmp, max_points=0, timestamp=gdstk.gds_timestamp(edit.gds))
         os.replace(tmp, edit.gds)
     finally:

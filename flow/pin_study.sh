@@ -1,23 +1,5 @@
 #!/usr/bin/env bash
-# pin_study: which Metal1 datatypes carry a label that names a net, judged by LVS on pin_probe.
-#
-# Usage: bash flow/pin_study.sh [TREE]
-#   TREE  a linret tree to copy (default: a fresh clone of this repository)
-# Environment:
-#   PY    the Python that builds (default python3; a path must be absolute, as the runs
-#         are made in a copy of the tree)
-#   LOCK  a folder of locked sign-off files to copy into the tree (default: none; the
-#         tree's signoff/gcram.limits.toml is already the locked copy)
-#
-# For each Metal1 purpose of the tech file, the cells are built as drawn, the G label of
-# pin_probe is moved to that purpose in the built GDS by flow/move_label.py (the GDS writer
-# refuses a label off its metal's text pair, so the source cannot carry it), and
-# `signoff run signoff/gcram.toml --only lvs` judges them; one row is printed per run.
-# Then the tree as drawn (the inner drain label D on the text pair) shows that the text
-# label names D without making it a port, and a control with the D label removed from the
-# GDS shows where the drain's name in the extracted netlist comes from.
-# Runs are in series in one temporary tree. A build, label move or sign-off run that cannot
-# run stops the study with a non-zero exit: a crash is no result.
+# pin_study: which Metal1 datatypes name a net
 set -euo pipefail
 
 PY=${PY:-python3}
@@ -32,6 +14,20 @@ LOGS=build/signoff/gcram/cells/pin_probe
 DRAWN="D G S VSS"
 
 die() { echo "pin_study: $*" >&2; exit 1; }
+usage() {
+    cat >&2 <<'EOF'
+pin_study: usage: bash flow/pin_study.sh [TREE]
+  TREE  a linret tree to copy (default: a fresh clone of this repository)
+environment:
+  PY    the Python that builds (default python3; a path must be absolute, because the
+        runs are made in a copy of the tree)
+  LOCK  a folder of locked sign-off files to copy into the tree (default: none; the
+        tree's signoff/gcram.limits.toml is already the locked copy)
+EOF
+    exit 1
+}
+
+[[ $# -le 1 ]] || usage
 
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT

@@ -1,19 +1,11 @@
-"""Render a GDS to a PNG with the kit's layer properties, every hierarchy level shown.
-
-Usage: python flow/png.py IN.gds OUT.png
-
-Runs on the klayout Python module (klayout.lay renders without a display). The colours
-and stipples are the kit's own, read at run time from
-$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp. The image is written to a
-temporary name and renamed, so a failed render leaves no PNG.
-"""
+"""GDS to PNG."""
 import os
 import sys
 import tempfile
 from dataclasses import dataclass
 
 import klayout.db as db
-import klayout.lay as lay
+import klayout.lay as lay          # renders without a display
 
 LYP = ("ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 
@@ -78,6 +70,7 @@ def render(gds, png, style=Render()):
     out_dir = os.path.dirname(os.path.abspath(png))
     if not os.path.isdir(out_dir):
         raise RenderError(f"{png}: its folder does not exist")
+    # Render to a temporary name and rename it, so a failed render leaves no PNG.
     fd, tmp = tempfile.mkstemp(prefix=".png-", suffix=".png", dir=out_dir)
     os.close(fd)
     try:

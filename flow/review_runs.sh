@@ -1,27 +1,23 @@
 #!/usr/bin/env bash
-# review_runs: the ngspice runs of the second review of the plan, on the gc3t schematic
-# that linret fills from the gc3t record.
-#
-# Usage: bash flow/review_runs.sh RUNDIR
-#   RUNDIR  a directory outside the repository, created if missing. It receives the built
-#           cell (build/), the decks, the kit's .spiceinit, one log per deck and runs.txt
-#           (commit, ngspice and kit versions, wall time of each run).
-# Environment:
-#   PDK_ROOT  the kit is $PDK_ROOT/ihp-sg13g2 (required)
-#   PY        the Python that builds the cell (default .venv/bin/python of this repository)
-#   JOBS      decks run at once (default 4, at most 4); every deck sets one thread
-#
-# The tt decks run as committed. The two variants quoted in the review are made from them
-# by sed, as the review states: case1_ff (library mos_ff) and case4_ff_cold (mos_ff,
-# -40 degC, 3.6 V). A deck fails when ngspice exits non-zero, when its log holds no figure
-# ("name = value unit"), or when a figure has no value. The hold decks of case 3 and 4 time
-# against the critical level of a stored 1 that case 1 finds at tt; that level is set in
-# each deck, and the run fails if case 1 now prints another one.
+# review_runs: ngspice runs of the second review
 set -euo pipefail
 
 die() { echo "review_runs: $*" >&2; exit 1; }
+usage() {
+    cat >&2 <<'EOF'
+review_runs: usage: bash flow/review_runs.sh RUNDIR
+  RUNDIR    a folder outside the repository, made if missing; it receives the built cell
+            (build/), the decks, the kit's .spiceinit, one log per deck and runs.txt
+            (commit, ngspice and kit versions, wall time of each run)
+environment:
+  PDK_ROOT  the kit is $PDK_ROOT/ihp-sg13g2 (required)
+  PY        the Python that builds the cell (default .venv/bin/python of this repository)
+  JOBS      decks run at once (default 4, at most 4); every deck sets one thread
+EOF
+    exit 1
+}
 
-[[ $# -eq 1 && -n $1 ]] || die "usage: bash flow/review_runs.sh RUNDIR"
+[[ $# -eq 1 && -n $1 ]] || usage
 repo=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 PY=${PY:-$repo/.venv/bin/python}
 JOBS=${JOBS:-4}

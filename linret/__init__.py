@@ -1,4 +1,4 @@
-"""linret: SG13G2 3.3 V layout primitives and the gc3t gain-cell eDRAM built from them."""
+"""linret: SG13G2 3.3 V layout generator."""
 from .grid import Grid
 from . import prim
 from .units import nm

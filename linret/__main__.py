@@ -1,3 +1,4 @@
+"""Entry point of python -m linret."""
 import sys
 
 from .cli import main

@@ -1,8 +1,4 @@
-"""linret command line: build cells into build/gds (layout) and build/spice (schematic).
-
-    linret cell gc3t --wl 0.45 --cs-extra 0
-    linret build
-"""
+"""linret command line."""
 import argparse
 import sys
 from dataclasses import replace
@@ -46,15 +42,17 @@ class Parser(argparse.ArgumentParser):
 
 
 def main(argv=None):
-    parser = Parser(prog="linret", description="SG13G2 3.3 V layout generator")
+    parser = Parser(prog="linret", description="SG13G2 3.3 V layout generator",
+                    formatter_class=argparse.RawDescriptionHelpFormatter,
+                    epilog="examples:\n  linret cell gc3t --wl 0.45 --cs-extra 0\n  linret build")
     sub = parser.add_subparsers(dest="command", required=True, parser_class=Parser)
     one = sub.add_parser("cell", help="build one cell")
     one.add_argument("name")
     one.add_argument("--wl", type=number, help="gc3t: write device gate length, um")
     one.add_argument("--cs-extra", type=number, help="gc3t: extra storage-node capacitance, fF")
-    one.add_argument("--out", default="build")
+    one.add_argument("--out", default="build", help="output folder (layout in OUT/gds, schematic in OUT/spice)")
     every = sub.add_parser("build", help="build every cell of the library")
-    every.add_argument("--out", default="build")
+    every.add_argument("--out", default="build", help="output folder (layout in OUT/gds, schematic in OUT/spice)")
     args = parser.parse_args(argv)
     try:
         if args.command == "cell":

@@ -1,11 +1,4 @@
-"""A kit's layers, rules, device ranges and grids, loaded from linret/tech/NAME.yaml.
-
-The grids are laygo2's own objects (laygo2.object.grid): one placement grid on
-the kit's manufacturing grid, on which templates are placed by index, and one
-routing grid per metal pair, with linret's via template at every crossing, on
-which cells are wired by track index. Track k of a metal lies k pitches from
-the cell origin. All lengths are integer nm.
-"""
+"""Kit layers, rules and grids."""
 from dataclasses import dataclass
 from decimal import Decimal, InvalidOperation
 

@@ -1,12 +1,8 @@
-"""Schematic netlists filled from linret/schematics/CELL.spice templates and a parameter record.
-
-A schematic never comes from the layout: the same record feeds both. The
-templates ship with the package, so an installed linret fills them from any
-working directory.
-"""
+"""Schematic fill."""
 from pathlib import Path
 from string import Template
 
+# The templates ship inside the package, so an installed linret fills them from any folder.
 SCHEMATICS = Path(__file__).resolve().parent / "schematics"
 
 

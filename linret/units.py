@@ -1,10 +1,4 @@
-"""The one conversion from a length in um to a layout coordinate in integer nm.
-
-Every length that linret takes from a caller passes through nm(). The kit's
-manufacturing grid is read once, from the tech file (its entry
-manufacturing_grid_um); a length that is not a whole nm, or is a whole nm off
-that grid, is refused with the value named.
-"""
+"""Length conversion, um to nm."""
 from decimal import Decimal, InvalidOperation
 
 from .tech import TECH, read
@@ -43,6 +37,7 @@ def _manufacturing_grid():
     return step
 
 
+# Read the manufacturing grid once, from the tech file alone
 GRID_NM = _manufacturing_grid()
 
 

@@ -1,4 +1,4 @@
-"""Shared fixtures: the SG13G2 3.3 V grid, loaded once per run."""
+"""Shared test fixtures."""
 import pytest
 
 from linret.grid import Grid

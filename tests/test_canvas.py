@@ -1,4 +1,4 @@
-"""Canvas: integer nm, upright boxes, placement by grid index, wires, vias and pins on tracks."""
+"""Canvas tests."""
 import pytest
 from laygo2.object.physical import Pin, Rect, Text
 

@@ -1,4 +1,4 @@
-"""gc3t and pin_probe: boundary, area, ports on tracks, names, the 5 nm grid, DR10's guard."""
+"""gc3t and pin_probe tests."""
 import gdstk
 import pytest
 

@@ -1,23 +1,4 @@
-"""linret.checks.centroid: the centroid offset of a pair's gates, on small layouts drawn here with gdstk.
-
-Every layout is a floorplan of gate columns. A column is one vertical Activ strip
-crossed by horizontal GatPoly stripes, one gate each, PITCH nm apart (gate k at
-y = k * PITCH). Column c lies COLUMN nm right of column 0. Each gate's GatPoly runs
-right to a Cont, a Metal1 pad and a Via1, and a Metal2 stub from there to its
-net's vertical Metal3 line, with a Via2 at the crossing. Each net's Metal3 lines
-are joined across the columns by a Metal4 line with a Via3, and a label on the
-Metal3 text purpose names the net. Layer pairs come from the tech file.
-
-Gate letters: A is net GA, B is GB, any other letter X is a net GX with its
-own lines; '-' is a gate whose GatPoly connects to nothing.
-
-    | Figure  | Value   | Meaning                                   |
-    |---------|---------|-------------------------------------------|
-    | PITCH   | 1000 nm | gate centre to gate centre in a column    |
-    | COLUMN  | 5000 nm | column to column                          |
-    | WIDTH   | 1000 nm | Activ width, the gate width               |
-    | LENGTH  | 450 nm  | GatPoly width over Activ, the gate length |
-"""
+"""Centroid check tests."""
 import random
 import subprocess
 import sys
@@ -28,10 +9,10 @@ import pytest
 
 from linret.checks.centroid import CentroidError, GateCentroid, centroid_offset, gate_centroid, main, summary
 
-PITCH = 1000
-COLUMN = 5000
-WIDTH = 1000
-LENGTH = 450
+PITCH = 1000        # nm, gate centre to gate centre in a column
+COLUMN = 5000       # nm, column to column
+WIDTH = 1000        # nm, Activ width, the gate width
+LENGTH = 450        # nm, GatPoly width over Activ, the gate length
 GRID = 5            # nm, the manufacturing grid every coordinate lies on
 LINE = 300          # Metal3 line and Metal4 join width
 LINE_STEP = 600     # between the net lines of a column
@@ -68,9 +49,17 @@ def line_x(column, slot):
 
 
 def pair_cell(grid, columns, name=CELL, lengths=None, join=True):
-    """A gdstk library holding one cell of gate columns (see the module docstring).
-    `lengths` maps a letter to its gate length in nm (LENGTH when absent). With
-    join=False every column's net lines are islands, each carrying its own label."""
+    """A gdstk library holding one cell of gate columns.
+
+    A column is one vertical Activ strip crossed by horizontal GatPoly stripes, gate k
+    at y = k * PITCH, column c at x = c * COLUMN. Each gate's GatPoly runs right to a
+    Cont, a Metal1 pad and a Via1, then a Metal2 stub to its net's vertical Metal3 line,
+    with a Via2 at the crossing. Each net's Metal3 lines are joined across the columns
+    by a Metal4 line with a Via3, and a label on the Metal3 text purpose names the net.
+    Letter A is net GA, B is GB and any other letter X a net GX; '-' is a gate whose
+    GatPoly connects to nothing. `lengths` maps a letter to its gate length in nm
+    (LENGTH when absent). With join=False every column's net lines are islands, each
+    carrying its own label."""
     lengths = lengths or {}
     lib = gdstk.Library(unit=UNIT, precision=PRECISION)
     cell = lib.new_cell(name)

@@ -1,5 +1,4 @@
-"""Command line: a good cell writes its three views; bad input fails in one line and writes nothing;
-the installed command and the shipped package run outside the repository."""
+"""Command line tests."""
 import os
 import subprocess
 import sys

@@ -1,4 +1,4 @@
-"""GDS writer: layer pairs, labels, the 5 nm grid, polygon splitting, read-back, views written together."""
+"""GDS writer tests."""
 import copy
 import os
 from pathlib import Path

@@ -1,4 +1,4 @@
-"""Grid.load: laygo2's placement and routing grids, tracks, vias and the tech-file lookups."""
+"""Grid tests."""
 import pytest
 import yaml
 from laygo2.object.grid import PlacementGrid, RoutingGrid

@@ -1,4 +1,4 @@
-"""flow/grid_table.py: the gc3t table in track indices; bad input and an off-track port fail in one line."""
+"""Grid table script tests."""
 import subprocess
 import sys
 from pathlib import Path

@@ -1,4 +1,4 @@
-"""flow/move_label.py: one top-cell label moved or removed, the rest equal; bad input is one line, file untouched."""
+"""Label move script tests."""
 import subprocess
 import sys
 from pathlib import Path

@@ -1,4 +1,4 @@
-"""flow/png.py: a good GDS gives a PNG; a missing or garbled one gives one line and no PNG."""
+"""PNG script tests."""
 import subprocess
 import sys
 from pathlib import Path

@@ -1,4 +1,4 @@
-"""The primitives: the client's calls as typed, their bad input, matched wiring, ring spacing, centroids."""
+"""Primitive tests."""
 import pytest
 
 from linret import Grid, prim

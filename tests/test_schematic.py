@@ -1,4 +1,4 @@
-"""Schematic fill: the SPICE template filled from the same record as the layout."""
+"""Schematic fill tests."""
 import pytest
 
 from linret.cells import gc3t

@@ -1,4 +1,4 @@
-"""Device, via and tap templates: model ranges, call checks and the cell cache."""
+"""Template tests."""
 import pytest
 
 import yaml

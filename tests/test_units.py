@@ -1,4 +1,4 @@
-"""units.nm(): um in, integer nm out, on the kit's 5 nm manufacturing grid."""
+"""Unit conversion tests."""
 import pytest
 
 from linret import units

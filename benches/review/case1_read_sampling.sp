@@ -1,21 +1,7 @@
-Second review, case 1: read margin and retention against the read sampling instant
-* One gc3t cell on 40 fF of RBL with provisional rbl_pre and sense_inv,
-* tt, 125 degC, VDD 3.0 V. Schematic level.
-* Part 1 (ladder cell): the critical SN level, where the read margin is 100 mV
-* at the sampling instant, found by successive preset reads (bisection on the
-* preset SN level) against the VM of the same sense inverter.
-* Part 2 (hold cells): a stored 1 and a stored 0, each written over the
-* opposite value with WWL high 10 ns (50 % to 50 %), then held with WBL at the
-* opposite data and all word lines low; the hold is timed to each critical level.
-* Prints: vm, crit1_20ns, crit1_100ns, crit0_20ns, crit0_100ns (V); SN of the
-* hold cells 60 ns after WWL falls (sn1_start, sn0_start) and at 4 ms
-* (sn1_end, sn0_end) (V); ret1_20ns, ret1_100ns, ret0_20ns, ret0_100ns (us).
-* A retention equal to the hold length (4000 us) means no crossing: a lower
-* bound.
+Second review, case 1: read sampling instant
 
 .lib cornerMOShv.lib mos_tt
-* gc3t.spice: the gc3t schematic as linret fills it from the gc3t record,
-* .subckt gc3t WBL WWL RBL RWL VSS with SN inner (probed as v(x<name>.sn)).
+* gc3t as linret fills it, SN inner (probed as v(x<name>.sn))
 .include gc3t.spice
 .include provisional_cells.sp
 .temp 125

@@ -1,16 +1,7 @@
-Second review, case 3: time step through the write that starts a hold
-* One gc3t cell, tt, 125 degC, VDD 3.0 V, schematic level: a 0 is written,
-* then a 1 with WWL high 10 ns (50 % to 50 %, falling at 40.25 ns); WBL
-* falls to 0 at 50 ns. SN is read 60 ns after WWL falls from three runs:
-*   sn_fine:    tstep = tmax = 10 ps;
-*   sn_guided:  tstep = tmax = 1 us with the edge guide (a breakpoint every
-*               50 ps over 0-60 ns), as the hold decks run;
-*   sn_plain:   tstep = tmax = 1 us, breakpoints from the PWL corners only.
-* Prints the three levels (V) and the two errors against the fine run (mV).
+Second review, case 3: time step through the write
 
 .lib cornerMOShv.lib mos_tt
-* gc3t.spice: the gc3t schematic as linret fills it from the gc3t record,
-* .subckt gc3t WBL WWL RBL RWL VSS with SN inner (probed as v(x<name>.sn)).
+* gc3t as linret fills it, SN inner (probed as v(x<name>.sn))
 .include gc3t.spice
 .temp 125
 .param vdd=3.0

@@ -1,21 +1,7 @@
-Second review, case 3: the write that starts a retention hold
-* Three gc3t cells, tt, 125 degC, VDD 3.0 V, schematic level. Each holds a
-* stored 1 with WBL at 0 (opposite data) and all word lines low after WWL
-* falls at 1040.25 ns (50 %); they differ only in how the 1 was written:
-*   a: over a stored 0, WWL high 10 ns (50 % to 50 %), the specified write;
-*   b: over a stored 0, WWL high 1000 ns;
-*   c: WWL held high from DC (the level the write-time target uses).
-* WBL keeps the data 10 ns past the WWL edge in all three.
-* The hold is timed to the critical SN level of a stored 1 at the 20 ns
-* sampling instant, from case1_read_sampling.sp at the same corner.
-* Prints: sn_dc (V), sn_a, sn_b, sn_c 50 ns after WWL falls (V), the loss of
-* cell a from then to 200 us after WWL falls, loss_a_200us (V),
-* ret_a, ret_b, ret_c (us), and the SN decay rate of cell a at its crossing
-* (mV/us).
+Second review, case 3: write before the hold
 
 .lib cornerMOShv.lib mos_tt
-* gc3t.spice: the gc3t schematic as linret fills it from the gc3t record,
-* .subckt gc3t WBL WWL RBL RWL VSS with SN inner (probed as v(x<name>.sn)).
+* gc3t as linret fills it, SN inner (probed as v(x<name>.sn))
 .include gc3t.spice
 .temp 125
 .param vdd=3.0

@@ -1,25 +1,7 @@
 Second review, case 4: hold of WE and DIN after WWL falls
-* Fourteen gc3t cells, each with its own provisional wdrv and 10 fF on WBL,
-* tt, 125 degC, VDD 3.0 V, schematic level. Each cell is written a 0, then
-* a 1 with WWL high 10 ns (50 % to 50 %); WWL falls through 50 % at 40.25 ns.
-* WE then falls (0.5 ns edge) a hold time after WWL's 50 % point, measured
-* 50 % to 50 %; once WE is low wdrv pulls WBL to VSS, the worst disturb of
-* the stored 1, which is then held with all word lines low.
-*   f_*: WWL edges 0.5 ns (the bench's edges). f_same: WE and WWL start to
-*        fall on the same clock edge (hold 0 ns).
-*   s_*: WWL edges 2 ns, a slower word-line driver. s_same: the same clock
-*        edge, so WE crosses 50 % 0.75 ns before WWL (hold -0.75 ns).
-* DIN falling instead of WE gives the same WBL edge through the NAND.
-* Prints for each cell: its hold (ns), SN 100 ns after WWL falls (V), the loss
-* against the same edge with a 10 ns hold (mV) and the retention to the
-* critical level of a stored 1 at the 20 ns sampling instant (us), from
-* case1_read_sampling.sp at the same corner. The crossing is searched from the
-* rising WWL edge of the write of the 1 on, so a bit lost before WWL's 50 %
-* point prints a retention of 0 us.
 
 .lib cornerMOShv.lib mos_tt
-* gc3t.spice: the gc3t schematic as linret fills it from the gc3t record,
-* .subckt gc3t WBL WWL RBL RWL VSS with SN inner (probed as v(x<name>.sn)).
+* gc3t as linret fills it, SN inner (probed as v(x<name>.sn))
 .include gc3t.spice
 .include provisional_cells.sp
 .temp 125

@@ -1,8 +1,4 @@
-* Provisional cells for the second review of the plan (schematic level).
-* Included by the case decks of benches/review; not a deck of its own.
-* The periphery is not built yet; its sizes are first guesses. W and L in m.
-* The gc3t cell is not here: the decks include the schematic linret fills
-* from the gc3t record (gc3t.spice).
+* Provisional cells of the second review
 
 * sense_inv: static inverter RBL -> DOUT. The P/N ratio puts VM near 1.5 V
 * at tt, 125 degC, 3.0 V.

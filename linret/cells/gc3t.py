@@ -1,29 +1,4 @@
-"""gc3t: the three-transistor gain-cell bitcell, drawn on the grids.
-
-Devices (all sg13_hv_nmos): MW writes WBL to the storage node SN (gate WWL);
-MS stores on its gate SN (source VSS); MR connects MS's drain X to RBL (gate
-RWL). The cell is drawn upright, its boundary equal to the array pitch, a
-whole number of track pitches each way (Metal2 across, Metal1 and Metal3 up):
-
-    top     WBL contacts, Via1 onto the WBL track (Metal2)
-            MW gate on the WWL poly line, full cell width; WWL pin on a Metal1 track
-            SN contacts, a Metal1 strap down to the MS gate contact
-            RBL contacts, Via1 onto the RBL track (Metal2)
-            MR gate on the RWL poly line, full cell width; RWL pin on a Metal1 track
-            X, an uncontacted diffusion
-            MS gate, its poly contact left of the strip
-            VSS contacts, a Metal1 strap to the rail
-            (--cs-extra) MC gate on SN, joined to the MS gate left of the strip;
-            VSS contacts below it as well: a MOS capacitor SN to VSS
-    bottom  ptap under the VSS rail, on a Metal1 track (LU.b holds for the cell alone)
-
-The bit lines run on Metal2 tracks from the bottom edge to the top edge; the
-VSS rail on a Metal1 track from edge to edge; each word-line pin is a Metal1
-track segment ending on the right edge. Inside, the devices, the SN and VSS
-straps and the poly word lines are drawn from rule values. Every Activ lies
-TGO.a inside the cell edge and every gate TGO.c, so the ThickGateOx that covers
-the whole cell is legal alone and merges in an array.
-"""
+"""Gain-cell bitcell."""
 from dataclasses import dataclass, fields
 from decimal import Decimal
 from math import ceil, lcm
@@ -189,6 +164,8 @@ def build(grid, params=Gc3tParams()):
     name = params.name()
     c = Canvas(name)
     P = grid.placement
+    # Cover the whole cell with ThickGateOx. Every Activ lies TGO.a and every gate TGO.c inside
+    # the cell edge, so the cover is legal alone and merges with its neighbours in an array.
     c.rect("ThickGateOx", 0, 0, width, height)
     c.place(ptap, P, grid.index(r("TGO.a"), y_tap))
     c.place(ms_mr, P, grid.index(x_stack, y_stack))

@@ -1,15 +1,4 @@
-"""pin_probe: one sg13_hv_nmos whose Metal1 ports prove the pin pair by LVS.
-
-Each port is drawn by the pin call that every cell uses: a Metal1 track
-segment on the drawing purpose (8/0), the same box on the pin purpose (8/2) and
-a label on the text purpose (8/25) at the box's centre. The drain D is an
-inner net: a text label alone names it, and LVS shows that it does not become a
-port (design review DR4). The ports sit on the Metal1/Metal2 routing grid:
-
-    G    a track segment over the gate contact, right of the device
-    S    a track segment over the source contacts
-    VSS  the rail over the ptap, edge to edge
-"""
+"""Pin probe cell."""
 from dataclasses import asdict, dataclass
 
 from ..cell import Canvas

@@ -1,1 +1,1 @@
-"""Checks read from a written layout GDS: figures of a cell that its generator cannot vouch for by itself."""
+"""Checks read from a GDS."""

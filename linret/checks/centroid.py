@@ -1,47 +1,4 @@
-"""Centroid offset of the gates of a common-centroid pair, read from a layout GDS.
-
-A gate is a region of GatPoly AND Activ, the cell flattened over its hierarchy.
-A gate belongs to net N when its GatPoly connects to a label N through this
-stack (klayout.db LayoutToNetlist on the cell flattened in memory):
-
-    GatPoly - Cont - Metal1 - Via1 - Metal2 - Via2 - Metal3 - Via3 - Metal4
-
-Activ is not a conductor here: a contact on diffusion does not join two gates.
-Layer numbers come from the tech file (linret.tech), not from this module.
-
-Labels are text shapes on a metal's text purpose or pin purpose, read from
-the sg13g2_hv technology; its pairs are:
-
-    | Metal  | text  | pin   |
-    |--------|-------|-------|
-    | Metal1 | 8/25  | 8/2   |
-    | Metal2 | 10/25 | 10/2  |
-    | Metal3 | 30/25 | 30/2  |
-    | Metal4 | 50/25 | 50/2  |
-
-A label names the net of the metal drawing (x/0) under its origin. A label
-over no metal names nothing and is an error. Every conductor island labelled N
-counts as net N: the check does not look for opens, LVS does.
-
-Figures of the record:
-
-    | Figure    | Unit | Meaning                                               |
-    |-----------|------|-------------------------------------------------------|
-    | x_nm      | nm   | area-weighted centroid of the net's gates, x          |
-    | y_nm      | nm   | area-weighted centroid of the net's gates, y          |
-    | area_nm2  | nm2  | total gate area of the net                            |
-    | count     | 1    | gate regions of the net (one per GatPoly over Activ)  |
-    | offset_nm | nm   | Euclidean distance between the two nets' centroids    |
-
-Centroids are exact to the float: first moments are summed in integer
-database units and divided once. A pair whose two nets' gate areas differ is a
-finding: the record says so (areas_equal) and the command line prints it.
-
-    python -m linret.checks.centroid GDS CELL [--a GA] [--b GB]
-
-prints one line and exits 0; a check that cannot run prints one line
-`centroid: error: ...` and exits 1. It never reports a figure it did not measure.
-"""
+"""Centroid offset of a pair."""
 import argparse
 import math
 import sys
@@ -188,6 +145,7 @@ class _Extraction:
         return gates
 
     def centroid(self, gates):
+        # Sum the moments in integer database units and divide once, so the centroid is exact to the float.
         area2 = moment_x6 = moment_y6 = count = 0
         for polygon in gates.each():
             count += 1
@@ -260,7 +218,9 @@ class _Parser(argparse.ArgumentParser):
 
 
 def main(argv=None):
-    parser = _Parser(prog="centroid", description="centroid offset of the gates of a common-centroid pair")
+    parser = _Parser(prog="centroid", description="centroid offset of the gates of a common-centroid pair",
+                     epilog="Prints one line and exits 0. A check that cannot run prints one line "
+                            "(centroid: error: ...) and exits 1.")
     parser.add_argument("gds", help="layout GDS file")
     parser.add_argument("cell", help="cell to check, flattened")
     parser.add_argument("--a", default="GA", help="gate net of device A (default GA)")

@@ -1,13 +1,4 @@
-"""prim.array: a grid of equal devices, each with its own drain, on a common gate and source.
-
-rows x cols devices: each column is a strip of `rows` units, the strips side
-by side; device k = row * cols + col, counted from the bottom left, has drain
-Dk. Each device is one unit of two fingers of w / 2 that share its drain
-row. Dummies end every strip when asked. All gates are G, contacted on both
-sides of each strip; all sources S.
-
-Ports: D0 .. D(n-1) G S B.
-"""
+"""Device array."""
 from dataclasses import asdict, dataclass
 
 from ..schematic import fill

@@ -1,4 +1,4 @@
-"""Input checks shared by the primitives: the device, its lengths, and names made from them."""
+"""Input checks of the primitives."""
 from ..cell import Cell
 from ..grid import Grid
 from ..templates.mos import check_mos

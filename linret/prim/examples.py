@@ -1,11 +1,4 @@
-"""The primitives' example cells that `linret build` makes and sign-off judges.
-
-The first three are the calls of the plan, section 1, as a client types them.
-The four rings cover each case of prim.guard_ring: a ptap ring of its own net
-(around the PMOS pair), an ntap ring that ties the inner body (one PMOS
-device), an ntap ring of its own net (around the NMOS mirror) and a ptap ring
-that ties the inner body (around the NMOS array).
-"""
+"""Example cells of the primitives."""
 from . import array, guard_ring, mirror, pair
 
 

@@ -1,26 +1,4 @@
-"""prim.guard_ring: a closed tap ring around a cell, at the kit's spacing, on tracks.
-
-The ring is tap Activ (the tap height wide) with a contact row along each
-side and Metal1 over it: P+ in pSD for a ptap ring, N+ in an N-well for an
-ntap ring (NW.e1 on both sides of the Activ). Its sides are centred on
-tracks: the horizontal sides on Metal1 tracks, the vertical ones on Metal2
-tracks. The cell `around` is placed inside by reference, its origin on a
-track crossing, so its tracks are the ring cell's tracks.
-
-The spacing is read from the inner cell's own shapes: the ring's Activ keeps
-Act.b from the cell's Activ; a ptap ring keeps NW.f1 from its N-wells and
-pSD.j1 (beyond the ring's pSD.c1) from its gates; an ntap ring's well keeps
-NW.d1 from the cell's Activ and NW.b1 from its wells. Each side moves out to
-the next track.
-
-Where the ring ties the inner cell's own body (a ptap ring around a cell
-with a ptap, an ntap ring around a cell with an ntap), the well of an ntap
-ring covers the whole inside, and the ring is joined by Via1 and Via2 to the
-cell's body bus: one net, named by the cell's body port. Otherwise the ring
-is a net of its own (VSS for ptap, VDD for ntap, or `net`), pinned on its
-bottom side. Every port of the inner cell runs on its track to the ring
-cell's edge, across the ring on Metal2 or Metal3.
-"""
+"""Guard ring."""
 from dataclasses import dataclass
 
 from laygo2.object.physical import Instance, Pin, Rect

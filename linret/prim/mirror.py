@@ -1,16 +1,4 @@
-"""prim.mirror: a current mirror of unit devices, interdigitated for its ratio.
-
-ratio 'R:O' draws R reference units and O output units on one strip. Each
-unit is two fingers of half the unit's W that share the unit's drain row. The
-units are placed as a palindrome from the strip's centre wherever the counts
-allow (at most one odd count), so the reference and the output have one
-centroid and see the same linear gradient: '1:4' is O O R O O. With both
-counts odd no palindrome exists, and the two odd units sit side by side at
-the centre. All gates are one net with the reference drain (REF, the diode
-connection), contacted on both sides of the strip.
-
-Ports: REF OUT S B.
-"""
+"""Current mirror."""
 from dataclasses import asdict, dataclass
 
 from ..schematic import fill

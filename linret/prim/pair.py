@@ -1,15 +1,4 @@
-"""prim.pair: two equal devices A and B in a common-centroid arrangement.
-
-The pattern names the units of A and B along a strip, from the bottom up;
-'/' starts the next strip to the right ('AB/BA' is a two-by-two cross). Each
-unit is two fingers that share the unit's drain row; A and B share the source
-S and the body B. Each device's W (w) is split evenly over its fingers. A's
-gates are contacted on the left of each strip, B's on the right, so the two
-halves are mirror images in their wiring: the same Metal2 track count and
-length and the same Metal3 bus length for each (see linret.prim.strips).
-
-Ports: DA DB GA GB S B.
-"""
+"""Common-centroid pair."""
 from dataclasses import asdict, dataclass
 
 from ..schematic import fill

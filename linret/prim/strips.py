@@ -1,33 +1,4 @@
-"""Strips of unit devices on the grids: the layout under prim.mirror, prim.pair and prim.array.
-
-A strip is one Activ column of gate fingers drawn by the mos template, with a
-contact row at every diffusion. A unit is two fingers that share their drain
-row, with a source row on either side, so neighbouring units share a source
-row; the gradient runs along the strip (y). A dummy finger may end the strip
-at either end: its gate and both its diffusions are tied to the source, so it
-is off (Vgs = 0) in an NMOS and in a PMOS strip alike.
-
-Each strip sits between two gate tracks (Metal2): each gate is contacted
-beside the strip on the side whose track carries its net, and each row is
-joined by a Metal1 strap to the Metal2 track of its net among the strip's
-middle tracks. Every Metal2 track runs the same span, from below the lowest
-via to the top bus, and every net has one Metal3 bus across the whole cell,
-so both halves of a matched pair see the same track count and length. The
-body tap runs under the strips on a Metal1 rail, joined to its bus B by a
-Metal2 track at each side of the cell, so each outer gate track has the same
-neighbour.
-
-    top      Metal3 buses, one per port, edge to edge (the ports)
-             a body track, the strips side by side with one empty track
-             between them, a body track
-    bottom   body tap (ptap for NMOS, ntap for PMOS) on a Metal1 rail
-
-A strip taller than the latch-up reach of its tie (LU.a, LU.b: 20 um) gets
-a second tie and rail above it, under the buses.
-
-The whole cell lies under ThickGateOx, and a PMOS cell under one N-well; every
-shape lies inside the boundary.
-"""
+"""Strips of unit devices."""
 from dataclasses import dataclass
 
 from ..cell import Canvas
@@ -144,7 +115,8 @@ def draw(grid, name, layout):
         x_act = grid.snap_down((m2.centre(base) + m2.centre(base + span) - layout.finger_w) // 2)
         placed.append((strip, base, span, first_mid, x_act))
         base += span + 2
-    m_body_right = base - 1                                 # a body track right of the last strip too
+    # Put a body track right of the last strip too, so both outer gate tracks have the same neighbour.
+    m_body_right = base - 1
     width = (m_body_right + 1) * pitch
 
     # y: the body tap on its rail, then the strips, then one bus per port.
@@ -235,6 +207,7 @@ def draw(grid, name, layout):
                 pad = (x_g - pad_out, x_g + v1_pad_x) if out < 0 else (x_g - v1_pad_x, x_g + pad_out)
                 c.rect("Metal1", pad[0], yc - v1_pad_y, pad[1], yc + v1_pad_y)
 
+    # Run every Metal2 track the same span, so both halves of a pair see the same track count and length.
     for m, net in tracks:
         c.route(g12, [[m, n_lo], [m, n_top]])
         c.via(g23, [m, bus[net]])

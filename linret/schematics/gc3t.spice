@@ -1,6 +1,4 @@
-* ${cell}: three-transistor gain cell (linret schematic template, filled from the gc3t parameter record)
-* MW writes WBL onto the storage node SN while WWL is high; MS holds the charge on
-* its gate; MR connects MS to RBL while RWL is high, so a stored 1 discharges RBL.
+* ${cell}: gain-cell bitcell
 .subckt ${cell} WBL WWL RBL RWL VSS
 XMW WBL WWL SN VSS sg13_hv_nmos w=${w_write}u l=${l_write}u ng=1 m=1
 XMS X SN VSS VSS sg13_hv_nmos w=${w_storage}u l=${l_storage}u ng=1 m=1

@@ -1,4 +1,4 @@
-* ${cell}: array of equal devices (linret schematic template, filled from the array's parameter record)
+* ${cell}: device array
 * ${dev}, ${rows} x ${cols} devices of W ${w} um, L ${l} um, each two ${finger_w} um fingers;
 * device k has drain Dk, gate G, source S; dummies ${dummies}, gate, drain and source on S.
 .subckt ${cell} ${ports}

@@ -1,7 +1,7 @@
 ${inner}
 
-* ${cell}: ${kind} guard ring around ${inner_cell} (linret schematic template, filled from the ring's
-* parameter record). The ring ${tie}: net ${net}.
+* ${cell}: ${kind} guard ring around ${inner_cell}
+* The ring ${tie}: net ${net}.
 .subckt ${cell} ${ports}
 XI ${inner_ports} ${inner_cell}
 .ends ${cell}

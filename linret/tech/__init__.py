@@ -1,4 +1,4 @@
-"""Technology files of linret: one YAML file per technology, read once per run."""
+"""Technology files."""
 from functools import lru_cache
 from pathlib import Path
 

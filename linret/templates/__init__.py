@@ -1,5 +1,4 @@
-"""linret's own device, via and tap templates: each call returns a cell, named
-from its parameters and made once."""
+"""Device, via and tap templates."""
 from .mos import mos, stack, check_mos
 from .via import via
 from .tap import tap

@@ -1,13 +1,4 @@
-"""Thick-oxide MOS templates: sg13_hv_nmos and sg13_hv_pmos.
-
-The device is drawn upright: an Activ strip of width W along x, gates as
-horizontal GatPoly stripes of length L along y, contact rows between them, each
-row under a Metal1 strip. The
-cell origin is the lower left corner of Activ. Each gate stripe ends Gat.c
-beyond Activ on both sides; the parent extends it to a word line or a contact
-pad. ThickGateOx, and for PMOS pSD and NWell, are drawn with the kit's
-enclosures, so the device is legal wherever its parent leaves room.
-"""
+"""MOS device templates."""
 from functools import lru_cache
 
 from ..cell import Canvas
@@ -60,6 +51,7 @@ def _draw(canvas, grid, dev, width, lengths, contacted):
             gates.append((y, y + lengths[i]))
             y += lengths[i]
     top = y
+    # Draw the strip upright from its origin at Activ's lower left: W along x, gates along y.
     canvas.rect("Activ", 0, 0, width, top)
     xs = contact_row(grid, width)
     m1_end = grid.rule("M1.c1")
@@ -68,9 +60,12 @@ def _draw(canvas, grid, dev, width, lengths, contacted):
             canvas.rect("Cont", x, c0, x + cnt, c1)
         # Metal1 over the row, its end enclosure along y (towards the gates).
         canvas.rect("Metal1", xs[0], c0 - m1_end, xs[-1] + cnt, c1 + m1_end)
+    # End each gate Gat.c beyond Activ. The parent extends it to a word line or a contact pad.
     end_cap = grid.rule("Gat.c")
     for g0, g1 in gates:
         canvas.rect("GatPoly", -end_cap, g0, width + end_cap, g1)
+    # Draw ThickGateOx, and pSD and NWell for a PMOS, with the kit's enclosures, so the device is
+    # legal wherever its parent leaves room.
     side = max(grid.rule("TGO.a"), grid.rule("TGO.c"))
     canvas.rect("ThickGateOx", -side, -grid.rule("TGO.a"), width + side, top + grid.rule("TGO.a"))
     if grid.device(dev).kind == "pmos":

@@ -1,8 +1,4 @@
-"""Substrate (ptap) and well (ntap) tie strips: Activ, implant, a contact row, Metal1.
-
-The origin is the lower left corner of the tap's Activ. A ptap is P+ Activ
-(pSD) in the substrate; an ntap is N+ Activ in an N-well (NW.e1 enclosure).
-"""
+"""Substrate and well tie templates."""
 from functools import lru_cache
 
 from ..cell import Canvas

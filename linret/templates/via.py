@@ -1,13 +1,4 @@
-"""Via template: one cut with its lower and upper metal enclosures, centred on its origin.
-
-Each metal pad takes its end enclosure along its metal's tracks and its side
-enclosure across them, as the rules for Cont, Via1 and Via(n) allow; a Via(n)
-reads the direction of each metal from the tech file's tracks, so the same
-cell sits at every crossing of a routing grid. A contact has only its Metal1
-pad, whose end direction the caller gives; onto GatPoly it also draws its poly
-pad (Cnt.d on all sides). The origin is the cut's centre: a routing grid puts
-it on a track crossing.
-"""
+"""Via template."""
 from functools import lru_cache
 
 from ..cell import Canvas
@@ -41,6 +32,7 @@ def _via(grid, name, bottom, ends):
             enc = grid.rule("Cnt.d")
             canvas.rect("GatPoly", -half - enc, -half - enc, half + enc, half + enc)
     else:
+        # Take each pad's end enclosure along its metal's tracks, so one cell fits every crossing.
         _pad(canvas, rule.top, half, rule.top_side, rule.top_end, _ends(grid, rule.top))
         _pad(canvas, rule.bottom[0], half, rule.bottom_side, rule.bottom_end, _ends(grid, rule.bottom[0]))
     cell = canvas.finish(rule.size, rule.size, ports=[], origin=(-half, -half))

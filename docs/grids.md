@@ -19,12 +19,21 @@ Track k of every metal lies k x 420 nm from the cell origin. A placement index
 enclosures from the rules that the tech file names for each via (Via1: V1.a,
 V1.c, V1.c1, Mn.c, Mn.c1), so the Via1 enclosure has one source.
 
+Every length that linret takes from a caller passes through `linret.nm()`. A
+length that is not a whole nm, or lies off the manufacturing grid, is refused
+with the value named.
+
 ## gc3t in indices
 
 Printed by `python flow/grid_table.py gc3t` at commits f7eb404 and f8d0ad9,
 the same at both, with each template's role and the area added here (tech file
 sg13g2_hv, default record: write W/L 0.30/0.90 um, storage W/L 1.00/1.50 um,
 read W/L 1.00/0.45 um, the sizing of "gc3t sizing at the worst corners").
+The script takes a cell name and, for gc3t, `--wl UM` for another write
+length (`python flow/grid_table.py CELL [--wl UM]`). A port is given by its two
+ends, where [m, n] is the crossing of vertical track m and horizontal track n.
+A port whose ends are not track crossings stops the script with one line
+naming it.
 
 gc3t: 2100 x 6300 nm = 5 Metal2 pitches x 15 Metal1 pitches (13.230 um2).
 

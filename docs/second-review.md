@@ -33,7 +33,15 @@ RUNDIR lies outside the repository. The script builds the gc3t schematic into
 RUNDIR with the tree's own code, copies the decks, the filled `gc3t.spice` and
 the kit's `.spiceinit` there, and runs each deck with
 `PDK=ihp-sg13g2 ngspice -b`, at most four at once. It keeps one log per deck in
-RUNDIR and fails, naming the deck, when a run fails or prints no figures.
+RUNDIR, and runs.txt with the commit, the ngspice and kit versions and the wall
+time of each run. It fails, naming the deck, when a run fails, prints no
+figures or prints a figure without a value.
+
+| variable | meaning | default |
+|---|---|---|
+| PDK_ROOT | the kit is `$PDK_ROOT/ihp-sg13g2` | required |
+| PY | the Python that builds the cell | .venv/bin/python of this repository |
+| JOBS | decks run at once, 1 to 4 | 4 |
 
 A corner variant changes only the library line, temperature and supply, for
 example `sed 's/mos_tt$/mos_ff/' case1_read_sampling.sp > case1_ff.sp`; the
@@ -204,6 +212,57 @@ and the overrun is listed as a miss.
 | 3 | not built yet | retention bench, mismatch samples included |
 | 4 | not built yet | wdrv, both benches, Liberty, Verilog view |
 | 5 | not built yet | timing run on the extracted tile, budget table |
+
+## Decks
+
+Every deck as committed runs at tt, 125 degC, 3.0 V, at schematic level. The
+decks include `gc3t.spice`, the schematic that linret fills, in which SN is an
+inner node (probed as `v(x<name>.sn)`).
+
+| deck | cells | what it does |
+|---|---|---|
+| case1_read_sampling.sp | a ladder cell on 40 fF of RBL with rbl_pre and sense_inv; two hold cells; a sense_inv with its input tied to its output | finds the critical SN level of a 1 and of a 0, where the read margin is 100 mV, at both sampling instants; writes a 1 and a 0 over the opposite value (WWL high 10 ns, 50 % to 50 %), holds them 4 ms with WBL at the opposite data and all word lines low, and times each hold to each level |
+| case3_hold_step.sp | one cell | writes a 0, then a 1 with WWL high 10 ns (falling through 50 % at 40.25 ns), WBL falling to 0 at 50 ns; reads SN 60 ns after WWL falls in three runs: tstep = tmax = 10 ps (fine), 1 us with the edge guide as the hold decks run (guided), 1 us with breakpoints from the PWL corners only (plain) |
+| case3_write_before_hold.sp | three cells a, b, c | holds a 1 with WBL at 0 and all word lines low after WWL falls through 50 % at 1040.25 ns; a is written over a 0 with WWL high 10 ns, b over a 0 with WWL high 1000 ns, c with WWL high from DC; WBL keeps the data 10 ns past the WWL edge in all three |
+| case4_we_hold.sp | fourteen cells, each with its own wdrv and 10 fF of WBL | writes a 0, then a 1 with WWL high 10 ns (falling through 50 % at 40.25 ns); WE then falls (0.5 ns edge) a hold time after WWL's 50 % point, so wdrv pulls WBL to VSS; the 1 is then held with all word lines low |
+| provisional_cells.sp | sense_inv, rbl_pre, wdrv | included by the decks; not a deck of its own |
+
+The cells of case4_we_hold.sp:
+
+| cells | WWL edges | hold, ns |
+|---|---|---|
+| f_same, f_h0p1, f_h0p25, f_h0p5, f_h1, f_h2, f_h10 | 0.5 ns (the bench's edges) | 0 (WE and WWL fall on the same clock edge), 0.1, 0.25, 0.5, 1, 2, 10 |
+| s_same, s_h0, s_h0p5, s_h1, s_h1p5, s_h2, s_h10 | 2 ns (a slower word-line driver) | -0.75 (the same clock edge), 0, 0.5, 1, 1.5, 2, 10 |
+
+DIN falling instead of WE gives the same WBL edge through the NAND, so the deck
+moves WE only.
+
+The figures each deck prints:
+
+| deck | figure | unit | meaning |
+|---|---|---|---|
+| case1_read_sampling.sp | vm | V | VM of the sense inverter |
+| case1_read_sampling.sp | crit1_20ns, crit1_100ns | V | critical SN of a 1, sampled 20 ns and 100 ns after RWL crosses 50 % |
+| case1_read_sampling.sp | crit0_20ns, crit0_100ns | V | critical SN of a 0, at the same instants |
+| case1_read_sampling.sp | sn1_start, sn0_start | V | SN of the hold cells 60 ns after WWL falls |
+| case1_read_sampling.sp | sn1_end, sn0_end | V | SN of the hold cells at 4 ms |
+| case1_read_sampling.sp | ret1_20ns, ret1_100ns, ret0_20ns, ret0_100ns | us | retention to each critical level |
+| case3_hold_step.sp | sn_fine, sn_guided, sn_plain | V | SN 60 ns after WWL falls, from each run |
+| case3_hold_step.sp | err_guided, err_plain | mV | the guided and the plain level less the fine one |
+| case3_write_before_hold.sp | sn_dc | V | SN with WWL held high, no edge |
+| case3_write_before_hold.sp | sn_a, sn_b, sn_c | V | SN 50 ns after WWL falls |
+| case3_write_before_hold.sp | loss_a_200us | V | loss of cell a from then to 200 us after WWL falls |
+| case3_write_before_hold.sp | ret_a, ret_b, ret_c | us | retention |
+| case3_write_before_hold.sp | rate_a | mV/us | SN decay rate of cell a at its crossing, over +-20 us |
+| case4_we_hold.sp | hold_CELL | ns | the cell's hold |
+| case4_we_hold.sp | sn_CELL | V | SN 100 ns after WWL falls |
+| case4_we_hold.sp | loss_CELL | mV | loss against the same WWL edge with a 10 ns hold |
+| case4_we_hold.sp | ret_CELL | us | retention |
+
+A retention equal to the hold length (4000 us) means that SN did not cross the
+level, so it is a lower bound. In case4_we_hold.sp the crossing is searched
+from the rising WWL edge of the write of the 1 on, so a bit lost before WWL's
+50 % point prints a retention of 0 us.
 
 ## Runs
 

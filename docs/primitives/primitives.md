@@ -15,12 +15,27 @@ All lengths are in um. The devices are sg13_hv_nmos and sg13_hv_pmos.
 
 ## Calls
 
-| call | draws | ports |
+| call | draws |
+|---|---|
+| `prim.mirror(g, dev, ratio, l, w=2.0, dummies=True)` | ratio 'R:O': R reference and O output units of W = w on one strip, a palindrome from the centre where the counts allow ('1:4' is O O R O O); all gates on the reference drain |
+| `prim.pair(g, dev, w, l, pattern='ABBA', dummies=True)` | devices A and B of W = w each, units placed by the pattern from the bottom up; '/' starts the next strip to the right ('AB/BA') |
+| `prim.array(g, dev, w, l, rows=1, cols=4, dummies=True)` | rows x cols devices of W = w, each one unit, one strip per column; device k = row x cols + col has its own drain |
+| `prim.guard_ring(g, around, kind, net=None)` | `around` placed by reference inside a closed ptap or ntap ring at the kit's spacing |
+
+## Ports
+
+| cell | port | net |
 |---|---|---|
-| `prim.mirror(g, dev, ratio, l, w=2.0, dummies=True)` | ratio 'R:O': R reference and O output units of W = w on one strip, a palindrome from the centre where the counts allow ('1:4' is O O R O O); all gates on the reference drain | REF OUT S B |
-| `prim.pair(g, dev, w, l, pattern='ABBA', dummies=True)` | devices A and B of W = w each, units placed by the pattern from the bottom up; '/' starts the next strip to the right ('AB/BA') | DA DB GA GB S B |
-| `prim.array(g, dev, w, l, rows=1, cols=4, dummies=True)` | rows x cols devices of W = w, one strip per column; device k = row x cols + col has its own drain | D0 .. Dn-1 G S B |
-| `prim.guard_ring(g, around, kind, net=None)` | `around` placed by reference inside a closed ptap or ntap ring at the kit's spacing | the inner cell's ports, and the ring's net when it is a net of its own |
+| mirror | REF | the reference drains and every gate (the diode connection) |
+| mirror | OUT | the output drains |
+| pair | DA, DB | the drains of A and of B |
+| pair | GA, GB | the gates of A and of B |
+| array | D0 .. Dn-1 | the drain of device k, counted from the bottom left |
+| array | G | every gate |
+| mirror, pair, array | S | the sources, and the gate and both diffusions of every dummy |
+| mirror, pair, array | B | the body tie |
+| guard ring | the inner cell's ports | the same nets as in the inner cell |
+| guard ring | the ring's net, only when the ring is a net of its own | VSS for a ptap ring, VDD for an ntap ring, or `net`, pinned in Metal1 on the ring's bottom side |
 
 ## How they are drawn
 
@@ -28,29 +43,49 @@ All lengths are in um. The devices are sg13_hv_nmos and sg13_hv_pmos.
   source row on either side; neighbouring units share a source row. A strip is
   one Activ column drawn by the mos template, with a contact row at every
   diffusion. The gradient that the placement cancels runs along the strip.
+  A mirror's palindrome gives the reference and the output one centroid, so
+  both see the same linear gradient.
 - A **dummy** finger ends each strip at both ends when `dummies=True`. Its
   gate and both diffusions are on S, so it is off (Vgs = 0) in NMOS and PMOS.
-- **Gates** are contacted beside the strip, on a Metal2 gate track: A's on the
-  left and B's on the right in a pair, every gate on both sides in a mirror and
-  an array. **Rows** are strapped in Metal1 to their Metal2 track over the
-  strip. Every Metal2 track of a strip runs the same span, and every port has a
-  Metal3 bus across the whole cell, so A and B have the same track count, the
-  same track length and the same via count.
+- **Gates** are contacted beside the strip, on one of the two Metal2 gate
+  tracks that flank it: A's on the left and B's on the right in a pair, every
+  gate on both sides in a mirror and an array. **Rows** are strapped in Metal1
+  to their Metal2 track among the strip's middle tracks. Every Metal2 track of
+  a strip runs the same span (from below the lowest via to the top bus), and
+  every port has a Metal3 bus across the whole cell, so A and B have the same
+  track count, the same track length and the same via count.
 - The **body tie** (ptap for NMOS, ntap in the cell's N-well for PMOS) runs on
   a Metal1 rail under the strips and reaches its bus B by a Metal2 track at each
-  side of the cell. A strip that reaches more than 20 um from it (LU.a in an
-  N-well, LU.b in the substrate) gets a second tie above it; a strip whose
-  middle lies more than 20 um from both ties is refused.
-- The **guard ring** is tap Activ with a contact row along each side and
-  Metal1 over it, its sides centred on tracks. Its distance to the inner cell
-  is read from that cell's shapes: Act.b to its Activ; for a ptap ring NW.f1 to
-  its N-wells and pSD.j1 (beyond the ring's pSD.c1) to its gates; for an ntap
-  ring NW.d1 to its Activ and NW.b1 to its N-wells, from the ring's own well
-  (NW.e1 beyond its Activ). Each side then moves out to the next track. A ring
+  side of the cell, so both outer gate tracks have the same neighbour. A strip
+  that reaches more than 20 um from it (LU.a in an N-well, LU.b in the
+  substrate) gets a second tie above it; a strip whose middle lies more than
+  20 um from both ties is refused.
+- The **guard ring** is tap Activ, the tap's height wide, with a contact row
+  along each side and Metal1 over it: P+ in pSD for a ptap ring, N+ in an
+  N-well (NW.e1 on both sides of the Activ) for an ntap ring. Its horizontal
+  sides are centred on Metal1 tracks and its vertical sides on Metal2 tracks.
+  The inner cell's origin lies on a track crossing, so its tracks are the ring
+  cell's tracks. The ring's distance to the inner cell is read from that
+  cell's shapes: Act.b to its Activ; for a ptap ring NW.f1 to its N-wells and
+  pSD.j1 (beyond the ring's pSD.c1) to its gates; for an ntap ring NW.d1 to
+  its Activ and NW.b1 to its N-wells, from the ring's own well (NW.e1 beyond
+  its Activ). Each side then moves out to the next track. A ring
   that ties the inner cell's own body (ptap around an NMOS cell, ntap around a
   PMOS cell) takes that body's name and is joined to its bus by Via1 and Via2;
   an ntap ring then fills the inside with N-well. The inner cell's ports run on
   their Metal3 (or Metal2) tracks across the ring to the ring cell's edge.
+
+### Floor plan of a mirror, pair or array
+
+The whole cell lies under ThickGateOx, and a PMOS cell under one N-well. Every
+shape lies inside the boundary. From the bottom edge to the top edge:
+
+| band | what lies there |
+|---|---|
+| body tie | ptap for NMOS, ntap for PMOS, on a Metal1 rail |
+| strips | left to right: a body track, the strips side by side with one empty track between them, a body track |
+| second tie, only past 20 um | a second tie and its rail above the strips |
+| buses | one Metal3 bus per port, edge to edge |
 
 ## Example cells
 
@@ -67,6 +102,12 @@ Sizes from `.venv/bin/python -m linret build` at commit c82f1ff.
 | pair_nmos_ab_ba_w2_l0p5 | `prim.pair(g, dev='sg13_hv_nmos', w=2.0, l=0.5, pattern='AB/BA')` | 5.880 x 9.240 | 54.331 | pair_nmos_ab_ba_w2_l0p5.png |
 | mirror_nmos_1to4_w2_l0p6_dum_ntapring | `prim.guard_ring(g, around=m, kind='ntap')`, m the mirror above: a well ring of its own net VDD | 7.560 x 18.900 | 142.884 | mirror_nmos_1to4_w2_l0p6_dum_ntapring.png |
 | array_nmos_2x2_w1_l0p5_dum_ptapring | `prim.guard_ring(g, around=a, kind='ptap')`, a the array above: the ring ties its body B | 7.560 x 11.340 | 85.730 | array_nmos_2x2_w1_l0p5_dum_ptapring.png |
+
+The first three cells are the calls at the top of this page. The four rings
+cover each case of `prim.guard_ring`: a ptap ring of its own net (around the
+PMOS pair), an ntap ring that ties the inner body (one PMOS device), an ntap
+ring of its own net (around the NMOS mirror) and a ptap ring that ties the
+inner body (around the NMOS array).
 
 The pictures are made by `make png` (the kit's layer colours, every level of
 the hierarchy shown) at commit c82f1ff.
@@ -85,8 +126,30 @@ gates (GatPoly over Activ) connected to the labels GA and GB, and reports the
 distance between the two area-weighted centroids. Dummies are on S and are not
 counted.
 
+Activ is not a conductor here, so a contact on diffusion does not join two
+gates. A label is a text shape on a metal's text or pin purpose (Metal1 to
+Metal4, the pairs read from the tech file, such as 8/25 and 8/2 for Metal1). It
+names the net of the metal drawing under its origin, and a label over no metal
+is an error. Every conductor island labelled N counts as net N, because the
+check does not look for opens (LVS does).
+
     .venv/bin/python -m linret build
     .venv/bin/python -m linret.checks.centroid build/gds/pair_pmos_abba_w2_l1.gds pair_pmos_abba_w2_l1
+
+The command prints one line and exits 0. A check that cannot run prints one
+line (`centroid: error: ...`) and exits 1, and no figure. The record that
+`linret.checks.centroid.centroid_offset` returns holds these figures, the
+first three once for each net:
+
+| figure | unit | meaning |
+|---|---|---|
+| x_nm, y_nm | nm | area-weighted centroid of the net's gates |
+| area_nm2 | nm2 | total gate area of the net |
+| count | 1 | gate regions of the net (one per GatPoly over Activ) |
+| offset_nm | nm | distance between the two nets' centroids |
+
+A pair whose two gate areas differ is a finding. The record says so
+(`areas_equal`) and the command prints both areas.
 
 | cell | pattern | gates A / B | gate area A / B (um2) | offset (nm) | hand calculation (nm) |
 |---|---|---|---|---|---|

@@ -34,6 +34,26 @@ and wired".
 | RWL | Metal1 | horizontal track 8 (y = 3360 nm) | vertical track 4 to the right edge |
 | WWL | Metal1 | horizontal track 12 (y = 5040 nm) | vertical track 4 to the right edge |
 
+## Floor plan
+
+The cell is drawn upright. Its boundary is the array pitch, a whole number of
+track pitches each way (Metal2 pitches across, Metal1 and Metal3 pitches up),
+so the bit lines, the VSS rail and the word-line pins meet a neighbour on the
+same tracks. The bands below run from the bottom edge to the top edge.
+
+| band | what lies there | layer and track |
+|---|---|---|
+| ptap | the cell's own substrate tie, so LU.b holds for the cell alone | Activ under the VSS rail (Metal1 track) |
+| MC, only with `--cs-extra` | MC's gate on SN, joined to the MS gate left of the strip, with a second row of VSS contacts below it | GatPoly; Metal1 strap to the rail |
+| MS source | VSS contacts, a Metal1 strap down to the rail | Metal1 |
+| MS gate | SN, its poly contact left of the strip | GatPoly, Cont |
+| X | MS's drain and MR's source, an uncontacted diffusion | Activ |
+| MR gate | the RWL poly line, full cell width, contacted under the RWL pin | GatPoly; RWL pin on a Metal1 track |
+| MR drain | RBL contacts, Via1 onto the RBL track | Metal1, Via1; RBL on a Metal2 track |
+| MW source | SN contacts, a Metal1 strap down to the MS gate contact | Metal1 |
+| MW gate | the WWL poly line, full cell width, contacted under the WWL pin | GatPoly; WWL pin on a Metal1 track |
+| MW drain | WBL contacts, Via1 onto the WBL track | Metal1, Via1; WBL on a Metal2 track |
+
 ## Area
 
 | cell | at 9e784ba (on tracks, provisional sizes) | now | limit (bitcell_area) |

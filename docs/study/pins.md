@@ -14,6 +14,36 @@ KLayout) moves the G label in pin_probe's top cell to that datatype. Its positio
 and text stay; the study checks that no other label changed. The control of
 DR4 removes the D label the same way.
 
+flow/move_label.py is run as `python flow/move_label.py GDS LABEL LAYER/DATATYPE`,
+or with `--remove` in place of the pair to delete the label. The label must be
+in the top cell exactly once. A bad input stops the script with one line and
+leaves the file as it was.
+
+## Ports of pin_probe
+
+The ports lie on tracks of the Metal1/Metal2 routing grid.
+
+| port | Metal1 track segment | pin shape (8/2) |
+|---|---|---|
+| G | over the gate contact, right of the device, from a Metal2 track crossing to the right edge | yes |
+| S | over the source contacts, one pitch long | yes |
+| VSS | the rail over the ptap, edge to edge | yes |
+| D (inner net, not a port) | Metal1 over the drain contacts, no track | no, a text label alone |
+
+## Running the study
+
+    PY="$PWD/.venv/bin/python" bash flow/pin_study.sh [TREE]
+
+| argument or variable | meaning | default |
+|---|---|---|
+| TREE | a linret tree to copy | a fresh clone of this repository |
+| PY | the Python that builds; a path must be absolute, because the runs are made in a copy of the tree | python3 |
+| LOCK | a folder of locked sign-off files to copy into the tree | none (the tree's signoff/gcram.limits.toml is already the locked copy) |
+
+The runs are made in series in one temporary tree, and one row is printed per
+run. A build, label move or sign-off run that cannot run stops the study with a
+non-zero exit, because a crash is no result.
+
 ## Runs
 
 | run | command | commit | tools | time |
