@@ -1,15 +1,4 @@
-"""gc3t sizing study: run every candidate at the study's corners, or print the report's tables.
-
-    python flow/sizing_study.py run STUDY [--jobs N]   build, extract and simulate into STUDY (new, outside the repository)
-    python flow/sizing_study.py tables STUDY           the tables of docs/study/gc3t-sizing.md from STUDY/results.csv
-    python flow/sizing_study.py corners STUDY CELL     one cell's retention, write and read at every corner
-    python flow/sizing_study.py attempts STUDY [--jobs N]  stronger write devices, 0 -> 1 write at ss, 3.0 V (new STUDY)
-    python flow/sizing_study.py attempts-table STUDY   their table
-
-run writes STUDY/runs.txt: the commit, the ngspice and kit versions, the wall
-time and every run that failed (a failed run leaves its figures out and makes
-the command exit 1).
-"""
+"""gc3t sizing study."""
 import argparse
 import os
 import subprocess
@@ -49,14 +38,19 @@ def main(argv=None):
     corners.add_argument("study")
     corners.add_argument("cell")
     corners.add_argument("--netlist", choices=("schematic", "extracted"), default="extracted")
+    writes = sub.add_parser("writes", help="the write under DR9r on every extracted cell (new STUDY)")
+    writes.add_argument("study")
+    writes.add_argument("--jobs", type=int, default=4)
+    writes_table = sub.add_parser("writes-table")
+    writes_table.add_argument("study")
     args = parser.parse_args(argv)
     try:
-        if args.command in ("run", "attempts"):
+        if args.command in ("run", "attempts", "writes"):
             if not 1 <= args.jobs <= 8:
                 raise BenchError(f"--jobs {args.jobs}: give 1 to 8")
             start = time.time()
             commit, spice, rev = versions()
-            run = sizing.study_run if args.command == "run" else sizing.attempts_run
+            run = {"run": sizing.study_run, "attempts": sizing.attempts_run, "writes": sizing.writes_run}[args.command]
             failed = run(args.study, args.jobs)
             lines = [f"commit: {commit}", f"ngspice: {spice}", f"cornerMOShv.lib: {rev}",
                      f"jobs: {args.jobs}, wall: {time.time() - start:.0f} s", f"failed runs: {len(failed)}"]
@@ -64,7 +58,9 @@ def main(argv=None):
             (Path(args.study) / "runs.txt").write_text("\n".join(lines) + "\n")
             print("\n".join(lines))
             return 1 if failed else 0
-        if args.command == "attempts-table":
+        if args.command == "writes-table":
+            print(sizing.writes_table(args.study))
+        elif args.command == "attempts-table":
             print(sizing.attempts_table(args.study))
         elif args.command == "corners":
             print(sizing.corner_table(args.study, args.cell, args.netlist))

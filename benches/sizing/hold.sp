@@ -1,23 +1,4 @@
-gc3t sizing study: retention of a stored 1 and a stored 0 of one cell
-* Run by linret.bench (flow/sizing_study.py), which writes setup.inc in the run
-* folder: the corner's library section, .temp, .param vdd, the cell under test
-* as .subckt dut WBL WWL RBL RWL VSS (schematic or extracted), and the
-* provisional periphery (sense_inv, rbl_pre) of benches/review.
-*
-* Part 1, ladder cell: the critical SN levels, where the read margin is 100 mV
-* at the sampling instant (20 ns after RWL crosses 50 %), found by successive
-* preset reads (bisection on the preset SN level) against the VM of the same
-* sense inverter, measured in this run. RBL carries 40 fF, the provisional load
-* of a 16-cell column.
-* Part 2, hold cells: a stored 1 and a stored 0, each written over the
-* opposite value with WWL high 10 ns (50 % to 50 %), then held for 4 ms with
-* WBL at the opposite data and all word lines low. WBL keeps the data 10 ns
-* after WWL falls. The hold steps at tstep = tmax = 1 us; an edge guide forces
-* 50 ps steps through both writes.
-* Prints (V): vm, crit1, crit0, sn1_start, sn0_start (60 ns after WWL falls),
-* sn1_end, sn0_end (end of the hold); (us): ret1, ret0, the hold until SN
-* crosses its critical level; bound1, bound0 are 1 where SN never crossed and
-* the retention printed is the hold length, a lower bound.
+gc3t sizing study: retention of one cell
 
 .include setup.inc
 

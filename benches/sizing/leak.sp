@@ -1,10 +1,4 @@
-gc3t sizing study: leakage current out of the storage node at DC
-* Run by linret.bench for the hand calculation of retention, C x dV / I_off.
-* setup.inc gives the corner as for hold.sp and .param v_hi, v_lo: the level
-* a stored 1 starts its hold at and its critical level, from the hold run at
-* the same corner. The cell holds a 1: WBL, WWL and RWL low, RBL at VDD; SN is
-* held by a source, whose current is the leakage out of SN.
-* Prints (pA): ileak_hi, ileak_mid, ileak_lo at v_hi, (v_hi + v_lo) / 2, v_lo.
+gc3t sizing study: leakage out of the storage node
 
 .include setup.inc
 

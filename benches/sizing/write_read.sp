@@ -1,30 +1,4 @@
-gc3t sizing study: write time, read current and read of one cell
-* Run by linret.bench (flow/sizing_study.py), which writes setup.inc as for
-* hold.sp: library section, .temp, .param vdd, .subckt dut WBL WWL RBL RWL VSS,
-* and the provisional periphery (wdrv, rbl_pre, sense_inv) of benches/review.
-*
-* Write time (plan, section 2; design review DR9): from WWL crossing 50 % to SN
-* reaching 90 % of the swing from its level before the write to its DC level
-* with WWL held high at this corner (cells XD1, XD0 in the operating point),
-* measured before WWL falls, with a 15 ns WWL pulse. Cell XW1 writes a 1 over
-* a 0, cell XW0 a 0 over a 1; each is first written with the opposite value.
-* WBL is driven by the provisional wdrv and carries 40 fF.
-* Read: after the writes, each cell's RBL (40 fF, rbl_pre, sense_inv) is
-* precharged, PRE_N rises, and RWL rises through 50 % at 70.25 ns. The read of
-* the stored 1 gives the access time (RWL 50 % to DOUT 50 %) and the RBL
-* discharge in 20 ns; the stored 0 gives its RBL droop in 20 ns.
-* Read current: the DC current into RBL held at VDD, with RWL at VDD and SN
-* held at the level the write of a 1 left at 70 ns.
-* Long write: cell XL1 writes a 1 over a 0 with WWL held high from 30 ns on;
-* a second run of 10 us finds when its SN reaches the same 90 % target, and,
-* for comparison with other definitions, when it reaches 90 % of the swing to
-* the level it has after 1 us of WWL high.
-* Prints (V): sn_dc1, sn_dc0, sn_w1, sn_w0 (levels at 70 ns); (%): reach1,
-* the share of the DC swing a 1 reaches when WWL falls; (ns): write1,
-* write0, read1 (wbound1, wbound0, rbound1 are 1 where the crossing was not
-* found and the time printed is the pulse or window length, a lower bound);
-* (V): dv1_20ns, dv0_20ns; (uA): iread; (us): write1_long (lbound1 as above,
-* the 10 us run's length); (V): sn_1us; (ns): write1_1us.
+gc3t sizing study: write (DR9), read and read current of one cell
 
 .include setup.inc
 

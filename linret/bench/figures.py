@@ -1,12 +1,4 @@
-"""Figures of the gc3t sizing study from the decks' printed values.
-
-Retention (plan, section 2): the hold until the read margin of a stored 1 or
-0 falls below 100 mV; the cell's figure is the lesser of the two. A value
-whose SN never crossed its critical level within the hold is the hold length,
-a lower bound. Write time (design review DR9): the greater of the 0 -> 1 and
-1 -> 0 writes; a write that never reached its target within the pulse is the
-pulse length, a lower bound.
-"""
+"""Figures of the gc3t sizing study."""
 from dataclasses import dataclass
 
 from .ngspice import BenchError, spice_number

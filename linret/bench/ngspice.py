@@ -1,11 +1,4 @@
-"""Run one ngspice deck of benches/ on one cell at one corner, and read its figures.
-
-A run folder holds the deck, setup.inc (the corner's library section, .temp,
-.param vdd, the cell as `.subckt dut`, and the included periphery), the kit's
-.spiceinit and run.log. ngspice runs in batch mode on one thread. A deck
-prints each figure as "name = value unit"; the caller names the figures it
-expects with their units, and the measures that may find no crossing.
-"""
+"""ngspice runs of one deck."""
 import os
 import re
 import shutil

@@ -1,11 +1,4 @@
-"""The gc3t sizing study: candidates, the runs of each, and the tables of the report.
-
-`run` builds every candidate and its write-L-halved twin, extracts them with
-`signoff extract`, and runs benches/sizing/*.sp on the schematic and the
-extracted netlist at the study's corners, JOBS runs at once, one ngspice
-thread each. Every figure goes to results.csv in the study folder, one row per
-figure. `tables` reads that file back and prints the report's tables.
-"""
+"""gc3t sizing study."""
 import csv
 import json
 import shutil
@@ -20,8 +13,9 @@ from .. import gds
 from ..cells import gc3t
 from ..grid import Grid
 from ..tech import TECH
-from .figures import (Bounded, least, meets_max, meets_min, retention, retention_estimate_us,
+from .figures import (Bounded, greatest, least, meets_max, meets_min, retention, retention_estimate_us,
                       sn_capacitance, worse_supply, write_time)
+from . import write
 from .ngspice import BenchError, Corner, run_deck
 
 REPO = Path(__file__).resolve().parents[2]
@@ -57,6 +51,8 @@ DECKS = {
                     "sn_1us": "V", "write1_1us": "ns"},
                    ("tw1", "tw0", "tr1", "tl1")),
     "leak": ({"ileak_hi": "pA", "ileak_mid": "pA", "ileak_lo": "pA"}, ()),
+    "write": ({"sn_dc1": "V"}, ()),
+    "mw_dc": ({}, ()),
 }
 NETLISTS = ("schematic", "extracted")
 HOT = 125
@@ -64,6 +60,8 @@ HOLD_CORNERS = [Corner(p, v, HOT) for p in ("ff", "tt", "ss", "sf", "fs") for v 
 WRITE_CORNERS = [Corner(p, v, t) for p in ("ss", "tt", "ff", "sf", "fs") for v in (3.0, 3.6) for t in (-40, HOT)]
 SLOW_WRITE = [Corner("ss", 3.0, -40), Corner("ss", 3.0, HOT)]
 HANDCALC_CORNER = Corner("ff", 3.0, HOT)
+WRITE_HANDCALC_CORNER = Corner("ss", 3.0, -40)
+DEFAULT = gc3t.Gc3tParams().name()
 FULL_CORNERS_L_WRITE = 0.9   # write and read at every corner for the candidates of this write L
 
 
@@ -135,10 +133,23 @@ def netlist_path(study, job):
     return study / "build" / folder / f"{job.cell}.spice"
 
 
+def mw_params(record):
+    return (("w_write", record.w_write), ("l_write", record.l_write))
+
+
 def run_job(study, job):
     expected, may_miss = DECKS[job.deck]
+    params = dict(job.params)
     figures = run_deck(BENCHES / f"{job.deck}.sp", study / job.folder, job.corner, netlist_path(study, job),
-                       PERIPHERY, expected, may_miss, dict(job.params))
+                       PERIPHERY, expected, may_miss, params)
+    # Read the write level and write times from the waveforms the deck wrote
+    if job.deck == "write":
+        more = write.figures(study / job.folder, job.corner.vdd, params["w_write"], params["l_write"],
+                                  figures["sn_dc1"])
+        figures.update({k: v for k, (v, _) in more.items()})
+    elif job.deck == "mw_dc":
+        more = write.dc_figures(study / job.folder, params["w_write"], params["l_write"])
+        figures.update({k: v for k, (v, _) in more.items()})
     return [{"cell": job.cell, "netlist": job.netlist, "deck": job.deck, "process": job.corner.process,
              "vdd": job.corner.vdd, "temp": job.corner.temp, "figure": k, "value": v} for k, v in figures.items()]
 
@@ -204,8 +215,10 @@ def study_run(study, workers):
     full = [r.name() for r in candidates() if r.name() in built]
     extract(study, list(built))
     jobs = [Job(name, net, "hold", c) for name in built for net in NETLISTS for c in HOLD_CORNERS]
-    jobs += [Job(name, net, "write_read", c) for name in full for net in NETLISTS for c in SLOW_WRITE]
-    jobs += [Job(name, "extracted", "write_read", c) for name in full for c in WRITE_CORNERS
+    jobs += [Job(name, net, deck, c, mw_params(built[name]) if deck == "write" else ())
+             for name in full for net in NETLISTS for c in SLOW_WRITE for deck in ("write_read", "write")]
+    jobs += [Job(name, "extracted", deck, c, mw_params(built[name]) if deck == "write" else ())
+             for name in full for c in WRITE_CORNERS for deck in ("write_read", "write")
              if c not in SLOW_WRITE and built[name].l_write == FULL_CORNERS_L_WRITE]
     rows, failed = run_all(study, jobs, workers)
     # The hand calculation's leakage runs hold SN between the levels of the hold run at its corner.
@@ -348,7 +361,8 @@ def report(study):
                               f"{f['dv1_20ns']:.3f}", f"{f['dv0_20ns'] * 1000:.1f}", read.text(2)])
     out.append("Write at ss, 3.0 V: DR9 definition, 15 ns WWL pulse\n\n" + _table(
         ["cell", "netlist", "degC", "0->1 ns", "reached at WWL fall, % of DC swing", "SN DC level V",
-         "0->1 with WWL held, us", "0->1 to 90 % of the 1 us level, ns", "1->0 ns", "write_time"], writes))
+         "0->1 with WWL held, us", "0->1 to 90 % of the 1 us level, ns", "1->0 ns", "write_time by DR9"], writes))
+    out.append("Write at ss, 3.0 V: DR9r, 10 ns WWL pulse\n\n" + revised_write_rows(table, full, full, NETLISTS))
     out.append("Read at ss, 3.0 V: 40 fF of RBL, sampled 20 ns after RWL crosses 50 %\n\n" + _table(
         ["cell", "netlist", "degC", "SN of a 1 V", "read current uA", "RBL fall, a 1, V",
          "RBL fall, a 0, mV", "read access ns"], reads))
@@ -432,3 +446,98 @@ def attempts_table(study):
                          f"{f['reach1']:.1f}", f"{f['sn_dc1']:.3f}", f"{f['write1_1us']:.2f}", f"{f['write0']:.2f}"])
     return _table(["cell", "MW W / L", "degC", "0->1 ns (DR9)", "reached %", "SN DC level V",
                    "0->1 to 1 us level ns", "1->0 ns"], rows)
+
+
+# The write time to the write level of a 1 (design review DR9r)
+
+def revised_write_rows(table, names, full, netlists=("extracted",)):
+    """Each cell's write at ss, 3.0 V, -40 and 125 degC, with the old DR9 figure beside it where it was run."""
+    rows = []
+    for name in names:
+        for net in netlists:
+            for c in SLOW_WRITE:
+                f = figures_of(table, name, net, "write", c)
+                one = Bounded(f["write1"], f["wbound1"] == 1.0, "0->1")
+                zero = Bounded(f["write0"], f["wbound0"] == 1.0, "1->0")
+                worst = greatest([one, zero])
+                old = "not run"
+                if name in full:
+                    g = figures_of(table, name, net, "write_read", c)
+                    old = f"{Bounded(g['write1'], g['wbound1'] == 1.0, '').text(2)} ({g['reach1']:.1f} %)"
+                rows.append([name, net, f"{c.temp:g}", f"{f['level1']:.3f}", f"{f['sn_fall1']:.3f}", one.text(2),
+                             zero.text(2), f"{f['reach_dc1']:.1f}",
+                             "met" if meets_max(worst, WRITE_MAX_NS) else "**unmet**", old])
+    return _table(["cell", "netlist", "degC", "write level of a 1 V", "SN at WWL fall V", "0->1 ns", "1->0 ns",
+                   "share of the DC swing at WWL fall %", f"write_time (<= {WRITE_MAX_NS:g} ns)",
+                   "old figure: 0->1 ns by DR9, 15 ns pulse (reached %)"], rows)
+
+
+def revised_write_corner_table(table, name, netlist="extracted"):
+    """The revised write of one cell at every write corner."""
+    rows = []
+    for c in WRITE_CORNERS:
+        f = figures_of(table, name, netlist, "write", c)
+        one = Bounded(f["write1"], f["wbound1"] == 1.0, "0->1")
+        zero = Bounded(f["write0"], f["wbound0"] == 1.0, "1->0")
+        rows.append([c.process, f"{c.vdd:g}", f"{c.temp:g}", f"{f['level1']:.3f}", f"{f['sn_fall1']:.3f}",
+                     f"{(f['level1'] - f['sn_fall1']) * 1000:.0f}", one.text(2), zero.text(2),
+                     f"{f['sn_dc1']:.3f}", f"{f['reach_dc1']:.1f}"])
+    return _table(["corner", "VDD V", "degC", "write level of a 1 V", "SN at WWL fall V", "level - SN mV",
+                   "0->1 ns", "1->0 ns", "DC level with WWL high V", "share of the DC swing %"], rows)
+
+
+def write_handcalc_table(study, table, name, netlist="extracted"):
+    """The write level against VDD - Vth(VSB) with a fitted body effect, and the 0 -> 1 write against the
+    quasi-static charge of SN by MW's DC current."""
+    c = WRITE_HANDCALC_CORNER
+    f = figures_of(table, name, netlist, "write", c)
+    dc = figures_of(table, name, netlist, "mw_dc", c)
+    hand_level = write.level_by_hand(c.vdd, dc["vt0"], dc["gamma"])
+    folder = Path(study) / Job(name, netlist, "mw_dc", c).folder
+    curve = write.read_columns(folder / "charge.dat", ["v-sweep", "id_mw"])
+    netlist_text = (Path(study) / "build" / ("extracted" if netlist == "extracted" else "spice") /
+                    f"{name}.spice").read_text()
+    cap = sn_capacitance(netlist_text, Grid.load(TECH).device(gc3t.DEVICE).cox_ff_um2)
+    hand_ns = write.quasi_static_ns(curve["v-sweep"], curve["id_mw"], cap["total_ff"], f["sn_init1"],
+                                         f["target1"])
+    return _table(["item", "hand calculation", "simulated", "difference"], [
+        ["VT0 V (100 nA x W/L, VSB 0)", f"{dc['vt0']:.3f}", "", ""],
+        ["Vth at VSB 1 V", f"{dc['vt_vsb1']:.3f}", "", ""],
+        [f"gamma V^0.5 (2 phiF {write.TWO_PHI_F:g} V)", f"{dc['gamma']:.3f}", "", ""],
+        ["write level of a 1 V", f"{hand_level:.3f}", f"{f['level1']:.3f}",
+         f"{(hand_level - f['level1']) * 1000:+.0f} mV"],
+        [f"0->1 write ns (C {cap['total_ff']:.2f} fF, {f['sn_init1']:.3f} to {f['target1']:.3f} V)",
+         f"{hand_ns:.2f}", f"{f['write1']:.2f}", f"ratio {hand_ns / f['write1']:.2f}"]])
+
+
+def writes_run(study, workers):
+    """Rerun of the write under DR9r on every extracted cell, beside the old deck, into a new STUDY."""
+    study = _new_folder(study)
+    records = []
+    for record in candidates():
+        records += [record, halved(record)]
+    built, refused = build_cells(study, records)
+    full = [r.name() for r in candidates() if r.name() in built]
+    extract(study, list(built))
+    jobs = [Job(name, "extracted", "write", c, mw_params(built[name])) for name in built for c in SLOW_WRITE]
+    jobs += [Job(name, "extracted", "write_read", c) for name in full for c in SLOW_WRITE]
+    jobs += [Job(DEFAULT, "extracted", "write", c, mw_params(built[DEFAULT]))
+             for c in WRITE_CORNERS if c not in SLOW_WRITE]
+    jobs.append(Job(DEFAULT, "extracted", "mw_dc", WRITE_HANDCALC_CORNER, mw_params(built[DEFAULT])))
+    rows, failed = run_all(study, jobs, workers)
+    write_results(study / "results.csv", rows)
+    (study / "cells.json").write_text(json.dumps(
+        {"built": {n: r.values() for n, r in built.items()}, "refused": refused, "full": full}, indent=1))
+    return failed
+
+
+def writes_table(study):
+    table, built, full, _ = _load(study)
+    twins = sorted(set(built) - set(full), key=lambda n: (float(built[n]["l_write"]), n))
+    return "\n\n".join([
+        "Write at ss, 3.0 V, extracted: DR9r, 10 ns WWL pulse; the candidates\n\n" +
+        revised_write_rows(table, full, full),
+        "The halved twins and the shorter write devices\n\n" + revised_write_rows(table, twins, full),
+        f"{DEFAULT} at every write corner, extracted\n\n" + revised_write_corner_table(table, DEFAULT),
+        f"Hand calculations of {DEFAULT} at {WRITE_HANDCALC_CORNER.name}, extracted\n\n" +
+        write_handcalc_table(study, table, DEFAULT)])
