@@ -15,13 +15,14 @@ sets the chosen sizes as the defaults of the gc3t parameter record.
 | margin to the retention row (200 us) | 1570 us, 8.85 x |
 | margin to the retention_stretch row (1000 us) | 770 us, 1.77 x |
 | the write_l_halved cell (write L 0.45 um) | 164 us extracted, 156 us schematic, at ff, 3.0 V, 125 degC: under 200 us by 36 us, so the fault is caught on the cell |
+| write time under the revised definition (DR9r, 10 ns WWL pulse) | 1.94 ns worst over gc3t's 20 write corners (ss, 3.0 V, 125 degC, extracted): write_time, 10 ns, met by 5.2 x; every extracted candidate meets it at ss, 3.0 V (0.74 to 4.85 ns), run R4 |
+| write time by the first definition (DR9, superseded) | not met by any candidate: a 0 -> 1 write reaches 68 % (-40 degC) and 82 % (125 degC) of the swing to SN's DC level when the 15 ns pulse ends (ss, 3.0 V) |
 | window in which write_l_halved is caught | a write L of 0.90 um and a worst-corner retention under about 2.14 ms (10.7 x 200 us) |
-| write time by the plan's definition (DR9) | not met by any candidate: a 0 -> 1 write reaches 68 % (-40 degC) and 82 % (125 degC) of the swing to SN's DC level when the 15 ns pulse ends (ss, 3.0 V) |
 | read at ss, 3.0 V | 42.1 uA (125 degC) to 68.9 uA (-40 degC); RBL falls 2.96 to 2.98 V in 20 ns; read access 0.85 to 1.34 ns |
 | worse supply end for retention | 3.0 V, at tt and at ff |
 | hand calculation, C x dV / I_off | 1742 us against 1770 us simulated (ratio 0.98), ff, 3.0 V, 125 degC, extracted |
 
-All figures are from runs R1 to R3 (section "Runs") unless a row says
+All figures are from runs R1 to R4 (section "Runs") unless a row says
 otherwise. Retention figures are the least over ff, tt, ss, sf and fs at 3.0
 and 3.6 V, 125 degC, and over a stored 1 and a stored 0.
 
@@ -203,7 +204,144 @@ The higher supply writes a higher 1 (2.568 V against 2.054 V at ff) while the
 critical level rises only 35 mV, so 3.0 V is worse at tt and at ff. The
 mismatch row (retention_mc) runs at tt, 125 degC, 3.0 V: the worse end.
 
-## Write time (design review DR9)
+## Write time under the revised definition (DR9r)
+
+The plan's revised definition (section 2, design review DR9r): WWL 50 % to SN
+at 90 % of the swing from its level before the write to its write level. The
+write level of a 0 is VSS; that of a 1 is where one MW of the cell's W and L,
+gate and drain at VDD, carries 100 nA x W/L as its source is swept from VDD/2
+to VDD. WWL is high for exactly the 10 ns minimum pulse (RV1). A write that
+has not crossed when WWL falls would print the pulse, 10 ns, as a lower bound;
+none did. Printed by `writes-table` from run R4, every extracted cell at ss,
+3.0 V, -40 and 125 degC. The last column is the same cell's 0 -> 1 write by
+the first definition (DR9, section below), rerun in R4 beside it; it equals
+R1's figure.
+
+| cell | netlist | degC | write level of a 1 V | SN at WWL fall V | 0->1 ns | 1->0 ns | share of the DC swing at WWL fall % | write_time (<= 10 ns) | old figure: 0->1 ns by DR9, 15 ns pulse (reached %) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| gc3t_l_storage1 | extracted | -40 | 1.908 | 1.905 | 0.74 | 0.28 | 67.8 | met | >= 15.00 (68.3 %) |
+| gc3t_l_storage1 | extracted | 125 | 2.016 | 1.998 | 1.39 | 0.35 | 81.2 | met | >= 15.00 (82.1 %) |
+| gc3t | extracted | -40 | 1.908 | 1.900 | 1.01 | 0.35 | 67.6 | met | >= 15.00 (68.1 %) |
+| gc3t | extracted | 125 | 2.016 | 1.982 | 1.94 | 0.45 | 80.5 | met | >= 15.00 (81.5 %) |
+| gc3t_l_storage2 | extracted | -40 | 1.908 | 1.895 | 1.28 | 0.42 | 67.3 | met | >= 15.00 (67.8 %) |
+| gc3t_l_storage2 | extracted | 125 | 2.016 | 1.967 | 2.52 | 0.56 | 79.8 | met | >= 15.00 (80.9 %) |
+| gc3t_wl1p2_l_storage1 | extracted | -40 | 1.904 | 1.892 | 0.93 | 0.33 | 68.1 | met | >= 15.00 (68.6 %) |
+| gc3t_wl1p2_l_storage1 | extracted | 125 | 2.017 | 1.979 | 1.81 | 0.44 | 81.2 | met | >= 15.00 (82.2 %) |
+| gc3t_wl1p2 | extracted | -40 | 1.904 | 1.886 | 1.27 | 0.42 | 67.7 | met | >= 15.00 (68.2 %) |
+| gc3t_wl1p2 | extracted | 125 | 2.017 | 1.960 | 2.54 | 0.56 | 80.3 | met | >= 15.00 (81.5 %) |
+| gc3t_wl1p2_l_storage2 | extracted | -40 | 1.904 | 1.879 | 1.63 | 0.50 | 67.3 | met | >= 15.00 (67.9 %) |
+| gc3t_wl1p2_l_storage2 | extracted | 125 | 2.017 | 1.941 | 3.30 | 0.69 | 79.4 | met | >= 15.00 (80.8 %) |
+| gc3t_wl1p8_l_storage1 | extracted | -40 | 1.904 | 1.873 | 1.31 | 0.44 | 68.9 | met | >= 15.00 (69.5 %) |
+| gc3t_wl1p8_l_storage1 | extracted | 125 | 2.021 | 1.943 | 2.73 | 0.62 | 80.8 | met | >= 15.00 (82.2 %) |
+| gc3t_wl1p8 | extracted | -40 | 1.904 | 1.864 | 1.80 | 0.55 | 68.2 | met | >= 15.00 (68.9 %) |
+| gc3t_wl1p8 | extracted | 125 | 2.021 | 1.917 | 3.76 | 0.79 | 79.8 | met | >= 15.00 (81.4 %) |
+| gc3t_wl1p8_l_storage2 | extracted | -40 | 1.904 | 1.853 | 2.31 | 0.67 | 67.6 | met | >= 15.00 (68.4 %) |
+| gc3t_wl1p8_l_storage2 | extracted | 125 | 2.021 | 1.890 | 4.85 | 0.97 | 78.7 | met | >= 15.00 (80.5 %) |
+| gc3t_l_storage1_cs2p5 | extracted | -40 | 1.908 | 1.900 | 1.01 | 0.37 | 67.5 | met | >= 15.00 (68.1 %) |
+| gc3t_l_storage1_cs2p5 | extracted | 125 | 2.016 | 1.980 | 1.99 | 0.47 | 80.4 | met | >= 15.00 (81.4 %) |
+| gc3t_l_storage1_cs5 | extracted | -40 | 1.908 | 1.894 | 1.26 | 0.45 | 67.1 | met | >= 15.00 (67.6 %) |
+| gc3t_l_storage1_cs5 | extracted | 125 | 2.016 | 1.965 | 2.54 | 0.57 | 79.7 | met | >= 15.00 (80.9 %) |
+| gc3t_wl1p2_l_storage1_cs2p5 | extracted | -40 | 1.904 | 1.885 | 1.30 | 0.44 | 67.6 | met | >= 15.00 (68.1 %) |
+| gc3t_wl1p2_l_storage1_cs2p5 | extracted | 125 | 2.017 | 1.957 | 2.64 | 0.58 | 80.2 | met | >= 15.00 (81.4 %) |
+| gc3t_wl1p2_l_storage1_cs5 | extracted | -40 | 1.904 | 1.878 | 1.62 | 0.54 | 67.1 | met | >= 15.00 (67.6 %) |
+| gc3t_wl1p2_l_storage1_cs5 | extracted | 125 | 2.017 | 1.938 | 3.38 | 0.71 | 79.3 | met | >= 15.00 (80.7 %) |
+| gc3t_cs2p5 | extracted | -40 | 1.908 | 1.894 | 1.27 | 0.44 | 67.3 | met | >= 15.00 (67.8 %) |
+| gc3t_cs2p5 | extracted | 125 | 2.016 | 1.966 | 2.54 | 0.57 | 79.7 | met | >= 15.00 (80.9 %) |
+| gc3t_wl1p2_cs2p5 | extracted | -40 | 1.904 | 1.878 | 1.63 | 0.53 | 67.3 | met | >= 15.00 (67.8 %) |
+| gc3t_wl1p2_cs2p5 | extracted | 125 | 2.017 | 1.939 | 3.37 | 0.71 | 79.3 | met | >= 15.00 (80.7 %) |
+
+Every extracted candidate meets the write_time row: the 0 -> 1 write takes
+0.74 to 4.85 ns and the 1 -> 0 write 0.28 to 0.97 ns, and the slower end is
+125 degC for every cell. The write takes longer with a longer write L and with
+more storage capacitance (a longer MS or a capacitor). SN ends the pulse
+within 3 to 131 mV of the write level of a 1: the 90 % point is reached early
+and SN goes on creeping up in weak inversion. The share of the swing to the DC
+level that SN reaches (67 to 81 %) is the first definition's figure, printed
+for information.
+
+The halved twins and the shorter write devices, from the same run (their
+first-definition figure was not run):
+
+| cell | netlist | degC | write level of a 1 V | SN at WWL fall V | 0->1 ns | 1->0 ns | share of the DC swing at WWL fall % | write_time (<= 10 ns) | old figure: 0->1 ns by DR9, 15 ns pulse (reached %) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| gc3t_wl0p45 | extracted | -40 | 1.968 | 1.981 | 0.60 | 0.23 | 69.6 | met | not run |
+| gc3t_wl0p45 | extracted | 125 | 2.064 | 2.072 | 1.01 | 0.27 | 80.8 | met | not run |
+| gc3t_wl0p45_cs2p5 | extracted | -40 | 1.968 | 1.976 | 0.73 | 0.30 | 69.5 | met | not run |
+| gc3t_wl0p45_cs2p5 | extracted | 125 | 2.064 | 2.061 | 1.27 | 0.34 | 80.3 | met | not run |
+| gc3t_wl0p45_l_storage1 | extracted | -40 | 1.968 | 1.984 | 0.46 | 0.18 | 69.7 | met | not run |
+| gc3t_wl0p45_l_storage1 | extracted | 125 | 2.064 | 2.083 | 0.73 | 0.21 | 81.2 | met | not run |
+| gc3t_wl0p45_l_storage1_cs2p5 | extracted | -40 | 1.968 | 1.980 | 0.59 | 0.25 | 69.4 | met | not run |
+| gc3t_wl0p45_l_storage1_cs2p5 | extracted | 125 | 2.064 | 2.071 | 1.00 | 0.28 | 80.8 | met | not run |
+| gc3t_wl0p45_l_storage1_cs5 | extracted | -40 | 1.968 | 1.976 | 0.71 | 0.30 | 69.3 | met | not run |
+| gc3t_wl0p45_l_storage1_cs5 | extracted | 125 | 2.064 | 2.060 | 1.24 | 0.34 | 80.4 | met | not run |
+| gc3t_wl0p45_l_storage2 | extracted | -40 | 1.968 | 1.976 | 0.76 | 0.28 | 69.5 | met | not run |
+| gc3t_wl0p45_l_storage2 | extracted | 125 | 2.064 | 2.061 | 1.30 | 0.33 | 80.3 | met | not run |
+| gc3t_wl0p6 | extracted | -40 | 1.924 | 1.929 | 0.74 | 0.28 | 68.1 | met | not run |
+| gc3t_wl0p6 | extracted | 125 | 2.024 | 2.017 | 1.33 | 0.34 | 80.7 | met | not run |
+| gc3t_wl0p6_cs2p5 | extracted | -40 | 1.924 | 1.924 | 0.91 | 0.35 | 67.9 | met | not run |
+| gc3t_wl0p6_cs2p5 | extracted | 125 | 2.024 | 2.004 | 1.70 | 0.42 | 80.1 | met | not run |
+| gc3t_wl0p6_l_storage1 | extracted | -40 | 1.924 | 1.933 | 0.56 | 0.22 | 68.3 | met | not run |
+| gc3t_wl0p6_l_storage1 | extracted | 125 | 2.024 | 2.030 | 0.96 | 0.26 | 81.2 | met | not run |
+| gc3t_wl0p6_l_storage1_cs2p5 | extracted | -40 | 1.924 | 1.929 | 0.73 | 0.30 | 67.8 | met | not run |
+| gc3t_wl0p6_l_storage1_cs2p5 | extracted | 125 | 2.024 | 2.016 | 1.34 | 0.35 | 80.6 | met | not run |
+| gc3t_wl0p6_l_storage1_cs5 | extracted | -40 | 1.924 | 1.924 | 0.90 | 0.36 | 67.7 | met | not run |
+| gc3t_wl0p6_l_storage1_cs5 | extracted | 125 | 2.024 | 2.004 | 1.69 | 0.43 | 80.2 | met | not run |
+| gc3t_wl0p6_l_storage2 | extracted | -40 | 1.924 | 1.925 | 0.94 | 0.33 | 67.9 | met | not run |
+| gc3t_wl0p6_l_storage2 | extracted | 125 | 2.024 | 2.005 | 1.72 | 0.41 | 80.2 | met | not run |
+
+gc3t at all 20 write corners, extracted (R4):
+
+| corner | VDD V | degC | write level of a 1 V | SN at WWL fall V | level - SN mV | 0->1 ns | 1->0 ns | DC level with WWL high V | share of the DC swing % |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| ss | 3 | -40 | 1.908 | 1.900 | 7 | 1.01 | 0.35 | 2.841 | 67.6 |
+| ss | 3 | 125 | 2.016 | 1.982 | 33 | 1.94 | 0.45 | 2.488 | 80.5 |
+| ss | 3.6 | -40 | 2.428 | 2.418 | 10 | 0.87 | 0.31 | 3.234 | 75.2 |
+| ss | 3.6 | 125 | 2.533 | 2.496 | 37 | 1.66 | 0.42 | 2.993 | 84.0 |
+| tt | 3 | -40 | 1.960 | 1.952 | 8 | 0.97 | 0.34 | 2.909 | 67.8 |
+| tt | 3 | 125 | 2.067 | 2.033 | 34 | 1.90 | 0.44 | 2.543 | 80.7 |
+| tt | 3.6 | -40 | 2.483 | 2.472 | 11 | 0.84 | 0.30 | 3.379 | 73.7 |
+| tt | 3.6 | 125 | 2.587 | 2.550 | 37 | 1.61 | 0.40 | 3.052 | 84.1 |
+| ff | 3 | -40 | 2.014 | 2.005 | 9 | 0.92 | 0.26 | 2.948 | 68.7 |
+| ff | 3 | 125 | 2.120 | 2.085 | 35 | 1.85 | 0.43 | 2.599 | 81.0 |
+| ff | 3.6 | -40 | 2.540 | 2.528 | 11 | 0.81 | 0.29 | 3.482 | 73.1 |
+| ff | 3.6 | 125 | 2.643 | 2.605 | 38 | 1.57 | 0.39 | 3.112 | 84.3 |
+| sf | 3 | -40 | 1.934 | 1.926 | 8 | 0.99 | 0.34 | 2.881 | 67.6 |
+| sf | 3 | 125 | 2.041 | 2.008 | 34 | 1.92 | 0.45 | 2.515 | 80.6 |
+| sf | 3.6 | -40 | 2.456 | 2.445 | 10 | 0.86 | 0.30 | 3.312 | 74.3 |
+| sf | 3.6 | 125 | 2.560 | 2.523 | 37 | 1.63 | 0.41 | 3.022 | 84.1 |
+| fs | 3 | -40 | 1.987 | 1.978 | 8 | 0.96 | 0.33 | 2.935 | 68.1 |
+| fs | 3 | 125 | 2.094 | 2.059 | 35 | 1.87 | 0.44 | 2.571 | 80.9 |
+| fs | 3.6 | -40 | 2.511 | 2.500 | 11 | 0.83 | 0.29 | 3.428 | 73.4 |
+| fs | 3.6 | 125 | 2.615 | 2.577 | 38 | 1.59 | 0.40 | 3.082 | 84.2 |
+
+gc3t's write time is 0.81 to 1.94 ns over the 20 corners; the worst is ss,
+3.0 V, 125 degC, 5.2 x inside the 10 ns limit. The 1 -> 0 write is at most
+0.45 ns. SN ends the pulse 7 to 38 mV below the write level of a 1, and the
+write level rises with temperature (1.908 V at -40 degC, 2.016 V at 125 degC,
+ss, 3.0 V) as MW's threshold falls.
+
+Hand calculations beside the simulated figures, gc3t at ss, 3.0 V, -40 degC
+(R4). VT0 and gamma come from two gate sweeps of one MW (benches/sizing/mw_dc.sp)
+at VSB 0 and 1 V by the same 100 nA x W/L threshold; the write level by hand
+solves VDD - (VT0 + gamma (sqrt(2 phiF + VSB) - sqrt(2 phiF))) for VSB. The
+write by hand integrates C_SN dV / I_MW(V) from SN's start to the 90 % target,
+with I_MW from MW's DC source sweep at the same corner and C_SN from the
+extracted netlist:
+
+| item | hand calculation | simulated | difference |
+| --- | --- | --- | --- |
+| VT0 V (100 nA x W/L, VSB 0) | 0.694 |  |  |
+| Vth at VSB 1 V | 0.924 |  |  |
+| gamma V^0.5 (2 phiF 0.8 V) | 0.514 |  |  |
+| write level of a 1 V | 1.918 | 1.908 | +11 mV |
+| 0->1 write ns (C 7.76 fF, -0.062 to 1.711 V) | 0.84 | 1.01 | ratio 0.83 |
+
+The write level by hand lies 11 mV above the swept one (the plan asks for
+50 mV). The write by hand is 0.83 of the simulated one; it takes WWL at VDD
+from its 50 % point and MW's current as the only charge into SN, while the run's
+WWL needs another 0.25 ns to reach VDD.
+
+## Write time under the first definition (DR9)
 
 Printed by `tables` (run R3), from run R1: every candidate at ss, 3.0 V,
 -40 and 125 degC.
@@ -328,9 +466,9 @@ the swing when the pulse ends: the limit is the source follower's
 subthreshold tail, not the device's strength. The write_time row as the plan
 defines it is out of reach for an NMOS write device with WWL at VDD. A WWL
 boosted above VDD by more than MW's threshold, or a write device that passes
-a full 1, would reach it; both are changes of the plan. The row stays open in
-signoff/pending with these figures, for the plan's decision before the pattern
-bench is fixed.
+a full 1, would reach it; both are changes of the plan. The plan kept the
+limit and revised the definition (DR9r): the write level of a 1 is VDD - Vth of
+MW at its body bias, and the section above gives the figures under it.
 
 ## Read
 
@@ -467,8 +605,11 @@ the library as an example of the option; the study did not simulate it.
   The column issue draws the periphery and characterises a column.
 - Write and read ran at every write corner only for the extracted candidates
   with a write L of 0.90 um; the others ran at ss, 3.0 V, -40 and 125 degC.
-- The 1 -> 0 write time and the read droop of a stored 0 have no hand
-  calculation beside them.
+- The write under the revised definition (R4) ran on the extracted cells
+  only, at ss, 3.0 V, -40 and 125 degC, and at all 20 write corners for gc3t
+  alone; the schematic netlists were not run with it.
+- The read droop of a stored 0 has no hand calculation beside it; the 1 -> 0
+  write has none either.
 
 ## Runs
 
@@ -477,6 +618,7 @@ the library as an example of the option; the study did not simulate it.
 | R1 | `.venv/bin/python flow/sizing_study.py run STUDY --jobs 6` in a fresh clone, STUDY a new folder outside it | 0961009 | ngspice-45; cornerMOShv.lib Revision 210511; `signoff extract` (parasitics "c") | 1607 s wall; 723 ngspice runs, none failed |
 | R2 | `.venv/bin/python flow/sizing_study.py attempts ATTEMPTS --jobs 2`, at the same time as R1 | 0961009 | as R1 | 31 s wall; 8 runs, none failed |
 | R3 | `tables STUDY`, `corners STUDY gc3t` and `attempts-table ATTEMPTS` of the same script, on R1's and R2's results | 4d29671 (the table code's only change since 0961009: the halved twin's schematic figure and the tt end-of-hold column) | Python 3.11 | seconds |
+| R4 | `.venv/bin/python flow/sizing_study.py writes STUDY --jobs 6`, then `writes-table STUDY`, in a fresh clone, STUDY a new folder outside it | a192d82 | as R1 | 63 s wall; 103 ngspice runs, none failed |
 
 Each run writes runs.txt in its folder with the commit, the ngspice and kit
 versions, the wall time and every run that failed. The study folders are not
