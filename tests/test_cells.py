@@ -21,8 +21,8 @@ def test_gc3t_default_boundary_area_and_ports(grid):
 
 
 def test_gc3t_default_write_length_is_dr10s(grid):
-    # Design review DR10: the signed-off write L is 0.90 um, and a multiple of
-    # 10 nm, so that the write_l_halved fault (0.45 um) stays on the 5 nm grid.
+    # Design review DR10: the signed-off write L is 0.90 um, and the write_l_halved
+    # fault's half of it, 0.45 um, must stay on the 5 nm grid.
     l_write = gc3t.Gc3tParams().l_write
     assert l_write == 0.90
     assert nm(l_write) % 10 == 0

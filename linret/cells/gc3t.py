@@ -26,15 +26,10 @@ class FitError(ValueError):
 
 @dataclass(frozen=True)
 class Gc3tParams:
-    """Sizes in um; cs_extra in fF.
-
-    The defaults are the choice of the study "gc3t sizing at the worst corners":
-    write L 0.90 um (longer L leaks little less, and its halved twin escapes the
-    write_l_halved fault), storage L 1.50 um (worst-corner retention 1.77 times
-    the 1 ms goal, halved twin still under 200 us), no storage capacitor.
-    """
+    """Sizes in um; cs_extra in fF. The defaults are the sizing that docs/study/gc3t-sizing.md
+    chooses on the rows write_time, retention (and its 1 ms goal) and bitcell_area."""
     w_write: float = 0.30
-    l_write: float = 0.90    # a multiple of 10 nm, so that half of it is still on the grid
+    l_write: float = 0.90    # half of it, as the write_l_halved fault draws it, is still on the 5 nm grid
     w_storage: float = 1.00
     l_storage: float = 1.50
     w_read: float = 1.00

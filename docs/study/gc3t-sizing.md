@@ -17,7 +17,7 @@ sets the chosen sizes as the defaults of the gc3t parameter record.
 | the write_l_halved cell (write L 0.45 um) | 164 us extracted, 156 us schematic, at ff, 3.0 V, 125 degC: under 200 us by 36 us, so the fault is caught on the cell |
 | write time under the revised definition (DR9r, 10 ns WWL pulse) | 1.94 ns worst over gc3t's 20 write corners (ss, 3.0 V, 125 degC, extracted): write_time, 10 ns, met by 5.2 x; every extracted candidate meets it at ss, 3.0 V (0.74 to 4.85 ns), run R4 |
 | write time by the first definition (DR9, superseded) | not met by any candidate: a 0 -> 1 write reaches 68 % (-40 degC) and 82 % (125 degC) of the swing to SN's DC level when the 15 ns pulse ends (ss, 3.0 V) |
-| window in which write_l_halved is caught | a write L of 0.90 um and a worst-corner retention under about 2.14 ms (10.7 x 200 us) |
+| window in which write_l_halved is caught (a consequence of the sizing) | a write L of 0.90 um and a worst-corner retention under about 2.14 ms (10.7 x 200 us) |
 | read at ss, 3.0 V | 42.1 uA (125 degC) to 68.9 uA (-40 degC); RBL falls 2.96 to 2.98 V in 20 ns; read access 0.85 to 1.34 ns |
 | worse supply end for retention | 3.0 V, at tt and at ff |
 | hand calculation, C x dV / I_off | 1742 us against 1770 us simulated (ratio 0.98), ff, 3.0 V, 125 degC, extracted |
@@ -28,31 +28,58 @@ and 3.6 V, 125 degC, and over a stored 1 and a stored 0.
 
 ## Why this sizing
 
-- **Write L 0.90 um.** Every candidate meets the retention row by 6.6 x or
-  more, so the binding row alone would take the smallest cell. The fault
-  write_l_halved decides the write length. Halving 0.90 um gives 0.45 um,
-  whose leakage cuts retention by 10.7 to 10.9 x. Halving 1.2 um gives 0.6 um
-  (a cut of 2.3 x) and halving 1.8 um gives 0.9 um (1.3 x): every such twin
-  keeps 673 us or more and the fault escapes. Only a write L of 0.90 um lets
-  the planned fault be caught.
-- **Storage device MS 1.00 / 1.50 um.** At a write L of 0.90 um, MS 1.00 /
-  1.00 um holds 1332 us (1.33 x the stretch row) and MS 1.00 / 2.00 um holds
-  2138 us but puts its halved twin at 197 us, 3 us under the limit. MS 1.00 /
-  1.50 um holds 1770 us (1.77 x the stretch row) with its twin 36 us (18 %)
-  under the limit, and leaves room in the 15 um2 for a storage capacitor of
-  up to 3.72 fF.
-- **No storage capacitor by default.** 2.5 fF beside MS 1.00 / 1.50 um
-  raises the worst retention to 2404 us, but its twin keeps 224 us and the
-  fault escapes. Storage capacitance is never cut to catch a fault; it is
-  left off the default because the rows do not need it. `--cs-extra` stays
-  for a user who trades area for retention, and the fault then escapes.
+The cell's sizes move four rows of the specification: write_time (at most
+10 ns, under the revised definition DR9r), retention (at least 200 us),
+retention_stretch (the 1 ms goal) and bitcell_area (at most 15 um2).
+read_access is met more than 14 x over by every candidate and ranks none. Every
+built candidate meets all four, so the sizes are chosen on their margins. Each
+margin is taken at its row's worst point in the study: write time at ss, 3.0 V,
+125 degC (the slower end for every candidate, and the worst of gc3t's 20 write
+corners), retention at ff, 3.0 V, 125 degC, both extracted (runs R1 and R4).
+
+| cell | write L um | MS W / L um | MC | area um2 | write_time ns | x 10 ns | retention us | x 200 us | x 1000 us goal |
+|---|---|---|---|---|---|---|---|---|---|
+| gc3t_l_storage1 | 0.90 | 1.00 / 1.00 | - | 11.466 | 1.39 | 7.2 | 1332 | 6.7 | 1.33 |
+| **gc3t** | 0.90 | 1.00 / 1.50 | - | 13.230 | 1.94 | 5.2 | 1770 | 8.9 | 1.77 |
+| gc3t_wl1p2 | 1.2 | 1.00 / 1.50 | - | 13.230 | 2.54 | 3.9 | 2023 | 10.1 | 2.02 |
+| gc3t_wl1p8_l_storage1 | 1.8 | 1.00 / 1.00 | - | 13.230 | 2.73 | 3.7 | 1743 | 8.7 | 1.74 |
+| gc3t_l_storage2 | 0.90 | 1.00 / 2.00 | - | 14.112 | 2.52 | 4.0 | 2138 | 10.7 | 2.14 |
+| gc3t_l_storage1_cs2p5 | 0.90 | 1.00 / 1.00 | 2.5 fF | 14.112 | 1.99 | 5.0 | 2026 | 10.1 | 2.03 |
+| gc3t_cs2p5 | 0.90 | 1.00 / 1.50 | 2.5 fF | 14.994 | 2.54 | 3.9 | 2404 | 12.0 | 2.40 |
+
+- **Write L 0.90 um.** A longer write L leaks less and writes slower, so it
+  trades write time against retention. At equal area, 13.230 um2 above, write
+  time is the tighter of the two hard rows for each cell (5.2, 3.9 and 3.7 x
+  against 8.9, 10.1 and 8.7 x), and L 0.90 um keeps the most of it; a longer L
+  adds only to retention, whose margin is already the larger. The write figure
+  is also the less settled of the two: it comes from a provisional driver on a
+  lumped 40 fF WBL, and the tile's drawn driver and WBL wiring may add to it,
+  while retention comes from the cell's own leakage. At 14.112 and 14.994 um2
+  the cells of write L 0.90 um likewise write fastest (Write time, below).
+- **Storage device MS 1.00 / 1.50 um.** At write L 0.90 um the storage node's
+  capacitance trades the rows against each other: more of it holds longer,
+  writes slower and takes area. MS 1.00 / 1.00 um gives the best least margin
+  over the hard rows (6.7 x, retention's) and the smallest cell, but meets the
+  1 ms goal by only a third, on a figure of one cell with a provisional
+  periphery that the tile's retention bench has still to confirm. MS 1.00 /
+  1.50 um is the shortest storage device that holds the goal by three
+  quarters (1.77 x), at 5.2 x on write time, and it keeps 1.77 um2 of the area
+  row, room for a storage capacitor of up to 3.72 fF. MS 1.00 / 2.00 um adds
+  to the goal (2.14 x) by giving up write margin (4.0 x) and all but 0.89 um2
+  of area.
+- **No storage capacitor by default.** A capacitor raises retention and the
+  goal (2.5 fF beside MS 1.00 / 1.50 um: 2404 us, 2.40 x) but costs write
+  margin (3.9 x) and takes the cell to 14.994 um2, 0.006 um2 inside the area
+  row; no row needs it. `--cs-extra` stays for a user who trades area and
+  write margin for retention.
 - **Read device MR 1.00 / 0.45 um and write width 0.30 um** are the record's
   earlier values; the read figures below meet the read_access limit by more
   than 14 x at ss, 3.0 V, so the study did not vary them.
 
 ## The window of write_l_halved (design review DR11)
 
-The fault halves the write L in the parameter record, layout and schematic
+The window is a consequence of the sizing above, not a reason for it. The
+fault halves the write L in the parameter record, layout and schematic
 alike. The full cell's worst retention over its halved twin's:
 
 | write L | MS W / L, um | MC | full cell, us | halved twin, us | ratio | fault |

@@ -16,9 +16,10 @@ figures.
 | MR | read | 1.00 / 0.45 | RWL | RBL | X |
 | MC | storage capacitor, only with `--cs-extra` | 1.00 / set by the value | SN | VSS | VSS |
 
-The write L of the record is 0.90 um, a multiple of 10 nm, so that the halved
-cell of the write_l_halved fault (0.45 um) is on the 5 nm grid and at the
-model's minimum (design review DR10). A test holds the default at that value.
+The write L of the record, 0.90 um, is the sizing study's choice (page "gc3t
+sizing at the worst corners"). Halved, as the write_l_halved fault draws it,
+it gives 0.45 um, still on the 5 nm grid and at the model's minimum (design
+review DR10). A test holds the default at that value.
 
 ## Pins
 
