@@ -1,6 +1,6 @@
+* ${cell}: ${kind} guard ring around ${inner_cell}
 ${inner}
 
-* ${cell}: ${kind} guard ring around ${inner_cell}
 * The ring ${tie}: net ${net}.
 .subckt ${cell} ${ports}
 XI ${inner_ports} ${inner_cell}
