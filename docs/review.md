@@ -1,7 +1,8 @@
 # Design review findings and where each fix is shown
 
-One row per finding of the design review (DR1 to DR11) and of the review of
-the first landing (RL1 to RL8). "Shown by" names the
+One row per finding of the design review (DR1 to DR11), of the review of the
+first landing (RL1 to RL8) and of the review of the second to fourth landings
+(DR9r, RS1 to RS6, RV1 to RV5). "Shown by" names the
 test or run that shows that the fix holds; where the part is not built yet, the
 row names the part and the issue that builds it, and signoff/pending carries it.
 
@@ -15,7 +16,7 @@ row names the part and the issue that builds it, and signoff/pending carries it.
 | DR6 | the CI budget was unfounded and 8-core only | budget in core-minutes, measured | docs/ci.md measures this issue's CI; the bench budgets wait for the benches |
 | DR7 | `make check` did not build the LEF that [[rebuilt]] compares | `check` builds every compared view before `signoff run` | no view is compared yet; the LEF view is pending (linret:view:lef) |
 | DR8 | the pin-texttype fault would be missed or crash | the fault moves a label to a kit-named Metal1 datatype that names no net, chosen by LVS runs on pin_probe | pin study (docs/study): labels on 8/0, 8/2, 8/22, 8/23, 8/24, 8/25 and 8/29 name the net, so fill 8/22 is no fault here; 8/20, 8/26 and 8/28 name nothing. pin_wrong_texttype moves pin_probe's G label to 8/28 (noqrc) and is caught by lvs:pin_probe in `signoff run signoff/gcram.toml` at e8ba098 (faults 2 of 2) |
-| DR9 | write time could not exceed the word-line pulse | 90 % of SN's DC level with WWL held high; 15 ns WWL pulse | the sizing study ("gc3t sizing at the worst corners", runs R1 and R2 at 0961009, section "Write time") measures by this definition: a 0 -> 1 write is not complete within the pulse at any corner of any candidate (68 % of the swing at ss, 3.0 V, -40 degC, 82 % at 125 degC), nor with four stronger write devices; the row is open as out of reach for an NMOS write device (pending row gcram:spec:write_time). The pattern bench is not built yet |
+| DR9 | write time could not exceed the word-line pulse | 90 % of SN's DC level with WWL held high; 15 ns WWL pulse | the sizing study ("gc3t sizing at the worst corners", runs R1 and R2 at 0961009, section "Write time") measures by this definition: a 0 -> 1 write is not complete within the pulse at any corner of any candidate (68 % of the swing at ss, 3.0 V, -40 degC, 82 % at 125 degC), nor with four stronger write devices; superseded by DR9r (below), under which every candidate meets the row. The pattern bench is not built yet |
 | DR10 | `--wl 0.45` carried neither the fault nor the row | `--wl 0.45` builds a legal cell; the signed-off write length is at least 0.90 um and a multiple of 10 nm | gc3t_wl0p45 passes drc and lvs in `signoff run signoff/gcram.toml` at e8ba098 and since; the gc3t record's default l_write is 0.90 um (test of the record); the sizing study (run R1 at 0961009, section "Retention") puts gc3t_wl0p45 at 164 us worst, under the 200 us row; its datasheet line waits for the retention bench |
 | DR11 | write_l_halved escapes a well-sized cell | the study simulates the halved cell beside each candidate; above the window the fault stays a listed miss | the sizing study (run R1 at 0961009, section "The window of write_l_halved"): the halved twin of every candidate, schematic and extracted; the window is a write L of 0.90 um and a worst-corner retention under about 2.14 ms; gc3t (1770 us) has its twin at 164 us, caught. The fault itself needs the retention bench on the tile (pending row linret:fault:write_l_halved) |
 
@@ -32,3 +33,24 @@ row names the part and the issue that builds it, and signoff/pending carries it.
 | RL7 | two document folders, dead code, values given twice | one folder (docs/); units.um, Grid.named and Grid.document removed; the 5 nm grid read once from the tech file; the via enclosures given once, by rule name; the same-name check only in the writer; one name for `l_write=1` and `1.0`; the off_grid patch brings its own import of nm | test_units (grid from the tech file, one text per value), test_grid::test_one_source_for_the_via_enclosures, test_gds::test_two_different_cells_of_one_name_stop_build, test_cells::test_gc3t_one_value_gives_one_name; the same run at 9e784ba: the fault off_grid is caught |
 | RL8 | the second review's figures named no commit or tool version; its decks carried a hand-copied gc3t | the decks include the schematic that linret fills from the gc3t record; `bash flow/review_runs.sh RUNDIR` runs them and records commit, ngspice and kit versions | the second review ("Second review of the plan", the runs table): runs at f9cf9db |
 
+
+## Review of the second to fourth landings
+
+Rows DR9r, RS1 to RS6 and RV1 to RV5 of the design review. Where the part is
+not built yet, the row names the issue that builds it by its subject, and the
+pending row that holds it open.
+
+| id | finding | fix | shown by, or built by |
+|---|---|---|---|
+| DR9r | the write-time definition could not be met by a write through a pass device | the write level of a 1 is VDD - Vth of MW at its body bias, where one MW carries 100 nA x W/L in a DC sweep of that device alone; WWL high exactly 10 ns | benches/sizing/write.sp and linret.bench.write, run R4 at a192d82 (page "gc3t sizing at the worst corners", section "Write time under the revised definition"): every extracted candidate meets write_time at ss, 3.0 V, gc3t at 0.81 to 1.94 ns over its 20 write corners; the write level by hand lies 11 mV from the swept one; test_write::test_write_deck_and_mw_curves_agree_with_the_hand_calculation. The column's and the tile's benches: the column periphery issue and the tile's pattern bench (pending row gcram:spec:write_time) |
+| RS1 | the pending row of write_time stated the old definition | restated under DR9r with the study's figures, open until the tile's pattern bench measures it | signoff/pending, row gcram:spec:write_time, at 72733f4 (figures of run R4); test_write::test_a_sweep_with_no_crossing_fails, test_write::test_a_write_not_crossed_when_wwl_falls_is_the_pulse_as_a_lower_bound, test_write::test_a_crossing_just_before_the_fall_counts_and_one_just_after_is_a_bound |
+| RS2 | no own measurement of LU.b and of the space beside wide lines | `make rulecheck`, flow/rulecheck.py, on every GDS | not built yet: the array issue ("The 16 x 16 array by `linret array` ... and the own measurement of LU.b and of the space beside wide lines"), pending row linret:check:rulecheck |
+| RS3 | no run at the crossings of the specification's ranges | one run of each block's shortest bench at the crossings, recorded in docs/study/ | not made yet: it needs the column bench (the column periphery issue) and the retention bench (the tile); pending row linret:crossings |
+| RS4 | file heads summarised ports and floor plans; cell.py and gds.py imported each other | every source file, deck and script begins with a short title, floor plans and port lists are tables on the cell's page; `box_of` moved to linret/geometry.py below both | test_heads::test_every_source_file_deck_and_script_begins_with_a_short_title (and its planted heads); test_imports::test_no_linret_module_imports_itself_through_others, with test_imports::test_cycle_finder_sees_a_planted_circle; pages gc3t, primitives, pins and the second review carry the tables (c18b4c5) |
+| RS5 | the sizing study gave the fault's catch as the reason for the write L and for leaving out storage capacitance | the sizing is argued from write_time (DR9r), retention, its 1 ms goal and bitcell_area; the window of write_l_halved is a consequence | page "gc3t sizing at the worst corners", section "Why this sizing" (runs R1 and R4); Gc3tParams and gc3t's page give no fault as a reason (c1d59fd) |
+| RS6 | a coding slip in a table maker read as missing data | `complete` is gone; a lacking figure fails with one line naming the figure and the run, and any other KeyError surfaces as itself | test_bench::test_a_table_of_a_study_that_lacks_a_figure_fails_with_one_line, test_bench::test_a_slip_inside_a_table_maker_is_not_read_as_missing_data, test_bench::test_a_missing_or_garbled_cell_list_fails |
+| RV1 | the write-time figure does not say how long WWL must stay high | a 10 ns minimum WWL pulse, a pin timing used exactly by both benches and carried by Liberty, the Verilog model and the datasheet | the study's write deck holds WWL high exactly 10 ns (run R4; test_write::test_a_write_not_crossed_when_wwl_falls_is_the_pulse_as_a_lower_bound); not built yet: the benches (the column periphery issue and the tile) and the views, pending rows linret:view:liberty, linret:view:verilog, linret:view:datasheet and linret:review6:case4 |
+| RV2 | the LU.b figure was undefined without N+ Activ and empty when N+ was read from nSD | N+ and ties derived as the kit derives them; "no N+ Activ" named; N+ without a tie fails | not built yet: the array issue, pending row linret:check:rulecheck |
+| RV3 | one least space per metal could not be judged against two limits; M1.f was missing | one figure and one limit per rule, M1.f included | not built yet: the array issue, pending row linret:check:rulecheck |
+| RV4 | linret:tool:lu_b can never clear while the kit deck tests whole shapes | not adopted: the 'tool:' row stays open, the smallest own check standing in | pending row linret:tool:lu_b: the primitives' reach check stands in (test_prim::test_a_strip_past_the_latch_up_reach_gets_a_second_tie, test_prim::test_a_strip_past_twice_the_latch_up_reach_is_refused) until `make rulecheck` lands (array issue, pending row linret:check:rulecheck) |
+| RV5 | a DC sweep inside the tile bench solves the whole tile at every point | the sweep runs on one MW alone, VDD/2 to VDD in 5 mV steps | benches/sizing/write.sp sweeps one MW of the cell's W and L alone (run R4: 103 runs in 63 s on 6 workers); the column's and the tile's benches: the column periphery issue and the tile |
