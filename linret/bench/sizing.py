@@ -205,8 +205,8 @@ def _new_folder(study):
     return study
 
 
-def study_run(study, workers):
-    """Build, extract and run the whole study into STUDY; the study folder must be new or empty."""
+def _built_and_extracted(study):
+    """Every candidate and its halved twin built and extracted into a new STUDY."""
     study = _new_folder(study)
     records = []
     for record in candidates():
@@ -214,6 +214,12 @@ def study_run(study, workers):
     built, refused = build_cells(study, records)
     full = [r.name() for r in candidates() if r.name() in built]
     extract(study, list(built))
+    return study, built, refused, full
+
+
+def study_run(study, workers):
+    """Build, extract and run the whole study into STUDY; the study folder must be new or empty."""
+    study, built, refused, full = _built_and_extracted(study)
     jobs = [Job(name, net, "hold", c) for name in built for net in NETLISTS for c in HOLD_CORNERS]
     jobs += [Job(name, net, deck, c, mw_params(built[name]) if deck == "write" else ())
              for name in full for net in NETLISTS for c in SLOW_WRITE for deck in ("write_read", "write")]
@@ -512,13 +518,7 @@ def write_handcalc_table(study, table, name, netlist="extracted"):
 
 def writes_run(study, workers):
     """Rerun of the write under DR9r on every extracted cell, beside the old deck, into a new STUDY."""
-    study = _new_folder(study)
-    records = []
-    for record in candidates():
-        records += [record, halved(record)]
-    built, refused = build_cells(study, records)
-    full = [r.name() for r in candidates() if r.name() in built]
-    extract(study, list(built))
+    study, built, refused, full = _built_and_extracted(study)
     jobs = [Job(name, "extracted", "write", c, mw_params(built[name])) for name in built for c in SLOW_WRITE]
     jobs += [Job(name, "extracted", "write_read", c) for name in full for c in SLOW_WRITE]
     jobs += [Job(DEFAULT, "extracted", "write", c, mw_params(built[DEFAULT]))

@@ -54,12 +54,17 @@ def threshold_current(w_um, l_um):
     return THRESHOLD_A * w_um / l_um
 
 
+def _threshold_of_sweep(sweep, swept, levels, current, w_um, l_um):
+    """The threshold current of MW, once the sweep is checked."""
+    if len(levels) != len(current) or len(levels) < 2:
+        raise BenchError(f"{sweep} needs as many currents as {swept} levels, two or more")
+    _increasing(f"the swept {swept} level", levels)
+    return threshold_current(w_um, l_um)
+
+
 def write_level(source, current, w_um, l_um):
     """The source level (V) at which MW's drain current falls through 100 nA x W/L as the source rises."""
-    if len(source) != len(current) or len(source) < 2:
-        raise BenchError("the write-level sweep needs as many currents as source levels, two or more")
-    _increasing("the swept source level", source)
-    limit = threshold_current(w_um, l_um)
+    limit = _threshold_of_sweep("the write-level sweep", "source", source, current, w_um, l_um)
     for k in range(len(source) - 1):
         i0, i1 = current[k], current[k + 1]
         if i0 >= limit > i1:
@@ -129,10 +134,7 @@ TWO_PHI_F = 0.8
 
 def threshold_gate(gate, current, w_um, l_um):
     """The gate level (V) at which MW's drain current rises through 100 nA x W/L."""
-    if len(gate) != len(current) or len(gate) < 2:
-        raise BenchError("the gate sweep needs as many currents as gate levels, two or more")
-    _increasing("the swept gate level", gate)
-    limit = threshold_current(w_um, l_um)
+    limit = _threshold_of_sweep("the gate sweep", "gate", gate, current, w_um, l_um)
     for k in range(len(gate) - 1):
         if current[k] < limit <= current[k + 1]:
             return gate[k] + (gate[k + 1] - gate[k]) * (limit - current[k]) / (current[k + 1] - current[k])
