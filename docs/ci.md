@@ -6,7 +6,7 @@ It fails when any of them fails, and prints signoff/pending at the end.
 
 ## Measured on this machine
 
-Runs: `bash .ci/run` in a fresh clone of commit d3ff8ba in /tmp, with
+Runs: `bash .ci/run` in a fresh clone of commit 9607cd5 in /tmp, with
 `env -i` (PATH and PDK_ROOT only), HOME set to a folder that does not exist,
 CI=true, standard input closed. No shared folder lies beside the clone, so
 signoff's lock check had nothing to compare (N/A); in the working tree, beside
@@ -16,27 +16,30 @@ Makefile and signoff print them.
 
 | step | 8 cores | 2 cores |
 |---|---|---|
-| tool check | 0 s | 1 s |
-| .venv: pinned packages from PyPI, then linret installed (develop) | 15 s | 13 s |
-| tests (350, pytest; three of them run the sizing decks in ngspice) | 29 s | 29 s |
+| tool check | 0 s | 0 s |
+| .venv: pinned packages from PyPI, then linret installed (develop) | 16 s | 17 s |
+| tests (406, pytest; five of them run the sizing decks in ngspice) | 39 s | 32 s |
 | build of the four gc3t and pin_probe cells and the eight primitive examples, with read-back | 1 s | 1 s |
-| `signoff run`: drc (12 cells) | 5 s | 9 s |
+| `signoff run`: drc (12 cells) | 6 s | 9 s |
 | `signoff run`: lvs, pex (12 cells) | 1 s each | 4 s each |
-| `signoff run`: faults off_grid, ring_spacing_cut, pin_wrong_texttype | 10 s | 14 s |
-| `signoff run` whole | 16 s | 23 s |
-| whole `.ci/run` | 61 s | 67 s |
+| `signoff run`: faults off_grid, ring_spacing_cut, pin_wrong_texttype | 13 s | 14 s |
+| `signoff run` whole | 20 s | 24 s |
+| whole `.ci/run` | 76 s | 74 s |
+
+Each column is one run.
 
 The verdict of both runs: SIGNOFF OPEN, everything that failed (the five
 specification rows that need benches and the tile) on the pending list.
 
-CI does not run the sizing study: it took 1607 s with six runs at once (the
-study "gc3t sizing at the worst corners", section "Runs"). The tests run each
-of its three decks on the gc3t schematic at one corner.
+CI does not run the sizing study: it took 1607 s with six runs at once, and
+its rerun of the write under DR9r 63 s (the study "gc3t sizing at the worst
+corners", section "Runs", R1 and R4). The tests run each
+of its five decks on the gc3t schematic at one corner.
 
 ## Against the plan's budget
 
 The plan ("linret: architecture", section 8) budgets about 52 minutes of CI on
 8 cores once the benches run on the extracted tile. CI runs no bench yet: its
-46 s of tests, build and sign-off are the build and check part alone. The budget's bench rows
+60 s of tests, build and sign-off (8 cores) are the build and check part alone. The budget's bench rows
 (pattern, retention, write_l_halved) are measured when the benches exist; the
 second review of the plan (case 5, pending) sets the rule for measuring them first.
