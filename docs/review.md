@@ -47,7 +47,7 @@ pending row that holds it open.
 | RS2 | no own measurement of LU.b and of the space beside wide lines | `make rulecheck`, flow/rulecheck.py, on every GDS | not built yet: the array issue ("The 16 x 16 array by `linret array` ... and the own measurement of LU.b and of the space beside wide lines"), pending row linret:check:rulecheck |
 | RS3 | no run at the crossings of the specification's ranges | one run of each block's shortest bench at the crossings, recorded in docs/study/ | not made yet: it needs the column bench (the column periphery issue) and the retention bench (the tile); pending row linret:crossings |
 | RS4 | file heads summarised ports and floor plans; cell.py and gds.py imported each other | every source file, deck and script begins with a short title, floor plans and port lists are tables on the cell's page; `box_of` moved to linret/geometry.py below both | test_heads::test_every_source_file_deck_and_script_begins_with_a_short_title (and its planted heads); test_imports::test_no_linret_module_imports_itself_through_others, with test_imports::test_cycle_finder_sees_a_planted_circle; pages gc3t, primitives, pins and the second review carry the tables (c18b4c5) |
-| RS5 | the sizing study gave the fault's catch as the reason for the write L and for leaving out storage capacitance | the sizing is argued from write_time (DR9r), retention, its 1 ms goal and bitcell_area; the window of write_l_halved is a consequence | page "gc3t sizing at the worst corners", section "Why this sizing" (runs R1 and R4); Gc3tParams and gc3t's page give no fault as a reason (c1d59fd) |
+| RS5 | the sizing study gave the fault's catch as the reason for the write L and for leaving out storage capacitance | the sizing is argued from write_time (DR9r), retention, its 1 ms goal and bitcell_area; the window of write_l_halved is a consequence | page "gc3t sizing at the worst corners", section "Why this sizing" (runs R1 and R4); Gc3tParams and gc3t's page give no fault as a reason (5a5caba) |
 | RS6 | a coding slip in a table maker read as missing data | `complete` is gone; a lacking figure fails with one line naming the figure and the run, and any other KeyError surfaces as itself | test_bench::test_a_table_of_a_study_that_lacks_a_figure_fails_with_one_line, test_bench::test_a_slip_inside_a_table_maker_is_not_read_as_missing_data, test_bench::test_a_missing_or_garbled_cell_list_fails |
 | RV1 | the write-time figure does not say how long WWL must stay high | a 10 ns minimum WWL pulse, a pin timing used exactly by both benches and carried by Liberty, the Verilog model and the datasheet | the study's write deck holds WWL high exactly 10 ns (run R4; test_write::test_a_write_not_crossed_when_wwl_falls_is_the_pulse_as_a_lower_bound); not built yet: the benches (the column periphery issue and the tile) and the views, pending rows linret:view:liberty, linret:view:verilog, linret:view:datasheet and linret:review6:case4 |
 | RV2 | the LU.b figure was undefined without N+ Activ and empty when N+ was read from nSD | N+ and ties derived as the kit derives them; "no N+ Activ" named; N+ without a tie fails | not built yet: the array issue, pending row linret:check:rulecheck |
