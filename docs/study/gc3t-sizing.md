@@ -21,6 +21,7 @@ sets the chosen sizes as the defaults of the gc3t parameter record.
 | read at ss, 3.0 V | 42.1 uA (125 degC) to 68.9 uA (-40 degC); RBL falls 2.96 to 2.98 V in 20 ns; read access 0.85 to 1.34 ns |
 | worse supply end for retention | 3.0 V, at tt and at ff |
 | hand calculation, C x dV / I_off | 1742 us against 1770 us simulated (ratio 0.98), ff, 3.0 V, 125 degC, extracted |
+| hand calculation, write level of a 1 and 0 -> 1 write | 1.918 V by VDD - Vth(VSB) with fitted VT0 and gamma against 1.908 V swept (+11 mV); 0.84 ns by C_SN dV / I_MW against 1.01 ns simulated (ratio 0.83); gc3t at ss, 3.0 V, -40 degC, extracted, run R4 |
 
 All figures are from runs R1 to R4 (section "Runs") unless a row says
 otherwise. Retention figures are the least over ff, tt, ss, sf and fs at 3.0
