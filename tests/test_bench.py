@@ -274,7 +274,7 @@ def test_a_slip_inside_a_table_maker_is_not_read_as_missing_data(tmp_path, monke
     def slip(*args):
         return {}["ret1"]
 
-    monkeypatch.setattr(sizing, "Bounded", slip)
+    monkeypatch.setattr(sizing, "bounded", slip)
     with pytest.raises(KeyError, match="ret1"):
         sizing.corner_table(tmp_path, "c", corners=[Corner("ff", 3.0, 125)])
 

@@ -4,7 +4,7 @@ import math
 import pytest
 
 from linret.bench import sizing, write
-from linret.bench.figures import Bounded
+from linret.bench.figures import Bounded, write_time
 from linret.bench.ngspice import BenchError, Corner, run_deck
 from linret import gds
 from linret.cells import gc3t
@@ -221,11 +221,34 @@ def run_folder(tmp_path, level=1.9, tau=1e-9):
     return tmp_path
 
 
-def test_figures_of_a_run_folder_take_the_slower_write(tmp_path):
-    f = write.figures(run_folder(tmp_path), VDD, W, L, sn_dc=2.8)
-    assert f["level1"][0] == pytest.approx(1.9, abs=1e-9)
-    assert f["write_ns"][0] == pytest.approx(math.log(10), abs=0.01) and f["write_bound"][0] == 0.0
-    assert 0 < f["reach_dc1"][0] < 100
+def test_figures_of_a_run_folder_give_both_writes_and_the_slower_sets_write_time(tmp_path):
+    f = {k: v for k, (v, _) in write.figures(run_folder(tmp_path), VDD, W, L, sn_dc=2.8).items()}
+    assert f["level1"] == pytest.approx(1.9, abs=1e-9)
+    assert f["write1"] == pytest.approx(math.log(10), abs=0.01) and f["wbound1"] == 0.0
+    assert f["write0"] == pytest.approx(0.2 * math.log(10), abs=0.01) and f["wbound0"] == 0.0
+    assert write_time(f) == Bounded(f["write1"], False, "0->1")
+    assert 0 < f["reach_dc1"] < 100
+
+
+def write_rows(cell, corner, wbound1):
+    values = {"level1": 1.9, "sn_fall1": 1.89, "write1": 1.0, "wbound1": wbound1, "write0": 0.3, "wbound0": 0.0,
+              "reach_dc1": 68.0, "sn_dc1": 2.84}
+    return [[cell, "extracted", "write", corner.process, corner.vdd, corner.temp, k, v] for k, v in values.items()]
+
+
+@pytest.mark.parametrize("wbound1, says", [(0.0, None), (1.0, None), (0.5, "flag wbound1 is 0.5")])
+def test_the_write_table_reads_each_bound_flag_and_refuses_a_garbled_one(tmp_path, wbound1, says):
+    path = tmp_path / "results.csv"
+    sizing.write_results(path, [dict(zip(sizing.FIELDS, r)) for c in sizing.SLOW_WRITE
+                                for r in write_rows("c", c, wbound1)])
+    table = sizing.read_results(path)
+    if says:
+        with pytest.raises(BenchError, match=says):
+            sizing.revised_write_rows(table, ["c"], [])
+        return
+    text = sizing.revised_write_rows(table, ["c"], [])
+    # A write that did not cross within the pulse is a lower bound, which never meets the row
+    assert ("**unmet**" in text) == (wbound1 == 1.0) and ("| >= 1.00 |" in text) == (wbound1 == 1.0)
 
 
 def test_figures_refuse_a_dc_level_below_the_start_and_a_missing_file(tmp_path):

@@ -22,6 +22,11 @@ def _flag(figures, name):
     return flag == 1.0
 
 
+def bounded(figures, value, flag, which=""):
+    """The figure `value` with its 0-or-1 flag: a lower bound where the flag is 1."""
+    return Bounded(figures[value], _flag(figures, flag), which)
+
+
 def least(items):
     """The least time; where two are equal, a crossing found ranks before a bound."""
     items = list(items)
@@ -47,14 +52,13 @@ def worse_supply(low, high):
 
 def retention(figures):
     """The cell's retention (us) from hold.sp's figures: the lesser of a stored 1 and a stored 0."""
-    return least([Bounded(figures["ret1"], _flag(figures, "bound1"), "1"),
-                  Bounded(figures["ret0"], _flag(figures, "bound0"), "0")])
+    return least([bounded(figures, "ret1", "bound1", "1"), bounded(figures, "ret0", "bound0", "0")])
 
 
 def write_time(figures):
-    """The write time (ns) from write_read.sp's figures: the greater of the 0 -> 1 and 1 -> 0 writes."""
-    return greatest([Bounded(figures["write1"], _flag(figures, "wbound1"), "0->1"),
-                     Bounded(figures["write0"], _flag(figures, "wbound0"), "1->0")])
+    """The write time (ns) from write_read.sp's or write.sp's figures: the greater of the 0 -> 1 and
+    1 -> 0 writes."""
+    return greatest([bounded(figures, "write1", "wbound1", "0->1"), bounded(figures, "write0", "wbound0", "1->0")])
 
 
 def meets_min(time, limit):

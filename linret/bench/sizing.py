@@ -13,7 +13,7 @@ from .. import gds
 from ..cells import gc3t
 from ..grid import Grid
 from ..tech import TECH
-from .figures import (Bounded, greatest, least, meets_max, meets_min, retention, retention_estimate_us,
+from .figures import (Bounded, bounded, least, meets_max, meets_min, retention, retention_estimate_us,
                       sn_capacitance, worse_supply, write_time)
 from . import write
 from .ngspice import BenchError, Corner, run_deck
@@ -205,6 +205,13 @@ def _new_folder(study):
     return study
 
 
+def _save(study, rows, built, refused, full):
+    """results.csv and cells.json of a study, which the tables read back."""
+    write_results(study / "results.csv", rows)
+    (study / "cells.json").write_text(json.dumps(
+        {"built": {n: r.values() for n, r in built.items()}, "refused": refused, "full": full}, indent=1))
+
+
 def _built_and_extracted(study):
     """Every candidate and its halved twin built and extracted into a new STUDY."""
     study = _new_folder(study)
@@ -238,9 +245,7 @@ def study_run(study, workers):
     more, more_failed = run_all(study, leak_jobs, workers)
     rows += more
     failed += more_failed
-    write_results(study / "results.csv", rows)
-    (study / "cells.json").write_text(json.dumps(
-        {"built": {n: r.values() for n, r in built.items()}, "refused": refused, "full": full}, indent=1))
+    _save(study, rows, built, refused, full)
     return failed
 
 
@@ -357,12 +362,12 @@ def report(study):
             for c in SLOW_WRITE:
                 f = figures_of(table, name, net, "write_read", c)
                 w = write_time(f)
-                held = Bounded(f["write1_long"], f["lbound1"] == 1.0, "")
-                one = Bounded(f["write1"], f["wbound1"] == 1.0, "")
+                held = bounded(f, "write1_long", "lbound1")
+                one = bounded(f, "write1", "wbound1")
                 writes.append([name, net, f"{c.temp:g}", one.text(2), f"{f['reach1']:.1f}", f"{f['sn_dc1']:.3f}",
                                held.text(2), f"{f['write1_1us']:.2f}", f"{f['write0']:.2f}",
                                "met" if meets_max(w, WRITE_MAX_NS) else "**unmet**"])
-                read = Bounded(f["read1"], f["rbound1"] == 1.0, "")
+                read = bounded(f, "read1", "rbound1")
                 reads.append([name, net, f"{c.temp:g}", f"{f['sn_w1']:.3f}", f"{f['iread']:.1f}",
                               f"{f['dv1_20ns']:.3f}", f"{f['dv0_20ns'] * 1000:.1f}", read.text(2)])
     out.append("Write at ss, 3.0 V: DR9 definition, 15 ns WWL pulse\n\n" + _table(
@@ -398,8 +403,8 @@ def corner_table(study, name, netlist="extracted", corners=HOLD_CORNERS):
     rows = []
     for c in corners:
         f = figures_of(table, name, netlist, "hold", c)
-        one = Bounded(f["ret1"], f["bound1"] == 1.0, "1")
-        zero = Bounded(f["ret0"], f["bound0"] == 1.0, "0")
+        one = bounded(f, "ret1", "bound1", "1")
+        zero = bounded(f, "ret0", "bound0", "0")
         rows.append([c.process, f"{c.vdd:g}", f"{f['vm']:.3f}", f"{f['crit1']:.3f}", f"{f['crit0']:.3f}",
                      f"{f['sn1_start']:.3f}", f"{f['sn0_start']:.3f}", one.text(), zero.text()])
     return _table(["corner", "VDD V", "VM V", "critical 1 V", "critical 0 V", "SN 1 start V", "SN 0 start V",
@@ -412,8 +417,8 @@ def write_corner_table(study, name, netlist="extracted"):
     rows = []
     for c in WRITE_CORNERS:
         f = figures_of(table, name, netlist, "write_read", c)
-        one = Bounded(f["write1"], f["wbound1"] == 1.0, "")
-        read = Bounded(f["read1"], f["rbound1"] == 1.0, "")
+        one = bounded(f, "write1", "wbound1")
+        read = bounded(f, "read1", "rbound1")
         rows.append([c.process, f"{c.vdd:g}", f"{c.temp:g}", one.text(2), f"{f['reach1']:.1f}",
                      f"{f['write1_1us']:.2f}", f"{f['write0']:.2f}", f"{f['sn_w1']:.3f}", f"{f['iread']:.1f}",
                      read.text(2)])
@@ -435,9 +440,7 @@ def attempts_run(study, workers):
         raise BenchError(f"write attempts not built: {refused}")
     jobs = [Job(name, "schematic", "write_read", c) for name in built for c in SLOW_WRITE]
     rows, failed = run_all(study, jobs, workers)
-    write_results(study / "results.csv", rows)
-    (study / "cells.json").write_text(json.dumps(
-        {"built": {n: r.values() for n, r in built.items()}, "refused": {}, "full": list(built)}, indent=1))
+    _save(study, rows, built, {}, list(built))
     return failed
 
 
@@ -447,7 +450,7 @@ def attempts_table(study):
     for name in full:
         for c in SLOW_WRITE:
             f = figures_of(table, name, "schematic", "write_read", c)
-            one = Bounded(f["write1"], f["wbound1"] == 1.0, "")
+            one = bounded(f, "write1", "wbound1")
             rows.append([name, f"{built[name]['w_write']} / {built[name]['l_write']}", f"{c.temp:g}", one.text(2),
                          f"{f['reach1']:.1f}", f"{f['sn_dc1']:.3f}", f"{f['write1_1us']:.2f}", f"{f['write0']:.2f}"])
     return _table(["cell", "MW W / L", "degC", "0->1 ns (DR9)", "reached %", "SN DC level V",
@@ -463,16 +466,15 @@ def revised_write_rows(table, names, full, netlists=("extracted",)):
         for net in netlists:
             for c in SLOW_WRITE:
                 f = figures_of(table, name, net, "write", c)
-                one = Bounded(f["write1"], f["wbound1"] == 1.0, "0->1")
-                zero = Bounded(f["write0"], f["wbound0"] == 1.0, "1->0")
-                worst = greatest([one, zero])
+                one = bounded(f, "write1", "wbound1", "0->1")
+                zero = bounded(f, "write0", "wbound0", "1->0")
                 old = "not run"
                 if name in full:
                     g = figures_of(table, name, net, "write_read", c)
-                    old = f"{Bounded(g['write1'], g['wbound1'] == 1.0, '').text(2)} ({g['reach1']:.1f} %)"
+                    old = f"{bounded(g, 'write1', 'wbound1').text(2)} ({g['reach1']:.1f} %)"
                 rows.append([name, net, f"{c.temp:g}", f"{f['level1']:.3f}", f"{f['sn_fall1']:.3f}", one.text(2),
                              zero.text(2), f"{f['reach_dc1']:.1f}",
-                             "met" if meets_max(worst, WRITE_MAX_NS) else "**unmet**", old])
+                             "met" if meets_max(write_time(f), WRITE_MAX_NS) else "**unmet**", old])
     return _table(["cell", "netlist", "degC", "write level of a 1 V", "SN at WWL fall V", "0->1 ns", "1->0 ns",
                    "share of the DC swing at WWL fall %", f"write_time (<= {WRITE_MAX_NS:g} ns)",
                    "old figure: 0->1 ns by DR9, 15 ns pulse (reached %)"], rows)
@@ -483,8 +485,8 @@ def revised_write_corner_table(table, name, netlist="extracted"):
     rows = []
     for c in WRITE_CORNERS:
         f = figures_of(table, name, netlist, "write", c)
-        one = Bounded(f["write1"], f["wbound1"] == 1.0, "0->1")
-        zero = Bounded(f["write0"], f["wbound0"] == 1.0, "1->0")
+        one = bounded(f, "write1", "wbound1", "0->1")
+        zero = bounded(f, "write0", "wbound0", "1->0")
         rows.append([c.process, f"{c.vdd:g}", f"{c.temp:g}", f"{f['level1']:.3f}", f"{f['sn_fall1']:.3f}",
                      f"{(f['level1'] - f['sn_fall1']) * 1000:.0f}", one.text(2), zero.text(2),
                      f"{f['sn_dc1']:.3f}", f"{f['reach_dc1']:.1f}"])
@@ -501,8 +503,7 @@ def write_handcalc_table(study, table, name, netlist="extracted"):
     hand_level = write.level_by_hand(c.vdd, dc["vt0"], dc["gamma"])
     folder = Path(study) / Job(name, netlist, "mw_dc", c).folder
     curve = write.read_columns(folder / "charge.dat", ["v-sweep", "id_mw"])
-    netlist_text = (Path(study) / "build" / ("extracted" if netlist == "extracted" else "spice") /
-                    f"{name}.spice").read_text()
+    netlist_text = netlist_path(Path(study), Job(name, netlist, "mw_dc", c)).read_text()
     cap = sn_capacitance(netlist_text, Grid.load(TECH).device(gc3t.DEVICE).cox_ff_um2)
     hand_ns = write.quasi_static_ns(curve["v-sweep"], curve["id_mw"], cap["total_ff"], f["sn_init1"],
                                          f["target1"])
@@ -525,9 +526,7 @@ def writes_run(study, workers):
              for c in WRITE_CORNERS if c not in SLOW_WRITE]
     jobs.append(Job(DEFAULT, "extracted", "mw_dc", WRITE_HANDCALC_CORNER, mw_params(built[DEFAULT])))
     rows, failed = run_all(study, jobs, workers)
-    write_results(study / "results.csv", rows)
-    (study / "cells.json").write_text(json.dumps(
-        {"built": {n: r.values() for n, r in built.items()}, "refused": refused, "full": full}, indent=1))
+    _save(study, rows, built, refused, full)
     return failed
 
 

@@ -4,7 +4,7 @@ import math
 import sys
 from pathlib import Path
 
-from .figures import Bounded, greatest
+from .figures import Bounded
 from .ngspice import BenchError
 
 # Constant-current threshold of MW, per square
@@ -188,11 +188,9 @@ def figures(folder, vdd, w_um, l_um, sn_dc=None):
     t, wwl = wave["time"], wave["v(wwl)"]
     one, initial1, target1 = write_edge(t, wwl, wave["v(xw1.sn)"], vdd, level, "0->1")
     zero, _, _ = write_edge(t, wwl, wave["v(xw0.sn)"], vdd, 0.0, "1->0")
-    worst = greatest([one, zero])
     fall = word_line_pulse(t, wwl, vdd)[2]
     out = {"level1": (level, "V"), "write1": (one.value, "ns"), "wbound1": (float(one.bound), "flag"),
            "write0": (zero.value, "ns"), "wbound0": (float(zero.bound), "flag"),
-           "write_ns": (worst.value, "ns"), "write_bound": (float(worst.bound), "flag"),
            "sn_init1": (initial1, "V"), "target1": (target1, "V"),
            "sn_fall1": (_interpolate(t, wave["v(xw1.sn)"], fall), "V")}
     if sn_dc is not None:
