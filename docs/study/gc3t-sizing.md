@@ -32,11 +32,14 @@ and 3.6 V, 125 degC, and over a stored 1 and a stored 0.
 The cell's sizes move four rows of the specification: write_time (at most
 10 ns, under the revised definition DR9r), retention (at least 200 us),
 retention_stretch (the 1 ms goal) and bitcell_area (at most 15 um2).
-read_access is met more than 14 x over by every candidate and ranks none. Every
-built candidate meets all four, so the sizes are chosen on their margins. Each
+read_access is met 11 x over or more by every candidate (at most 1.80 ns at
+ss, 3.0 V, run R1) and ranks none. Every
+built candidate but gc3t_wl1p8_l_storage2, which is over the area row, meets
+all four, so the sizes are chosen on their margins. Each
 margin is taken at its row's worst point in the study: write time at ss, 3.0 V,
 125 degC (the slower end for every candidate, and the worst of gc3t's 20 write
-corners), retention at ff, 3.0 V, 125 degC, both extracted (runs R1 and R4).
+corners), retention at ff, 3.0 V, 125 degC, both extracted (runs R1 and R4);
+the areas are those of the candidates table (R3).
 
 | cell | write L um | MS W / L um | MC | area um2 | write_time ns | x 10 ns | retention us | x 200 us | x 1000 us goal |
 |---|---|---|---|---|---|---|---|---|---|
@@ -75,7 +78,8 @@ corners), retention at ff, 3.0 V, 125 degC, both extracted (runs R1 and R4).
   write margin for retention.
 - **Read device MR 1.00 / 0.45 um and write width 0.30 um** are the record's
   earlier values; the read figures below meet the read_access limit by more
-  than 14 x at ss, 3.0 V, so the study did not vary them.
+  than 11 x at ss, 3.0 V for every candidate (gc3t's worst 1.34 ns, 14.9 x), so
+  the study did not vary them.
 
 ## The window of write_l_halved (design review DR11)
 
