@@ -40,6 +40,7 @@ png: gds
 	$(PY) flow/png.py build/gds/gc3t.gds docs/gc3t.png
 	$(PY) flow/png.py build/gds/gc3t_cs3.gds docs/gc3t_cs3.png
 	$(PY) flow/png.py build/gds/pin_probe.gds docs/pin_probe.png
+	for cell in wdrv rbl_pre sense_inv column; do $(PY) flow/png.py build/gds/$$cell.gds docs/$$cell.png || exit 1; done
 	for cell in $(PRIM_EXAMPLES); do $(PY) flow/png.py build/gds/$$cell.gds docs/primitives/$$cell.png || exit 1; done
 
 # Tests, every cell, then sign-off whole; each step's time goes to the log.

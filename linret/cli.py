@@ -10,7 +10,8 @@ from .prim import examples
 from .tech import TECH
 
 # Every cell of the library that `linret build` makes, with its parameter changes.
-LIBRARY = [("pin_probe", {}), ("gc3t", {}), ("gc3t", {"l_write": 0.45}), ("gc3t", {"cs_extra": 3.0})]
+LIBRARY = [("pin_probe", {}), ("gc3t", {}), ("gc3t", {"l_write": 0.45}), ("gc3t", {"cs_extra": 3.0}),
+           ("wdrv", {}), ("rbl_pre", {}), ("sense_inv", {}), ("column", {})]
 
 
 def number(text):

@@ -39,6 +39,10 @@ signoff/pending with its reason; that list is printed by CI.
 | gc3t_wl0p45 | gc3t with a 0.45 um write device (the client's short-L cell); 2.100 x 5.880 um | `linret cell gc3t --wl 0.45` |
 | gc3t_cs3 | gc3t with a 3 fF MOS storage capacitor; 2.100 x 7.140 um | `linret cell gc3t --cs-extra 3` |
 | pin_probe | one device; proves the Metal1 pin pair and a text-only inner label by LVS | `linret cell pin_probe` |
+| wdrv | write driver: a NAND2 of DIN and WE and an inverter onto WBL, own ptap and ntap; 2.100 x 10.920 um | `linret cell wdrv` |
+| rbl_pre | RBL precharge PMOS, gate PRE_N, own ptap and ntap; 2.100 x 4.620 um | `linret cell rbl_pre` |
+| sense_inv | sense inverter RBL to DOUT, own ptap and ntap; 2.100 x 7.560 um | `linret cell sense_inv` |
+| column | the study column: wdrv, 16 gc3t, rbl_pre and sense_inv by reference, Metal4 supply straps; 2.100 x 123.900 um | `linret cell column` |
 | mirror_nmos_1to4_w2_l0p6_dum and seven more | the primitives' example cells: a mirror, two pairs, an array and four guard rings (see Primitives) | `linret build` |
 
 `linret build` builds all of them (it is what `make` runs). Bad input stops
@@ -46,9 +50,11 @@ with one line naming it, and nothing half-written is left under build/: a
 cell's GDS, manifest and schematic are renamed into place together. The
 manifest names the backend of each part (laygo2 grids, placement and routing;
 gdstk writer). Cells are placed on laygo2 grids and wired on routing tracks:
-see docs/grids.md. `--cs-extra N` draws a MOS capacitor of N fF on SN; at
-the default sizes it takes 2.0925 to 3.72 fF, and a value outside that stops
-with one line (under the shortest device, or over the 15 um2 of bitcell_area).
+see docs/grids.md. The page "Column periphery" (docs/periphery.md) describes
+the periphery cells and the column. `--cs-extra N` draws a MOS capacitor of N
+fF on SN; at the default sizes it takes 2.0925 to 3.72 fF, and a value outside
+that stops with one line (under the shortest device, or over the 15 um2 of
+bitcell_area).
 
 ## Primitives
 
@@ -90,4 +96,5 @@ by `.venv/bin/python -m linret.checks.centroid GDS CELL`.
     benches/        ngspice decks: the second review's runs (review/), the sizing study's (sizing/)
     flow/           scripts used by make and the studies (png, pin study, review runs, grid table,
                     sizing study)
-    docs/           grids, primitives, studies, the review tables, CI timing, layout pictures
+    docs/           grids, primitives, the column periphery, studies, the review tables, CI timing,
+                    layout pictures
