@@ -91,31 +91,40 @@ def _cross(t, v, level, start, stop, rising):
     return None
 
 
-def word_line_pulse(t, wwl, vdd):
-    """(start, rise, fall) of the last WWL pulse: where it leaves VSS, and its 50 % crossings."""
+def word_line_pulses(t, wwl, vdd, name="WWL"):
+    """(start, rise, fall) of every pulse of a word line: where it leaves VSS, and its 50 % crossings."""
     _increasing("time", t)
     half = vdd / 2
     rises = [k for k in range(len(t) - 1) if wwl[k] < half <= wwl[k + 1]]
     if not rises:
-        raise BenchError("WWL never rises through 50 % of VDD")
-    rise = _cross(t, wwl, half, t[rises[-1]], t[rises[-1] + 1], True)
-    fall = _cross(t, wwl, half, rise, t[-1], False)
-    if fall is None:
-        raise BenchError("WWL does not fall after its last rise")
-    low = [k for k in range(rises[-1] + 1) if wwl[k] < START_SHARE * vdd]
-    if not low:
-        raise BenchError("WWL does not start its last pulse from VSS")
-    return t[low[-1]], rise, fall
+        raise BenchError(f"{name} never rises through 50 % of VDD")
+    pulses = []
+    for k in rises:
+        rise = _cross(t, wwl, half, t[k], t[k + 1], True)
+        fall = _cross(t, wwl, half, rise, t[-1], False)
+        if fall is None:
+            raise BenchError(f"{name} does not fall after its rise at {rise * 1e9:.3f} ns")
+        low = [j for j in range(k + 1) if wwl[j] < START_SHARE * vdd]
+        if not low:
+            raise BenchError(f"{name} does not start its pulse at {rise * 1e9:.3f} ns from VSS")
+        pulses.append((t[low[-1]], rise, fall))
+    return pulses
 
 
-def write_edge(t, wwl, sn, vdd, level, name):
-    """One write's time (ns) to 90 % of the swing from SN's initial level to `level`.
+def word_line_pulse(t, wwl, vdd):
+    """(start, rise, fall) of the last WWL pulse."""
+    return word_line_pulses(t, wwl, vdd)[-1]
+
+
+def write_edge(t, wwl, sn, vdd, level, name, pulse=None):
+    """One write's time (ns) to 90 % of the swing from SN's initial level to `level`,
+    in `pulse` (start, rise, fall) or else in WWL's last pulse.
 
     A write that has not crossed when WWL falls is the pulse length, a lower bound.
     """
     if len(t) != len(wwl) or len(t) != len(sn):
         raise BenchError("the write waveforms differ in length")
-    start, rise, fall = word_line_pulse(t, wwl, vdd)
+    start, rise, fall = pulse or word_line_pulse(t, wwl, vdd)
     initial = sn[t.index(start)]
     rising = level > initial
     if abs(level - initial) < 1e-3:

@@ -1,0 +1,260 @@
+"""Column bench figures."""
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+from ..cells.gc3t import Gc3tParams
+from .figures import Bounded, greatest, least
+from .ngspice import BenchError
+from .write import (_cross, _interpolate, body_effect, level_by_hand, read_columns, threshold_gate,
+                    word_line_pulses, write_edge, write_level)
+
+SAMPLE_NS = 20.0        # the sampling instant after RWL crosses 50 %
+SETTLED_NS = 2.0        # SN is read this long after WWL's 50 % fall, with WWL low
+LOSS_MAX_V = 0.010      # the most a stored 1 may lose to a short hold of WE and DIN
+REFERENCE_HOLD_NS = 10.0
+HOLD_POINT = re.compile(r"^hold_point\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+VSB_V = 1.0             # the body bias of the second threshold sweep
+
+
+def balance_level(v, i):
+    """The SN level (V) at which the current that the cell's devices leave on SN changes from
+    charging to discharging: the first fall of the swept source's current through zero."""
+    if len(v) != len(i) or len(v) < 2:
+        raise BenchError("the balance sweep needs as many currents as levels, two or more")
+    if any(b <= a for a, b in zip(v, v[1:])):
+        raise BenchError("the swept SN level does not rise from point to point")
+    for k in range(len(v) - 1):
+        if i[k] > 0 >= i[k + 1]:
+            return v[k] + (v[k + 1] - v[k]) * i[k] / (i[k] - i[k + 1])
+    raise BenchError(f"the current on SN never changes sign between {v[0]:g} and {v[-1]:g} V")
+
+
+def _pulses(t, wave, vdd, name, count):
+    pulses = word_line_pulses(t, wave, vdd, name)
+    if len(pulses) != count:
+        raise BenchError(f"{name} has {len(pulses)} pulses, not {count}")
+    return pulses
+
+
+# Write bench
+
+def write_figures(folder, vdd, w_um, l_um):
+    """The write figures of one run of benches/column/write.sp."""
+    folder = Path(folder)
+    sweep = read_columns(folder / "sweep.dat", ["v-sweep", "id_mw"])
+    level = write_level(sweep["v-sweep"], sweep["id_mw"], w_um, l_um)
+    balance = read_columns(folder / "balance.dat", ["v-sweep", "i_sn"])
+    sn_dc = balance_level(balance["v-sweep"], balance["i_sn"])
+
+    # Fit VT0 and gamma from the two gate sweeps
+    zero = read_columns(folder / "vth0.dat", ["v-sweep", "id_mw"])
+    biased = read_columns(folder / "vth1.dat", ["v-sweep", "id_mw"])
+    vt0 = threshold_gate(zero["v-sweep"], zero["id_mw"], w_um, l_um)
+    vt_biased = threshold_gate(biased["v-sweep"], biased["id_mw"], w_um, l_um) - VSB_V
+    gamma = body_effect(vt0, vt_biased, VSB_V)
+    by_hand = level_by_hand(vdd, vt0, gamma)
+
+    # Cut each row's wave into its three writes: all 0, the 1, the 0
+    wave = read_columns(folder / "write.dat", ["time", "v(wwl0)", "v(wwl15)", "sn0", "sn15"])
+    t = wave["time"]
+    ones, zeros, falls, ends, reaches = [], [], [], [], []
+    for row in (0, 15):
+        wwl, sn = wave[f"v(wwl{row})"], wave[f"sn{row}"]
+        _, one_pulse, zero_pulse = _pulses(t, wwl, vdd, f"WWL{row}", 3)
+        one, initial, _ = write_edge(t, wwl, sn, vdd, level, f"row {row} 0->1", one_pulse)
+        zero, _, _ = write_edge(t, wwl, sn, vdd, 0.0, f"row {row} 1->0", zero_pulse)
+        ones.append(one)
+        zeros.append(zero)
+        fall = one_pulse[2]
+        if fall + SETTLED_NS * 1e-9 > zero_pulse[0]:
+            raise BenchError(f"row {row}: the next write starts within {SETTLED_NS:g} ns of the 1's WWL fall")
+        at_fall = _interpolate(t, sn, fall)
+        falls.append(at_fall)
+        ends.append(_interpolate(t, sn, fall + SETTLED_NS * 1e-9))
+        if sn_dc <= initial:
+            raise BenchError(f"the DC level of a 1, {sn_dc:.3f} V, is not above row {row}'s initial {initial:.3f} V")
+        reaches.append((at_fall - initial) / (sn_dc - initial) * 100)
+    one, zero = greatest(ones), greatest(zeros)
+    worst = greatest([one, zero])
+    return {"write_ns": (worst.value, "ns"), "write_bound": (float(worst.bound), "flag"),
+            "write1_ns": (one.value, "ns"), "wbound1": (float(one.bound), "flag"),
+            "write0_ns": (zero.value, "ns"), "wbound0": (float(zero.bound), "flag"),
+            "level1_v": (level, "V"), "sn_fall1_v": (min(falls), "V"), "sn_end1_v": (min(ends), "V"),
+            "sn_dc1_v": (sn_dc, "V"), "reach_dc1_pct": (min(reaches), "%"),
+            "vt0_v": (vt0, "V"), "vt_vsb1_v": (vt_biased, "V"), "gamma": (gamma, "V^0.5"),
+            "level_hand_v": (by_hand, "V"), "level_hand_diff_mv": ((by_hand - level) * 1e3, "mV")}
+
+
+# Read bench
+
+READS = (("v(rwl0)", 1), ("v(rwl15)", 1), ("v(rwl0)", 0), ("v(rwl15)", 0))
+
+
+def read_figures(folder, vdd):
+    """Read access, read margins, VM and step time of one run of benches/column/read.sp."""
+    folder = Path(folder)
+    wave = read_columns(folder / "read.dat", ["time", "v(rwl0)", "v(rwl15)", "v(dout)", "rbl", "v(vm)"])
+    t, dout, rbl, vm = wave["time"], wave["v(dout)"], wave["rbl"], wave["v(vm)"]
+
+    # Pair each line's pulses, in time order, with the values the deck reads
+    pulses = {name: [p[1] for p in word_line_pulses(t, wave[name], vdd, name.upper())] for name, _ in READS}
+    for name, rises in pulses.items():
+        expected = sum(1 for n, _ in READS if n == name)
+        if len(rises) != expected:
+            raise BenchError(f"{name} has {len(rises)} pulses, not {expected}")
+    accesses, margins, errors = [], {0: [], 1: []}, 0
+    taken = {name: 0 for name in pulses}
+    vm_at = None
+    for name, value in READS:
+        rise = pulses[name][taken[name]]
+        taken[name] += 1
+        sample = rise + SAMPLE_NS * 1e-9
+        if sample > t[-1]:
+            raise BenchError(f"the read at {rise * 1e9:.3f} ns ends before its sampling instant")
+        level = _interpolate(t, vm, sample)
+        vm_at = level if vm_at is None else vm_at
+        bitline = _interpolate(t, rbl, sample)
+        margins[value].append(level - bitline if value else bitline - level)
+        if (_interpolate(t, dout, sample) > vdd / 2) != bool(value):
+            errors += 1
+        if value:
+            when = _cross(t, dout, vdd / 2, rise, sample, True)
+            label = f"{name} at {rise * 1e9:.1f} ns"
+            accesses.append(Bounded(SAMPLE_NS, True, label) if when is None
+                            else Bounded((when - rise) * 1e9, False, label))
+    access = greatest(accesses)
+    out = {"read_ns": (access.value, "ns"), "read_bound": (float(access.bound), "flag"),
+           "margin1_v": (min(margins[1]), "V"), "margin0_v": (min(margins[0]), "V"),
+           "vm_v": (vm_at, "V"), "read_errors": (float(errors), "bits")}
+    sweep = read_columns(folder / "iread.dat", ["v-sweep", "i_read"])
+    out["iread_ua"] = (mean_current(sweep["v-sweep"], sweep["i_read"], vm_at, vdd) * 1e6, "uA")
+    out["step_s_per_ns"] = (wall_seconds(folder) / (t[-1] * 1e9), "s/ns")
+    return out
+
+
+def mean_current(v, i, low, high):
+    """The mean of a current over the swept levels from `low` to `high` V (trapezoids)."""
+    if not low < high:
+        raise BenchError(f"no swing to average over: {low:.3f} to {high:.3f} V")
+    if not (v[0] <= low and high <= v[-1] + 1e-9):
+        raise BenchError(f"{low:.3f} to {high:.3f} V lies outside the sweep, {v[0]:g} to {v[-1]:g} V")
+    high = min(high, v[-1])
+    points = [(low, _interpolate(v, i, low))] + [(a, b) for a, b in zip(v, i) if low < a < high]
+    points.append((high, _interpolate(v, i, high)))
+    area = sum((v1 - v0) * (i0 + i1) / 2 for (v0, i0), (v1, i1) in zip(points, points[1:]))
+    return area / (high - low)
+
+
+def wall_seconds(folder):
+    """Seconds between the deck's two wall-clock stamps."""
+    stamps = []
+    for name in ("wall_start.txt", "wall_stop.txt"):
+        path = Path(folder) / name
+        if not path.is_file():
+            raise BenchError(f"no wall-clock stamp {path}")
+        try:
+            stamps.append(float(path.read_text().strip()))
+        except ValueError:
+            raise BenchError(f"{path} holds no number") from None
+    if stamps[1] < stamps[0]:
+        raise BenchError(f"the wall clock stops before it starts in {folder}")
+    return stamps[1] - stamps[0]
+
+
+# Hold bench
+
+def hold_points(log_text):
+    """{fall_ns: {hold_ns: sn_v}} from the hold_point lines of benches/column/hold.sp's log."""
+    points = {}
+    for line in log_text.splitlines():
+        if not line.startswith("hold_point"):
+            continue
+        m = HOLD_POINT.match(line.strip())
+        try:
+            fall, hold, sn = (float(v) for v in m.groups())
+        except (AttributeError, ValueError):
+            raise BenchError(f"garbled hold line: {line.strip()!r}") from None
+        if hold in points.setdefault(fall, {}):
+            raise BenchError(f"hold {hold:g} ns at a {fall:g} ns fall is printed twice")
+        points[fall][hold] = sn
+    if not points:
+        raise BenchError("the log holds no hold_point line")
+    return points
+
+
+def least_hold(sn_by_hold, fall):
+    """The least swept hold (ns) from which every longer hold loses at most LOSS_MAX_V on the 1,
+    against the 10 ns reference; and whether it is the shortest hold swept (the least may lie lower)."""
+    if REFERENCE_HOLD_NS not in sn_by_hold:
+        raise BenchError(f"no {REFERENCE_HOLD_NS:g} ns reference hold at a {fall:g} ns fall")
+    reference = sn_by_hold[REFERENCE_HOLD_NS]
+    holds = sorted(h for h in sn_by_hold if h != REFERENCE_HOLD_NS)
+    if len(holds) < 2:
+        raise BenchError(f"fewer than two holds swept at a {fall:g} ns fall")
+    if reference - sn_by_hold[holds[-1]] > LOSS_MAX_V:
+        raise BenchError(f"even a {holds[-1]:g} ns hold loses {(reference - sn_by_hold[holds[-1]]) * 1e3:.1f} mV "
+                         f"at a {fall:g} ns fall")
+    least_ok = holds[-1]
+    for hold in reversed(holds):
+        if reference - sn_by_hold[hold] > LOSS_MAX_V:
+            break
+        least_ok = hold
+    return least_ok, least_ok == holds[0]
+
+
+def hold_figures(folder):
+    """The least hold of WE and DIN of one run of benches/column/hold.sp, from its run.log."""
+    path = Path(folder) / "run.log"
+    if not path.is_file():
+        raise BenchError(f"no log {path}")
+    points = hold_points(path.read_text(errors="replace"))
+    found = {fall: least_hold(sn, fall) for fall, sn in sorted(points.items())}
+    worst = greatest(Bounded(h, below, f"{fall:g} ns fall") for fall, (h, below) in found.items())
+    out = {"hold_ns": (worst.value, "ns"), "hold_below_sweep": (float(worst.bound), "flag")}
+    for fall, (hold, _) in found.items():
+        reference = points[fall][REFERENCE_HOLD_NS]
+        tag = f"{fall:g}".replace(".", "p")
+        out[f"hold_fall{tag}_ns"] = (hold, "ns")
+        out[f"loss_fall{tag}_mv"] = ((reference - points[fall][hold]) * 1e3, "mV")
+    return out
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m linret.bench.column",
+                                     description="Print the figures of one run of a column bench.")
+    parser.add_argument("bench", choices=["write", "read", "hold"])
+    parser.add_argument("folder", nargs="?", help="the run folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("--vdd", type=float, help="supply, V (default: $SIGNOFF_VDD)")
+    args = parser.parse_args(argv)
+    folder = args.folder or os.environ.get("SIGNOFF_DIR")
+    try:
+        if not folder:
+            raise BenchError("no run folder: give one or set SIGNOFF_DIR")
+        vdd = args.vdd if args.vdd is not None else os.environ.get("SIGNOFF_VDD")
+        if args.bench != "hold":
+            if vdd is None:
+                raise BenchError("no supply: give --vdd or set SIGNOFF_VDD")
+            try:
+                vdd = float(vdd)
+            except ValueError:
+                raise BenchError(f"supply {vdd!r} is not a number") from None
+        record = Gc3tParams()
+        if args.bench == "write":
+            figures = write_figures(folder, vdd, record.w_write, record.l_write)
+        elif args.bench == "read":
+            figures = read_figures(folder, vdd)
+        else:
+            figures = hold_figures(folder)
+        for name, (value, unit) in figures.items():
+            print(f"{name} = {value:.6g} {unit}")
+    except BenchError as err:
+        print(f"column {args.bench}: {folder}: {err}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

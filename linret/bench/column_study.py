@@ -1,0 +1,385 @@
+"""Column characterisation runs and tables."""
+import csv
+import re
+import shutil
+import subprocess
+import time
+from pathlib import Path
+
+from ..grid import Grid
+from ..tech import TECH
+from .figures import Bounded, greatest, least
+from .ngspice import BenchError, spice_number
+
+REPO = Path(__file__).resolve().parents[2]
+CONFIG = "signoff/gcram.toml"
+BENCHES = ("column_write", "column_read", "column_hold")
+NETLISTS = ("schematic", "extracted")
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+# The typical point (the config's tt corner) and the corners at both supply and temperature ends
+TYPICAL = ("tt", 3.3, 27.0)
+ENDS = [(p, v, t) for p in PROCESSES for v in (3.0, 3.6) for t in (-40.0, 125.0)]
+FIELDS = ["netlist", "bench", "process", "vdd", "temp", "figure", "value", "unit"]
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+) (\S+)$")
+FOLDER = re.compile(r"^(tt|ss|ff|sf|fs)(?:_temp_(-?[0-9.]+))?(?:_vdd_([0-9.]+))?$")
+
+
+def parse_figures(text, where):
+    """{name: (value, unit)} of a post script's output; any other line fails."""
+    figures = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip():
+            continue
+        m = FIGURE.match(line.strip())
+        if not m:
+            raise BenchError(f"{where}, line {number}: not a figure line: {line.strip()!r}")
+        name, value, unit = m.groups()
+        if name in figures:
+            raise BenchError(f"{where}: figure {name} printed twice")
+        try:
+            figures[name] = (float(value), unit)
+        except ValueError:
+            raise BenchError(f"{where}, line {number}: {value!r} is not a number") from None
+    if not figures:
+        raise BenchError(f"{where} holds no figure")
+    return figures
+
+
+def point_of(folder_name, corner_vdd, corner_temp):
+    """(process, vdd, temp) of a signoff run folder such as ss_temp_-40.0_vdd_3.0; a value the
+    folder name leaves out is the corner's own."""
+    m = FOLDER.match(folder_name)
+    if not m:
+        raise BenchError(f"run folder {folder_name!r} names no corner")
+    process, temp, vdd = m.groups()
+    return process, float(vdd) if vdd else corner_vdd, float(temp) if temp else corner_temp
+
+
+def collect(folder, netlist, bench):
+    """Result rows of one run folder, from its post.log."""
+    folder = Path(folder)
+    process, vdd, temp = point_of(folder.name, *TYPICAL[1:])
+    log = folder / "post.log"
+    if not log.is_file():
+        raise BenchError(f"{folder}: no post.log (the run or its post script failed)")
+    return [{"netlist": netlist, "bench": bench, "process": process, "vdd": vdd, "temp": temp,
+             "figure": name, "value": value, "unit": unit}
+            for name, (value, unit) in parse_figures(log.read_text(errors="replace"), log).items()]
+
+
+def write_results(path, rows):
+    with open(path, "w", newline="") as f:
+        out = csv.DictWriter(f, FIELDS)
+        out.writeheader()
+        out.writerows(rows)
+
+
+def read_results(path):
+    """{(netlist, bench, process, vdd, temp): {figure: value}} from results.csv."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no results file {path}")
+    table = {}
+    with open(path, newline="") as f:
+        reader = csv.DictReader(f)
+        if reader.fieldnames != FIELDS:
+            raise BenchError(f"{path}: header {reader.fieldnames} is not {FIELDS}")
+        for n, row in enumerate(reader, start=2):
+            try:
+                key = (row["netlist"], row["bench"], row["process"], float(row["vdd"]), float(row["temp"]))
+                table.setdefault(key, {})[row["figure"]] = float(row["value"])
+            except (TypeError, ValueError):
+                raise BenchError(f"{path}, line {n}: garbled row {row}") from None
+    return table
+
+
+# Runs
+
+def _sim(bench, netlist, where):
+    command = ["signoff", "sim", CONFIG, bench] + where + (["--schematic"] if netlist == "schematic" else [])
+    start = time.time()
+    done = subprocess.run(command, cwd=REPO, capture_output=True, text=True)
+    return " ".join(command), done, time.time() - start
+
+
+def study_run(study, benches=BENCHES, netlists=NETLISTS, log=print):
+    """Every bench on both netlists at the typical point and the 20 ends, into a new STUDY.
+
+    Returns the lines of runs.txt; a run without its figures is listed as failed.
+    """
+    study = Path(study).resolve()
+    if study.exists() and any(study.iterdir()):
+        raise BenchError(f"study folder {study} is not empty")
+    if str(study).startswith(str(REPO) + "/"):
+        raise BenchError(f"study folder {study} is inside the repository")
+    study.mkdir(parents=True, exist_ok=True)
+    rows, lines, failed = [], [], []
+    for netlist in netlists:
+        for bench in benches:
+            for where in (["--corner", "tt"], ["--at", "vdd=3.0,3.6", "--at", "temp=-40,125"]):
+                command, done, wall = _sim(bench, netlist, where)
+                log(f"{command}: exit {done.returncode}, {wall:.0f} s")
+                lines.append(f"{command}: exit {done.returncode}, wall {wall:.0f} s")
+                (study / "logs").mkdir(exist_ok=True)
+                tag = f"{netlist}_{bench}_{'tt' if where[0] == '--corner' else 'ends'}"
+                (study / "logs" / f"{tag}.txt").write_text(done.stdout + done.stderr)
+                runs = REPO / "build" / "signoff" / f"gcram.sim.{bench}" / "spec" / bench
+                kept = study / netlist / bench
+                kept.mkdir(parents=True, exist_ok=True)
+                for folder in sorted(runs.iterdir()) if runs.is_dir() else []:
+                    shutil.copytree(folder, kept / folder.name, dirs_exist_ok=True,
+                                    ignore=shutil.ignore_patterns("*.raw", "cells.spice", "*.dat"))
+                    # Keep the data of the typical point for the hand calculations
+                    if folder.name == "tt":
+                        for data in folder.glob("*.dat"):
+                            shutil.copy(data, kept / folder.name / data.name)
+                        if (folder / "cells.spice").is_file():
+                            shutil.copy(folder / "cells.spice", kept / folder.name / "cells.spice")
+    for netlist in netlists:
+        for bench in benches:
+            kept = study / netlist / bench
+            folders = sorted(p for p in kept.iterdir() if p.is_dir())
+            for folder in folders:
+                try:
+                    rows += collect(folder, netlist, bench)
+                except BenchError as err:
+                    failed.append(f"{netlist} {bench}: {err}")
+            if len(folders) != len(ENDS) + 1:
+                failed.append(f"{netlist} {bench}: {len(folders)} run folders, not {len(ENDS) + 1}")
+    write_results(study / "results.csv", rows)
+    return lines, failed
+
+
+# Tables
+
+def points(table, netlist, bench):
+    """The typical point first, then the ends by process, supply and temperature; every one present."""
+    keys = [TYPICAL] + ENDS
+    missing = [k for k in keys if (netlist, bench) + k not in table]
+    if missing:
+        raise BenchError(f"results lack {netlist} {bench} at {', '.join(f'{p} {v:g} V {t:g} degC' for p, v, t in missing)}")
+    return [(k, table[(netlist, bench) + k]) for k in keys]
+
+
+def _get(figures, name, where):
+    if name not in figures:
+        raise BenchError(f"results lack the figure {name} at {where}")
+    return figures[name]
+
+
+def _flag(figures, name, where):
+    flag = _get(figures, name, where)
+    if flag not in (0.0, 1.0):
+        raise BenchError(f"flag {name} is {flag:g} at {where}, not 0 or 1")
+    return flag == 1.0
+
+
+def _where(key):
+    process, vdd, temp = key
+    return f"{process}, {vdd:g} V, {temp:g} degC"
+
+
+def write_rows(table, netlist):
+    """Per point: the two writes (Bounded), the write level, SN at the fall and after, the DC share."""
+    out = []
+    for key, f in points(table, netlist, "column_write"):
+        w = _where(key)
+        out.append((key, Bounded(_get(f, "write1_ns", w), _flag(f, "wbound1", w), "0->1"),
+                    Bounded(_get(f, "write0_ns", w), _flag(f, "wbound0", w), "1->0"),
+                    _get(f, "level1_v", w), _get(f, "sn_fall1_v", w), _get(f, "sn_end1_v", w),
+                    _get(f, "reach_dc1_pct", w), _get(f, "sn_dc1_v", w)))
+    return out
+
+
+def worst_write(table, netlist):
+    """The greatest write time over every point and both edges, and where."""
+    items = []
+    for key, one, zero, *_ in write_rows(table, netlist):
+        items += [Bounded(b.value, b.bound, f"{b.which} at {_where(key)}") for b in (one, zero)]
+    return greatest(items)
+
+
+def read_rows(table, netlist):
+    out = []
+    for key, f in points(table, netlist, "column_read"):
+        w = _where(key)
+        out.append((key, Bounded(_get(f, "read_ns", w), _flag(f, "read_bound", w), ""),
+                    _get(f, "margin1_v", w), _get(f, "margin0_v", w), _get(f, "vm_v", w),
+                    _get(f, "read_errors", w), _get(f, "step_s_per_ns", w)))
+    return out
+
+
+def worst_read(table, netlist):
+    """The greatest read access, the least margin of each value and the read errors, each with where."""
+    rows = read_rows(table, netlist)
+    access = greatest(Bounded(r[1].value, r[1].bound, _where(r[0])) for r in rows)
+    margin1 = least(Bounded(r[2], False, _where(r[0])) for r in rows)
+    margin0 = least(Bounded(r[3], False, _where(r[0])) for r in rows)
+    return access, margin1, margin0, sum(r[5] for r in rows)
+
+
+def hold_rows(table, netlist):
+    out = []
+    for key, f in points(table, netlist, "column_hold"):
+        w = _where(key)
+        out.append((key, Bounded(_get(f, "hold_ns", w), _flag(f, "hold_below_sweep", w), ""),
+                    _get(f, "hold_fall0p5_ns", w), _get(f, "hold_fall2_ns", w),
+                    _get(f, "loss_fall0p5_mv", w), _get(f, "loss_fall2_mv", w)))
+    return out
+
+
+def worst_hold(table, netlist):
+    """The greatest least hold over every point, and where."""
+    return greatest(Bounded(r[1].value, r[1].bound, _where(r[0])) for r in hold_rows(table, netlist))
+
+
+def _ns(b):
+    return f"{'>= ' if b.bound else ''}{b.value:.2f}"
+
+
+def report(study):
+    """The study's tables in Markdown, from results.csv."""
+    table = read_results(Path(study) / "results.csv")
+    nets = [n for n in NETLISTS if any(k[0] == n for k in table)]
+    if not nets:
+        raise BenchError(f"{study}/results.csv holds no run")
+    parts = []
+    for netlist in nets:
+        parts.append(f"Write ({netlist}), WWL high 10 ns\n")
+        parts.append("| corner | 0 -> 1, ns | 1 -> 0, ns | write level of a 1, V | SN at WWL fall, V "
+                     "| SN 2 ns later, V | share of the DC swing, % | DC level, V |")
+        parts.append("|---|---|---|---|---|---|---|---|")
+        for key, one, zero, level, fall, end, share, dc in write_rows(table, netlist):
+            parts.append(f"| {_where(key)} | {_ns(one)} | {_ns(zero)} | {level:.3f} | {fall:.3f} | {end:.3f} "
+                         f"| {share:.1f} | {dc:.3f} |")
+        worst = worst_write(table, netlist)
+        parts.append(f"\nWorst write: {_ns(worst)} ns ({worst.which}).\n")
+        parts.append(f"Read ({netlist}), sampled 20 ns after RWL crosses 50 %\n")
+        parts.append("| corner | access, ns | margin of a 1, V | margin of a 0, V | VM, V | errors | step, s/ns |")
+        parts.append("|---|---|---|---|---|---|---|")
+        for key, access, m1, m0, vm, errors, step in read_rows(table, netlist):
+            parts.append(f"| {_where(key)} | {_ns(access)} | {m1:.3f} | {m0:.3f} | {vm:.3f} | {errors:.0f} "
+                         f"| {step:.4f} |")
+        access, m1, m0, errors = worst_read(table, netlist)
+        parts.append(f"\nWorst access {_ns(access)} ns ({access.which}); least margin of a 1 {m1.value:.3f} V "
+                     f"({m1.which}), of a 0 {m0.value:.3f} V ({m0.which}); {errors:.0f} read errors.\n")
+        parts.append(f"Hold of WE and DIN after WWL falls ({netlist}), at most 10 mV lost on a 1\n")
+        parts.append("| corner | least hold, ns | at a 0.5 ns fall, ns | at a 2 ns fall, ns "
+                     "| loss there (0.5 ns), mV | loss there (2 ns), mV |")
+        parts.append("|---|---|---|---|---|---|")
+        for key, hold, h05, h2, l05, l2 in hold_rows(table, netlist):
+            parts.append(f"| {_where(key)} | {_ns(hold)} | {h05:.2f} | {h2:.2f} | {l05:.1f} | {l2:.1f} |")
+        worst = worst_hold(table, netlist)
+        parts.append(f"\nGreatest least hold: {_ns(worst)} ns ({worst.which}).\n")
+    return "\n".join(parts)
+
+
+# Hand calculation of read access: t = C_RBL x (VDD - VM) / I_read
+
+# Zero-bias junction capacitance of the kit's hv devices, and its bias law
+# C = C0 (1 + V / vbi)^-p, from sg13g2_moshv_parm.lib (cjorbot per area and
+# cjorsti per length of STI edge, at the multipliers 1 of the typical corner).
+JUNCTION = {"sg13_hv_nmos": {"area": (0.85856, 0.74373, 0.27424), "edge": (0.024557, 1.597, 0.16571)},
+            "sg13_hv_pmos": {"area": (0.8095, 0.72606, 0.33078), "edge": (0.042583, 0.69819, 0.22409)}}
+
+
+def _junction_ff(dev, area_um2, edge_um, reverse_v):
+    (ca, va, pa), (ce, ve, pe) = JUNCTION[dev]["area"], JUNCTION[dev]["edge"]
+    return area_um2 * ca * (1 + reverse_v / va) ** -pa + edge_um * ce * (1 + reverse_v / ve) ** -pe
+
+
+def _is_net(node, net):
+    node = node.lower()
+    return node == net or node.startswith(net + "__")
+
+
+def _number(word, line):
+    try:
+        return spice_number(word)
+    except BenchError:
+        raise BenchError(f"bad number {word!r} in {line!r}") from None
+
+
+def net_capacitance(netlist, net, cox, vdd, level):
+    """The capacitance (fF) on NET of a flat extracted netlist, in three parts: wiring (every
+    capacitor from a piece of NET to another net), gates (Cox W L of each device whose gate is on
+    NET) and junctions (each drain or source on NET, at a reverse bias set by LEVEL, the net's
+    mean level: LEVEL to the body of an NMOS, VDD - LEVEL to the body of a PMOS)."""
+    wiring = gates = junctions = 0.0
+    devices = 0
+    for raw in netlist.splitlines():
+        line = raw.strip()
+        if not line or line[0] in "*.+":
+            continue
+        words = line.split()
+        head = words[0][0].upper()
+        if head == "C":
+            if len(words) < 4:
+                raise BenchError(f"capacitor line without a value: {line!r}")
+            ends = [_is_net(n, net) for n in words[1:3]]
+            if ends[0] != ends[1]:
+                wiring += _number(words[3], line) * 1e15
+        elif head == "X" and len(words) >= 6 and words[5] in JUNCTION:
+            dev = words[5]
+            size = dict(w.split("=", 1) for w in words[6:] if "=" in w)
+            try:
+                w_um, l_um = _number(size["w"], line) * 1e6, _number(size["l"], line) * 1e6
+            except KeyError:
+                raise BenchError(f"device line without w and l: {line!r}") from None
+            drain, gate, source = words[1:4]
+            reverse = level if dev == "sg13_hv_nmos" else vdd - level
+            if _is_net(gate, net):
+                gates += cox[dev] * w_um * l_um
+                devices += 1
+            for node, area, edge in ((drain, "ad", "pd"), (source, "as", "ps")):
+                if _is_net(node, net):
+                    if area not in size or edge not in size:
+                        raise BenchError(f"device line without {area} and {edge}: {line!r}")
+                    junctions += _junction_ff(dev, _number(size[area], line) * 1e12, _number(size[edge], line) * 1e6,
+                                              reverse)
+                    devices += 1
+    if devices == 0:
+        raise BenchError(f"no device touches net {net} in the netlist")
+    return {"wiring_ff": wiring, "gate_ff": gates, "junction_ff": junctions,
+            "total_ff": wiring + gates + junctions}
+
+
+def read_by_hand(c_ff, vdd, vm, i_ua):
+    """Time (ns) to discharge c_ff from VDD to VM at a mean current of i_ua."""
+    if i_ua <= 0:
+        raise BenchError(f"read current {i_ua} uA is not positive")
+    if not 0 < vm < vdd:
+        raise BenchError(f"VM {vm} V does not lie between 0 and VDD {vdd} V")
+    return c_ff * 1e-15 * (vdd - vm) / (i_ua * 1e-6) * 1e9
+
+
+def hand_report(study):
+    """The read-access hand calculation at the typical point of the extracted column, in Markdown."""
+    study = Path(study)
+    folder = study / "extracted" / "column_read" / "tt"
+    netlist = folder / "cells.spice"
+    if not netlist.is_file():
+        raise BenchError(f"no extracted netlist {netlist}")
+    figures = {k: v for k, (v, _) in parse_figures((folder / "post.log").read_text(errors="replace"),
+                                                    folder / "post.log").items()}
+    vdd = TYPICAL[1]
+    vm, i_ua = _get(figures, "vm_v", "tt"), _get(figures, "iread_ua", "tt")
+    simulated = Bounded(_get(figures, "read_ns", "tt"), _flag(figures, "read_bound", "tt"), "tt")
+    grid = Grid.load(TECH)
+    cox = {dev: grid.device(dev).cox_ff_um2 for dev in JUNCTION}
+    c = net_capacitance(netlist.read_text(errors="replace"), "rbl", cox, vdd, (vdd + vm) / 2)
+    hand = read_by_hand(c["total_ff"], vdd, vm, i_ua)
+    ratio = simulated.value / hand
+    lines = ["| part | value |", "|---|---|",
+             f"| C_RBL, wiring (extracted capacitors) | {c['wiring_ff']:.2f} fF |",
+             f"| C_RBL, gates on RBL (Cox W L) | {c['gate_ff']:.2f} fF |",
+             f"| C_RBL, drain junctions on RBL | {c['junction_ff']:.2f} fF |",
+             f"| C_RBL, total | {c['total_ff']:.2f} fF |",
+             f"| dV = VDD - VM | {vdd - vm:.3f} V |",
+             f"| I_read, mean from VM to VDD | {i_ua:.1f} uA |",
+             f"| C_RBL x dV / I_read | {hand:.3f} ns |",
+             f"| read access, simulated | {_ns(simulated)} ns |",
+             f"| simulated / hand | {ratio:.2f} |"]
+    if simulated.bound or not 0.5 <= ratio <= 2.0:
+        lines.append("\nThe two differ by more than a factor of 2.")
+    return "\n".join(lines)
