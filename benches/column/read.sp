@@ -3,10 +3,10 @@ Column read: access time, read margins and VM
 VDD vdd 0 {vdd}
 VSS vss 0 0
 
-* Timing, ns: 0.5 ns edges; every WWL pulse is exactly 10 ns from 50 % to 50 %,
-* and WE holds for `hold` after it. Rows 1 to 14 share one word-line pair.
-.param hold=1
-.param e=0.5
+* Timing in ns with 0.5 ns edges. Every WWL pulse is exactly 10 ns from 50 %
+* to 50 %, and WE stays high `hold` ns after it, the minimum hold that the
+* column study states. Rows 1 to 14 share one word-line pair.
+.param hold=0.5
 
 * Writes: all 0 at 5, row 0 = 1 at 25, row 0 = 0 at 75, row 15 = 1 at 95,
 * all 1 at 145, row 0 = 0 at 165, row 0 = 1 at 215, row 15 = 0 at 235

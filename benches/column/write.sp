@@ -8,9 +8,10 @@ Column write: write time, write level and SN level after a 10 ns write
 VDD vdd 0 {vdd}
 VSS vss 0 0
 
-* MW of gc3t's record (tests/test_column_bench.py holds these to it)
+* MW of gc3t's record (tests/test_column_bench.py holds these to it), and the
+* minimum hold of WE and DIN after WWL falls that the column study states
 .param w_write=0.3 l_write=0.9
-.param hold=1
+.param hold=0.5
 
 * Write-level sweep: one MW alone, gate and drain at VDD, body at VSS
 VMWD mwd vss {vdd}

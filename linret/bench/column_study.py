@@ -1,5 +1,6 @@
 """Column characterisation runs and tables."""
 import csv
+import math
 import re
 import shutil
 import subprocess
@@ -21,7 +22,7 @@ TYPICAL = ("tt", 3.3, 27.0)
 ENDS = [(p, v, t) for p in PROCESSES for v in (3.0, 3.6) for t in (-40.0, 125.0)]
 FIELDS = ["netlist", "bench", "process", "vdd", "temp", "figure", "value", "unit"]
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+) (\S+)$")
-FOLDER = re.compile(r"^(tt|ss|ff|sf|fs)(?:_temp_(-?[0-9.]+))?(?:_vdd_([0-9.]+))?$")
+FOLDER = re.compile(r"^(tt|ss|ff|sf|fs)(?:_temp_(-?[0-9]+(?:\.[0-9]*)?))?(?:_vdd_([0-9]+(?:\.[0-9]*)?))?$")
 
 
 def parse_figures(text, where):
@@ -37,9 +38,13 @@ def parse_figures(text, where):
         if name in figures:
             raise BenchError(f"{where}: figure {name} printed twice")
         try:
-            figures[name] = (float(value), unit)
+            figure = float(value)
         except ValueError:
-            raise BenchError(f"{where}, line {number}: {value!r} is not a number") from None
+            figure = math.nan
+        # Refuse nan and inf as well, because they upset the ranking of the worst point
+        if not math.isfinite(figure):
+            raise BenchError(f"{where}, line {number}: {value!r} is not a number")
+        figures[name] = (figure, unit)
     if not figures:
         raise BenchError(f"{where} holds no figure")
     return figures
@@ -230,11 +235,17 @@ def hold_rows(table, netlist):
 
 def worst_hold(table, netlist):
     """The greatest least hold over every point, and where."""
-    return greatest(Bounded(r[1].value, r[1].bound, _where(r[0])) for r in hold_rows(table, netlist))
+    # A hold flagged below the sweep may lie lower, so it ranks after an equal one found
+    return max((Bounded(r[1].value, r[1].bound, _where(r[0])) for r in hold_rows(table, netlist)),
+               key=lambda b: (b.value, not b.bound))
 
 
 def _ns(b):
     return f"{'>= ' if b.bound else ''}{b.value:.2f}"
+
+
+def _hold_ns(b):
+    return f"{'<= ' if b.bound else ''}{b.value:.2f}"
 
 
 def report(study):
@@ -268,9 +279,9 @@ def report(study):
                      "| loss there (0.5 ns), mV | loss there (2 ns), mV |")
         parts.append("|---|---|---|---|---|---|")
         for key, hold, h05, h2, l05, l2 in hold_rows(table, netlist):
-            parts.append(f"| {_where(key)} | {_ns(hold)} | {h05:.2f} | {h2:.2f} | {l05:.1f} | {l2:.1f} |")
+            parts.append(f"| {_where(key)} | {_hold_ns(hold)} | {h05:.2f} | {h2:.2f} | {l05:.1f} | {l2:.1f} |")
         worst = worst_hold(table, netlist)
-        parts.append(f"\nGreatest least hold: {_ns(worst)} ns ({worst.which}).\n")
+        parts.append(f"\nGreatest least hold: {_hold_ns(worst)} ns ({worst.which}).\n")
     return "\n".join(parts)
 
 
@@ -360,6 +371,8 @@ def hand_report(study):
     netlist = folder / "cells.spice"
     if not netlist.is_file():
         raise BenchError(f"no extracted netlist {netlist}")
+    if not (folder / "post.log").is_file():
+        raise BenchError(f"{folder}: no post.log (the run or its post script failed)")
     figures = {k: v for k, (v, _) in parse_figures((folder / "post.log").read_text(errors="replace"),
                                                     folder / "post.log").items()}
     vdd = TYPICAL[1]
@@ -367,7 +380,12 @@ def hand_report(study):
     simulated = Bounded(_get(figures, "read_ns", "tt"), _flag(figures, "read_bound", "tt"), "tt")
     grid = Grid.load(TECH)
     cox = {dev: grid.device(dev).cox_ff_um2 for dev in JUNCTION}
-    c = net_capacitance(netlist.read_text(errors="replace"), "rbl", cox, vdd, (vdd + vm) / 2)
+    # Keep the column subcircuit only: the deck's VM replica (a sense_inv) has a port named RBL too
+    column = re.search(r"^\.subckt\s+column\s.*?^\.ends\b", netlist.read_text(errors="replace"),
+                       flags=re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not column:
+        raise BenchError(f"{netlist} holds no column subcircuit")
+    c = net_capacitance(column.group(0), "rbl", cox, vdd, (vdd + vm) / 2)
     hand = read_by_hand(c["total_ff"], vdd, vm, i_ua)
     ratio = simulated.value / hand
     lines = ["| part | value |", "|---|---|",
