@@ -244,9 +244,17 @@ def read_folder(folder, accesses=(0.5, 0.6, None, None), bitlines=(0.3, 0.4, 2.8
                                     "v(vm)": [VM] * len(t)})
     sweep = grid(VDD, 0.005)
     write_dat(folder / "iread.dat", {"v-sweep": sweep, "i_read": [20e-6 * v for v in sweep]})
+    write_vtc(folder, VM)
     for name, stamp in zip(("wall_start.txt", "wall_stop.txt"), STAMPS):
         (folder / name).write_text(stamp + "\n")
     return folder
+
+
+def write_vtc(folder, vm, gain=20.0):
+    """The transfer curve of an inverter with its switching point at `vm`, swept in 1 mV steps."""
+    vin = grid(VDD, 0.001)
+    write_dat(folder / "vtc.dat", {"v-sweep": vin,
+                                   "vt_out": [min(VDD, max(0.0, vm - gain * (v - vm))) for v in vin]})
 
 
 def read_values(folder):
@@ -258,9 +266,34 @@ def test_read_figures_of_a_plain_run(tmp_path):
     assert f["read_ns"] == pytest.approx(0.6, abs=1e-6) and f["read_bound"] == 0.0
     assert f["margin1_v"] == pytest.approx(VM - 0.4) and f["margin0_v"] == pytest.approx(2.7 - VM)
     assert f["vm_v"] == VM and f["read_errors"] == 0.0
+    assert f["vm_vtc_v"] == pytest.approx(VM, abs=1e-9)
     # 20 uA/V averaged from VM to VDD
     assert f["iread_ua"] == pytest.approx(20 * (VM + VDD) / 2)
     assert f["step_s_per_ns"] == pytest.approx(4.5 / 280)
+
+
+@pytest.mark.parametrize("vm", [1.2, 1.8])
+def test_vm_from_the_transfer_curve_is_where_the_output_falls_through_the_input(tmp_path, vm):
+    write_vtc(tmp_path, vm)
+    curve = column.read_columns(tmp_path / "vtc.dat", ["v-sweep", "vt_out"])
+    assert column.transfer_vm(curve["v-sweep"], curve["vt_out"]) == pytest.approx(vm, abs=1e-9)
+
+
+@pytest.mark.parametrize("vin, vout, says", [
+    ([0.0, 1.0, 2.0], [0.0, 0.5, 1.0], "never falls through"),
+    ([0.0, 1.0, 2.0], [3.0, 3.0, 2.5], "never falls through"),
+    ([0.0, 0.0, 2.0], [3.0, 1.0, 0.0], "does not rise"),
+    ([0.0, 1.0], [3.0], "as many outputs"),
+])
+def test_a_transfer_curve_without_a_crossing_or_garbled_fails(vin, vout, says):
+    with pytest.raises(BenchError, match=says):
+        column.transfer_vm(vin, vout)
+
+
+def test_a_missing_transfer_curve_fails(tmp_path):
+    (read_folder(tmp_path) / "vtc.dat").unlink()
+    with pytest.raises(BenchError, match="no data file .*vtc.dat"):
+        read_values(tmp_path)
 
 
 def test_a_dout_crossing_just_inside_20_ns_is_the_access(tmp_path):
@@ -421,6 +454,57 @@ def test_a_missing_log_fails(tmp_path):
         column.hold_figures(tmp_path)
 
 
+def drive_folder(folder, vt0=0.6, delay=0.2e-9, fall=2e-9, hold=2e-9):
+    """vth0.dat and drive.dat of hold.sp's last write: WWL0 rises at 15 ns and falls in `fall` with its
+    50 % point at 25.25 ns; WE falls `hold` after that point and WBL `delay` after WE."""
+    gate, current = exponential(vt0, 0.08, True, 0.0, 3.0)
+    write_dat(folder / "vth0.dat", {"v-sweep": gate, "id_mw": current})
+    t = grid(40e-9, 0.01e-9)
+    mid = 25.25e-9
+
+    def ramp(now, at, length):
+        return VDD * min(max(0.5 - (now - at) / length, 0.0), 1.0)
+    wwl = [0.0 if now < 15e-9 else VDD * min((now - 15e-9) / 0.5e-9, 1.0) if now < mid else ramp(now, mid, fall)
+           for now in t]
+    we = [ramp(now, mid + hold, 0.5e-9) if now > 10e-9 else VDD for now in t]
+    wbl = [ramp(now, mid + hold + delay, 0.5e-9) if now > 10e-9 else VDD for now in t]
+    write_dat(folder / "drive.dat", {"time": t, "v(wwl0)": wwl, "v(we)": we, "wbl": wbl})
+    return folder
+
+
+@pytest.mark.parametrize("vt0, delay, off", [(0.6, 0.2e-9, 0.6), (0.9, 0.2e-9, 0.4), (0.6, 0.5e-9, 0.6)])
+def test_the_hold_by_hand_is_the_time_wwl_stays_above_the_threshold_less_the_driver_delay(tmp_path, vt0, delay, off):
+    # WWL falls 1.5 V a ns, so it reaches vt0 (1.5 - vt0) / 1.5 ns after its 50 % point
+    hand, mw_off, wdrv = column.hold_by_hand(drive_folder(tmp_path, vt0, delay), VDD, W, L)
+    assert mw_off == pytest.approx(off, abs=0.011) and wdrv == pytest.approx(delay * 1e9, abs=0.011)
+    assert hand == pytest.approx(off - delay * 1e9, abs=0.02)
+
+
+def test_the_hand_figures_join_the_hold_figures_with_the_supply(tmp_path):
+    drive_folder(tmp_path)
+    (tmp_path / "run.log").write_text(hold_log({0.5: {}, 2: failing_below(0.1)}))
+    f = {name: value for name, (value, _) in column.hold_figures(tmp_path, VDD, W, L).items()}
+    assert f["hold_ns"] == 0.1 and f["hold_hand_ns"] == pytest.approx(0.4, abs=0.02)
+
+
+@pytest.mark.parametrize("change, says", [
+    ("vth0", "no data file .*vth0.dat"),
+    ("drive", "no data file .*drive.dat"),
+    ("flat_we", "WWL0 or WE does not fall"),
+    ("flat_wbl", "WBL does not follow WE down"),
+])
+def test_a_missing_or_flat_drive_fails(tmp_path, change, says):
+    drive_folder(tmp_path)
+    if change in ("vth0", "drive"):
+        (tmp_path / f"{change}.dat").unlink()
+    else:
+        wave = column.read_columns(tmp_path / "drive.dat", ["time", "v(wwl0)", "v(we)", "wbl"])
+        wave["v(we)" if change == "flat_we" else "wbl"] = [VDD] * len(wave["time"])
+        write_dat(tmp_path / "drive.dat", wave)
+    with pytest.raises(BenchError, match=says):
+        column.hold_by_hand(tmp_path, VDD, W, L)
+
+
 # Command line
 
 LINE = re.compile(r"^\w+ = -?\d+(\.\d+)?(e[+-]\d+)? \S+$")
@@ -436,7 +520,8 @@ def clean_environment(monkeypatch):
 @pytest.mark.parametrize("bench, make, arguments", [
     ("write", write_folder, ["--vdd", "3"]),
     ("read", read_folder, ["--vdd", "3"]),
-    ("hold", lambda folder: (folder / "run.log").write_text(hold_log({0.5: {}, 2: {}})), []),
+    ("hold", lambda folder: (drive_folder(folder) / "run.log").write_text(hold_log({0.5: {}, 2: {}})),
+     ["--vdd", "3"]),
 ])
 def test_every_printed_line_is_a_name_a_number_and_a_unit(tmp_path, capsys, clean_environment, bench, make, arguments):
     make(tmp_path)
@@ -449,7 +534,7 @@ def test_every_printed_line_is_a_name_a_number_and_a_unit(tmp_path, capsys, clea
 @pytest.mark.parametrize("bench, arguments, says", [
     ("write", ["--vdd", "3"], "no data file"),
     ("read", ["--vdd", "3"], "no data file"),
-    ("hold", [], "no log"),
+    ("hold", ["--vdd", "3"], "no log"),
 ])
 def test_a_missing_folder_fails_with_one_line_naming_it(tmp_path, capsys, clean_environment, bench, arguments, says):
     missing = tmp_path / "none"

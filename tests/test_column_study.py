@@ -119,9 +119,9 @@ FIGURES = {
     "column_write": {"write1_ns": 2.0, "wbound1": 0.0, "write0_ns": 0.5, "wbound0": 0.0, "level1_v": 2.0,
                      "sn_fall1_v": 1.9, "sn_end1_v": 1.88, "reach_dc1_pct": 90.0, "sn_dc1_v": 2.1},
     "column_read": {"read_ns": 1.0, "read_bound": 0.0, "margin1_v": 1.4, "margin0_v": 1.5, "vm_v": 1.5,
-                    "read_errors": 0.0, "step_s_per_ns": 0.01, "iread_ua": 40.0},
+                    "read_errors": 0.0, "step_s_per_ns": 0.01, "iread_ua": 40.0, "vm_vtc_v": 1.5},
     "column_hold": {"hold_ns": 0.1, "hold_below_sweep": 0.0, "hold_fall0p5_ns": -0.3, "hold_fall2_ns": 0.1,
-                    "loss_fall0p5_mv": 0.0, "loss_fall2_mv": 0.0},
+                    "loss_fall0p5_mv": 0.0, "loss_fall2_mv": 0.0, "hold_hand_ns": 0.4},
 }
 
 
@@ -316,9 +316,24 @@ def test_report_of_a_study_without_a_run_fails(tmp_path):
         study.report(tmp_path)
 
 
-def test_report_of_a_study_missing_a_bench_fails_naming_it(tmp_path):
+def test_report_of_a_study_of_two_benches_gives_their_tables_alone(tmp_path):
     write_study(tmp_path, [make_table("column_write"), make_table("column_read")])
+    text = study.report(tmp_path)
+    assert table_rows(text) == [21, 21] and "Hold of WE" not in text
+
+
+def test_report_of_a_bench_missing_a_point_fails_naming_it(tmp_path):
+    table = make_table("column_hold")
+    del table[(NETLIST, "column_hold") + TYPICAL]
+    write_study(tmp_path, [make_table("column_write"), table])
     with pytest.raises(BenchError, match="results lack extracted column_hold at tt 3.3 V 27 degC"):
+        study.report(tmp_path)
+
+
+def test_report_of_an_unknown_bench_fails(tmp_path):
+    table = {(NETLIST, "column_other") + point: {"x": 1.0} for point in POINTS}
+    write_study(tmp_path, [make_table("column_write"), table])
+    with pytest.raises(BenchError, match="unknown bench column_other"):
         study.report(tmp_path)
 
 

@@ -1,8 +1,8 @@
 Column hold: least hold of WE and DIN after WWL falls
 
-* Solve with Sparse 1.3, not the configuration's KLU: on the extracted column
-* KLU stops this deck within its first nanoseconds ("Timestep too small"),
-* while the read deck runs on KLU.
+* Solve with Sparse 1.3, not the configuration's KLU. On the extracted column
+* KLU took about 4.5 minutes for one of this deck's 32 transients, and Sparse
+* 1.3 takes 2 minutes for all of them.
 .option sparse
 
 VDD vdd 0 {vdd}
@@ -18,6 +18,12 @@ VWWLM wwlm vss pwl(0 0 2n 0 2.5n {vdd} 12n {vdd} 12.5n 0)
 VDIN din vss pwl(0 0 13n 0 13.5n {vdd} {25.25n+hold*1n} {vdd} {25.75n+hold*1n} 0)
 VWE we vss pwl(0 0 1n 0 1.5n {vdd} {25.25n+hold*1n} {vdd} {25.75n+hold*1n} 0)
 VPRE pre_n vss 0
+
+* MW of gc3t's record alone, for its threshold
+.param w_write=0.3 l_write=0.9
+VHD hd vss {vdd}
+VHG hg vss {vdd}
+XMWH hd hg vss vss sg13_hv_nmos w={w_write*1u} l={l_write*1u} ng=1 m=1
 * Hold RWL0 and RWL15 low by their own sources. With every RWL port on the
 * VSS node, ngspice stops at the first time point of the extracted column
 * ("Timestep too small").
@@ -30,6 +36,8 @@ XDUT wwl0 wwlm wwlm wwlm wwlm wwlm wwlm wwlm wwlm wwlm wwlm wwlm wwlm wwlm wwlm 
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 option numdgt=9
 
 * Sweep the hold at both WWL falls, 10 ns first as the reference; SN
@@ -44,5 +52,21 @@ foreach f 0.5 2
     echo "hold_point $f $h $&snh"
   end
 end
+
+* Write once more at the 2 ns fall with a 2 ns hold, for the hand estimate:
+* how long WWL stays above MW's threshold after its 50 % point, less wdrv's
+* delay from WE to WBL
+alterparam fall = 2
+alterparam hold = 2
+reset
+tran 0.02n 40.01n
+let wbl = v(xdut.wbl)
+wrdata drive.dat v(wwl0) v(we) wbl
+
+* Sweep MW's gate at VSB = 0 for its threshold
+let vtop = v(vdd)[0]
+dc vhg 0 $&vtop 5m
+let id_mw = -i(vhd)
+wrdata vth0.dat id_mw
 .endc
 .end

@@ -43,8 +43,11 @@ XDUT wwl0 wwlm wwlm wwlm wwlm wwlm wwlm wwlm wwlm wwlm wwlm wwlm wwlm wwlm wwlm 
 + rwl0 vss vss vss vss vss vss vss vss vss vss vss vss vss vss rwl15
 + din we pre_n dout vdd vss column
 
-* VM: a second sense inverter with its input on its output
+* VM: a second sense inverter with its input on its output, and a third one
+* whose transfer curve gives VM a second way
 XVM vm vm vdd vss sense_inv
+VVT vtin vss 0
+XVT vtin vtout vdd vss sense_inv
 
 * Read current for the hand calculation: MR and MS of gc3t's record in series,
 * MS's gate at row 0's SN as its read of a 1 starts
@@ -76,8 +79,14 @@ wrdata read.dat v(rwl0) v(rwl15) v(pre_n) v(dout) rbl sn0 sn15 v(vm)
 meas tran sn_read find v(xdut.xc0.sn) at=40n
 alter visn dc = $&sn_read
 let vtop = v(vdd)[0]
-dc virb 0 $&vtop 5m
+set top = "$&vtop"
+dc virb 0 $top 5m
 let i_read = -i(virb)
 wrdata iread.dat i_read
+
+* Sweep the third inverter's input
+dc vvt 0 $top 1m
+let vt_out = v(vtout)
+wrdata vtc.dat vt_out
 .endc
 .end

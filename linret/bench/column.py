@@ -131,8 +131,23 @@ def read_figures(folder, vdd):
            "vm_v": (vm_at, "V"), "read_errors": (float(errors), "bits")}
     sweep = read_columns(folder / "iread.dat", ["v-sweep", "i_read"])
     out["iread_ua"] = (mean_current(sweep["v-sweep"], sweep["i_read"], vm_at, vdd) * 1e6, "uA")
+    curve = read_columns(folder / "vtc.dat", ["v-sweep", "vt_out"])
+    out["vm_vtc_v"] = (transfer_vm(curve["v-sweep"], curve["vt_out"]), "V")
     out["step_s_per_ns"] = (wall_seconds(folder) / (t[-1] * 1e9), "s/ns")
     return out
+
+
+def transfer_vm(vin, vout):
+    """VM from an inverter's transfer curve: the input level at which the output falls through it."""
+    if len(vin) != len(vout) or len(vin) < 2:
+        raise BenchError("the transfer curve needs as many outputs as inputs, two or more")
+    if any(b <= a for a, b in zip(vin, vin[1:])):
+        raise BenchError("the swept input does not rise from point to point")
+    for k in range(len(vin) - 1):
+        a, b = vout[k] - vin[k], vout[k + 1] - vin[k + 1]
+        if a > 0 >= b:
+            return vin[k] + (vin[k + 1] - vin[k]) * a / (a - b)
+    raise BenchError(f"the transfer curve never falls through its input between {vin[0]:g} and {vin[-1]:g} V")
 
 
 def mean_current(v, i, low, high):
@@ -205,8 +220,28 @@ def least_hold(sn_by_hold, fall):
     return least_ok, least_ok == holds[0]
 
 
-def hold_figures(folder):
-    """The least hold of WE and DIN of one run of benches/column/hold.sp, from its run.log."""
+def hold_by_hand(folder, vdd, w_um, l_um):
+    """The hold (ns) estimated from the last write of benches/column/hold.sp: how long WWL stays above
+    MW's threshold after its 50 % fall, less wdrv's delay from WE's fall to WBL's; and those two."""
+    folder = Path(folder)
+    curve = read_columns(folder / "vth0.dat", ["v-sweep", "id_mw"])
+    vt0 = threshold_gate(curve["v-sweep"], curve["id_mw"], w_um, l_um)
+    wave = read_columns(folder / "drive.dat", ["time", "v(wwl0)", "v(we)", "wbl"])
+    t, wwl = wave["time"], wave["v(wwl0)"]
+    fall = word_line_pulses(t, wwl, vdd, "WWL0")[-1][2]
+    off = _cross(t, wwl, vt0, fall, t[-1], False)
+    we = _cross(t, wave["v(we)"], vdd / 2, fall, t[-1], False)
+    if off is None or we is None:
+        raise BenchError("WWL0 or WE does not fall in the last write")
+    wbl = _cross(t, wave["wbl"], vdd / 2, we, t[-1], False)
+    if wbl is None:
+        raise BenchError("WBL does not follow WE down in the last write")
+    return (off - fall) * 1e9 - (wbl - we) * 1e9, (off - fall) * 1e9, (wbl - we) * 1e9
+
+
+def hold_figures(folder, vdd=None, w_um=None, l_um=None):
+    """The least hold of WE and DIN of one run of benches/column/hold.sp, from its run.log, and with
+    the supply and MW's size its hand estimate."""
     path = Path(folder) / "run.log"
     if not path.is_file():
         raise BenchError(f"no log {path}")
@@ -219,6 +254,9 @@ def hold_figures(folder):
         tag = f"{fall:g}".replace(".", "p")
         out[f"hold_fall{tag}_ns"] = (hold, "ns")
         out[f"loss_fall{tag}_mv"] = ((reference - points[fall][hold]) * 1e3, "mV")
+    if vdd is not None:
+        hand, mw_off, delay = hold_by_hand(folder, vdd, w_um, l_um)
+        out.update({"hold_hand_ns": (hand, "ns"), "mw_off_ns": (mw_off, "ns"), "wdrv_delay_ns": (delay, "ns")})
     return out
 
 
@@ -234,20 +272,19 @@ def main(argv=None):
         if not folder:
             raise BenchError("no run folder: give one or set SIGNOFF_DIR")
         vdd = args.vdd if args.vdd is not None else os.environ.get("SIGNOFF_VDD")
-        if args.bench != "hold":
-            if vdd is None:
-                raise BenchError("no supply: give --vdd or set SIGNOFF_VDD")
-            try:
-                vdd = float(vdd)
-            except ValueError:
-                raise BenchError(f"supply {vdd!r} is not a number") from None
+        if vdd is None:
+            raise BenchError("no supply: give --vdd or set SIGNOFF_VDD")
+        try:
+            vdd = float(vdd)
+        except ValueError:
+            raise BenchError(f"supply {vdd!r} is not a number") from None
         record = Gc3tParams()
         if args.bench == "write":
             figures = write_figures(folder, vdd, record.w_write, record.l_write)
         elif args.bench == "read":
             figures = read_figures(folder, vdd)
         else:
-            figures = hold_figures(folder)
+            figures = hold_figures(folder, vdd, record.w_write, record.l_write)
         for name, (value, unit) in figures.items():
             print(f"{name} = {value:.6g} {unit}")
     except BenchError as err:

@@ -210,7 +210,7 @@ def read_rows(table, netlist):
         w = _where(key)
         out.append((key, Bounded(_get(f, "read_ns", w), _flag(f, "read_bound", w), ""),
                     _get(f, "margin1_v", w), _get(f, "margin0_v", w), _get(f, "vm_v", w),
-                    _get(f, "read_errors", w), _get(f, "step_s_per_ns", w)))
+                    _get(f, "read_errors", w), _get(f, "step_s_per_ns", w), _get(f, "vm_vtc_v", w)))
     return out
 
 
@@ -229,7 +229,7 @@ def hold_rows(table, netlist):
         w = _where(key)
         out.append((key, Bounded(_get(f, "hold_ns", w), _flag(f, "hold_below_sweep", w), ""),
                     _get(f, "hold_fall0p5_ns", w), _get(f, "hold_fall2_ns", w),
-                    _get(f, "loss_fall0p5_mv", w), _get(f, "loss_fall2_mv", w)))
+                    _get(f, "loss_fall0p5_mv", w), _get(f, "loss_fall2_mv", w), _get(f, "hold_hand_ns", w)))
     return out
 
 
@@ -249,39 +249,49 @@ def _hold_ns(b):
 
 
 def report(study):
-    """The study's tables in Markdown, from results.csv."""
+    """The study's tables in Markdown, from results.csv: one set for each netlist and bench it holds."""
     table = read_results(Path(study) / "results.csv")
     nets = [n for n in NETLISTS if any(k[0] == n for k in table)]
     if not nets:
         raise BenchError(f"{study}/results.csv holds no run")
     parts = []
     for netlist in nets:
-        parts.append(f"Write ({netlist}), WWL high 10 ns\n")
-        parts.append("| corner | 0 -> 1, ns | 1 -> 0, ns | write level of a 1, V | SN at WWL fall, V "
-                     "| SN 2 ns later, V | share of the DC swing, % | DC level, V |")
-        parts.append("|---|---|---|---|---|---|---|---|")
-        for key, one, zero, level, fall, end, share, dc in write_rows(table, netlist):
-            parts.append(f"| {_where(key)} | {_ns(one)} | {_ns(zero)} | {level:.3f} | {fall:.3f} | {end:.3f} "
-                         f"| {share:.1f} | {dc:.3f} |")
-        worst = worst_write(table, netlist)
-        parts.append(f"\nWorst write: {_ns(worst)} ns ({worst.which}).\n")
-        parts.append(f"Read ({netlist}), sampled 20 ns after RWL crosses 50 %\n")
-        parts.append("| corner | access, ns | margin of a 1, V | margin of a 0, V | VM, V | errors | step, s/ns |")
-        parts.append("|---|---|---|---|---|---|---|")
-        for key, access, m1, m0, vm, errors, step in read_rows(table, netlist):
-            parts.append(f"| {_where(key)} | {_ns(access)} | {m1:.3f} | {m0:.3f} | {vm:.3f} | {errors:.0f} "
-                         f"| {step:.4f} |")
-        access, m1, m0, errors = worst_read(table, netlist)
-        parts.append(f"\nWorst access {_ns(access)} ns ({access.which}); least margin of a 1 {m1.value:.3f} V "
-                     f"({m1.which}), of a 0 {m0.value:.3f} V ({m0.which}); {errors:.0f} read errors.\n")
-        parts.append(f"Hold of WE and DIN after WWL falls ({netlist}), at most 10 mV lost on a 1\n")
-        parts.append("| corner | least hold, ns | at a 0.5 ns fall, ns | at a 2 ns fall, ns "
-                     "| loss there (0.5 ns), mV | loss there (2 ns), mV |")
-        parts.append("|---|---|---|---|---|---|")
-        for key, hold, h05, h2, l05, l2 in hold_rows(table, netlist):
-            parts.append(f"| {_where(key)} | {_hold_ns(hold)} | {h05:.2f} | {h2:.2f} | {l05:.1f} | {l2:.1f} |")
-        worst = worst_hold(table, netlist)
-        parts.append(f"\nGreatest least hold: {_hold_ns(worst)} ns ({worst.which}).\n")
+        benches = {k[1] for k in table if k[0] == netlist}
+        unknown = benches - set(BENCHES)
+        if unknown:
+            raise BenchError(f"{study}/results.csv holds an unknown bench {', '.join(sorted(unknown))}")
+        if "column_write" in benches:
+            parts.append(f"Write ({netlist}), WWL high 10 ns\n")
+            parts.append("| corner | 0 -> 1, ns | 1 -> 0, ns | write level of a 1, V | SN at WWL fall, V "
+                         "| SN 2 ns later, V | share of the DC swing, % | DC level, V |")
+            parts.append("|---|---|---|---|---|---|---|---|")
+            for key, one, zero, level, fall, end, share, dc in write_rows(table, netlist):
+                parts.append(f"| {_where(key)} | {_ns(one)} | {_ns(zero)} | {level:.3f} | {fall:.3f} | {end:.3f} "
+                             f"| {share:.1f} | {dc:.3f} |")
+            worst = worst_write(table, netlist)
+            parts.append(f"\nWorst write: {_ns(worst)} ns ({worst.which}).\n")
+        if "column_read" in benches:
+            parts.append(f"Read ({netlist}), sampled 20 ns after RWL crosses 50 %\n")
+            parts.append("| corner | access, ns | margin of a 1, V | margin of a 0, V | VM, V "
+                         "| VM from the transfer curve, V | errors | step, s/ns |")
+            parts.append("|---|---|---|---|---|---|---|---|")
+            for key, access, m1, m0, vm, errors, step, vtc in read_rows(table, netlist):
+                parts.append(f"| {_where(key)} | {_ns(access)} | {m1:.3f} | {m0:.3f} | {vm:.3f} | {vtc:.3f} "
+                             f"| {errors:.0f} | {step:.4f} |")
+            access, m1, m0, errors = worst_read(table, netlist)
+            parts.append(f"\nWorst access {_ns(access)} ns ({access.which}); least margin of a 1 "
+                         f"{m1.value:.3f} V ({m1.which}), of a 0 {m0.value:.3f} V ({m0.which}); "
+                         f"{errors:.0f} read errors.\n")
+        if "column_hold" in benches:
+            parts.append(f"Hold of WE and DIN after WWL falls ({netlist}), at most 10 mV lost on a 1\n")
+            parts.append("| corner | least hold, ns | at a 0.5 ns fall, ns | at a 2 ns fall, ns "
+                         "| loss there (0.5 ns), mV | loss there (2 ns), mV | by hand, ns |")
+            parts.append("|---|---|---|---|---|---|---|")
+            for key, hold, h05, h2, l05, l2, hand in hold_rows(table, netlist):
+                parts.append(f"| {_where(key)} | {_hold_ns(hold)} | {h05:.2f} | {h2:.2f} | {l05:.1f} | {l2:.1f} "
+                             f"| {hand:.2f} |")
+            worst = worst_hold(table, netlist)
+            parts.append(f"\nGreatest least hold: {_hold_ns(worst)} ns ({worst.which}).\n")
     return "\n".join(parts)
 
 
