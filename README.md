@@ -83,6 +83,7 @@ by `.venv/bin/python -m linret.checks.centroid GDS CELL`.
 | study | page | run (from the tree's root, after `make venv`) |
 |---|---|---|
 | gc3t sizing at the worst corners | docs/study/gc3t-sizing.md | `.venv/bin/python flow/sizing_study.py run DIR --jobs 6`, then `tables DIR`, `corners DIR gc3t`; the write under DR9r: `writes DIR2 --jobs 6`, then `writes-table DIR2`; DIR and DIR2 are new folders outside the tree |
+| the 16-cell column: write, read, hold, over corners, schematic and extracted | docs/study/column.md | `make gds`, then `.venv/bin/python flow/column_study.py run DIR`, `tables DIR` and `hand DIR`; DIR is a new folder outside the tree, and the runs go through `signoff sim` |
 | which Metal1 datatypes name a net | docs/study/pins.md | `PY="$PWD/.venv/bin/python" bash flow/pin_study.sh .` |
 
 ## Layout

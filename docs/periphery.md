@@ -227,22 +227,22 @@ never changes.
 | sense_inv | 2.100 x 7.560 um (5 x 18 pitches) | 15.876 |
 | column | 2.100 x 123.900 um (5 x 295 pitches) | 260.190 |
 
-These are the default records as drawn by the commit that adds this page
-(parent adf198b), printed by `linret build`.
+These are the default records as drawn at commit 4091e9c, printed by
+`linret build`.
 
 ## Sign-off of the cells
 
-`signoff run signoff/gcram.toml --only drc,lvs,pex` on the same tree: drc,
-lvs and pex pass on all four cells. lvs matches 6 devices and 5 ports on wdrv,
-1 and 4 on rbl_pre, 2 and 4 on sense_inv, and 57 devices and 38 ports on
-column. The column's extracted netlist carries 74.77 fF and 324 resistors of
-wiring. tests/test_periphery.py holds the pitch, the tracks, the taps, each
-width limit with a case just past it, the names, and the column's schematic
-and GDS.
+`signoff run signoff/gcram.toml --only drc,lvs,pex`, on the files of commit
+4091e9c before they were committed: drc, lvs and pex pass on all four cells.
+lvs matches 6 devices and 5 ports on wdrv, 1 and 4 on rbl_pre, 2 and 4 on
+sense_inv, and 57 devices and 38 ports on column. The column's extracted
+netlist carries 74.77 fF and 324 resistors of wiring. tests/test_periphery.py
+holds the pitch, the tracks, the taps, each width limit with a case just past
+it, the names, and the column's schematic and GDS.
 
 ## Pictures
 
 ![wdrv](wdrv.png) ![rbl_pre](rbl_pre.png) ![sense_inv](sense_inv.png)
 
-Drawn by `make png` (flow/png.py). docs/column.png shows the whole column at
-the same width, which makes it a thin strip.
+Drawn by `make png` (flow/png.py) from the layouts of 4091e9c. docs/column.png
+shows the whole column at the same width, which makes it a thin strip.

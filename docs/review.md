@@ -42,15 +42,15 @@ pending row that holds it open.
 
 | id | finding | fix | shown by, or built by |
 |---|---|---|---|
-| DR9r | the write-time definition could not be met by a write through a pass device | the write level of a 1 is VDD - Vth of MW at its body bias, where one MW carries 100 nA x W/L in a DC sweep of that device alone; WWL high exactly 10 ns | benches/sizing/write.sp and linret.bench.write, run R4 at a192d82 (page "gc3t sizing at the worst corners", section "Write time under the revised definition"): every extracted candidate meets write_time at ss, 3.0 V, gc3t at 0.81 to 1.94 ns over its 20 write corners; the write level by hand lies 11 mV from the swept one; test_write::test_write_deck_and_mw_curves_agree_with_the_hand_calculation. The column's and the tile's benches: the column periphery issue and the tile's pattern bench (pending row gcram:spec:write_time) |
+| DR9r | the write-time definition could not be met by a write through a pass device | the write level of a 1 is VDD - Vth of MW at its body bias, where one MW carries 100 nA x W/L in a DC sweep of that device alone; WWL high exactly 10 ns | benches/sizing/write.sp and linret.bench.write, run R4 at a192d82 (page "gc3t sizing at the worst corners", section "Write time under the revised definition"): every extracted candidate meets write_time at ss, 3.0 V, gc3t at 0.81 to 1.94 ns over its 20 write corners; the write level by hand lies 11 mV from the swept one; test_write::test_write_deck_and_mw_curves_agree_with_the_hand_calculation. The column: benches/column/write.sp under signoff sim, run C2 at 73d880e (page "Column study"): at most 1.87 ns extracted over tt and the 20 corners, the write level by hand within 18.6 mV; test_column_bench (a sweep with no crossing, a write just past the fall as a bound, the worse row and edge in both orders). The tile's pattern bench: pending row gcram:spec:write_time |
 | RS1 | the pending row of write_time stated the old definition | restated under DR9r with the study's figures, open until the tile's pattern bench measures it | signoff/pending, row gcram:spec:write_time, at 72733f4 (figures of run R4); test_write::test_a_sweep_with_no_crossing_fails, test_write::test_a_write_not_crossed_when_wwl_falls_is_the_pulse_as_a_lower_bound, test_write::test_a_crossing_just_before_the_fall_counts_and_one_just_after_is_a_bound |
 | RS2 | no own measurement of LU.b and of the space beside wide lines | `make rulecheck`, flow/rulecheck.py, on every GDS | not built yet: the array issue ("The 16 x 16 array by `linret array` ... and the own measurement of LU.b and of the space beside wide lines"), pending row linret:check:rulecheck |
-| RS3 | no run at the crossings of the specification's ranges | one run of each block's shortest bench at the crossings, recorded in docs/study/ | not made yet: it needs the column bench (the column periphery issue) and the retention bench (the tile); pending row linret:crossings |
+| RS3 | no run at the crossings of the specification's ranges | one run of each block's shortest bench at the crossings, recorded in docs/study/ | not made yet: the column benches ran at ff, 125 degC, 3.0 V (run C2, page "Column study"); retention at ss, -40 degC needs the retention bench (the tile), and the scaled wire R and C are not run; pending row linret:crossings |
 | RS4 | file heads summarised ports and floor plans; cell.py and gds.py imported each other | every source file, deck and script begins with a short title, floor plans and port lists are tables on the cell's page; `box_of` moved to linret/geometry.py below both | test_heads::test_every_source_file_deck_and_script_begins_with_a_short_title (and its planted heads); test_imports::test_no_linret_module_imports_itself_through_others, with test_imports::test_cycle_finder_sees_a_planted_circle; pages gc3t, primitives, pins and the second review carry the tables (c18b4c5) |
 | RS5 | the sizing study gave the fault's catch as the reason for the write L and for leaving out storage capacitance | the sizing is argued from write_time (DR9r), retention, its 1 ms goal and bitcell_area; the window of write_l_halved is a consequence | page "gc3t sizing at the worst corners", section "Why this sizing" (runs R1 and R4); Gc3tParams and gc3t's page give no fault as a reason (5a5caba) |
 | RS6 | a coding slip in a table maker read as missing data | `complete` is gone; a lacking figure fails with one line naming the figure and the run, and any other KeyError surfaces as itself | test_bench::test_a_table_of_a_study_that_lacks_a_figure_fails_with_one_line, test_bench::test_a_slip_inside_a_table_maker_is_not_read_as_missing_data, test_bench::test_a_missing_or_garbled_cell_list_fails |
-| RV1 | the write-time figure does not say how long WWL must stay high | a 10 ns minimum WWL pulse, a pin timing used exactly by both benches and carried by Liberty, the Verilog model and the datasheet | the study's write deck holds WWL high exactly 10 ns (run R4; test_write::test_a_write_not_crossed_when_wwl_falls_is_the_pulse_as_a_lower_bound); not built yet: the benches (the column periphery issue and the tile) and the views, pending rows linret:view:liberty, linret:view:verilog, linret:view:datasheet and linret:review6:case4 |
+| RV1 | the write-time figure does not say how long WWL must stay high | a 10 ns minimum WWL pulse, a pin timing used exactly by both benches and carried by Liberty, the Verilog model and the datasheet | the study's write deck holds WWL high exactly 10 ns (run R4; test_write::test_a_write_not_crossed_when_wwl_falls_is_the_pulse_as_a_lower_bound); the column benches hold WWL high exactly 10 ns and WE and DIN 0.5 ns after it, the minimum hold that benches/column/hold.sp finds with margin (least 0.20 ns, run C1 at 1f865b7, page "Column study"); not built yet: the tile's benches and the views, pending rows linret:view:liberty, linret:view:verilog, linret:view:datasheet and linret:review6:case4 |
 | RV2 | the LU.b figure was undefined without N+ Activ and empty when N+ was read from nSD | N+ and ties derived as the kit derives them; "no N+ Activ" named; N+ without a tie fails | not built yet: the array issue, pending row linret:check:rulecheck |
 | RV3 | one least space per metal could not be judged against two limits; M1.f was missing | one figure and one limit per rule, M1.f included | not built yet: the array issue, pending row linret:check:rulecheck |
 | RV4 | linret:tool:lu_b can never clear while the kit deck tests whole shapes | not adopted: the 'tool:' row stays open, the smallest own check standing in | pending row linret:tool:lu_b: the primitives' reach check stands in (test_prim::test_a_strip_past_the_latch_up_reach_gets_a_second_tie, test_prim::test_a_strip_past_twice_the_latch_up_reach_is_refused) until `make rulecheck` lands (array issue, pending row linret:check:rulecheck) |
-| RV5 | a DC sweep inside the tile bench solves the whole tile at every point | the sweep runs on one MW alone, VDD/2 to VDD in 5 mV steps | benches/sizing/write.sp sweeps one MW of the cell's W and L alone (run R4: 103 runs in 63 s on 6 workers); the column's and the tile's benches: the column periphery issue and the tile |
+| RV5 | a DC sweep inside the tile bench solves the whole tile at every point | the sweep runs on one MW alone, VDD/2 to VDD in 5 mV steps | benches/sizing/write.sp sweeps one MW of the cell's W and L alone (run R4: 103 runs in 63 s on 6 workers); benches/column/write.sp sweeps one MW alone beside the column (run C2); the tile's benches: the tile issue |
