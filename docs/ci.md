@@ -6,7 +6,7 @@ It fails when any of them fails, and prints signoff/pending at the end.
 
 ## Measured on this machine
 
-Runs: `bash .ci/run` in a fresh clone of commit 9607cd5 in /tmp, with
+Runs: `bash .ci/run` in a fresh clone of commit ba00dc9 in /tmp, with
 `env -i` (PATH and PDK_ROOT only), HOME set to a folder that does not exist,
 CI=true, standard input closed. No shared folder lies beside the clone, so
 signoff's lock check had nothing to compare (N/A); in the working tree, beside
@@ -17,14 +17,14 @@ Makefile and signoff print them.
 | step | 8 cores | 2 cores |
 |---|---|---|
 | tool check | 0 s | 0 s |
-| .venv: pinned packages from PyPI, then linret installed (develop) | 16 s | 17 s |
-| tests (406, pytest; five of them run the sizing decks in ngspice) | 39 s | 32 s |
-| build of the four gc3t and pin_probe cells and the eight primitive examples, with read-back | 1 s | 1 s |
-| `signoff run`: drc (12 cells) | 6 s | 9 s |
-| `signoff run`: lvs, pex (12 cells) | 1 s each | 4 s each |
-| `signoff run`: faults off_grid, ring_spacing_cut, pin_wrong_texttype | 13 s | 14 s |
-| `signoff run` whole | 20 s | 24 s |
-| whole `.ci/run` | 76 s | 74 s |
+| .venv: pinned packages from PyPI, then linret installed (develop) | 16 s | 14 s |
+| tests (632, pytest; five of them run the sizing decks in ngspice) | 41 s | 33 s |
+| build of the four gc3t and pin_probe cells, the periphery, the column and the eight primitive examples, with read-back | 1 s | 1 s |
+| `signoff run`: drc (16 cells) | 6 s | 10 s |
+| `signoff run`: lvs, pex (16 cells) | 1 s each | 5 s each |
+| `signoff run`: faults off_grid, ring_spacing_cut, pin_wrong_texttype | 11 s | 15 s |
+| `signoff run` whole | 18 s | 25 s |
+| whole `.ci/run` | 76 s | 73 s |
 
 Each column is one run.
 
@@ -34,7 +34,10 @@ specification rows that need benches and the tile) on the pending list.
 CI does not run the sizing study: it took 1607 s with six runs at once, and
 its rerun of the write under DR9r 63 s (the study "gc3t sizing at the worst
 corners", section "Runs", R1 and R4). The tests run each
-of its five decks on the gc3t schematic at one corner.
+of its five decks on the gc3t schematic at one corner. Nor does CI run the
+column study, 801 s on 8 cores (page "Column study", run C3): no row of the
+specification uses its benches, so `signoff run` leaves them out, and
+`signoff sim` runs them.
 
 ## Against the plan's budget
 
