@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from ..cells.gc3t import Gc3tParams
-from .figures import Bounded, greatest, least
+from .figures import Bounded, greatest
 from .ngspice import BenchError
 from .write import (_cross, _interpolate, body_effect, level_by_hand, read_columns, threshold_gate,
                     word_line_pulses, write_edge, write_level)
