@@ -5,18 +5,13 @@ import sys
 import time
 from pathlib import Path
 
-from linret.bench import column_study
+from linret.bench import column_study, ngspice
 from linret.bench.ngspice import BenchError
 
 
 def versions():
-    repo = column_study.REPO
-    commit = subprocess.run(["git", "-C", str(repo), "describe", "--always", "--dirty", "--abbrev=40"],
-                            capture_output=True, text=True).stdout.strip() or "unknown"
     signoff = subprocess.run(["signoff", "--version"], capture_output=True, text=True).stdout.strip() or "unknown"
-    spice = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
-    spice = next((w for w in spice.split() if w.startswith("ngspice-")), "unknown")
-    return commit, signoff, spice
+    return ngspice.commit(column_study.REPO), signoff, ngspice.version()
 
 
 def main(argv=None):

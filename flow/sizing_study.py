@@ -1,24 +1,18 @@
 """gc3t sizing study."""
 import argparse
 import os
-import subprocess
 import sys
 import time
 from pathlib import Path
 
-from linret.bench import sizing
+from linret.bench import sizing, ngspice
 from linret.bench.ngspice import BenchError
 
 
 def versions():
-    repo = sizing.REPO
-    commit = subprocess.run(["git", "-C", str(repo), "describe", "--always", "--dirty", "--abbrev=40"],
-                            capture_output=True, text=True).stdout.strip() or "unknown"
-    spice = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
-    spice = next((w for w in spice.split() if w.startswith("ngspice-")), "unknown")
     lib = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models" / "cornerMOShv.lib"
     rev = next((l.strip("* \n") for l in lib.open() if "Revision" in l), "no revision line") if lib.is_file() else "none"
-    return commit, spice, rev
+    return ngspice.commit(sizing.REPO), ngspice.version(), rev
 
 
 def main(argv=None):

@@ -1,5 +1,4 @@
 """Column characterisation runs and tables."""
-import csv
 import math
 import re
 import shutil
@@ -10,6 +9,7 @@ from pathlib import Path
 from ..grid import Grid
 from ..tech import TECH
 from .figures import Bounded, greatest, least
+from . import results
 from .ngspice import BenchError, spice_number
 
 REPO = Path(__file__).resolve().parents[2]
@@ -73,29 +73,12 @@ def collect(folder, netlist, bench):
 
 
 def write_results(path, rows):
-    with open(path, "w", newline="") as f:
-        out = csv.DictWriter(f, FIELDS)
-        out.writeheader()
-        out.writerows(rows)
+    results.write(path, FIELDS, rows)
 
 
 def read_results(path):
     """{(netlist, bench, process, vdd, temp): {figure: value}} from results.csv."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"no results file {path}")
-    table = {}
-    with open(path, newline="") as f:
-        reader = csv.DictReader(f)
-        if reader.fieldnames != FIELDS:
-            raise BenchError(f"{path}: header {reader.fieldnames} is not {FIELDS}")
-        for n, row in enumerate(reader, start=2):
-            try:
-                key = (row["netlist"], row["bench"], row["process"], float(row["vdd"]), float(row["temp"]))
-                table.setdefault(key, {})[row["figure"]] = float(row["value"])
-            except (TypeError, ValueError):
-                raise BenchError(f"{path}, line {n}: garbled row {row}") from None
-    return table
+    return results.read(path, FIELDS)
 
 
 # Runs

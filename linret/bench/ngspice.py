@@ -132,3 +132,16 @@ def run_deck(deck, folder, corner, netlist, periphery, expected, may_miss=(), pa
         return parse_log(text, expected, may_miss)
     except BenchError as err:
         raise BenchError(f"{folder}: {err}") from None
+
+
+def commit(repo):
+    """The commit that `repo` stands at, with -dirty for changes not committed, or "unknown"."""
+    done = subprocess.run(["git", "-C", str(repo), "describe", "--always", "--dirty", "--abbrev=40"],
+                          capture_output=True, text=True)
+    return done.stdout.strip() or "unknown"
+
+
+def version():
+    """ngspice's version word, such as ngspice-45, or "unknown"."""
+    text = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
+    return next((w for w in text.split() if w.startswith("ngspice-")), "unknown")

@@ -1,5 +1,4 @@
 """gc3t sizing study."""
-import csv
 import json
 import shutil
 import subprocess
@@ -15,7 +14,7 @@ from ..grid import Grid
 from ..tech import TECH
 from .figures import (Bounded, bounded, least, meets_max, meets_min, retention, retention_estimate_us,
                       sn_capacitance, worse_supply, write_time)
-from . import write
+from . import results, write
 from .ngspice import BenchError, Corner, run_deck
 
 REPO = Path(__file__).resolve().parents[2]
@@ -170,29 +169,12 @@ FIELDS = ["cell", "netlist", "deck", "process", "vdd", "temp", "figure", "value"
 
 
 def write_results(path, rows):
-    with open(path, "w", newline="") as f:
-        out = csv.DictWriter(f, FIELDS)
-        out.writeheader()
-        out.writerows(rows)
+    results.write(path, FIELDS, rows)
 
 
 def read_results(path):
     """{(cell, netlist, deck, process, vdd, temp): {figure: value}} from results.csv."""
-    if not Path(path).is_file():
-        raise BenchError(f"no results file {path}")
-    table = {}
-    with open(path, newline="") as f:
-        reader = csv.DictReader(f)
-        if reader.fieldnames != FIELDS:
-            raise BenchError(f"{path}: header {reader.fieldnames} is not {FIELDS}")
-        for n, row in enumerate(reader, start=2):
-            try:
-                key = (row["cell"], row["netlist"], row["deck"], row["process"], float(row["vdd"]),
-                       float(row["temp"]))
-                table.setdefault(key, {})[row["figure"]] = float(row["value"])
-            except (TypeError, ValueError):
-                raise BenchError(f"{path}, line {n}: garbled row {row}") from None
-    return table
+    return results.read(path, FIELDS)
 
 
 def _new_folder(study):
