@@ -1,8 +1,8 @@
 Column hold: least hold of WE and DIN after WWL falls
 
 * Solve with Sparse 1.3, not the configuration's KLU. On the extracted column
-* KLU took about 4.5 minutes for one of this deck's 32 transients, and Sparse
-* 1.3 takes 2 minutes for all of them.
+* KLU finished 4 of this deck's 32 transients in 15 minutes, and Sparse 1.3
+* finishes all of them in 2.
 .option sparse
 
 VDD vdd 0 {vdd}

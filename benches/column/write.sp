@@ -1,8 +1,8 @@
 Column write: write time, write level and SN level after a 10 ns write
 
 * Solve with Sparse 1.3, not the configuration's KLU. On the extracted column
-* KLU stops this deck at its 10 ps step within the first picosecond
-* ("Timestep too small"), while the read deck runs on KLU.
+* KLU stops this deck 0.2 ps into its transient ("Timestep too small"),
+* while the read deck runs on KLU.
 .option sparse
 
 VDD vdd 0 {vdd}

@@ -63,22 +63,18 @@ signoff's run folder.
   information only. The DC level comes from a sweep of SN on MW, MS and MR with
   WWL, WBL and RBL high and RWL low, where the current on SN changes sign. A DC
   operating point did not serve at -40 degC, where the balancing currents lie
-  below 1 fA and ngspice settles SN anywhere inside its current tolerance (2.11
-  V instead of 2.90 V at tt, 3.0 V, -40 degC in one trial).
+  below 1 fA and ngspice can settle SN anywhere inside its current tolerance.
 - The read margin is taken at the sampling instant, 20 ns after RWL crosses
   50 %: VM - V(RBL) for a stored 1 and V(RBL) - VM for a stored 0. A stored 1
   discharges RBL fully within that time, so its margin equals VM.
 - The write and hold decks select ngspice's Sparse 1.3 solver, not the KLU
-  that signoff/gcram.toml sets for every run. On the extracted column at ss,
-  KLU stopped the write deck at its 10 ps step within the first picosecond
-  ("Timestep too small"), with the gear method too. At a 20 ps step it had not
-  passed 30 ns after 300 s; at 50 and 100 ps it ran; at 10 ps it ran with
-  abstol raised to 1e-10, five times slower than Sparse 1.3 at the default.
-  On the hold deck at ff, KLU took about 4.5 minutes for the first of its 32
-  transients, where Sparse 1.3 finishes all 32 in 2 minutes. The
-  read deck runs on KLU at 10 and 100 ps steps. The cause is not found. The
-  tile's pattern bench will need KLU (design review DR5), so this is an open
-  row of signoff/pending (linret:bench:klu_column).
+  that signoff/gcram.toml sets for every run. In run K1 (the two decks with
+  their `.option sparse` line removed) KLU stopped the write deck on the
+  extracted column at ss 0.2 ps into its transient ("Timestep too small"), and
+  the hold deck at ff finished 4 of its 32 transients in 15 minutes, where
+  Sparse 1.3 finishes all 32 in 2 minutes (run C3). The read deck runs on KLU.
+  The cause is not found. The tile's pattern bench will need KLU (design review
+  DR5), so this is an open row of signoff/pending (linret:bench:klu_column).
 
 ## Write time (extracted, run C3)
 
@@ -207,8 +203,8 @@ read from one more write at the 2 ns fall. It is an upper bound: once WBL
 reaches VSS after MW has turned off, SN cannot lose charge through MW. At
 ff, 3.6 V, -40 degC, extracted, WWL stays above the threshold for 0.67 ns and
 wdrv takes 0.17 ns, so the bound is 0.50 ns against 0.10 ns simulated. At
-every point the simulated least hold lies 0.40 to 0.65 ns under the bound,
-with the same sense, because MW conducts only weakly in the last part of that
+every point the simulated least hold lies 0.40 to 0.65 ns (extracted) and
+0.32 to 0.51 ns (schematic) under the bound, with the same sense, because MW conducts only weakly in the last part of that
 window and 10 mV takes time to drain. The bound reaches 0.56 ns (extracted)
 and 0.64 ns (schematic) at ff, 3.6 V, 125 degC, over the stated 0.5 ns; there
 the simulated loss at 0.5 ns is below 0.1 mV.
@@ -306,6 +302,7 @@ one point while you work, run `signoff sim signoff/gcram.toml column_read
 | C1 | `.venv/bin/python flow/column_study.py run DIR --bench column_hold` | 1f865b7 | signoff 1.6c, ngspice-45 | 668 s (8 cores) | 0 of 42 |
 | C2 | `.venv/bin/python flow/column_study.py run DIR --bench column_write --bench column_read` | 73d880e | signoff 1.6c, ngspice-45 | 195 s (8 cores) | 0 of 84 |
 | C3 | `.venv/bin/python flow/column_study.py run DIR` | 0ef4fd8 | signoff 1.6c, ngspice-45 | 801 s (8 cores) | 0 of 126 |
+| K1 | the line `.option sparse` removed from benches/column/write.sp and hold.sp, then `signoff sim signoff/gcram.toml column_write --corner ss` and `timeout 900 signoff sim signoff/gcram.toml column_hold --corner ff` | e6d656e | signoff 1.6c, ngspice-45 | 5 s and 900 s | the write stopped; the hold cut off by the time-out |
 
 C1 chose the 0.5 ns hold; C2 ran the write and read with it. C3 repeats all
 three benches after the hold deck gained its hand estimate and the read deck
