@@ -28,6 +28,8 @@ venv: $(VENV)/ready
 
 gds: venv
 	$(PY) -m linret build
+	$(PY) -m linret array --cell gc3t --rows 16 --cols 16 --placement tests/cases/array16.csv
+	$(PY) -m linret array --cell gc3t --rows 4 --cols 4 --placement tests/cases/array4_mirror.csv
 
 test: venv
 	$(PY) -m pytest -q
@@ -40,7 +42,7 @@ png: gds
 	$(PY) flow/png.py build/gds/gc3t.gds docs/gc3t.png
 	$(PY) flow/png.py build/gds/gc3t_cs3.gds docs/gc3t_cs3.png
 	$(PY) flow/png.py build/gds/pin_probe.gds docs/pin_probe.png
-	for cell in wdrv rbl_pre sense_inv column; do $(PY) flow/png.py build/gds/$$cell.gds docs/$$cell.png || exit 1; done
+	for cell in wdrv rbl_pre sense_inv column gc3t_array4; do $(PY) flow/png.py build/gds/$$cell.gds docs/$$cell.png || exit 1; done
 	for cell in $(PRIM_EXAMPLES); do $(PY) flow/png.py build/gds/$$cell.gds docs/primitives/$$cell.png || exit 1; done
 
 # Tests, every cell, then sign-off whole; each step's time goes to the log.

@@ -4,7 +4,7 @@ import sys
 from dataclasses import replace
 
 from . import gds
-from .cells import CELLS
+from .cells import CELLS, bit_array
 from .grid import Grid
 from .prim import examples
 from .tech import TECH
@@ -19,6 +19,16 @@ def number(text):
         return float(text)
     except ValueError:
         raise argparse.ArgumentTypeError(f"{text!r} is not a number") from None
+
+
+def whole(text):
+    try:
+        value = int(text, 10)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{text!r} is not 1 or more")
+    return value
 
 
 def make(name, changes, out):
@@ -45,13 +55,21 @@ class Parser(argparse.ArgumentParser):
 def main(argv=None):
     parser = Parser(prog="linret", description="SG13G2 3.3 V layout generator",
                     formatter_class=argparse.RawDescriptionHelpFormatter,
-                    epilog="examples:\n  linret cell gc3t --wl 0.45 --cs-extra 0\n  linret build")
+                    epilog="examples:\n  linret cell gc3t --wl 0.45 --cs-extra 0\n"
+                           "  linret array --cell gc3t --rows 16 --cols 16 --placement tests/cases/array16.csv\n"
+                           "  linret build")
     sub = parser.add_subparsers(dest="command", required=True, parser_class=Parser)
     one = sub.add_parser("cell", help="build one cell")
     one.add_argument("name")
     one.add_argument("--wl", type=number, help="gc3t: write device gate length, um")
     one.add_argument("--cs-extra", type=number, help="gc3t: extra storage-node capacitance, fF")
     one.add_argument("--out", default="build", help="output folder (layout in OUT/gds, schematic in OUT/spice)")
+    arrayed = sub.add_parser("array", help="build an array of one cell from a placement file (docs/array.md)")
+    arrayed.add_argument("--cell", required=True, help="the arrayed cell: gc3t")
+    arrayed.add_argument("--rows", required=True, type=whole, help="rows of cells")
+    arrayed.add_argument("--cols", required=True, type=whole, help="columns of cells")
+    arrayed.add_argument("--placement", required=True, help="placement file: cell,row,col,x_um,y_um,orient")
+    arrayed.add_argument("--out", default="build", help="output folder (layout in OUT/gds, schematic in OUT/spice)")
     every = sub.add_parser("build", help="build every cell of the library")
     every.add_argument("--out", default="build", help="output folder (layout in OUT/gds, schematic in OUT/spice)")
     args = parser.parse_args(argv)
@@ -65,9 +83,15 @@ def main(argv=None):
             if changes and args.name != "gc3t":
                 raise ValueError(f"--wl and --cs-extra are gc3t options, not {args.name}'s")
             jobs = [(args.name, changes)]
+        elif args.command == "array":
+            grid = Grid.load(TECH)
+            cell = bit_array.build(grid, args.cell, args.rows, args.cols, args.placement)
+            jobs = []
         else:
             jobs = LIBRARY
         made = [make(name, changes, args.out) for name, changes in jobs]
+        if args.command == "array":
+            made.append((cell, cell.write(grid, args.out)))
         if args.command == "build":
             grid = Grid.load(TECH)
             made += [(cell, cell.write(grid, args.out)) for cell in examples.build(grid)]

@@ -40,6 +40,22 @@ def tracks(grid, metal, box, dy):
     return [[m, (y0 + dy) // pitch_y], [m, (y1 + dy) // pitch_y]]
 
 
+def strap(c, grid, net, m, across, rails, top):
+    """A Metal4 supply strap on track m, edge to edge, with a via stack onto each Metal1 rail track.
+
+    The Metal2 and Metal3 stubs of each stack span two pitches (Metal3 from track
+    across[0] to across[1]) to meet Mn.d.
+    """
+    g12, g23, g34 = (grid.routing_grid(g) for g in ("m1m2", "m2m3", "m3m4"))
+    for n in rails:
+        c.via(g12, [m, n])
+        c.route(g12, [[m, n - 1], [m, n + 1]])
+        c.via(g23, [m, n])
+        c.route(g23, [[across[0], n], [across[1], n]])
+        c.via(g34, [m, n])
+    c.pin(net, g34, [[m, 0], [m, top]])
+
+
 def body(cell):
     """A child's filled schematic without its generated first line."""
     text = cell.schematic
@@ -62,7 +78,6 @@ def build(grid, params=ColumnParams()):
     name = params.name()
     c = Canvas(name)
     P = grid.placement
-    g12, g23, g34 = (grid.routing_grid(g) for g in ("m1m2", "m2m3", "m3m4"))
     m1 = grid.tracks["Metal1"]
 
     # Stack the cells by reference
@@ -91,16 +106,10 @@ def build(grid, params=ColumnParams()):
                 elif net in nets:
                     c.pin(nets[net], grid.routing_grid(GRIDS[metal]), tracks(grid, metal, box, y0))
 
-    # Supply straps. The Metal2 and Metal3 stubs of each stack span two pitches to meet Mn.d.
+    # Supply straps
     for net, m in (("VSS", m_wbl + 1), ("VDD", m_rbl + 1)):
         across = (m - 1, m + 1) if m + 1 < width // grid.tracks["Metal2"].pitch else (m - 2, m)
-        for n in rails[net]:
-            c.via(g12, [m, n])
-            c.route(g12, [[m, n - 1], [m, n + 1]])
-            c.via(g23, [m, n])
-            c.route(g23, [[across[0], n], [across[1], n]])
-            c.via(g34, [m, n])
-        c.pin(net, g34, [[m, 0], [m, top]])
+        strap(c, grid, net, m, across, rails[net], top)
     ports += ["VDD", "VSS"]
 
     # Label the bit lines
