@@ -8,7 +8,7 @@ PRIM_EXAMPLES := mirror_nmos_1to4_w2_l0p6_dum pair_pmos_abba_w2_l1 pair_pmos_abb
                  array_pmos_1x1_w1_l0p5_ntapring array_nmos_2x2_w1_l0p5_dum pair_nmos_ab_ba_w2_l0p5 \
                  mirror_nmos_1to4_w2_l0p6_dum_ntapring array_nmos_2x2_w1_l0p5_dum_ptapring
 
-.PHONY: all venv gds test drc lvs pex png check clean
+.PHONY: all venv gds test rulecheck drc lvs pex png check clean
 all: gds
 
 # The pinned dependencies, then linret itself as a development install of this
@@ -34,6 +34,9 @@ gds: venv
 test: venv
 	$(PY) -m pytest -q
 
+rulecheck: gds
+	$(PY) flow/rulecheck.py
+
 drc lvs pex: gds
 	$(SIGNOFF) --only $@
 
@@ -49,6 +52,7 @@ png: gds
 check: venv
 	@t=$$(date +%s); $(MAKE) --no-print-directory test || exit 1; echo "check: tests took $$(( $$(date +%s) - t )) s"
 	@t=$$(date +%s); $(MAKE) --no-print-directory gds || exit 1; echo "check: build took $$(( $$(date +%s) - t )) s"
+	@t=$$(date +%s); $(PY) flow/rulecheck.py || exit 1; echo "check: rulecheck took $$(( $$(date +%s) - t )) s"
 	@t=$$(date +%s); $(SIGNOFF) || exit 1; echo "check: signoff run took $$(( $$(date +%s) - t )) s"
 
 clean:

@@ -4,18 +4,17 @@ import math
 import sys
 from dataclasses import dataclass
 from functools import lru_cache
-from pathlib import Path
 from typing import NamedTuple
 
 import klayout.db as kdb
 
 from ..grid import Grid
 from ..tech import TECH
+from .gdsfile import read_layout
 
 STACK = ("GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4")
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4")
 LABEL_PURPOSES = ("text", "pin")
-GDS_HEADER = b"\x00\x06\x00\x02"   # the first record of every GDSII stream: HEADER, 6 bytes long
 
 
 class CentroidError(ValueError):
@@ -64,22 +63,7 @@ class _Extraction:
 
     def __init__(self, gds_path, cell):
         self.source = str(gds_path)
-        path = Path(gds_path)
-        if not path.is_file():
-            raise CentroidError(f"GDS file {self.source} does not exist")
-        try:
-            with path.open("rb") as stream:
-                head = stream.read(len(GDS_HEADER))
-        except OSError as err:
-            raise CentroidError(f"GDS file {self.source} cannot be read: {err.strerror}") from None
-        if head != GDS_HEADER:
-            raise CentroidError(f"{self.source} is not a GDS file: it does not begin with a GDS HEADER record")
-        self.layout = kdb.Layout()
-        try:
-            self.layout.read(str(path))
-        except RuntimeError as err:
-            first = str(err).splitlines()[0] if str(err) else "no reason given"
-            raise CentroidError(f"{self.source} is not a readable GDS file: {first}") from None
+        self.layout = read_layout(gds_path, CentroidError)
         if not self.layout.has_cell(cell):
             raise CentroidError(f"cell {cell} is not in {self.source}")
         self.cell = cell
