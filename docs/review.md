@@ -10,7 +10,7 @@ row names the part and the issue that builds it, and signoff/pending carries it.
 |---|---|---|---|
 | DR1 | the retention hold as first written could not finish | coarse hold (tstep = tmax = 1 us), fine steps only at edges; critical level from one read | at cell level, the sizing study's hold deck (run R1 at 0961009) holds 4 ms at that step on every candidate; not built yet: the retention bench of the tile (pending row gcram:spec:retention) |
 | DR2 | retention gave no value where the cell is best | 4 ms hold; no crossing prints a stated lower bound; tested in the bench's post-processing | at cell level, the sizing study prints ">= 4000" where SN never crosses (run R1 at 0961009); test_bench::test_hold_deck_gives_a_crossing_for_a_1_and_a_lower_bound_for_a_0; not built yet: the tile's retention bench and its post script |
-| DR3 | cells had no substrate ties | gc3t carries its own ptap row under its VSS rail; pin_probe too | `signoff run signoff/gcram.toml` at e8ba098: drc passes on gc3t, gc3t_wl0p45 and pin_probe checked alone (LU.b among the kit's rules); the tile's ptap columns are not built yet |
+| DR3 | cells had no substrate ties | gc3t carries its own ptap row under its VSS rail; pin_probe too; the arrays need no tap rows | `signoff run signoff/gcram.toml` at e8ba098: drc passes on gc3t, gc3t_wl0p45 and pin_probe checked alone (LU.b among the kit's rules); run A1 at ed25f62 (docs/array.md): drc passes on gc3t_array16 and gc3t_array4, and `make rulecheck` measures LU.b at 5.150 um on both, as the hand figure from gc3t's tie positions gives; the tile's rings are not built yet |
 | DR4 | probes failed under a layout fault | text labels that name inner nets without making ports, proven on pin_probe | pin study: pin_probe's drain D carries a text label only; Magic's netlist names the node by it and LVS matches 3 ports (G S VSS). signoff's extracted netlist names the drain `d` with or without the label. The tile's labels are not built yet |
 | DR5 | the default solver made extracted runs hopeless | `[spice] options = "klu"` for every simulation | signoff/gcram.toml sets it; no bench runs yet |
 | DR6 | the CI budget was unfounded and 8-core only | budget in core-minutes, measured | docs/ci.md measures this issue's CI; the bench budgets wait for the benches |
@@ -44,13 +44,13 @@ pending row that holds it open.
 |---|---|---|---|
 | DR9r | the write-time definition could not be met by a write through a pass device | the write level of a 1 is VDD - Vth of MW at its body bias, where one MW carries 100 nA x W/L in a DC sweep of that device alone; WWL high exactly 10 ns | benches/sizing/write.sp and linret.bench.write, run R4 at a192d82 (page "gc3t sizing at the worst corners", section "Write time under the revised definition"): every extracted candidate meets write_time at ss, 3.0 V, gc3t at 0.81 to 1.94 ns over its 20 write corners; the write level by hand lies 11 mV from the swept one; test_write::test_write_deck_and_mw_curves_agree_with_the_hand_calculation. The column: benches/column/write.sp under signoff sim, run C2 at 73d880e (page "Column study"): at most 1.87 ns extracted over tt and the 20 corners, the write level by hand within 18.6 mV; test_column_bench (a sweep with no crossing, a write just past the fall as a bound, the worse row and edge in both orders). The tile's pattern bench: pending row gcram:spec:write_time |
 | RS1 | the pending row of write_time stated the old definition | restated under DR9r with the study's figures, open until the tile's pattern bench measures it | signoff/pending, row gcram:spec:write_time, at 72733f4 (figures of run R4); test_write::test_a_sweep_with_no_crossing_fails, test_write::test_a_write_not_crossed_when_wwl_falls_is_the_pulse_as_a_lower_bound, test_write::test_a_crossing_just_before_the_fall_counts_and_one_just_after_is_a_bound |
-| RS2 | no own measurement of LU.b and of the space beside wide lines | `make rulecheck`, flow/rulecheck.py, on every GDS | not built yet: the array issue ("The 16 x 16 array by `linret array` ... and the own measurement of LU.b and of the space beside wide lines"), pending row linret:check:rulecheck |
+| RS2 | no own measurement of LU.b and of the space beside wide lines | `make rulecheck`, flow/rulecheck.py, on every GDS | `make rulecheck` (docs/rulecheck.md), run in `make check` before `signoff run`; tests/test_rulecheck.py (the strip at 19.9 and 20.1 um, the 41.8 um strip, each wide rule just inside and past); run A1 at ed25f62: 18 files, 0 past a limit |
 | RS3 | no run at the crossings of the specification's ranges | one run of each block's shortest bench at the crossings, recorded in docs/study/ | not made yet: the column benches ran at ff, 125 degC, 3.0 V (run C2, page "Column study"); retention at ss, -40 degC needs the retention bench (the tile), and the scaled wire R and C are not run; pending row linret:crossings |
 | RS4 | file heads summarised ports and floor plans; cell.py and gds.py imported each other | every source file, deck and script begins with a short title, floor plans and port lists are tables on the cell's page; `box_of` moved to linret/geometry.py below both | test_heads::test_every_source_file_deck_and_script_begins_with_a_short_title (and its planted heads); test_imports::test_no_linret_module_imports_itself_through_others, with test_imports::test_cycle_finder_sees_a_planted_circle; pages gc3t, primitives, pins and the second review carry the tables (c18b4c5) |
 | RS5 | the sizing study gave the fault's catch as the reason for the write L and for leaving out storage capacitance | the sizing is argued from write_time (DR9r), retention, its 1 ms goal and bitcell_area; the window of write_l_halved is a consequence | page "gc3t sizing at the worst corners", section "Why this sizing" (runs R1 and R4); Gc3tParams and gc3t's page give no fault as a reason (5a5caba) |
 | RS6 | a coding slip in a table maker read as missing data | `complete` is gone; a lacking figure fails with one line naming the figure and the run, and any other KeyError surfaces as itself | test_bench::test_a_table_of_a_study_that_lacks_a_figure_fails_with_one_line, test_bench::test_a_slip_inside_a_table_maker_is_not_read_as_missing_data, test_bench::test_a_missing_or_garbled_cell_list_fails |
 | RV1 | the write-time figure does not say how long WWL must stay high | a 10 ns minimum WWL pulse, a pin timing used exactly by both benches and carried by Liberty, the Verilog model and the datasheet | the study's write deck holds WWL high exactly 10 ns (run R4; test_write::test_a_write_not_crossed_when_wwl_falls_is_the_pulse_as_a_lower_bound); the column benches hold WWL high exactly 10 ns and WE and DIN 0.5 ns after it, the minimum hold that benches/column/hold.sp finds with margin (least 0.20 ns, run C1 at 1f865b7, page "Column study"); not built yet: the tile's benches and the views, pending rows linret:view:liberty, linret:view:verilog, linret:view:datasheet and linret:review6:case4 |
-| RV2 | the LU.b figure was undefined without N+ Activ and empty when N+ was read from nSD | N+ and ties derived as the kit derives them; "no N+ Activ" named; N+ without a tie fails | not built yet: the array issue, pending row linret:check:rulecheck |
-| RV3 | one least space per metal could not be judged against two limits; M1.f was missing | one figure and one limit per rule, M1.f included | not built yet: the array issue, pending row linret:check:rulecheck |
-| RV4 | linret:tool:lu_b can never clear while the kit deck tests whole shapes | not adopted: the 'tool:' row stays open, the smallest own check standing in | pending row linret:tool:lu_b: the primitives' reach check stands in (test_prim::test_a_strip_past_the_latch_up_reach_gets_a_second_tie, test_prim::test_a_strip_past_twice_the_latch_up_reach_is_refused) until `make rulecheck` lands (array issue, pending row linret:check:rulecheck) |
+| RV2 | the LU.b figure was undefined without N+ Activ and empty when N+ was read from nSD | N+ and ties derived as the kit derives them; "no N+ Activ" named; N+ without a tie fails | test_rulecheck::test_a_pmos_only_cell_has_no_n_plus_activ, test_an_nmos_cell_without_a_tie_fails, test_bare_activ_is_n_plus_and_nsd_is_not_read; run A1: rbl_pre and the PMOS primitives print "no N+ Activ" |
+| RV3 | one least space per metal could not be judged against two limits; M1.f was missing | one figure and one limit per rule, M1.f included | test_rulecheck::test_the_strap_fails_m2f_while_m2e_passes (0.5 um beside a 12 um strap fails M2.f while 0.3 um elsewhere passes M2.e), test_each_wide_rule_just_inside_and_just_past |
+| RV4 | linret:tool:lu_b can never clear while the kit deck tests whole shapes | not adopted: the 'tool:' row stays open, the smallest own check standing in | pending row linret:tool:lu_b: `make rulecheck` stands in (test_rulecheck::test_the_strip_of_the_lu_b_tool_row_fails_at_its_far_end), beside the primitives' own reach check (test_prim::test_a_strip_past_the_latch_up_reach_gets_a_second_tie, test_prim::test_a_strip_past_twice_the_latch_up_reach_is_refused) |
 | RV5 | a DC sweep inside the tile bench solves the whole tile at every point | the sweep runs on one MW alone, VDD/2 to VDD in 5 mV steps | benches/sizing/write.sp sweeps one MW of the cell's W and L alone (run R4: 103 runs in 63 s on 6 workers); benches/column/write.sp sweeps one MW alone beside the column (run C2); the tile's benches: the tile issue |
