@@ -1,15 +1,11 @@
-#!/usr/bin/env python3
 """Placement file writer."""
 import argparse
 import sys
-from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-
-from linret.cells import bit_array  # noqa: E402
-from linret.grid import Grid  # noqa: E402
-from linret.placement import HEADER  # noqa: E402
-from linret.tech import TECH  # noqa: E402
+from linret.cells import bit_array
+from linret.grid import Grid
+from linret.placement import HEADER
+from linret.tech import TECH
 
 
 def lines(cell, rows, cols, width, height, mirror):
