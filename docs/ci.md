@@ -1,12 +1,13 @@
 # CI: what it runs and how long it takes
 
 `bash .ci/run` checks the tools, makes .venv, and runs `make check` with an
-empty HOME: the tests, every cell, then `signoff run signoff/gcram.toml` whole.
+empty HOME: the tests, every cell, the rule script (`make rulecheck`), then
+`signoff run signoff/gcram.toml` whole.
 It fails when any of them fails, and prints signoff/pending at the end.
 
 ## Measured on this machine
 
-Runs: `bash .ci/run` in a fresh clone of commit ba00dc9 in /tmp, with
+Runs: `bash .ci/run` in a fresh clone of commit 9a5af99 in /tmp, with
 `env -i` (PATH and PDK_ROOT only), HOME set to a folder that does not exist,
 CI=true, standard input closed. No shared folder lies beside the clone, so
 signoff's lock check had nothing to compare (N/A); in the working tree, beside
@@ -17,14 +18,16 @@ Makefile and signoff print them.
 | step | 8 cores | 2 cores |
 |---|---|---|
 | tool check | 0 s | 0 s |
-| .venv: pinned packages from PyPI, then linret installed (develop) | 16 s | 14 s |
-| tests (632, pytest; five of them run the sizing decks in ngspice) | 41 s | 33 s |
-| build of the four gc3t and pin_probe cells, the periphery, the column and the eight primitive examples, with read-back | 1 s | 1 s |
-| `signoff run`: drc (16 cells) | 6 s | 10 s |
-| `signoff run`: lvs, pex (16 cells) | 1 s each | 5 s each |
-| `signoff run`: faults off_grid, ring_spacing_cut, pin_wrong_texttype | 11 s | 15 s |
-| `signoff run` whole | 18 s | 25 s |
-| whole `.ci/run` | 76 s | 73 s |
+| .venv: pinned packages from PyPI, then linret installed (develop) | 17 s | 15 s |
+| tests (758, pytest; five of them run the sizing decks in ngspice) | 49 s | 45 s |
+| build of the four gc3t and pin_probe cells, the periphery, the column, the eight primitive examples and the two arrays, with read-back | 3 s | 3 s |
+| `make rulecheck` on the 18 built GDS files | 2 s | 1 s |
+| `signoff run`: drc (18 cells) | 6 s | 13 s |
+| `signoff run`: lvs (18 cells) | 2 s | 9 s |
+| `signoff run`: pex (18 cells, column and gc3t_array16 "rc") | 4 s | 11 s |
+| `signoff run`: faults off_grid, ring_spacing_cut, pin_wrong_texttype | 14 s | 21 s |
+| `signoff run` whole | 21 s | 35 s |
+| whole `.ci/run` | 92 s | 99 s |
 
 Each column is one run.
 
@@ -43,6 +46,6 @@ specification uses its benches, so `signoff run` leaves them out, and
 
 The plan ("linret: architecture", section 8) budgets about 52 minutes of CI on
 8 cores once the benches run on the extracted tile. CI runs no bench yet: its
-60 s of tests, build and sign-off (8 cores) are the build and check part alone. The budget's bench rows
+75 s of tests, build, rule script and sign-off (8 cores, at 9a5af99) are the build and check part alone. The budget's bench rows
 (pattern, retention, write_l_halved) are measured when the benches exist; the
 second review of the plan (case 5, pending) sets the rule for measuring them first.
