@@ -190,7 +190,7 @@ def flat(path, top):
     return layout, cell
 
 
-def by_hand_layout(bit_gds, rows, cols, orient):
+def one_by_one_layout(bit_gds, rows, cols, orient):
     """The same array with one reference a cell, placed by klayout from the cell's own GDS."""
     layout = kdb.Layout()
     layout.read(str(bit_gds))
@@ -217,7 +217,7 @@ def test_blocks_place_every_cell_in_its_slot(grid, tmp_path, orient):
     cell.write(grid, tmp_path)
     gc3t.build(grid).write(grid, tmp_path / "bit")
     got_layout, got = flat(tmp_path / "gds" / f"{cell.name}.gds", cell.name)
-    want_layout, want = by_hand_layout(tmp_path / "bit" / "gds" / "gc3t.gds", rows, cols, orient)
+    want_layout, want = one_by_one_layout(tmp_path / "bit" / "gds" / "gc3t.gds", rows, cols, orient)
     for layer, datatype in ((1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (14, 0), (44, 0)):
         a = kdb.Region(got.begin_shapes_rec(got_layout.layer(layer, datatype)))
         b = kdb.Region(want.begin_shapes_rec(want_layout.layer(layer, datatype)))

@@ -1,11 +1,12 @@
 # The gc3t array and its placement file
 
-gc3t_array16 is the tile's 16 x 16 block of gain cells. Each gc3t is placed
+gc3t_array16 is the 16 x 16 block of gain cells that the gcram16 tile will hold. Each gc3t is placed
 by reference on a 2.100 x 6.300 um slot, so the bit lines WBL and RBL run
 through each column on Metal2 tracks 1 and 3, the word lines WWL and RWL run
 through each row in GatPoly, and the VSS rails run through each row on Metal1.
-The array adds one Metal4 VSS strap a column (Metal2 track 2 of the column,
-between the bit lines) with a via stack onto every row's rail, as the study
+The array adds one Metal4 VSS strap a column, on the column's track 2
+(0.840 um from its left edge, between the bit lines), with a via stack onto
+every row's rail, as the study
 column does, so every rail is joined by metal and not only through the
 substrate. It adds no tap cells: every gc3t carries its own ptap (see
 "Substrate ties").
@@ -17,9 +18,9 @@ You build it from a placement file:
 which writes build/gds/gc3t_array16.gds, its manifest and
 build/spice/gc3t_array16.spice (`--out DIR` writes under DIR instead). `make
 gds` runs it, and also builds gc3t_array4, a 4 x 4 array whose odd rows are
-mirrored (tests/cases/array4_mirror.csv), so that the mirrored arrangement is
-signed off too. Both are cells of signoff/gcram.toml, with drc, lvs and pex
-("rc").
+mirrored (tests/cases/array4_mirror.csv), so that `signoff run` checks the
+mirrored arrangement too. Both are cells of signoff/gcram.toml, with drc, lvs
+and pex ("rc"), and both pass them (run A1 below).
 
 ![gc3t_array4: four rows of four gc3t, rows 1 and 3 mirrored](gc3t_array4.png)
 
@@ -34,7 +35,7 @@ at bf90352.
 | RWL0 .. RWL15 | Metal1 pin of the last column's cell, right edge | row |
 | WBL0 .. WBL15 | Metal2 track 1 of the column, over row 0's cell, from the bottom edge | column |
 | RBL0 .. RBL15 | Metal2 track 3 of the column, over row 0's cell, from the bottom edge | column |
-| VSS | Metal4 strap on Metal2 track 2 of each column, edge to edge | column (one net) |
+| VSS | Metal4 strap on track 2 of each column, bottom edge to top edge | column (one net) |
 
 The schematic names each cell XR{row}C{col}, so XR3C5 is the cell of row 3
 and column 5, on WBL5, RBL5, WWL3 and RWL3. Rows count from the bottom edge
@@ -114,15 +115,15 @@ row, where no row above brings its ptap closer:
 | top of gc3t's ptap Activ | 0.570 um above the cell's bottom edge | gc3t's GDS (Activ 0.270 to 0.570 um) |
 | top of MW's Activ | 5.720 um above the cell's bottom edge | gc3t's GDS (Activ 4.140 to 5.720 um, x 0.340 to 0.640 um) |
 | MW's x range inside the ptap's (0.270 to 1.830 um) | yes | so the distance is vertical |
-| hand figure, top row | 5.720 - 0.570 = **5.150 um** | |
+| hand calculation, top row | 5.720 - 0.570 = **5.150 um** | |
 | any lower row | 3.000 um, halfway between two ptaps 6.000 um apart (0.570 + 3.000 = 3.570 um lies in the MS and MR strip) | |
 | LU.b limit | 20 um | the kit's rule |
 
 `make rulecheck` measures the same figure on the drawn GDS (docs/rulecheck.md):
 in run A1 it printed `LU.b 5.150 um ... worst point (25.540, 100.220) um` for
 gc3t_array16, the top edge of MW's Activ in row 15 (15 x 6.300 + 5.720 =
-100.220 um; x = 12 x 2.100 + 0.340 um, one of the 16 equal columns), the hand
-figure to the nm. gc3t_array4, whose top row is mirrored, gives 5.150 um too:
+100.220 um; x = 12 x 2.100 + 0.340 um, one of the 16 equal columns), equal
+to the hand calculation to the nm. gc3t_array4, whose top row is mirrored, gives 5.150 um too:
 there the mirrored top row's MW faces the row below's MW, and each is 5.150 um
 from its own ptap.
 
