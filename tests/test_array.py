@@ -10,6 +10,7 @@ import pytest
 
 from linret import cli
 from linret.cells import bit_array, gc3t
+from linret.checks import rules
 from linret.placement import PlacementError, read
 
 REPO = Path(__file__).resolve().parent.parent
@@ -299,3 +300,17 @@ def test_placement_files_are_their_generators_output():
         result = subprocess.run([sys.executable, str(REPO / "flow" / "placement.py"), *argv],
                                 capture_output=True, text=True, check=True)
         assert result.stdout == path.read_text(), f"{path.name} differs from flow/placement.py {' '.join(argv)}"
+
+
+# LU.b of the array against the hand calculation in docs/array.md
+
+def test_rulecheck_finds_the_hand_calculated_worst_point(grid, tmp_path):
+    cell = bit_array.build(grid, "gc3t", 16, 16, ARRAY16)
+    cell.write(grid, tmp_path)
+    figure = {f.rule: f for f in rules.check_file(tmp_path / "gds" / "gc3t_array16.gds")[0].figures}["LU.b"]
+    print(rules.figure_line(figure))
+    # Top of MW's Activ in row 15 (5.720 um up the cell) less the top of its own ptap's Activ (0.570 um)
+    assert figure.passed and figure.value_nm == pytest.approx(5720 - 570, abs=1)
+    assert figure.where_nm[1] == pytest.approx(15 * HEIGHT + 5720, abs=1)
+    # Anywhere along that edge: MW's Activ spans 0.340 to 0.640 um of its column
+    assert 340 <= figure.where_nm[0] % WIDTH <= 640

@@ -125,7 +125,10 @@ gc3t_array16, the top edge of MW's Activ in row 15 (15 x 6.300 + 5.720 =
 100.220 um; x = 12 x 2.100 + 0.340 um, one of the 16 equal columns), equal
 to the hand calculation to the nm. gc3t_array4, whose top row is mirrored, gives 5.150 um too:
 there the mirrored top row's MW faces the row below's MW, and each is 5.150 um
-from its own ptap.
+from its own ptap. The test
+test_array::test_rulecheck_finds_the_hand_calculated_worst_point builds
+gc3t_array16 and holds the script's figure and worst point to this
+calculation.
 
 ## Measured
 
