@@ -4,6 +4,7 @@ import re
 import pytest
 
 from linret.bench import column_study as study
+from linret.bench import results
 from linret.bench.column_study import ENDS, JUNCTION, TYPICAL
 from linret.bench.ngspice import BenchError
 from linret.grid import Grid
@@ -538,3 +539,23 @@ def test_hand_report_without_post_log_fails_naming_the_folder(tmp_path):
     (hand_study(tmp_path, 1.0) / "extracted" / "column_read" / "tt" / "post.log").unlink()
     with pytest.raises(BenchError, match="column_read/tt: no post.log"):
         study.hand_report(tmp_path)
+
+
+# Study folders
+
+def test_a_new_study_folder_is_made_and_returned(tmp_path):
+    assert results.new_folder(tmp_path / "s1") == (tmp_path / "s1").resolve()
+    assert (tmp_path / "s1").is_dir()
+
+
+def test_a_study_folder_that_holds_files_is_refused(tmp_path):
+    (tmp_path / "old.csv").write_text("")
+    with pytest.raises(BenchError, match="is not empty"):
+        results.new_folder(tmp_path)
+
+
+def test_a_study_folder_inside_the_repository_is_refused():
+    inside = results.REPO / "build" / "no_such_study"
+    with pytest.raises(BenchError, match="is inside the repository"):
+        results.new_folder(inside)
+    assert not inside.exists()

@@ -95,12 +95,7 @@ def study_run(study, benches=BENCHES, netlists=NETLISTS, log=print):
 
     Returns the lines of runs.txt; a run without its figures is listed as failed.
     """
-    study = Path(study).resolve()
-    if study.exists() and any(study.iterdir()):
-        raise BenchError(f"study folder {study} is not empty")
-    if str(study).startswith(str(REPO) + "/"):
-        raise BenchError(f"study folder {study} is inside the repository")
-    study.mkdir(parents=True, exist_ok=True)
+    study = results.new_folder(study)
     rows, lines, failed = [], [], []
     for netlist in netlists:
         for bench in benches:

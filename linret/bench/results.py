@@ -4,9 +4,21 @@ from pathlib import Path
 
 from .ngspice import BenchError
 
+REPO = Path(__file__).resolve().parents[2]
 # Columns that a results file holds per figure, beside the ones that name its run
 FIGURE_FIELDS = ("figure", "value", "unit")
 NUMBERS = ("vdd", "temp")
+
+
+def new_folder(study):
+    """The study folder `study`, made; one that holds files or lies inside the repository is refused."""
+    study = Path(study).resolve()
+    if study.exists() and any(study.iterdir()):
+        raise BenchError(f"study folder {study} is not empty")
+    if str(study).startswith(str(REPO) + "/"):
+        raise BenchError(f"study folder {study} is inside the repository")
+    study.mkdir(parents=True, exist_ok=True)
+    return study
 
 
 def write(path, fields, rows):

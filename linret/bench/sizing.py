@@ -177,16 +177,6 @@ def read_results(path):
     return results.read(path, FIELDS)
 
 
-def _new_folder(study):
-    study = Path(study).resolve()
-    if study.exists() and any(study.iterdir()):
-        raise BenchError(f"study folder {study} is not empty")
-    if str(study).startswith(str(REPO) + "/"):
-        raise BenchError(f"study folder {study} is inside the repository")
-    study.mkdir(parents=True, exist_ok=True)
-    return study
-
-
 def _save(study, rows, built, refused, full):
     """results.csv and cells.json of a study, which the tables read back."""
     write_results(study / "results.csv", rows)
@@ -196,7 +186,7 @@ def _save(study, rows, built, refused, full):
 
 def _built_and_extracted(study):
     """Every candidate and its halved twin built and extracted into a new STUDY."""
-    study = _new_folder(study)
+    study = results.new_folder(study)
     records = []
     for record in candidates():
         records += [record, halved(record)]
@@ -416,7 +406,7 @@ def write_attempts():
 
 def attempts_run(study, workers):
     """Write and read of write_attempts() at the slow write corners, schematic level, into a new STUDY."""
-    study = _new_folder(study)
+    study = results.new_folder(study)
     built, refused = build_cells(study, write_attempts())
     if refused:
         raise BenchError(f"write attempts not built: {refused}")
