@@ -5,13 +5,13 @@ from ..cell import Canvas
 from ..placement import read
 from ..schematic import fill
 from . import CELLS, gc3t
-from .column import body, pins, strap
+from .column import GRIDS, body, pins, strap
+from .column import tracks as column_tracks
 
 # Cells that tile an array, and the orientations that keep their bit lines on the column's tracks.
 # gc3t's bit lines run edge to edge on fixed Metal2 tracks, so a mirror about x keeps them and one
 # about y does not.
 TILES = {"gc3t": (gc3t, ("R0", "MX"))}
-GRIDS = {"Metal1": "m1m2", "Metal2": "m1m2"}
 
 
 def name(cell, rows, cols):
@@ -22,8 +22,7 @@ def name(cell, rows, cols):
 def tile(cell):
     """The module and orientations of a cell that tiles an array."""
     if cell not in TILES:
-        known = CELLS if cell in CELLS else {}
-        what = f"{cell} does not tile an array" if known else f"unknown cell {cell!r}"
+        what = f"{cell} does not tile an array" if cell in CELLS else f"unknown cell {cell!r}"
         raise ValueError(f"--cell: {what}: linret arrays {', '.join(sorted(TILES))}")
     return TILES[cell]
 
@@ -50,22 +49,12 @@ def runs(placed):
             group = list(group)
             spans.append((group[0].col, group[-1].col, orient))
         row_runs[row] = tuple(spans)
+    # The placement check leaves no row out, so rows next to each other in the sort are neighbours
     blocks = []
     for spans, group in groupby(sorted(row_runs), key=lambda r: row_runs[r]):
         group = list(group)
-        for first, last in _consecutive(group):
-            blocks += [(first, last, c0, c1, orient) for c0, c1, orient in spans]
+        blocks += [(group[0], group[-1], c0, c1, orient) for c0, c1, orient in spans]
     return blocks
-
-
-def _consecutive(numbers):
-    start = prev = numbers[0]
-    for n in numbers[1:]:
-        if n != prev + 1:
-            yield start, prev
-            start = n
-        prev = n
-    yield start, prev
 
 
 def in_slot(box, x0, y0, orient, height):
@@ -77,12 +66,8 @@ def in_slot(box, x0, y0, orient, height):
 
 
 def tracks(grid, metal, box):
-    """The track crossings of a pin box on its metal's tracks."""
-    pitch_x, pitch_y = grid.tracks["Metal2"].pitch, grid.tracks["Metal1"].pitch
-    x0, y0, x1, y1 = box
-    if grid.tracks[metal].direction == "horizontal":
-        return [[x0 // pitch_x, (y0 + y1) // 2 // pitch_y], [x1 // pitch_x, (y0 + y1) // 2 // pitch_y]]
-    return [[(x0 + x1) // 2 // pitch_x, y0 // pitch_y], [(x0 + x1) // 2 // pitch_x, y1 // pitch_y]]
+    """The track crossings of a pin box already in the parent."""
+    return column_tracks(grid, metal, box, 0)
 
 
 def build(grid, cell, rows, cols, placement):
