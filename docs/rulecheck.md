@@ -62,7 +62,8 @@ until the two bounds of the whole cell lie within 1 nm of each other. If the
 limit lies between them, the search goes on. If it still cannot decide, the
 figure fails and its line says "undecided" with both bounds. Ties are kept in
 square buckets, so each distance reads only the ties near its point. The
-16 x 16 gain-cell array (256 ties) takes about 0.1 s.
+16 x 16 gain-cell array (256 ties) took 0.131 s in run A1 (docs/array.md:
+`make rulecheck` in a fresh clone of ed25f62).
 
 A cell without N+ Activ (a PMOS-only cell) prints "no N+ Activ" and passes. A
 cell with N+ Activ but no tie fails with "N+ Activ, no pSD tie".
@@ -100,10 +101,11 @@ within twice the space prints "nothing within" that distance. Both pass.
 
 Each file is reported as soon as it is done. A head line gives the file, the
 top cell and the time the file took. One line per figure follows, and one
-summary line ends the run:
+summary line ends the run. This is gc3t in run A1 (`make rulecheck` in a fresh
+clone of ed25f62), with eight "no wide line" lines left out:
 
 ```
-build/gds/gc3t.gds  gc3t  0.004 s
+build/gds/gc3t.gds  gc3t  0.002 s
   LU.b    5.150 um                 limit <= 20.000 um   pass  worst point (0.340, 5.720) um
   M1.e    nothing within 0.440 um  limit >= 0.220 um    pass
   M1.f    no wide line             limit >= 0.600 um    pass
@@ -115,19 +117,23 @@ rulecheck: 18 files, 0 past a limit
 
 A space figure gives the middle of the least space ("at"). A failing run ends
 with a line that counts the figures past a limit and the files that could not
-be read:
+be read. This is the second file of
+`.venv/bin/python -m pytest -s tests/test_rulecheck.py -k fails_when_one_file_fails`
+at f41d767 (a strip whose far end lies 20.1 um from its tie, and a 0.395 um
+Metal2 line 0.235 um from another over 1.005 um), "no wide line" lines left out:
 
 ```
-/tmp/strap.gds  strap  0.003 s
-  LU.b    22.100 um                limit <= 20.000 um   FAIL  worst point (0.000, 19.400) um
-  M2.e    0.300 um                 limit >= 0.240 um    pass  at (21.000, 0.650) um
-  M2.f    0.500 um                 limit >= 0.600 um    FAIL  at (7.500, 12.250) um
+.../far.gds  top  0.001 s
+  LU.b    20.100 um                limit <= 20.000 um   FAIL  worst point (0.000, 20.400) um
+  M2.e    0.235 um                 limit >= 0.240 um    FAIL  at (2.502, 0.512) um
   ...
-rulecheck: FAIL, 2 files, 2 figures past a limit in 1 file, 1 file unreadable
+rulecheck: FAIL, 2 files, 2 figures past a limit in 1 file
 ```
 
-Error lines go to standard error, one per file, for example
-`rulecheck: error: GDS file /tmp/empty.gds is empty`.
+Error lines go to standard error, one per file; the test
+`-k "bad_gds_in_one_line and empty"` at f41d767 printed
+`rulecheck: error: GDS file .../empty.gds is empty` and ended with
+`rulecheck: FAIL, 2 files, 1 file unreadable`.
 
 ## What it does not measure
 
