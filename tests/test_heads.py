@@ -7,8 +7,6 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 LONGEST = 72
-# The specification is a locked copy that the project can't edit
-LOCKED = {"signoff/gcram.limits.toml"}
 
 
 def head_problem(path, text):
@@ -45,7 +43,7 @@ def head_problem(path, text):
 def tracked():
     names = subprocess.run(["git", "ls-files"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.split()
     kinds = (".py", ".sp", ".spice", ".sh", ".toml")
-    return [n for n in names if (n.endswith(kinds) or n in ("Makefile", ".ci/run")) and n not in LOCKED
+    return [n for n in names if (n.endswith(kinds) or n in ("Makefile", ".ci/run"))
             and not n.startswith("tests/cases/") and not n.startswith("tests/fixtures/")]
 
 
