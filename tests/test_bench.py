@@ -6,7 +6,7 @@ import pytest
 
 from linret.bench import figures as fig
 from linret.bench import sizing
-from linret.bench.ngspice import BenchError, Corner, parse_log, rename_subckt, run_deck, spice_number
+from linret.bench.ngspice import BenchError, Corner, parse_log, rename_subckt, run_deck, setup_text, spice_number
 from linret.cells.gc3t import Gc3tParams
 
 CASES = Path(__file__).parent / "cases"
@@ -59,6 +59,11 @@ def test_rename_subckt_renames_head_and_end():
 def test_rename_subckt_needs_exactly_one(text):
     with pytest.raises(BenchError, match="subcircuits, not one"):
         rename_subckt(text)
+
+
+def test_study_runs_solve_with_klu_at_their_corner():
+    lines = setup_text(Corner("ss", 3.0, -40)).splitlines()
+    assert lines[:4] == [".options klu", ".lib cornerMOShv.lib mos_ss", ".temp -40", ".param vdd=3"]
 
 
 def test_corner_of_an_unknown_process_fails():

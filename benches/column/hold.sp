@@ -1,38 +1,32 @@
 Column hold: least hold of WE and DIN after WWL falls
 
-* Solve with Sparse 1.3, not the configuration's KLU. On the extracted column
-* KLU finished 4 of this deck's 32 transients in 15 minutes, and Sparse 1.3
-* finishes all of them in 2.
-.option sparse
-
 VDD vdd 0 {vdd}
-VSS vss 0 0
 
 * Write all 0 at 2 ns, then row 0 = 1: WWL rises at 15 ns (0.5 ns edge) and
 * falls in `fall` ns with its 50 % point 10 ns after the rise's; WE and DIN
 * fall together `hold` ns after that point.
 .param fall=2 hold=10
-VWWL0 wwl0 vss pwl(0 0 2n 0 2.5n {vdd} 12n {vdd} 12.5n 0
+VWWL0 wwl0 0 pwl(0 0 2n 0 2.5n {vdd} 12n {vdd} 12.5n 0
 + 15n 0 15.5n {vdd} {25.25n-fall*0.5n} {vdd} {25.25n+fall*0.5n} 0)
-VWWLM wwlm vss pwl(0 0 2n 0 2.5n {vdd} 12n {vdd} 12.5n 0)
-VDIN din vss pwl(0 0 13n 0 13.5n {vdd} {25.25n+hold*1n} {vdd} {25.75n+hold*1n} 0)
-VWE we vss pwl(0 0 1n 0 1.5n {vdd} {25.25n+hold*1n} {vdd} {25.75n+hold*1n} 0)
-VPRE pre_n vss 0
+VWWLM wwlm 0 pwl(0 0 2n 0 2.5n {vdd} 12n {vdd} 12.5n 0)
+VDIN din 0 pwl(0 0 13n 0 13.5n {vdd} {25.25n+hold*1n} {vdd} {25.75n+hold*1n} 0)
+VWE we 0 pwl(0 0 1n 0 1.5n {vdd} {25.25n+hold*1n} {vdd} {25.75n+hold*1n} 0)
+VPRE pre_n 0 0
 
 * MW of gc3t's record alone, for its threshold
 .param w_write=0.3 l_write=0.9
-VHD hd vss {vdd}
-VHG hg vss {vdd}
-XMWH hd hg vss vss sg13_hv_nmos w={w_write*1u} l={l_write*1u} ng=1 m=1
+VHD hd 0 {vdd}
+VHG hg 0 {vdd}
+XMWH hd hg 0 0 sg13_hv_nmos w={w_write*1u} l={l_write*1u} ng=1 m=1
 * Hold RWL0 and RWL15 low by their own sources. With every RWL port on the
 * VSS node, ngspice stops at the first time point of the extracted column
 * ("Timestep too small").
-VRWL0 rwl0 vss 0
-VRWL15 rwl15 vss 0
+VRWL0 rwl0 0 0
+VRWL15 rwl15 0 0
 
 XDUT wwl0 wwlm wwlm wwlm wwlm wwlm wwlm wwlm wwlm wwlm wwlm wwlm wwlm wwlm wwlm wwlm
-+ rwl0 vss vss vss vss vss vss vss vss vss vss vss vss vss vss rwl15
-+ din we pre_n dout vdd vss column
++ rwl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl15
++ din we pre_n dout vdd 0 column
 
 .control
 set num_threads=1

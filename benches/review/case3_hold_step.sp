@@ -5,15 +5,15 @@ Second review, case 3: time step through the write
 .include gc3t.spice
 .temp 125
 .param vdd=3.0
+.options klu
 
 VDD vdd 0 {vdd}
-VSS vss 0 0
-VWWL wwl vss pwl(0 0 5n 0 5.5n {vdd} 15n {vdd} 15.5n 0 30n 0 30.5n {vdd} 40n {vdd} 40.5n 0)
-VWBL wbl vss pwl(0 0 20n 0 20.5n {vdd} 50n {vdd} 50.5n 0)
-XH wbl wwl rbl vss vss gc3t
-VRBL rbl vss {vdd}
-VGUIDE guide vss pulse(0 1 0 50p 50p 50p 200p 300)
-RGUIDE guide vss 1meg
+VWWL wwl 0 pwl(0 0 5n 0 5.5n {vdd} 15n {vdd} 15.5n 0 30n 0 30.5n {vdd} 40n {vdd} 40.5n 0)
+VWBL wbl 0 pwl(0 0 20n 0 20.5n {vdd} 50n {vdd} 50.5n 0)
+XH wbl wwl rbl 0 0 gc3t
+VRBL rbl 0 {vdd}
+VGUIDE guide 0 pulse(0 1 0 50p 50p 50p 200p 300)
+RGUIDE guide 0 1meg
 
 .control
 set num_threads=1

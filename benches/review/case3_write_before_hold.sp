@@ -5,29 +5,29 @@ Second review, case 3: write before the hold
 .include gc3t.spice
 .temp 125
 .param vdd=3.0
+.options klu
 
 VDD vdd 0 {vdd}
-VSS vss 0 0
 
-VWWLA wwla vss pwl(0 0 5n 0 5.5n {vdd} 15n {vdd} 15.5n 0 1030n 0 1030.5n {vdd} 1040n {vdd} 1040.5n 0)
-VWBLA wbla vss pwl(0 0 1020n 0 1020.5n {vdd} 1050n {vdd} 1050.5n 0)
-VWWLB wwlb vss pwl(0 0 5n 0 5.5n {vdd} 15n {vdd} 15.5n 0 40n 0 40.5n {vdd} 1040n {vdd} 1040.5n 0)
-VWBLB wblb vss pwl(0 0 20n 0 20.5n {vdd} 1050n {vdd} 1050.5n 0)
-VWWLC wwlc vss pwl(0 {vdd} 1040n {vdd} 1040.5n 0)
-VWBLC wblc vss pwl(0 {vdd} 1050n {vdd} 1050.5n 0)
-XA wbla wwla rbla vss vss gc3t
-XB wblb wwlb rblb vss vss gc3t
-XC wblc wwlc rblc vss vss gc3t
-VRBLA rbla vss {vdd}
-VRBLB rblb vss {vdd}
-VRBLC rblc vss {vdd}
+VWWLA wwla 0 pwl(0 0 5n 0 5.5n {vdd} 15n {vdd} 15.5n 0 1030n 0 1030.5n {vdd} 1040n {vdd} 1040.5n 0)
+VWBLA wbla 0 pwl(0 0 1020n 0 1020.5n {vdd} 1050n {vdd} 1050.5n 0)
+VWWLB wwlb 0 pwl(0 0 5n 0 5.5n {vdd} 15n {vdd} 15.5n 0 40n 0 40.5n {vdd} 1040n {vdd} 1040.5n 0)
+VWBLB wblb 0 pwl(0 0 20n 0 20.5n {vdd} 1050n {vdd} 1050.5n 0)
+VWWLC wwlc 0 pwl(0 {vdd} 1040n {vdd} 1040.5n 0)
+VWBLC wblc 0 pwl(0 {vdd} 1050n {vdd} 1050.5n 0)
+XA wbla wwla rbla 0 0 gc3t
+XB wblb wwlb rblb 0 0 gc3t
+XC wblc wwlc rblc 0 0 gc3t
+VRBLA rbla 0 {vdd}
+VRBLB rblb 0 {vdd}
+VRBLC rblc 0 {vdd}
 
 * Edge guides: a breakpoint every 50 ps over 0-60 ns and 1020-1070 ns, so the
 * coarse hold steps finely through every write.
-VGUIDE1 guide1 vss pulse(0 1 0 50p 50p 50p 200p 300)
-VGUIDE2 guide2 vss pulse(0 1 1020n 50p 50p 50p 200p 250)
-RGUIDE1 guide1 vss 1meg
-RGUIDE2 guide2 vss 1meg
+VGUIDE1 guide1 0 pulse(0 1 0 50p 50p 50p 200p 300)
+VGUIDE2 guide2 0 pulse(0 1 1020n 50p 50p 50p 200p 250)
+RGUIDE1 guide1 0 1meg
+RGUIDE2 guide2 0 1meg
 
 .control
 set num_threads=1

@@ -6,106 +6,106 @@ Second review, case 4: hold of WE and DIN after WWL falls
 .include provisional_cells.sp
 .temp 125
 .param vdd=3.0
+.options klu
 
 VDD vdd 0 {vdd}
-VSS vss 0 0
 
 * DIN: 0 for the first write, 1 from 20.5 ns on.
-VDIN din vss pwl(0 0 20n 0 20.5n {vdd})
+VDIN din 0 pwl(0 0 20n 0 20.5n {vdd})
 * WWL, 0.5 ns edges: write 0 at 5-15.5 ns, write 1 at 30-40.5 ns.
-VWWLF wwlf vss pwl(0 0 5n 0 5.5n {vdd} 15n {vdd} 15.5n 0 30n 0 30.5n {vdd} 40n {vdd} 40.5n 0)
+VWWLF wwlf 0 pwl(0 0 5n 0 5.5n {vdd} 15n {vdd} 15.5n 0 30n 0 30.5n {vdd} 40n {vdd} 40.5n 0)
 * WWL, 2 ns edges: the same 50 % points.
-VWWLS wwls vss pwl(0 0 4.25n 0 6.25n {vdd} 14.25n {vdd} 16.25n 0 29.25n 0 31.25n {vdd} 39.25n {vdd} 41.25n 0)
+VWWLS wwls 0 pwl(0 0 4.25n 0 6.25n {vdd} 14.25n {vdd} 16.25n 0 29.25n 0 31.25n {vdd} 39.25n {vdd} 41.25n 0)
 
 * f_same: hold 0 ns
-VWE_f_same we_f_same vss pwl(0 0 2n 0 2.5n {vdd} 40.00n {vdd} 40.50n 0)
-XD_f_same din we_f_same wbl_f_same vdd vss wdrv
-CWBL_f_same wbl_f_same vss 10f
-XC_f_same wbl_f_same wwlf rbl_f_same vss vss gc3t
-VRBL_f_same rbl_f_same vss {vdd}
+VWE_f_same we_f_same 0 pwl(0 0 2n 0 2.5n {vdd} 40.00n {vdd} 40.50n 0)
+XD_f_same din we_f_same wbl_f_same vdd 0 wdrv
+CWBL_f_same wbl_f_same 0 10f
+XC_f_same wbl_f_same wwlf rbl_f_same 0 0 gc3t
+VRBL_f_same rbl_f_same 0 {vdd}
 * f_h0p1: hold 0.1 ns
-VWE_f_h0p1 we_f_h0p1 vss pwl(0 0 2n 0 2.5n {vdd} 40.10n {vdd} 40.60n 0)
-XD_f_h0p1 din we_f_h0p1 wbl_f_h0p1 vdd vss wdrv
-CWBL_f_h0p1 wbl_f_h0p1 vss 10f
-XC_f_h0p1 wbl_f_h0p1 wwlf rbl_f_h0p1 vss vss gc3t
-VRBL_f_h0p1 rbl_f_h0p1 vss {vdd}
+VWE_f_h0p1 we_f_h0p1 0 pwl(0 0 2n 0 2.5n {vdd} 40.10n {vdd} 40.60n 0)
+XD_f_h0p1 din we_f_h0p1 wbl_f_h0p1 vdd 0 wdrv
+CWBL_f_h0p1 wbl_f_h0p1 0 10f
+XC_f_h0p1 wbl_f_h0p1 wwlf rbl_f_h0p1 0 0 gc3t
+VRBL_f_h0p1 rbl_f_h0p1 0 {vdd}
 * f_h0p25: hold 0.25 ns
-VWE_f_h0p25 we_f_h0p25 vss pwl(0 0 2n 0 2.5n {vdd} 40.25n {vdd} 40.75n 0)
-XD_f_h0p25 din we_f_h0p25 wbl_f_h0p25 vdd vss wdrv
-CWBL_f_h0p25 wbl_f_h0p25 vss 10f
-XC_f_h0p25 wbl_f_h0p25 wwlf rbl_f_h0p25 vss vss gc3t
-VRBL_f_h0p25 rbl_f_h0p25 vss {vdd}
+VWE_f_h0p25 we_f_h0p25 0 pwl(0 0 2n 0 2.5n {vdd} 40.25n {vdd} 40.75n 0)
+XD_f_h0p25 din we_f_h0p25 wbl_f_h0p25 vdd 0 wdrv
+CWBL_f_h0p25 wbl_f_h0p25 0 10f
+XC_f_h0p25 wbl_f_h0p25 wwlf rbl_f_h0p25 0 0 gc3t
+VRBL_f_h0p25 rbl_f_h0p25 0 {vdd}
 * f_h0p5: hold 0.5 ns
-VWE_f_h0p5 we_f_h0p5 vss pwl(0 0 2n 0 2.5n {vdd} 40.50n {vdd} 41.00n 0)
-XD_f_h0p5 din we_f_h0p5 wbl_f_h0p5 vdd vss wdrv
-CWBL_f_h0p5 wbl_f_h0p5 vss 10f
-XC_f_h0p5 wbl_f_h0p5 wwlf rbl_f_h0p5 vss vss gc3t
-VRBL_f_h0p5 rbl_f_h0p5 vss {vdd}
+VWE_f_h0p5 we_f_h0p5 0 pwl(0 0 2n 0 2.5n {vdd} 40.50n {vdd} 41.00n 0)
+XD_f_h0p5 din we_f_h0p5 wbl_f_h0p5 vdd 0 wdrv
+CWBL_f_h0p5 wbl_f_h0p5 0 10f
+XC_f_h0p5 wbl_f_h0p5 wwlf rbl_f_h0p5 0 0 gc3t
+VRBL_f_h0p5 rbl_f_h0p5 0 {vdd}
 * f_h1: hold 1 ns
-VWE_f_h1 we_f_h1 vss pwl(0 0 2n 0 2.5n {vdd} 41.00n {vdd} 41.50n 0)
-XD_f_h1 din we_f_h1 wbl_f_h1 vdd vss wdrv
-CWBL_f_h1 wbl_f_h1 vss 10f
-XC_f_h1 wbl_f_h1 wwlf rbl_f_h1 vss vss gc3t
-VRBL_f_h1 rbl_f_h1 vss {vdd}
+VWE_f_h1 we_f_h1 0 pwl(0 0 2n 0 2.5n {vdd} 41.00n {vdd} 41.50n 0)
+XD_f_h1 din we_f_h1 wbl_f_h1 vdd 0 wdrv
+CWBL_f_h1 wbl_f_h1 0 10f
+XC_f_h1 wbl_f_h1 wwlf rbl_f_h1 0 0 gc3t
+VRBL_f_h1 rbl_f_h1 0 {vdd}
 * f_h2: hold 2 ns
-VWE_f_h2 we_f_h2 vss pwl(0 0 2n 0 2.5n {vdd} 42.00n {vdd} 42.50n 0)
-XD_f_h2 din we_f_h2 wbl_f_h2 vdd vss wdrv
-CWBL_f_h2 wbl_f_h2 vss 10f
-XC_f_h2 wbl_f_h2 wwlf rbl_f_h2 vss vss gc3t
-VRBL_f_h2 rbl_f_h2 vss {vdd}
+VWE_f_h2 we_f_h2 0 pwl(0 0 2n 0 2.5n {vdd} 42.00n {vdd} 42.50n 0)
+XD_f_h2 din we_f_h2 wbl_f_h2 vdd 0 wdrv
+CWBL_f_h2 wbl_f_h2 0 10f
+XC_f_h2 wbl_f_h2 wwlf rbl_f_h2 0 0 gc3t
+VRBL_f_h2 rbl_f_h2 0 {vdd}
 * f_h10: hold 10 ns
-VWE_f_h10 we_f_h10 vss pwl(0 0 2n 0 2.5n {vdd} 50.00n {vdd} 50.50n 0)
-XD_f_h10 din we_f_h10 wbl_f_h10 vdd vss wdrv
-CWBL_f_h10 wbl_f_h10 vss 10f
-XC_f_h10 wbl_f_h10 wwlf rbl_f_h10 vss vss gc3t
-VRBL_f_h10 rbl_f_h10 vss {vdd}
+VWE_f_h10 we_f_h10 0 pwl(0 0 2n 0 2.5n {vdd} 50.00n {vdd} 50.50n 0)
+XD_f_h10 din we_f_h10 wbl_f_h10 vdd 0 wdrv
+CWBL_f_h10 wbl_f_h10 0 10f
+XC_f_h10 wbl_f_h10 wwlf rbl_f_h10 0 0 gc3t
+VRBL_f_h10 rbl_f_h10 0 {vdd}
 * s_same: hold -0.75 ns
-VWE_s_same we_s_same vss pwl(0 0 2n 0 2.5n {vdd} 39.25n {vdd} 39.75n 0)
-XD_s_same din we_s_same wbl_s_same vdd vss wdrv
-CWBL_s_same wbl_s_same vss 10f
-XC_s_same wbl_s_same wwls rbl_s_same vss vss gc3t
-VRBL_s_same rbl_s_same vss {vdd}
+VWE_s_same we_s_same 0 pwl(0 0 2n 0 2.5n {vdd} 39.25n {vdd} 39.75n 0)
+XD_s_same din we_s_same wbl_s_same vdd 0 wdrv
+CWBL_s_same wbl_s_same 0 10f
+XC_s_same wbl_s_same wwls rbl_s_same 0 0 gc3t
+VRBL_s_same rbl_s_same 0 {vdd}
 * s_h0: hold 0 ns
-VWE_s_h0 we_s_h0 vss pwl(0 0 2n 0 2.5n {vdd} 40.00n {vdd} 40.50n 0)
-XD_s_h0 din we_s_h0 wbl_s_h0 vdd vss wdrv
-CWBL_s_h0 wbl_s_h0 vss 10f
-XC_s_h0 wbl_s_h0 wwls rbl_s_h0 vss vss gc3t
-VRBL_s_h0 rbl_s_h0 vss {vdd}
+VWE_s_h0 we_s_h0 0 pwl(0 0 2n 0 2.5n {vdd} 40.00n {vdd} 40.50n 0)
+XD_s_h0 din we_s_h0 wbl_s_h0 vdd 0 wdrv
+CWBL_s_h0 wbl_s_h0 0 10f
+XC_s_h0 wbl_s_h0 wwls rbl_s_h0 0 0 gc3t
+VRBL_s_h0 rbl_s_h0 0 {vdd}
 * s_h0p5: hold 0.5 ns
-VWE_s_h0p5 we_s_h0p5 vss pwl(0 0 2n 0 2.5n {vdd} 40.50n {vdd} 41.00n 0)
-XD_s_h0p5 din we_s_h0p5 wbl_s_h0p5 vdd vss wdrv
-CWBL_s_h0p5 wbl_s_h0p5 vss 10f
-XC_s_h0p5 wbl_s_h0p5 wwls rbl_s_h0p5 vss vss gc3t
-VRBL_s_h0p5 rbl_s_h0p5 vss {vdd}
+VWE_s_h0p5 we_s_h0p5 0 pwl(0 0 2n 0 2.5n {vdd} 40.50n {vdd} 41.00n 0)
+XD_s_h0p5 din we_s_h0p5 wbl_s_h0p5 vdd 0 wdrv
+CWBL_s_h0p5 wbl_s_h0p5 0 10f
+XC_s_h0p5 wbl_s_h0p5 wwls rbl_s_h0p5 0 0 gc3t
+VRBL_s_h0p5 rbl_s_h0p5 0 {vdd}
 * s_h1: hold 1 ns
-VWE_s_h1 we_s_h1 vss pwl(0 0 2n 0 2.5n {vdd} 41.00n {vdd} 41.50n 0)
-XD_s_h1 din we_s_h1 wbl_s_h1 vdd vss wdrv
-CWBL_s_h1 wbl_s_h1 vss 10f
-XC_s_h1 wbl_s_h1 wwls rbl_s_h1 vss vss gc3t
-VRBL_s_h1 rbl_s_h1 vss {vdd}
+VWE_s_h1 we_s_h1 0 pwl(0 0 2n 0 2.5n {vdd} 41.00n {vdd} 41.50n 0)
+XD_s_h1 din we_s_h1 wbl_s_h1 vdd 0 wdrv
+CWBL_s_h1 wbl_s_h1 0 10f
+XC_s_h1 wbl_s_h1 wwls rbl_s_h1 0 0 gc3t
+VRBL_s_h1 rbl_s_h1 0 {vdd}
 * s_h1p5: hold 1.5 ns
-VWE_s_h1p5 we_s_h1p5 vss pwl(0 0 2n 0 2.5n {vdd} 41.50n {vdd} 42.00n 0)
-XD_s_h1p5 din we_s_h1p5 wbl_s_h1p5 vdd vss wdrv
-CWBL_s_h1p5 wbl_s_h1p5 vss 10f
-XC_s_h1p5 wbl_s_h1p5 wwls rbl_s_h1p5 vss vss gc3t
-VRBL_s_h1p5 rbl_s_h1p5 vss {vdd}
+VWE_s_h1p5 we_s_h1p5 0 pwl(0 0 2n 0 2.5n {vdd} 41.50n {vdd} 42.00n 0)
+XD_s_h1p5 din we_s_h1p5 wbl_s_h1p5 vdd 0 wdrv
+CWBL_s_h1p5 wbl_s_h1p5 0 10f
+XC_s_h1p5 wbl_s_h1p5 wwls rbl_s_h1p5 0 0 gc3t
+VRBL_s_h1p5 rbl_s_h1p5 0 {vdd}
 * s_h2: hold 2 ns
-VWE_s_h2 we_s_h2 vss pwl(0 0 2n 0 2.5n {vdd} 42.00n {vdd} 42.50n 0)
-XD_s_h2 din we_s_h2 wbl_s_h2 vdd vss wdrv
-CWBL_s_h2 wbl_s_h2 vss 10f
-XC_s_h2 wbl_s_h2 wwls rbl_s_h2 vss vss gc3t
-VRBL_s_h2 rbl_s_h2 vss {vdd}
+VWE_s_h2 we_s_h2 0 pwl(0 0 2n 0 2.5n {vdd} 42.00n {vdd} 42.50n 0)
+XD_s_h2 din we_s_h2 wbl_s_h2 vdd 0 wdrv
+CWBL_s_h2 wbl_s_h2 0 10f
+XC_s_h2 wbl_s_h2 wwls rbl_s_h2 0 0 gc3t
+VRBL_s_h2 rbl_s_h2 0 {vdd}
 * s_h10: hold 10 ns
-VWE_s_h10 we_s_h10 vss pwl(0 0 2n 0 2.5n {vdd} 50.00n {vdd} 50.50n 0)
-XD_s_h10 din we_s_h10 wbl_s_h10 vdd vss wdrv
-CWBL_s_h10 wbl_s_h10 vss 10f
-XC_s_h10 wbl_s_h10 wwls rbl_s_h10 vss vss gc3t
-VRBL_s_h10 rbl_s_h10 vss {vdd}
+VWE_s_h10 we_s_h10 0 pwl(0 0 2n 0 2.5n {vdd} 50.00n {vdd} 50.50n 0)
+XD_s_h10 din we_s_h10 wbl_s_h10 vdd 0 wdrv
+CWBL_s_h10 wbl_s_h10 0 10f
+XC_s_h10 wbl_s_h10 wwls rbl_s_h10 0 0 gc3t
+VRBL_s_h10 rbl_s_h10 0 {vdd}
 
 * Edge guide: a breakpoint every 50 ps over 0-60 ns, through every write
 * and every WE edge, so the coarse hold steps finely there.
-VGUIDE guide vss pulse(0 1 0 50p 50p 50p 200p 300)
-RGUIDE guide vss 1meg
+VGUIDE guide 0 pulse(0 1 0 50p 50p 50p 200p 300)
+RGUIDE guide 0 1meg
 
 .control
 set num_threads=1

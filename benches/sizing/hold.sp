@@ -3,33 +3,32 @@ gc3t sizing study: retention of one cell
 .include setup.inc
 
 VDD vdd 0 {vdd}
-VSS vss 0 0
 
-XVM vm vm vdd vss sense_inv
+XVM vm vm vdd 0 sense_inv
 
 * Ladder cell. PRE_N rises 5.0-5.5 ns; RWL rises 10.0-10.5 ns (50 % at 10.25 ns).
-VSN xl.sn vss 1.0
-VWBLL wbll vss 0
-VWWLL wwll vss 0
-VPRE pre_n vss pwl(0 0 5n 0 5.5n {vdd})
-VRWL rwl vss pwl(0 0 10n 0 10.5n {vdd})
-XL wbll wwll rbl rwl vss dut
+VSN xl.sn 0 1.0
+VWBLL wbll 0 0
+VWWLL wwll 0 0
+VPRE pre_n 0 pwl(0 0 5n 0 5.5n {vdd})
+VRWL rwl 0 pwl(0 0 10n 0 10.5n {vdd})
+XL wbll wwll rbl rwl 0 dut
 XPRE pre_n rbl vdd rbl_pre
-CRBL rbl vss 40f
-XSNS rbl dout vdd vss sense_inv
+CRBL rbl 0 40f
+XSNS rbl dout vdd 0 sense_inv
 
 * Hold cells. WWL high 5.0-15.5 ns (the opposite value) and 30.0-40.5 ns (the
 * data; WWL falls through 50 % at 40.25 ns).
-VWWLH wwlh vss pwl(0 0 5n 0 5.5n {vdd} 15n {vdd} 15.5n 0 30n 0 30.5n {vdd} 40n {vdd} 40.5n 0)
-VWBL1 wbl1 vss pwl(0 0 20n 0 20.5n {vdd} 50n {vdd} 50.5n 0)
-VWBL0 wbl0 vss pwl(0 {vdd} 20n {vdd} 20.5n 0 50n 0 50.5n {vdd})
-XH1 wbl1 wwlh rbl1 vss vss dut
-XH0 wbl0 wwlh rbl0 vss vss dut
-VRBL1 rbl1 vss {vdd}
-VRBL0 rbl0 vss {vdd}
+VWWLH wwlh 0 pwl(0 0 5n 0 5.5n {vdd} 15n {vdd} 15.5n 0 30n 0 30.5n {vdd} 40n {vdd} 40.5n 0)
+VWBL1 wbl1 0 pwl(0 0 20n 0 20.5n {vdd} 50n {vdd} 50.5n 0)
+VWBL0 wbl0 0 pwl(0 {vdd} 20n {vdd} 20.5n 0 50n 0 50.5n {vdd})
+XH1 wbl1 wwlh rbl1 0 0 dut
+XH0 wbl0 wwlh rbl0 0 0 dut
+VRBL1 rbl1 0 {vdd}
+VRBL0 rbl0 0 {vdd}
 
-VGUIDE guide vss pulse(0 1 0 50p 50p 50p 200p 300)
-RGUIDE guide vss 1meg
+VGUIDE guide 0 pulse(0 1 0 50p 50p 50p 200p 300)
+RGUIDE guide 0 1meg
 
 .control
 set num_threads=1

@@ -3,9 +3,8 @@ gc3t sizing study: leakage out of the storage node
 .include setup.inc
 
 VDD vdd 0 {vdd}
-VSS vss 0 0
-VSN xi.sn vss {v_hi}
-XI vss vss vdd vss vss dut
+VSN xi.sn 0 {v_hi}
+XI 0 0 vdd 0 0 dut
 * The levels as control vectors.
 .csparam v_hi = {v_hi}
 .csparam v_lo = {v_lo}

@@ -3,51 +3,50 @@ gc3t sizing study: write (DR9), read and read current of one cell
 .include setup.inc
 
 VDD vdd 0 {vdd}
-VSS vss 0 0
 
 * DC levels with WWL held high.
-VWWLD wwld vss {vdd}
-VWBLD1 wbld1 vss {vdd}
-VRBLD rbld vss {vdd}
-XD1 wbld1 wwld rbld vss vss dut
-XD0 vss wwld rbld vss vss dut
+VWWLD wwld 0 {vdd}
+VWBLD1 wbld1 0 {vdd}
+VRBLD rbld 0 {vdd}
+XD1 wbld1 wwld rbld 0 0 dut
+XD0 0 wwld rbld 0 0 dut
 
 * WWL high 5.0-20.5 ns (the opposite value), then 30.0-45.5 ns (the write; 50 %
 * at 30.25 ns rising, 45.25 ns falling). DIN changes at 25 ns; WE stays high
 * until 60 ns, well past the write.
-VWWL wwl vss pwl(0 0 5n 0 5.5n {vdd} 20n {vdd} 20.5n 0 30n 0 30.5n {vdd} 45n {vdd} 45.5n 0)
-VWE we vss pwl(0 {vdd} 60n {vdd} 60.5n 0)
-VDIN1 din1 vss pwl(0 0 25n 0 25.5n {vdd})
-VDIN0 din0 vss pwl(0 {vdd} 25n {vdd} 25.5n 0)
-XDRV1 din1 we wbl1 vdd vss wdrv
-XDRV0 din0 we wbl0 vdd vss wdrv
-CWBL1 wbl1 vss 40f
-CWBL0 wbl0 vss 40f
+VWWL wwl 0 pwl(0 0 5n 0 5.5n {vdd} 20n {vdd} 20.5n 0 30n 0 30.5n {vdd} 45n {vdd} 45.5n 0)
+VWE we 0 pwl(0 {vdd} 60n {vdd} 60.5n 0)
+VDIN1 din1 0 pwl(0 0 25n 0 25.5n {vdd})
+VDIN0 din0 0 pwl(0 {vdd} 25n {vdd} 25.5n 0)
+XDRV1 din1 we wbl1 vdd 0 wdrv
+XDRV0 din0 we wbl0 vdd 0 wdrv
+CWBL1 wbl1 0 40f
+CWBL0 wbl0 0 40f
 
-VWWLL wwll vss pwl(0 0 5n 0 5.5n {vdd} 20n {vdd} 20.5n 0 30n 0 30.5n {vdd})
-XDRVL din1 we_l wbll vdd vss wdrv
-VWEL we_l vss {vdd}
-CWBLL wbll vss 40f
-XL1 wbll wwll rbll vss vss dut
-VRBLL rbll vss {vdd}
+VWWLL wwll 0 pwl(0 0 5n 0 5.5n {vdd} 20n {vdd} 20.5n 0 30n 0 30.5n {vdd})
+XDRVL din1 we_l wbll vdd 0 wdrv
+VWEL we_l 0 {vdd}
+CWBLL wbll 0 40f
+XL1 wbll wwll rbll 0 0 dut
+VRBLL rbll 0 {vdd}
 
 * Read: PRE_N low until 60 ns, RWL 70.0-70.5 ns.
-VPRE pre_n vss pwl(0 0 60n 0 60.5n {vdd})
-VRWL rwl vss pwl(0 0 70n 0 70.5n {vdd})
-XW1 wbl1 wwl rbl1 rwl vss dut
-XW0 wbl0 wwl rbl0 rwl vss dut
+VPRE pre_n 0 pwl(0 0 60n 0 60.5n {vdd})
+VRWL rwl 0 pwl(0 0 70n 0 70.5n {vdd})
+XW1 wbl1 wwl rbl1 rwl 0 dut
+XW0 wbl0 wwl rbl0 rwl 0 dut
 XPRE1 pre_n rbl1 vdd rbl_pre
 XPRE0 pre_n rbl0 vdd rbl_pre
-CRBL1 rbl1 vss 40f
-CRBL0 rbl0 vss 40f
-XSNS1 rbl1 dout1 vdd vss sense_inv
-XSNS0 rbl0 dout0 vdd vss sense_inv
+CRBL1 rbl1 0 40f
+CRBL0 rbl0 0 40f
+XSNS1 rbl1 dout1 vdd 0 sense_inv
+XSNS0 rbl0 dout0 vdd 0 sense_inv
 
 * Read current: SN held by a source on the cell's inner node.
-VSNI xi.sn vss 0
-VRBLI rbli vss {vdd}
-VRWLI rwli vss {vdd}
-XI vss vss rbli rwli vss dut
+VSNI xi.sn 0 0
+VRBLI rbli 0 {vdd}
+VRWLI rwli 0 {vdd}
+XI 0 0 rbli rwli 0 dut
 
 .control
 set num_threads=1

@@ -95,7 +95,8 @@ def parse_log(text, expected, may_miss=()):
 
 
 def setup_text(corner, params=None):
-    lines = [f".lib cornerMOShv.lib mos_{corner.process}", f".temp {corner.temp:g}",
+    # Solve with KLU, as signoff/gcram.toml does for every run
+    lines = [".options klu", f".lib cornerMOShv.lib mos_{corner.process}", f".temp {corner.temp:g}",
              f".param vdd={corner.vdd:g}", ".include dut.spice", ".include periphery.sp"]
     lines += [f".param {k}={v:.6g}" for k, v in (params or {}).items()]
     return "\n".join(lines) + "\n"
