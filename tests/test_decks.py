@@ -7,18 +7,8 @@ from linret.checks import decks
 from linret.checks.decks import DeckError, check_deck, check_text
 
 ROOT = Path(__file__).resolve().parents[1]
-CLEAN = """Clean bench
-VDD vdd 0 {vdd}
-VWWL wwl 0 pwl(0 0 5n 0 5.5n {vdd})
-VRWL0 rwl0 0 0
-XDUT wwl rwl0 wbl rbl 0 gc3t
-.control
-set num_threads=1
-tran 0.1n 20n
-let vss_drop = v(wbl)
-.endc
-.end
-"""
+# A deck with every source on node 0 and no solver option, beside which each case is planted
+CLEAN = (ROOT / "tests" / "cases" / "decks" / "clean.sp").read_text()
 
 
 def test_every_deck_under_benches_ties_vss_to_node_0_and_leaves_the_solver_alone():

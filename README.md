@@ -13,6 +13,7 @@ parameter record as its layout, never from the layout.
     linret cell gc3t --wl 0.45 --cs-extra 0
     linret array --cell gc3t --rows 16 --cols 16 --placement tests/cases/array16.csv
     make rulecheck              # linret's own LU.b and wide-line space figures on every built GDS
+    .venv/bin/python -m linret.checks.decks benches   # every deck ties VSS to node 0 and leaves the solver to KLU
     make check                  # tests, builds, rulecheck, and `signoff run signoff/gcram.toml` whole
 
 `make` installs the pinned packages of pyproject.toml and linret itself into
@@ -98,13 +99,14 @@ by `.venv/bin/python -m linret.checks.centroid GDS CELL`.
     linret/         units, tech/ (sg13g2_hv.yaml), grid, cell, placement (placement files),
                     templates/, cells/ (gc3t, the periphery, the column, bit_array), prim/ (the
                     primitives and their example cells), checks/ (the pair's centroid offset,
-                    the rule script's measurements),
+                    the rule script's measurements, the decks' ground and solver check),
                     schematics/ (SPICE templates, package data), gds writer, cli,
                     bench/ (ngspice runner and the studies' figures)
     signoff/        gcram.toml, gcram.limits.toml (the locked specification), pending
     tests/          pytest; tests/cases (the project's inputs: placement files, netlists);
                     tests/faults (planted bugs: patches and build steps)
-    benches/        ngspice decks: the second review's runs (review/), the sizing study's (sizing/)
+    benches/        ngspice decks: the second review's runs (review/), the sizing study's (sizing/),
+                    the column study's (column/); VSS on node 0 and KLU in every one
     flow/           scripts used by make and the studies (png, placement files, rulecheck, pin
                     study, review runs, grid table, sizing and column studies)
     docs/           grids, primitives, the column periphery, the array, the rule script, studies,
