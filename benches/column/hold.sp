@@ -18,9 +18,7 @@ VPRE pre_n 0 0
 VHD hd 0 {vdd}
 VHG hg 0 {vdd}
 XMWH hd hg 0 0 sg13_hv_nmos w={w_write*1u} l={l_write*1u} ng=1 m=1
-* Hold RWL0 and RWL15 low by their own sources. With every RWL port on the
-* VSS node, ngspice stops at the first time point of the extracted column
-* ("Timestep too small").
+* Hold RWL0 and RWL15 low by their own sources
 VRWL0 rwl0 0 0
 VRWL15 rwl15 0 0
 

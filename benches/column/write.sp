@@ -43,9 +43,7 @@ VWE we 0 pwl(0 0 1n 0 1.5n {vdd} {15.25n+hold*1n} {vdd} {15.75n+hold*1n} 0
 + 61n 0 61.5n {vdd} {75.25n+hold*1n} {vdd} {75.75n+hold*1n} 0
 + 81n 0 81.5n {vdd} {95.25n+hold*1n} {vdd} {95.75n+hold*1n} 0)
 VPRE pre_n 0 0
-* Hold RWL0 and RWL15 low by their own sources. With every RWL port on the
-* VSS node, ngspice stops at the first time point of the extracted column
-* ("Timestep too small").
+* Hold RWL0 and RWL15 low by their own sources
 VRWL0 rwl0 0 0
 VRWL15 rwl15 0 0
 
