@@ -9,7 +9,8 @@ extra capacitance). The periphery records are those drawn at 4091e9c.
 
 Every figure comes from the benches in benches/column/, run by `signoff sim`
 on the column's schematic netlist and on its extracted netlist (Magic, "rc",
-as signoff/gcram.toml asks for the column). Each bench runs at tt, 3.3 V,
+as signoff/gcram.toml asks for the column), with ngspice's KLU solver and VSS
+on node 0. Each bench runs at tt, 3.3 V,
 27 degC and at the five MOS corners at both ends of the supply (3.0 and 3.6 V)
 and of the temperature (-40 and 125 degC): 21 points.
 
@@ -17,16 +18,16 @@ and of the temperature (-40 and 125 degC): 21 points.
 
 | figure | limit or use | worst, schematic | worst, extracted | where (extracted) | run |
 |---|---|---|---|---|---|
-| write time, DR9r, WWL high 10 ns | write_time <= 10 ns | 1.74 ns | 1.87 ns | 0 -> 1, ss, 3.0 V, 125 degC | C3 |
-| write 1 -> 0 | write_time <= 10 ns | 0.43 ns | 0.46 ns | ss, 3.0 V, 125 degC | C3 |
-| SN 2 ns after a 10 ns write of a 1 | start of every retention hold | 1.871 V | 1.867 V | ss, 3.0 V, -40 degC | C3 |
-| read access, RWL 50 % to DOUT 50 % | read_access <= 20 ns | 0.53 ns | 0.98 ns | ss, 3.0 V, 125 degC | C3 |
-| read margin of a 1 at 20 ns | retention ends at 100 mV | 1.371 V | 1.371 V | fs, 3.0 V, -40 degC | C3 |
-| read margin of a 0 at 20 ns | retention ends at 100 mV | 1.445 V | 1.477 V | sf, 3.0 V, 125 degC | C3 |
-| read errors at the sampling instant | 0 | 0 | 0 | | C3 |
-| VM of sense_inv (VIN = VOUT; the transfer curve agrees within 0.01 mV) | | 1.371 to 1.861 V | 1.371 to 1.861 V | fs, 3.0 V, -40 degC to sf, 3.6 V, 125 degC | C3 |
-| least hold of WE and DIN after WWL falls | at most 10 mV lost on a 1 | 0.20 ns | 0.10 ns | ff, 3.6 V, -40 degC | C3 |
-| step time, extracted, one thread, KLU | the plan's budget | | 0.0106 and 0.0133 s/ns | tt, 3.3 V, 27 degC, run alone | C3, C2 |
+| write time, DR9r, WWL high 10 ns | write_time <= 10 ns | 1.74 ns | 1.87 ns | 0 -> 1, ss, 3.0 V, 125 degC | K3 |
+| write 1 -> 0 | write_time <= 10 ns | 0.43 ns | 0.46 ns | ss, 3.0 V, 125 degC | K3 |
+| SN 2 ns after a 10 ns write of a 1 | start of every retention hold | 1.871 V | 1.867 V | ss, 3.0 V, -40 degC | K3 |
+| read access, RWL 50 % to DOUT 50 % | read_access <= 20 ns | 0.53 ns | 0.98 ns | ss, 3.0 V, 125 degC | K3 |
+| read margin of a 1 at 20 ns | retention ends at 100 mV | 1.371 V | 1.371 V | fs, 3.0 V, -40 degC | K3 |
+| read margin of a 0 at 20 ns | retention ends at 100 mV | 1.445 V | 1.477 V | sf, 3.0 V, 125 degC | K3 |
+| read errors at the sampling instant | 0 | 0 | 0 | | K3 |
+| VM of sense_inv (VIN = VOUT; the transfer curve agrees within 0.01 mV) | | 1.371 to 1.861 V | 1.371 to 1.861 V | fs, 3.0 V, -40 degC to sf, 3.6 V, 125 degC | K3 |
+| least hold of WE and DIN after WWL falls | at most 10 mV lost on a 1 | 0.20 ns | 0.10 ns | ff, 3.6 V, -40 degC | K3 |
+| step time, extracted, one thread, KLU | the plan's budget | | 0.0101 to 0.0133 s/ns | tt, 3.3 V, 27 degC, run alone | K3, C3, C2 |
 
 The column meets write_time and read_access at every point with wide margins:
 the slowest write takes 19 % of the 10 ns limit and the slowest read 5 % of
@@ -34,7 +35,7 @@ the 20 ns limit.
 
 **The minimum hold of WE and DIN after WWL falls is 0.5 ns.** The least hold
 that the runs show is 0.20 ns (schematic, tt, 3.6 V, 125 degC, 2 ns WWL fall;
-found by run C1 and again by C3), and 0.5 ns leaves 0.3 ns for mismatch, which
+found by run C1 and again by C3 and K3), and 0.5 ns leaves 0.3 ns for mismatch, which
 this study did not simulate. This replaces the provisional 1 ns. The write and
 read benches hold WE and DIN for exactly 0.5 ns.
 
@@ -67,16 +68,13 @@ signoff's run folder.
 - The read margin is taken at the sampling instant, 20 ns after RWL crosses
   50 %: VM - V(RBL) for a stored 1 and V(RBL) - VM for a stored 0. A stored 1
   discharges RBL fully within that time, so its margin equals VM.
-- The write and hold decks select ngspice's Sparse 1.3 solver, not the KLU
-  that signoff/gcram.toml sets for every run. In run K1 (the two decks with
-  their `.option sparse` line removed) KLU stopped the write deck on the
-  extracted column at ss 0.2 ps into its transient ("Timestep too small"), and
-  the hold deck at ff finished 4 of its 32 transients in 15 minutes, where
-  Sparse 1.3 finishes all 32 in 2 minutes (run C3). The read deck runs on KLU.
-  The cause is not found. The tile's pattern bench will need KLU (design review
-  DR5), so this is an open row of signoff/pending (linret:bench:klu_column).
+- Every deck ties VSS to node 0 and runs on KLU, the solver that
+  signoff/gcram.toml sets for every run. Up to run C3 the decks fed VSS
+  through a 0 V source, and the write and hold decks selected Sparse 1.3
+  because KLU stopped or crawled on them (run K1). Section "KLU rerun" gives
+  the cause and run K3 beside C3.
 
-## Write time (extracted, run C3)
+## Write time (extracted, run K3)
 
 | corner | 0 -> 1, ns | 1 -> 0, ns | write level of a 1, V | SN at WWL fall, V | SN 2 ns later, V | share of the DC swing, % | DC level, V |
 |---|---|---|---|---|---|---|---|
@@ -85,11 +83,11 @@ signoff's run folder.
 | tt, 3 V, 125 degC | 1.83 | 0.44 | 2.067 | 2.032 | 2.001 | 81.4 | 2.543 |
 | tt, 3.6 V, -40 degC | 0.82 | 0.25 | 2.483 | 2.472 | 2.435 | 74.8 | 3.364 |
 | tt, 3.6 V, 125 degC | 1.57 | 0.41 | 2.587 | 2.549 | 2.512 | 84.5 | 3.052 |
-| ss, 3 V, -40 degC | 0.97 | 0.28 | 1.908 | 1.900 | 1.867 | 68.7 | 2.833 |
+| ss, 3 V, -40 degC | 0.97 | 0.28 | 1.908 | 1.900 | 1.867 | 68.8 | 2.831 |
 | ss, 3 V, 125 degC | 1.87 | 0.46 | 2.016 | 1.982 | 1.949 | 81.2 | 2.488 |
 | ss, 3.6 V, -40 degC | 0.85 | 0.26 | 2.428 | 2.418 | 2.379 | 76.2 | 3.226 |
 | ss, 3.6 V, 125 degC | 1.60 | 0.42 | 2.533 | 2.496 | 2.457 | 84.5 | 2.993 |
-| ff, 3 V, -40 degC | 0.91 | 0.27 | 2.014 | 2.005 | 1.974 | 69.6 | 2.947 |
+| ff, 3 V, -40 degC | 0.91 | 0.27 | 2.014 | 2.005 | 1.974 | 69.9 | 2.933 |
 | ff, 3 V, 125 degC | 1.80 | 0.43 | 2.120 | 2.085 | 2.054 | 81.5 | 2.599 |
 | ff, 3.6 V, -40 degC | 0.79 | 0.25 | 2.540 | 2.528 | 2.492 | 74.2 | 3.468 |
 | ff, 3.6 V, 125 degC | 1.54 | 0.39 | 2.643 | 2.604 | 2.568 | 84.5 | 3.112 |
@@ -114,28 +112,28 @@ pulse writes a 1 to within 2 % of the level. WWL's fall then couples SN down
 by another 31 to 39 mV. Every retention hold starts from the "SN 2 ns later"
 column: 1.867 V at ss, 3.0 V, -40 degC is the lowest start.
 
-## Read (extracted, run C3)
+## Read (extracted, run K3)
 
 | corner | access, ns | margin of a 1, V | margin of a 0, V | VM, V | VM from the transfer curve, V | errors | step, s/ns |
 |---|---|---|---|---|---|---|---|
-| tt, 3.3 V, 27 degC | 0.54 | 1.607 | 1.720 | 1.607 | 1.607 | 0 | 0.0106 |
-| tt, 3 V, -40 degC | 0.50 | 1.425 | 1.598 | 1.425 | 1.425 | 0 | 0.0110 |
+| tt, 3.3 V, 27 degC | 0.54 | 1.607 | 1.720 | 1.607 | 1.607 | 0 | 0.0101 |
+| tt, 3 V, -40 degC | 0.50 | 1.425 | 1.598 | 1.425 | 1.425 | 0 | 0.0102 |
 | tt, 3 V, 125 degC | 0.83 | 1.498 | 1.529 | 1.498 | 1.498 | 0 | 0.0108 |
-| tt, 3.6 V, -40 degC | 0.37 | 1.739 | 1.886 | 1.739 | 1.739 | 0 | 0.0102 |
-| tt, 3.6 V, 125 degC | 0.63 | 1.800 | 1.831 | 1.800 | 1.800 | 0 | 0.0107 |
-| ss, 3 V, -40 degC | 0.61 | 1.423 | 1.598 | 1.423 | 1.423 | 0 | 0.0104 |
-| ss, 3 V, 125 degC | 0.98 | 1.495 | 1.530 | 1.495 | 1.495 | 0 | 0.0107 |
-| ss, 3.6 V, -40 degC | 0.44 | 1.735 | 1.890 | 1.735 | 1.735 | 0 | 0.0105 |
-| ss, 3.6 V, 125 degC | 0.72 | 1.794 | 1.836 | 1.794 | 1.794 | 0 | 0.0109 |
-| ff, 3 V, -40 degC | 0.43 | 1.430 | 1.595 | 1.430 | 1.430 | 0 | 0.0106 |
-| ff, 3 V, 125 degC | 0.70 | 1.503 | 1.524 | 1.503 | 1.503 | 0 | 0.0109 |
-| ff, 3.6 V, -40 degC | 0.32 | 1.749 | 1.878 | 1.749 | 1.749 | 0 | 0.0102 |
-| ff, 3.6 V, 125 degC | 0.54 | 1.809 | 1.822 | 1.809 | 1.809 | 0 | 0.0122 |
-| sf, 3 V, -40 degC | 0.54 | 1.480 | 1.542 | 1.480 | 1.480 | 0 | 0.0102 |
-| sf, 3 V, 125 degC | 0.86 | 1.550 | 1.477 | 1.550 | 1.550 | 0 | 0.0113 |
+| tt, 3.6 V, -40 degC | 0.37 | 1.739 | 1.886 | 1.739 | 1.739 | 0 | 0.0105 |
+| tt, 3.6 V, 125 degC | 0.63 | 1.800 | 1.831 | 1.800 | 1.800 | 0 | 0.0105 |
+| ss, 3 V, -40 degC | 0.61 | 1.423 | 1.598 | 1.423 | 1.423 | 0 | 0.0102 |
+| ss, 3 V, 125 degC | 0.98 | 1.495 | 1.530 | 1.495 | 1.495 | 0 | 0.0108 |
+| ss, 3.6 V, -40 degC | 0.44 | 1.735 | 1.890 | 1.735 | 1.735 | 0 | 0.0104 |
+| ss, 3.6 V, 125 degC | 0.72 | 1.794 | 1.836 | 1.794 | 1.794 | 0 | 0.0108 |
+| ff, 3 V, -40 degC | 0.43 | 1.430 | 1.595 | 1.430 | 1.430 | 0 | 0.0103 |
+| ff, 3 V, 125 degC | 0.70 | 1.503 | 1.524 | 1.503 | 1.503 | 0 | 0.0105 |
+| ff, 3.6 V, -40 degC | 0.32 | 1.749 | 1.878 | 1.749 | 1.749 | 0 | 0.0103 |
+| ff, 3.6 V, 125 degC | 0.54 | 1.809 | 1.822 | 1.809 | 1.809 | 0 | 0.0118 |
+| sf, 3 V, -40 degC | 0.54 | 1.480 | 1.542 | 1.480 | 1.480 | 0 | 0.0104 |
+| sf, 3 V, 125 degC | 0.86 | 1.550 | 1.477 | 1.550 | 1.550 | 0 | 0.0107 |
 | sf, 3.6 V, -40 degC | 0.38 | 1.807 | 1.817 | 1.807 | 1.807 | 0 | 0.0103 |
-| sf, 3.6 V, 125 degC | 0.64 | 1.861 | 1.769 | 1.861 | 1.861 | 0 | 0.0106 |
-| fs, 3 V, -40 degC | 0.47 | 1.371 | 1.653 | 1.371 | 1.371 | 0 | 0.0105 |
+| sf, 3.6 V, 125 degC | 0.64 | 1.861 | 1.769 | 1.861 | 1.861 | 0 | 0.0105 |
+| fs, 3 V, -40 degC | 0.47 | 1.371 | 1.653 | 1.371 | 1.371 | 0 | 0.0101 |
 | fs, 3 V, 125 degC | 0.79 | 1.447 | 1.580 | 1.447 | 1.447 | 0 | 0.0103 |
 | fs, 3.6 V, -40 degC | 0.36 | 1.674 | 1.953 | 1.674 | 1.674 | 0 | 0.0102 |
 | fs, 3.6 V, 125 degC | 0.60 | 1.740 | 1.892 | 1.740 | 1.740 | 0 | 0.0107 |
@@ -151,22 +149,22 @@ schematic lacks.
 
 The step column is the wall time of the transient (ngspice, one thread, KLU,
 0.1 ns step) divided by the simulated 280 ns. Only the typical point ran
-alone: 0.0106 s/ns in run C3 and 0.0133 s/ns in run C2, so take about 0.012
-s/ns with 25 % spread between runs. The other 20 ran eight at a time on an
+alone: 0.0101 s/ns in run K3, 0.0106 s/ns in run C3 and 0.0133 s/ns in run
+C2, so take about 0.012 s/ns with 30 % spread between runs. The other 20 ran eight at a time on an
 8-core machine, so their wall times include that load and are not clean step
 times.
 
 The plan's budget (section 8) rests on 0.13 to 0.15 s/ns for 256 extracted
 cells, 880 MOS, at the same step. The read deck holds 63 MOS (the column's 57,
-the two VM inverters and the two read-current devices), so 0.0106 to 0.0133
-s/ns is 1.7e-4 to 2.1e-4 s/ns per MOS against the plan's 1.5e-4 to 1.7e-4.
+the two VM inverters and the two read-current devices), so 0.0101 to 0.0133
+s/ns is 1.6e-4 to 2.1e-4 s/ns per MOS against the plan's 1.5e-4 to 1.7e-4.
 Scaled by device count, the tile's 16 columns (912 MOS) would take 0.15 to
 0.19 s/ns, up to 1.3 times the plan's figure. Device count is only a rough measure: the fixed cost of each
 step weighs more in a run of 61 devices, and the wider RC network weighs more
 in the tile. The tile's own run (row linret:review6:case5) replaces this
 estimate.
 
-## Hold of WE and DIN after WWL falls (run C3)
+## Hold of WE and DIN after WWL falls (run K3)
 
 The bench drops WE and DIN together, the worst case, since either one takes
 WBL to VSS through wdrv. The least hold is the shortest swept hold from which
@@ -221,7 +219,7 @@ switches faster there.
 ## Hand calculations
 
 Read access against C_RBL x dV / I_read at tt, 3.3 V, 27 degC, on the
-extracted column (run C3, `flow/column_study.py hand`). C_RBL is read from the
+extracted column (run K3, `flow/column_study.py hand`; C3 gave the same figures). C_RBL is read from the
 extracted netlist: every capacitor from a piece of RBL to another net, Cox W L
 of sense_inv's two gates, and the drain junctions of the 16 MR and of the
 precharge PMOS from the kit's junction parameters (sg13g2_moshv_parm.lib)
@@ -257,9 +255,90 @@ W/L), solved for VSB = the level:
 
 Over all 21 points the hand figure lies between 1.2 mV below and 18.6 mV
 above the simulated level (ss, 3.6 V, -40 degC), inside the 50 mV the check
-allows (run C3). The fit uses a single 2 phiF; the larger error at -40 degC
+allows (runs C3 and K3). The fit uses a single 2 phiF; the larger error at -40 degC
 and 3.6 V, where VSB is largest, is the square-root law's error far from its
 fitting points.
+
+## KLU rerun: run K3 against C3
+
+Up to run C3 every column deck fed the block's VSS through a 0 V source
+(`VSS vss 0 0`), and the write and hold decks selected Sparse 1.3, because KLU
+stopped the extracted write at ss 0.2 ps into its transient ("Timestep too
+small") and finished 4 of the hold deck's 32 transients at ff in 15 minutes
+(run K1). The design review (RK1) traced this to the source: with VSS on node
+0 and nothing else changed, KLU ran all three decks. Every deck under benches/
+now ties VSS to node 0 and none selects Sparse, so the column decks run on the
+KLU that signoff/gcram.toml sets; `python -m linret.checks.decks benches` (tests in
+tests/test_decks.py) fails a deck that brings the source or Sparse back.
+
+Run K3 is the whole study on both netlists with these decks: all 126 runs
+exited 0 with their figures, and each of their 126 ngspice logs reads "Using
+KLU as Direct Linear Solver". Each worst figure of C3 beside K3's:
+
+| figure | netlist | C3 | K3 | difference |
+|---|---|---|---|---|
+| write time, 0 -> 1 (ss, 3.0 V, 125 degC) | extracted | 1.87 ns | 1.87 ns | none |
+| write time, 0 -> 1 (ss, 3.0 V, 125 degC) | schematic | 1.74 ns | 1.74 ns | none |
+| write time, 1 -> 0 (ss, 3.0 V, 125 degC) | extracted | 0.46 ns | 0.46 ns | none |
+| SN 2 ns after a write of a 1, least (ss, 3.0 V, -40 degC) | extracted | 1.867 V | 1.867 V | none |
+| read access (ss, 3.0 V, 125 degC) | extracted | 0.98 ns | 0.98 ns | none |
+| read access (ss, 3.0 V, 125 degC) | schematic | 0.53 ns | 0.53 ns | none |
+| read margin of a 1, least (fs, 3.0 V, -40 degC) | both | 1.371 V | 1.371 V | none |
+| read margin of a 0, least (sf, 3.0 V, 125 degC) | extracted | 1.477 V | 1.477 V | none |
+| read margin of a 0, least (sf, 3.0 V, 125 degC) | schematic | 1.445 V | 1.445 V | none |
+| read errors at the sampling instant | both | 0 | 0 | none |
+| VM of sense_inv | both | 1.371 to 1.861 V | 1.371 to 1.861 V | none |
+| least hold of WE and DIN, greatest over the points | extracted | 0.10 ns | 0.10 ns | none |
+| least hold of WE and DIN, greatest over the points | schematic | 0.20 ns | 0.20 ns | none |
+| write level by hand less simulated, over 21 points | both | -1.2 to +18.6 mV | -1.2 to +18.6 mV | none |
+| read access by hand, C_RBL x dV / I_read (tt) | extracted | 0.601 ns | 0.601 ns | none |
+| step time, read deck, run alone (tt) | extracted | 0.0106 s/ns | 0.0101 s/ns | -5 % |
+| leakage-balanced DC level of a 1 (ff, 3.0 V, -40 degC) | both | 2.947 V | 2.933 V | -14 mV |
+| leakage-balanced DC level of a 1 (ss, 3.0 V, -40 degC) | both | 2.833 V | 2.831 V | -2 mV |
+
+Every figure of the tables above is the same to its printed digit in both
+runs except three kinds:
+
+- The step times of the read deck, which ran on KLU in C3 too, move by up to
+  14 % at a point (schematic, tt, 3.0 V, 125 degC), as the wall times of runs
+  that share the machine eight at a time do; at the typical point, run alone,
+  by 5 %.
+- The DC level of a 1 and the share of the swing that uses it (69.6 against
+  69.9 % at ff, 3.0 V, -40 degC) move at two -40 degC points. There the
+  current that MW, MS and MR leave on SN is below 6e-17 A from 2.90 V up and
+  comes in steps of 1.4e-17 A, the rounding of the sweep source's current at
+  that level. In the saved sweeps of that point (K3, and run K2 below, which
+  repeats C3), both curves read +1.4e-17 A from 2.927 to 2.948 V, but K3's
+  holds one exact zero at 2.933 V, which the post script takes as the sign
+  change, where K2's first zero lies at 2.947 V. The balance there is set by
+  rounding to within about 20 mV, whichever the solver. The level is
+  information only: no limit and no other figure uses it.
+
+The wall time of each bench, K3 against run K2: C3's decks (Sparse on write
+and hold, VSS through a source) at 073c297 on the same machine, each run
+alone, as C3's runs.txt kept only the total (801 s). K2's figures equal C3's
+to the printed digit, apart from the step times (up to 25 % at a point).
+
+| bench | netlist | points | K2, Sparse and the source, s | K3, KLU, s | difference |
+|---|---|---|---|---|---|
+| write | schematic | tt | 9 | 9 | 0 % |
+| write | schematic | 20 ends | 28 | 26 | -7 % |
+| read | schematic | tt | 6 | 5 | -17 % |
+| read | schematic | 20 ends | 16 | 15 | -6 % |
+| hold | schematic | tt | 47 | 40 | -15 % |
+| hold | schematic | 20 ends | 140 | 124 | -11 % |
+| write | extracted | tt | 19 | 14 | -26 % |
+| write | extracted | 20 ends | 60 | 38 | -37 % |
+| read | extracted | tt | 9 | 8 | -11 % |
+| read | extracted | 20 ends | 23 | 22 | -4 % |
+| hold | extracted | tt | 94 | 66 | -30 % |
+| hold | extracted | 20 ends | 303 | 190 | -37 % |
+| all | both | 126 runs | 755 | 559 | -26 % |
+
+The read deck ran on KLU in both runs, and its times agree within a second,
+which gives the noise between runs. The write and hold decks
+on the extracted column run about a third faster on KLU. The 20 ends ran eight
+at a time on 8 cores.
 
 ## What the column predicts for the tile
 
@@ -284,7 +363,6 @@ lines' run across 16 columns and the sharing of WE, PRE_N and the supplies.
 - The crossings of the plan (section 6) were not run: the column at ff,
   125 degC, 3.0 V is one of the 21 points above, but the extracted wire R and C
   were not scaled against the ss and ff MOS corners (row linret:crossings).
-- The write and hold decks run on Sparse 1.3, not KLU (above).
 - The tile-level figures (pattern errors, retention) need the tile and its
   benches; this study does not stand in for them.
 
@@ -303,14 +381,19 @@ one point while you work, run `signoff sim signoff/gcram.toml column_read
 | C2 | `.venv/bin/python flow/column_study.py run DIR --bench column_write --bench column_read` | 73d880e | signoff 1.6c, ngspice-45 | 195 s (8 cores) | 0 of 84 |
 | C3 | `.venv/bin/python flow/column_study.py run DIR` | 0ef4fd8 | signoff 1.6c, ngspice-45 | 801 s (8 cores) | 0 of 126 |
 | K1 | the line `.option sparse` removed from benches/column/write.sp and hold.sp, then `signoff sim signoff/gcram.toml column_write --corner ss` and `timeout 900 signoff sim signoff/gcram.toml column_hold --corner ff` | e6d656e | signoff 1.6c, ngspice-45 | 5 s and 900 s | the write stopped; the hold cut off by the time-out |
+| K2 | `.venv/bin/python flow/column_study.py run DIR`: C3's decks, for the wall time of each bench | 073c297 | signoff 1.6c, ngspice-45 | 755 s (8 cores) | 0 of 126 |
+| K3 | `.venv/bin/python flow/column_study.py run DIR`, VSS on node 0 and KLU in every deck | b0b6626 | signoff 1.6c, ngspice-45 | 559 s (8 cores) | 0 of 126 |
 
-C1 chose the 0.5 ns hold; C2 ran the write and read with it. C3 repeats all
+C1 chose the 0.5 ns hold; C2 ran the write and read with it. C3 repeated all
 three benches after the hold deck gained its hand estimate and the read deck
-its transfer curve, and every figure on this page comes from C3, except the
-step time of C2 beside it. The figures of C1 and C2 that C3 repeats agree with
-it to the last printed digit.
+its transfer curve; the figures of C1 and C2 that C3 repeats agree with it to
+the last printed digit. K1 tried KLU on C3's write and hold decks, and K3
+reran the study with VSS on node 0 and KLU in every deck. Every figure on this
+page comes from K3, except the step times of C2 and C3 beside it and the
+comparison in section "KLU rerun". The decks at main's later commit 76c1db7
+differ from K3's only in a comment.
 
-## Schematic tables (run C3)
+## Schematic tables (run K3)
 
 Write, schematic netlist:
 
@@ -321,11 +404,11 @@ Write, schematic netlist:
 | tt, 3 V, 125 degC | 1.73 | 0.42 | 2.067 | 2.025 | 2.006 | 81.3 | 2.543 |
 | tt, 3.6 V, -40 degC | 0.78 | 0.24 | 2.483 | 2.461 | 2.438 | 75.1 | 3.364 |
 | tt, 3.6 V, 125 degC | 1.49 | 0.38 | 2.587 | 2.540 | 2.518 | 84.4 | 3.052 |
-| ss, 3 V, -40 degC | 0.94 | 0.27 | 1.908 | 1.891 | 1.871 | 69.3 | 2.833 |
+| ss, 3 V, -40 degC | 0.94 | 0.27 | 1.908 | 1.891 | 1.871 | 69.3 | 2.831 |
 | ss, 3 V, 125 degC | 1.74 | 0.43 | 2.016 | 1.974 | 1.955 | 81.3 | 2.488 |
 | ss, 3.6 V, -40 degC | 0.81 | 0.25 | 2.428 | 2.407 | 2.383 | 76.5 | 3.226 |
 | ss, 3.6 V, 125 degC | 1.51 | 0.39 | 2.533 | 2.486 | 2.463 | 84.4 | 2.993 |
-| ff, 3 V, -40 degC | 0.87 | 0.25 | 2.014 | 1.996 | 1.977 | 70.1 | 2.947 |
+| ff, 3 V, -40 degC | 0.87 | 0.25 | 2.014 | 1.996 | 1.977 | 70.4 | 2.933 |
 | ff, 3 V, 125 degC | 1.71 | 0.41 | 2.120 | 2.078 | 2.059 | 81.4 | 2.599 |
 | ff, 3.6 V, -40 degC | 0.75 | 0.23 | 2.540 | 2.518 | 2.495 | 74.5 | 3.468 |
 | ff, 3.6 V, 125 degC | 1.46 | 0.37 | 2.643 | 2.596 | 2.573 | 84.4 | 3.112 |
@@ -344,22 +427,22 @@ Read, schematic netlist:
 |---|---|---|---|---|---|---|---|
 | tt, 3.3 V, 27 degC | 0.30 | 1.607 | 1.680 | 1.607 | 1.607 | 0 | 0.0073 |
 | tt, 3 V, -40 degC | 0.28 | 1.425 | 1.562 | 1.425 | 1.425 | 0 | 0.0069 |
-| tt, 3 V, 125 degC | 0.45 | 1.498 | 1.501 | 1.498 | 1.498 | 0 | 0.0080 |
-| tt, 3.6 V, -40 degC | 0.19 | 1.739 | 1.837 | 1.739 | 1.739 | 0 | 0.0070 |
-| tt, 3.6 V, 125 degC | 0.35 | 1.800 | 1.792 | 1.800 | 1.800 | 0 | 0.0072 |
-| ss, 3 V, -40 degC | 0.34 | 1.423 | 1.556 | 1.423 | 1.423 | 0 | 0.0070 |
-| ss, 3 V, 125 degC | 0.53 | 1.495 | 1.496 | 1.495 | 1.495 | 0 | 0.0072 |
-| ss, 3.6 V, -40 degC | 0.24 | 1.735 | 1.833 | 1.735 | 1.735 | 0 | 0.0073 |
-| ss, 3.6 V, 125 degC | 0.39 | 1.794 | 1.790 | 1.794 | 1.794 | 0 | 0.0073 |
-| ff, 3 V, -40 degC | 0.23 | 1.430 | 1.564 | 1.430 | 1.430 | 0 | 0.0071 |
-| ff, 3 V, 125 degC | 0.39 | 1.503 | 1.501 | 1.503 | 1.503 | 0 | 0.0072 |
-| ff, 3.6 V, -40 degC | 0.16 | 1.749 | 1.836 | 1.749 | 1.749 | 0 | 0.0073 |
-| ff, 3.6 V, 125 degC | 0.30 | 1.809 | 1.789 | 1.809 | 1.809 | 0 | 0.0080 |
-| sf, 3 V, -40 degC | 0.30 | 1.480 | 1.501 | 1.480 | 1.480 | 0 | 0.0070 |
-| sf, 3 V, 125 degC | 0.47 | 1.550 | 1.445 | 1.550 | 1.550 | 0 | 0.0077 |
-| sf, 3.6 V, -40 degC | 0.21 | 1.807 | 1.763 | 1.807 | 1.807 | 0 | 0.0070 |
-| sf, 3.6 V, 125 degC | 0.36 | 1.861 | 1.725 | 1.861 | 1.861 | 0 | 0.0072 |
-| fs, 3 V, -40 degC | 0.27 | 1.371 | 1.620 | 1.371 | 1.371 | 0 | 0.0068 |
-| fs, 3 V, 125 degC | 0.44 | 1.447 | 1.555 | 1.447 | 1.447 | 0 | 0.0073 |
-| fs, 3.6 V, -40 degC | 0.17 | 1.674 | 1.908 | 1.674 | 1.674 | 0 | 0.0071 |
-| fs, 3.6 V, 125 degC | 0.34 | 1.740 | 1.857 | 1.740 | 1.740 | 0 | 0.0071 |
+| tt, 3 V, 125 degC | 0.45 | 1.498 | 1.501 | 1.498 | 1.498 | 0 | 0.0069 |
+| tt, 3.6 V, -40 degC | 0.19 | 1.739 | 1.837 | 1.739 | 1.739 | 0 | 0.0067 |
+| tt, 3.6 V, 125 degC | 0.35 | 1.800 | 1.792 | 1.800 | 1.800 | 0 | 0.0069 |
+| ss, 3 V, -40 degC | 0.34 | 1.423 | 1.556 | 1.423 | 1.423 | 0 | 0.0069 |
+| ss, 3 V, 125 degC | 0.53 | 1.495 | 1.496 | 1.495 | 1.495 | 0 | 0.0069 |
+| ss, 3.6 V, -40 degC | 0.24 | 1.735 | 1.833 | 1.735 | 1.735 | 0 | 0.0067 |
+| ss, 3.6 V, 125 degC | 0.39 | 1.794 | 1.790 | 1.794 | 1.794 | 0 | 0.0074 |
+| ff, 3 V, -40 degC | 0.23 | 1.430 | 1.564 | 1.430 | 1.430 | 0 | 0.0078 |
+| ff, 3 V, 125 degC | 0.39 | 1.503 | 1.501 | 1.503 | 1.503 | 0 | 0.0071 |
+| ff, 3.6 V, -40 degC | 0.16 | 1.749 | 1.836 | 1.749 | 1.749 | 0 | 0.0068 |
+| ff, 3.6 V, 125 degC | 0.30 | 1.809 | 1.789 | 1.809 | 1.809 | 0 | 0.0075 |
+| sf, 3 V, -40 degC | 0.30 | 1.480 | 1.501 | 1.480 | 1.480 | 0 | 0.0068 |
+| sf, 3 V, 125 degC | 0.47 | 1.550 | 1.445 | 1.550 | 1.550 | 0 | 0.0073 |
+| sf, 3.6 V, -40 degC | 0.21 | 1.807 | 1.763 | 1.807 | 1.807 | 0 | 0.0068 |
+| sf, 3.6 V, 125 degC | 0.36 | 1.861 | 1.725 | 1.861 | 1.861 | 0 | 0.0069 |
+| fs, 3 V, -40 degC | 0.27 | 1.371 | 1.620 | 1.371 | 1.371 | 0 | 0.0067 |
+| fs, 3 V, 125 degC | 0.44 | 1.447 | 1.555 | 1.447 | 1.447 | 0 | 0.0071 |
+| fs, 3.6 V, -40 degC | 0.17 | 1.674 | 1.908 | 1.674 | 1.674 | 0 | 0.0069 |
+| fs, 3.6 V, 125 degC | 0.34 | 1.740 | 1.857 | 1.740 | 1.740 | 0 | 0.0070 |
