@@ -38,7 +38,7 @@ CI does not run the sizing study: it took 1607 s with six runs at once, and
 its rerun of the write under DR9r 63 s (the study "gc3t sizing at the worst
 corners", section "Runs", R1 and R4). The tests run each
 of its five decks on the gc3t schematic at one corner. Nor does CI run the
-column study, 801 s on 8 cores (page "Column study", run C3): no row of the
+column study, 559 s on 8 cores on KLU (page "Column study", run K3): no row of the
 specification uses its benches, so `signoff run` leaves them out, and
 `signoff sim` runs them.
 

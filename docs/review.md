@@ -1,8 +1,9 @@
 # Design review findings and where each fix is shown
 
 One row per finding of the design review (DR1 to DR11), of the review of the
-first landing (RL1 to RL8) and of the review of the second to fourth landings
-(DR9r, RS1 to RS6, RV1 to RV5). "Shown by" names the
+first landing (RL1 to RL8), of the review of the second to fourth landings
+(DR9r, RS1 to RS6, RV1 to RV5) and of the review of the fifth to seventh
+landings (RK1 to RK5, RV-1 to RV-5). "Shown by" names the
 test or run that shows that the fix holds; where the part is not built yet, the
 row names the part and the issue that builds it, and signoff/pending carries it.
 
@@ -54,3 +55,23 @@ pending row that holds it open.
 | RV3 | one least space per metal could not be judged against two limits; M1.f was missing | one figure and one limit per rule, M1.f included | test_rulecheck::test_the_strap_fails_m2f_while_m2e_passes (0.5 um beside a 12 um strap fails M2.f while 0.3 um elsewhere passes M2.e), test_each_wide_rule_just_inside_and_just_past |
 | RV4 | linret:tool:lu_b can never clear while the kit deck tests whole shapes | not adopted: the 'tool:' row stays open, the smallest own check standing in | pending row linret:tool:lu_b: `make rulecheck` stands in (test_rulecheck::test_the_strip_of_the_lu_b_tool_row_fails_at_its_far_end), beside the primitives' own reach check (test_prim::test_a_strip_past_the_latch_up_reach_gets_a_second_tie, test_prim::test_a_strip_past_twice_the_latch_up_reach_is_refused) |
 | RV5 | a DC sweep inside the tile bench solves the whole tile at every point | the sweep runs on one MW alone, VDD/2 to VDD in 5 mV steps | benches/sizing/write.sp sweeps one MW of the cell's W and L alone (run R4: 103 runs in 63 s on 6 workers); benches/column/write.sp sweeps one MW alone beside the column (run C2); the tile's benches: the tile issue |
+
+
+## Review of the fifth to seventh landings (073c297)
+
+Rows RK1 to RK5 and the reviewer's RV-1 to RV-5. RK3, RK4, RV-1 and RV-4 come
+with the retention bench, RV-2, RV-3 and RV-5 with the pattern bench; until
+then each pending row named below carries what the bench must do.
+
+| id | finding | fix | shown by, or built by |
+|---|---|---|---|
+| RK1 | KLU stopped or crawled on the extracted column because the decks fed VSS through a 0 V source | every deck under benches/ ties VSS to node 0 and none selects Sparse; the column, sizing and review decks run on KLU; no deck measured current through the VSS source, so none had to move to the VDD source | test_decks::test_every_deck_under_benches_ties_vss_to_node_0_and_leaves_the_solver_alone, with each spelling planted beside a clean deck (test_decks::test_a_planted_vss_source_or_sparse_option_is_named_by_deck_and_line: `VSS vss 0 0`, `Vgnd VSS 0 dc 0`, node 0 first, gnd, a continuation, `.option sparse` and more); run K3 at b0b6626 (page "Column study", section "KLU rerun"): 126 of 126 column runs on KLU, every worst figure as in C3; pending row linret:bench:klu_column removed. The sizing decks on KLU, runs R5 to R7 at 76c1db7 (page "gc3t sizing at the worst corners", section "KLU rerun"): gc3t's figures unchanged; write_read.sp reports a singular operating point, which the runner refuses, in 7 extracted runs (open row linret:bench:klu_sizing), and figures at -40 degC follow the solver through an undefined start state (open row linret:bench:sizing_start). The review decks, runs V0 and V1 (page "Second review of the plan", section "The decks on KLU with VSS on node 0"): the same figures within 10 uV |
+| RK2 | the locked specification opened with a four-line summary | the lock copied at f0ac6a6; its head is a short title | test_heads::test_every_source_file_deck_and_script_begins_with_a_short_title reads signoff/gcram.limits.toml like every other source; `signoff lock` passes; pending row linret:lock:limits_head removed |
+| RK3 | retention timed on four corner cells under-reports a tile under mismatch | every cell held and timed in every run, each timed SN labelled in the top cell | not built yet: the retention bench on the tile; pending rows gcram:spec:retention and gcram:spec:retention_mc state it |
+| RK4 | the hold step was fixed at 1 us | the hold may step up to 5 us | not built yet: the retention bench; pending row gcram:spec:retention states it |
+| RK5 | the budget allowed 6 minutes a pattern run and ignored a 2-core machine | replaced by RV-2 | see RV-2 |
+| RV-1 | timing every cell multiplies the retention bench's reads if each row's critical level is searched | one row's read sets the level of its 16 columns; two or three bracketing reads seeded from the nominal level, checked once against a full bisection | not built yet: the retention bench; pending rows gcram:spec:retention and linret:review6:case2 |
+| RV-2 | the 2-core budget could not close, the pattern goal lay below its own floor, Liberty's rebuild was missing | each bench budgeted from its floor and a measured rate, Liberty included; a step-cap study against a 10 ps run; the 2-core overrun recorded, never closed by cutting | not built yet: the pattern bench measures the step cap and its wall time; pending rows linret:review6:case5 and linret:view:liberty |
+| RV-3 | write_ns could never exceed its limit: a write not crossed when WWL falls printed the pulse length | such a write fails the run with a line naming the cell and the level reached | the column study prints such a write as the pulse length with its bound flag set (test_column_bench), and none of K3's 42 write runs set it; not built yet: the tile's pattern bench, which must fail the run; pending row gcram:spec:write_time |
+| RV-4 | the write_l_halved fault reran all ten retention points on one core | a project row with the retention figure and its 200 us minimum at ff, 3.0 V, 125 degC alone, which the fault names | not built yet: the retention bench and the fault; pending row linret:fault:write_l_halved |
+| RV-5 | a read overlapping the next row's write puts a full-swing WBL edge beside a floating RBL | reads and writes never overlap; the datasheet and the Verilog model say so, and the model flags a violation | not built yet: the pattern bench keeps them apart; pending rows linret:view:verilog and linret:view:datasheet |

@@ -323,3 +323,29 @@ To compare beyond that precision, the earlier decks and subcircuit (commit
 same 152 figures as the new runs, each to all the digits ngspice prints (six
 significant digits): 13 for each case 1 run, 5 for the time-step deck, 9 for
 the write-before-hold deck and 56 for each case 4 run.
+
+### The decks on KLU with VSS on node 0 (runs V0 and V1)
+
+After the design review's RK1 every deck here ties VSS to node 0 and selects
+KLU (`.options klu`). `bash flow/review_runs.sh RUNDIR` ran the decks as they
+were at 073c297 (run V0: the 0 V VSS source, Sparse 1.3) and as they are at
+76c1db7 (run V1: VSS on node 0, KLU), each in a fresh clone on the same
+machine, four runs at once. Both builds use the gc3t of the current record
+(MS 1.00 / 1.50 um), not the cell of f9cf9db.
+
+| deck | V0, Sparse and the source, s | V1, KLU, s | figures that differ |
+|---|---|---|---|
+| case1_read_sampling.sp | 49 | 44 | sn1_end by 2 uV |
+| case1_ff.sp | 51 | 45 | sn1_end, 8.2e-15 against 7.0e-15 V |
+| case3_hold_step.sp | 2 | 1 | none |
+| case3_write_before_hold.sp | 2 | 1 | sn_dc and sn_c by 10 uV |
+| case4_we_hold.sp | 12 | 11 | none |
+| case4_ff_cold.sp | 12 | 11 | none |
+
+Every run exited 0 and every V1 log reads "Using KLU as Direct Linear
+Solver". The script fails both runs alike, and for a reason that lies before
+RK1: case 1 now prints a critical level of 0.909392 V for the current gc3t,
+where case 3 and case 4 time against the 0.826445 V of f9cf9db's cell, and
+case 3's cell holds a 1 past its 4 ms hold at tt, 125 degC, so its decay rate
+has no value. The figures of this page stand as run at f9cf9db; the open row
+linret:review:stale_levels of signoff/pending holds the script's failure.

@@ -625,6 +625,51 @@ capacitance: 2.5 fF beside MS 1.00 / 1.00 um raises the worst retention from
 from 1770 to 2404 us. gc3t_cs3 (3 fF at the default sizes) is signed off with
 the library as an example of the option; the study did not simulate it.
 
+## KLU rerun (runs R5 to R7)
+
+Every figure on this page above comes from runs R1 to R4, with each deck's VSS
+fed through a 0 V source and ngspice's default Sparse 1.3 solver. The decks
+now tie VSS to node 0 and the runner selects KLU (design review RK1), and the
+study was run again at 76c1db7: `run` (R5), `attempts` (R6) and `writes` (R7),
+then `tables`, `attempts-table` and `writes-table`; `corners R5 gc3t` stops on
+the missing runs below. Each row printed by the three tables was set beside the
+row of the same cell, netlist and temperature on this page.
+
+| what | R5 to R7 against R1 to R4 |
+|---|---|
+| runs | R5: 723 runs, 7 refused (below); R6: 8 runs; R7: 103 runs; every log reads "Using KLU as Direct Linear Solver" |
+| gc3t, the chosen cell | every printed figure the same; its halved twin gc3t_wl0p45 moves in one share of the DC swing (extracted, -40 degC: 69.6 against 69.7 %) |
+| retention, leakage, read access and droop | the same to the printed digit |
+| read current and SN of a 1 at -40 degC | five figures move by one in the last digit |
+| write_time (DR9r), 0 -> 1, at -40 degC | 15 rows of other candidates, extracted, move by up to 4 % (gc3t_wl0p45_l_storage2: 0.76 against 0.73 ns); none near the 10 ns limit |
+| 1 -> 0 write at -40 degC | 15 rows move by up to 23 % (gc3t_wl0p6_l_storage1_cs2p5: 0.30 against 0.23 ns) |
+| share of the DC swing at WWL fall, and the DR9 figure that uses the DC level | 22 and 10 rows at -40 degC; the DR9 write of 7 candidates goes from ">= 15.00 (68 %)" to 3.08 to 5.01 ns (93 %) |
+| DC level with WWL high, gc3t at the 20 corners | ten -40 degC rows move by up to 8 mV (ff, 3.0 V: 2.948 against 2.940 V) |
+
+Every moved figure sits at -40 degC, where the currents that set SN with WWL
+low, and with WWL high at its DC level, lie below 1 fA, far inside ngspice's
+current tolerance. The transient starts from the operating point, so the
+state from which the write of the opposite value starts is whatever the solver
+settles on. In gc3t_l_storage2 (extracted, ss, 3.0 V, -40 degC; write.sp run
+on both solvers, with and without the source) Sparse 1.3 put the cell that
+writes a 0 at 2.84 V, above the write level of a 1, and KLU near 0 V (0.0015 V
+with VSS on node 0, 0.14 V with the source). From 2.84 V the 10 ns write of a
+1 leaves SN at 2.82 V, from near 0 V at 1.87 V, so the 1 -> 0 write starts
+from a different 1: 0.42 ns on Sparse, 0.33 ns on KLU. The decks need a defined start, as
+the column's write deck has (a write of a 0 into every cell first); this is an
+open row of signoff/pending (linret:bench:sizing_start), and until it is mended
+the figures of this page stay those of R1 to R4.
+
+The seven refused runs are write_read.sp on extracted cells at 125 degC: gc3t
+at ff, 3.0 and 3.6 V; gc3t_l_storage1_cs2p5 at tt and sf, 3.0 V;
+gc3t_l_storage1_cs5 at tt, 3.0 V, ff, 3.6 V and sf, 3.0 V. KLU reports
+"singular matrix" at the read-stack node of the cell that writes a 0 (xw0.x)
+in each operating point and ngspice recovers by gmin stepping, but the runner
+refuses a run whose log reports a singular matrix. The same deck with the 0 V
+source does the same on KLU, and on Sparse 1.3 it reports nothing, with the
+figures within 0.3 mV (DC level) and 0.7 % (the 10 us write). This is an open
+row of signoff/pending (linret:bench:klu_sizing).
+
 ## What was not done
 
 - The storage capacitor was simulated only beside MS 1.00 / 1.00 and
@@ -651,6 +696,9 @@ the library as an example of the option; the study did not simulate it.
 | R2 | `.venv/bin/python flow/sizing_study.py attempts ATTEMPTS --jobs 2`, at the same time as R1 | 0961009 | as R1 | 31 s wall; 8 runs, none failed |
 | R3 | `tables STUDY`, `corners STUDY gc3t` and `attempts-table ATTEMPTS` of the same script, on R1's and R2's results | 4d29671 (the table code's only change since 0961009: the halved twin's schematic figure and the tt end-of-hold column) | Python 3.11 | seconds |
 | R4 | `.venv/bin/python flow/sizing_study.py writes STUDY --jobs 6`, then `writes-table STUDY`, in a fresh clone, STUDY a new folder outside it | a192d82 | as R1 | 63 s wall; 103 ngspice runs, none failed |
+| R5 | `.venv/bin/python flow/sizing_study.py run STUDY --jobs 6` in a fresh clone, STUDY a new folder outside it; VSS on node 0, KLU | 76c1db7 | as R1 | 1513 s wall; 723 ngspice runs, 7 refused (section "KLU rerun") |
+| R6 | `.venv/bin/python flow/sizing_study.py attempts ATTEMPTS --jobs 2`, at the same time as R5 | 76c1db7 | as R1 | 30 s wall; 8 runs, none failed |
+| R7 | `.venv/bin/python flow/sizing_study.py writes STUDY --jobs 6`, after R5 | 76c1db7 | as R1 | 68 s wall; 103 ngspice runs, none failed |
 
 Each run writes runs.txt in its folder with the commit, the ngspice and kit
 versions, the wall time and every run that failed. The study folders are not
