@@ -29,7 +29,9 @@ Makefile and signoff print them.
 | `signoff run` whole | 21 s | 35 s |
 | whole `.ci/run` | 92 s | 99 s |
 
-Each column is one run.
+Each column is one run. A later run on 8 cores, the same command in a fresh
+clone of 4da3c47 (VSS on node 0 and KLU in every deck, the deck check added):
+802 tests in 42 s, `signoff run` 19 s, `make check` done at 78 s, SIGNOFF OPEN.
 
 The verdict of both runs: SIGNOFF OPEN, everything that failed (the five
 specification rows that need benches and the tile) on the pending list.

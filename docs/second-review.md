@@ -331,7 +331,7 @@ KLU (`.options klu`). `bash flow/review_runs.sh RUNDIR` ran the decks as they
 were at 073c297 (run V0: the 0 V VSS source, Sparse 1.3) and as they are at
 76c1db7 (run V1: VSS on node 0, KLU), each in a fresh clone on the same
 machine, four runs at once. Both builds use the gc3t of the current record
-(MS 1.00 / 1.50 um), not the cell of f9cf9db.
+(MS 1.00 / 1.50 um), not the cell of f9cf9db (MS 1.00 / 1.00 um).
 
 | deck | V0, Sparse and the source, s | V1, KLU, s | figures that differ |
 |---|---|---|---|
