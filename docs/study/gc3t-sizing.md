@@ -637,7 +637,7 @@ row of the same cell, netlist and temperature on this page.
 
 | what | R5 to R7 against R1 to R4 |
 |---|---|
-| runs | R5: 723 runs, 7 refused (below); R6: 8 runs; R7: 103 runs; every log reads "Using KLU as Direct Linear Solver" |
+| runs | R5: 891 runs (R1's 723 and 168 of write.sp, which `run` now runs too), 7 refused (below); R6: 8 runs; R7: 103 runs; every log reads "Using KLU as Direct Linear Solver" |
 | gc3t, the chosen cell | every printed figure the same; its halved twin gc3t_wl0p45 moves in one share of the DC swing (extracted, -40 degC: 69.6 against 69.7 %) |
 | retention, leakage, read access and droop | the same to the printed digit |
 | read current and SN of a 1 at -40 degC | five figures move by one in the last digit |
@@ -696,7 +696,7 @@ row of signoff/pending (linret:bench:klu_sizing).
 | R2 | `.venv/bin/python flow/sizing_study.py attempts ATTEMPTS --jobs 2`, at the same time as R1 | 0961009 | as R1 | 31 s wall; 8 runs, none failed |
 | R3 | `tables STUDY`, `corners STUDY gc3t` and `attempts-table ATTEMPTS` of the same script, on R1's and R2's results | 4d29671 (the table code's only change since 0961009: the halved twin's schematic figure and the tt end-of-hold column) | Python 3.11 | seconds |
 | R4 | `.venv/bin/python flow/sizing_study.py writes STUDY --jobs 6`, then `writes-table STUDY`, in a fresh clone, STUDY a new folder outside it | a192d82 | as R1 | 63 s wall; 103 ngspice runs, none failed |
-| R5 | `.venv/bin/python flow/sizing_study.py run STUDY --jobs 6` in a fresh clone, STUDY a new folder outside it; VSS on node 0, KLU | 76c1db7 | as R1 | 1513 s wall; 723 ngspice runs, 7 refused (section "KLU rerun") |
+| R5 | `.venv/bin/python flow/sizing_study.py run STUDY --jobs 6` in a fresh clone, STUDY a new folder outside it; VSS on node 0, KLU | 76c1db7 | as R1 | 1513 s wall; 891 ngspice runs (R1's 723 and 168 of write.sp), 7 refused (section "KLU rerun") |
 | R6 | `.venv/bin/python flow/sizing_study.py attempts ATTEMPTS --jobs 2`, at the same time as R5 | 76c1db7 | as R1 | 30 s wall; 8 runs, none failed |
 | R7 | `.venv/bin/python flow/sizing_study.py writes STUDY --jobs 6`, after R5 | 76c1db7 | as R1 | 68 s wall; 103 ngspice runs, none failed |
 
