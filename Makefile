@@ -8,7 +8,7 @@ PRIM_EXAMPLES := mirror_nmos_1to4_w2_l0p6_dum pair_pmos_abba_w2_l1 pair_pmos_abb
                  array_pmos_1x1_w1_l0p5_ntapring array_nmos_2x2_w1_l0p5_dum pair_nmos_ab_ba_w2_l0p5 \
                  mirror_nmos_1to4_w2_l0p6_dum_ntapring array_nmos_2x2_w1_l0p5_dum_ptapring
 
-.PHONY: all venv gds test rulecheck drc lvs pex png check clean
+.PHONY: all venv gds test ringcheck rulecheck drc lvs pex png check clean
 all: gds
 
 # The pinned dependencies, then linret itself as a development install of this
@@ -30,9 +30,14 @@ gds: venv
 	$(PY) -m linret build
 	$(PY) -m linret array --cell gc3t --rows 16 --cols 16 --placement tests/cases/array16.csv
 	$(PY) -m linret array --cell gc3t --rows 4 --cols 4 --placement tests/cases/array4_mirror.csv
+	$(PY) -m linret tile --placement tests/cases/array16.csv
 
 test: venv
 	$(PY) -m pytest -q
+
+# The tile's guard rings, by linret's own check
+ringcheck: gds
+	$(PY) flow/ringcheck.py build/gds/gcram16.gds
 
 rulecheck: gds
 	$(PY) flow/rulecheck.py
@@ -45,13 +50,14 @@ png: gds
 	$(PY) flow/png.py build/gds/gc3t.gds docs/gc3t.png
 	$(PY) flow/png.py build/gds/gc3t_cs3.gds docs/gc3t_cs3.png
 	$(PY) flow/png.py build/gds/pin_probe.gds docs/pin_probe.png
-	for cell in wdrv rbl_pre sense_inv column gc3t_array4; do $(PY) flow/png.py build/gds/$$cell.gds docs/$$cell.png || exit 1; done
+	for cell in wdrv rbl_pre sense_inv column gc3t_array4 gcram16; do $(PY) flow/png.py build/gds/$$cell.gds docs/$$cell.png || exit 1; done
 	for cell in $(PRIM_EXAMPLES); do $(PY) flow/png.py build/gds/$$cell.gds docs/primitives/$$cell.png || exit 1; done
 
-# Tests, every cell, then sign-off whole; each step's time goes to the log.
+# Tests, every cell, the ring and rule checks, then sign-off whole; each step's time goes to the log.
 check: venv
 	@t=$$(date +%s); $(MAKE) --no-print-directory test || exit 1; echo "check: tests took $$(( $$(date +%s) - t )) s"
 	@t=$$(date +%s); $(MAKE) --no-print-directory gds || exit 1; echo "check: build took $$(( $$(date +%s) - t )) s"
+	@t=$$(date +%s); $(PY) flow/ringcheck.py build/gds/gcram16.gds || exit 1; echo "check: ringcheck took $$(( $$(date +%s) - t )) s"
 	@t=$$(date +%s); $(PY) flow/rulecheck.py || exit 1; echo "check: rulecheck took $$(( $$(date +%s) - t )) s"
 	@t=$$(date +%s); $(SIGNOFF) || exit 1; echo "check: signoff run took $$(( $$(date +%s) - t )) s"
 

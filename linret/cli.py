@@ -4,7 +4,7 @@ import sys
 from dataclasses import replace
 
 from . import gds
-from .cells import CELLS, bit_array
+from .cells import CELLS, bit_array, gcram16
 from .grid import Grid
 from .prim import examples
 from .tech import TECH
@@ -57,6 +57,7 @@ def main(argv=None):
                     formatter_class=argparse.RawDescriptionHelpFormatter,
                     epilog="examples:\n  linret cell gc3t --wl 0.45 --cs-extra 0\n"
                            "  linret array --cell gc3t --rows 16 --cols 16 --placement tests/cases/array16.csv\n"
+                           "  linret tile --placement tests/cases/array16.csv\n"
                            "  linret build")
     sub = parser.add_subparsers(dest="command", required=True, parser_class=Parser)
     one = sub.add_parser("cell", help="build one cell")
@@ -70,6 +71,10 @@ def main(argv=None):
     arrayed.add_argument("--cols", required=True, type=whole, help="columns of cells")
     arrayed.add_argument("--placement", required=True, help="placement file: cell,row,col,x_um,y_um,orient")
     arrayed.add_argument("--out", default="build", help="output folder (layout in OUT/gds, schematic in OUT/spice)")
+    tiled = sub.add_parser("tile", help="build the gcram16 tile around the array of a placement file (docs/tile.md)")
+    tiled.add_argument("--placement", default=gcram16.PLACEMENT,
+                       help=f"placement file of the 16 x 16 array (default {gcram16.PLACEMENT})")
+    tiled.add_argument("--out", default="build", help="output folder (layout in OUT/gds, schematic in OUT/spice)")
     every = sub.add_parser("build", help="build every cell of the library")
     every.add_argument("--out", default="build", help="output folder (layout in OUT/gds, schematic in OUT/spice)")
     args = parser.parse_args(argv)
@@ -83,14 +88,17 @@ def main(argv=None):
             if changes and args.name != "gc3t":
                 raise ValueError(f"--wl and --cs-extra are gc3t options, not {args.name}'s")
             jobs = [(args.name, changes)]
-        elif args.command == "array":
+        elif args.command in ("array", "tile"):
             grid = Grid.load(TECH)
-            cell = bit_array.build(grid, args.cell, args.rows, args.cols, args.placement)
+            if args.command == "array":
+                cell = bit_array.build(grid, args.cell, args.rows, args.cols, args.placement)
+            else:
+                cell = gcram16.build(grid, args.placement)
             jobs = []
         else:
             jobs = LIBRARY
         made = [make(name, changes, args.out) for name, changes in jobs]
-        if args.command == "array":
+        if args.command in ("array", "tile"):
             made.append((cell, cell.write(grid, args.out)))
         if args.command == "build":
             grid = Grid.load(TECH)

@@ -19,8 +19,8 @@ def test_sg13g2_hv_loads(grid):
 
 def test_grids_are_laygo2_objects_with_via_templates_at_the_crossings(grid):
     assert isinstance(grid.placement, PlacementGrid)
-    assert set(grid.routing) == {"m1m2", "m2m3", "m3m4"}
-    for name, via in [("m1m2", "via_Via1"), ("m2m3", "via_Via2"), ("m3m4", "via_Via3")]:
+    assert set(grid.routing) == {"m1m2", "m2m3", "m3m4", "m4m5"}
+    for name, via in [("m1m2", "via_Via1"), ("m2m3", "via_Via2"), ("m3m4", "via_Via3"), ("m4m5", "via_Via4")]:
         routing = grid.routing_grid(name)
         assert isinstance(routing, RoutingGrid)
         assert [t.cellname for t in routing.viamap.elements.flat] == [via]

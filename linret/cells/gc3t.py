@@ -200,7 +200,8 @@ def build(grid, params=Gc3tParams()):
     cap_line = (f"XMC VSS SN VSS VSS {DEVICE} w={canonical_um(params.w_storage)}u l={canonical_um(l_cap / 1000)}u "
                 f"ng=1 m=1" if l_cap else "* no storage capacitor (cs_extra 0)")
     values = params.values() | {"cell": name, "storage_cap": cap_line}
-    return c.finish(width, height, PORTS, fill("gc3t", values), params)
+    return c.finish(width, height, PORTS, fill("gc3t", values), params,
+                    layout_info={"sn": (x_col + half_cnt, y_sn)})
 
 
 PARAMS = Gc3tParams

@@ -72,19 +72,47 @@ def required_gap(grid, cell, kind, filled):
 
 
 def port_pins(cell):
-    """{net: (metal, box)} of the cell's pins."""
+    """{net: [(metal, box), ...]} of the cell's pins."""
     pins = {}
     for pin in cell.design.pins.values():
-        pins.setdefault(pin.netname, (pin.layer[0], box_of(pin)))
+        pins.setdefault(pin.netname, []).append((pin.layer[0], box_of(pin)))
     return pins
+
+
+def crossing(grid, cell, metal, box):
+    """The sides ('left', 'right', 'bottom', 'top') that a pin on a Metal2 to Metal4 track reaches."""
+    if metal not in GRID_OF:
+        return ()
+    a, b, c, d = box
+    if grid.tracks[metal].direction == "horizontal":
+        return tuple(side for side, hit in (("left", a == 0), ("right", c == cell.width)) if hit)
+    return tuple(side for side, hit in (("bottom", b == 0), ("top", d == cell.height)) if hit)
+
+
+def stack(c, grid, metal, m, n):
+    """Vias from the ring's Metal1 at crossing (m, n) up to a pin on `metal`, with stubs long enough for Mn.d."""
+    g12, g23, g34 = (grid.routing_grid(name) for name in ("m1m2", "m2m3", "m3m4"))
+    c.via(g12, [m, n])
+    if metal == "Metal2":
+        return
+    c.route(g12, [[m, n - 1], [m, n + 1]])
+    c.via(g23, [m, n])
+    if metal == "Metal3":
+        return
+    c.route(g23, [[m - 1, n], [m + 1, n]])
+    c.via(g34, [m, n])
 
 
 def name_of(around, kind):
     return f"{around.name}_{kind}ring"
 
 
-def guard_ring(grid, around, kind, net=None):
-    """A new cell: `around` placed inside a closed `kind` tap ring ('ptap' or 'ntap')."""
+def guard_ring(grid, around, kind, net=None, join=False):
+    """A new cell: `around` placed inside a closed `kind` tap ring ('ptap' or 'ntap').
+
+    With join=True the ring takes `net`, a port of `around`, and meets it by a
+    via stack wherever one of that port's pins crosses the ring.
+    """
     checks.check_grid(grid)
     checks.check_cell("around", around)
     if kind not in KINDS:
@@ -104,18 +132,20 @@ def guard_ring(grid, around, kind, net=None):
         ring_net = KINDS[kind] if net is None else net
         if not isinstance(ring_net, str) or not ring_net.isidentifier():
             raise PrimError(f"net {ring_net!r} is not a net name")
-        if ring_net in around.ports:
+        if join and ring_net not in around.ports:
+            raise PrimError(f"net {ring_net!r} is not a port of {around.name}, so the ring has nothing to join")
+        if ring_net in around.ports and not join:
             raise PrimError(f"net {ring_net!r} is already a port of {around.name}")
+    if join and merged:
+        raise PrimError(f"join: the ring already ties {around.name}'s body")
     pins = port_pins(around)
     for port in around.ports:
         if port not in pins:
             raise PrimError(f"around: port {port} of {around.name} has no pin")
-        metal, (a, b, c, d) = pins[port]
-        horizontal = grid.tracks.get(metal) and grid.tracks[metal].direction == "horizontal"
-        across = (a, c) == (0, around.width) if horizontal else (b, d) == (0, around.height)
-        if metal not in GRID_OF or not across:
+        if not any(crossing(grid, around, metal, box) for metal, box in pins[port]):
+            metal = pins[port][0][0]
             raise PrimError(f"around: port {port} of {around.name} is on {metal}, not a Metal2 to Metal4 track "
-                            "from edge to edge, so it cannot cross the ring")
+                            "that reaches an edge, so it cannot cross the ring")
 
     half = tap_height(grid) // 2
     filled = merged and kind == "ntap"
@@ -164,35 +194,51 @@ def guard_ring(grid, around, kind, net=None):
         for a, b, cc, d in sides[2:]:
             c.rect("NWell", a - e, b + e, cc + e, d - e)
 
-    # The inner cell's ports, each on its track to the ring cell's edge.
+    # Carry each port's pins out to the edges they reach
+    g12, g23 = grid.routing_grid("m1m2"), grid.routing_grid("m2m3")
     for port in around.ports:
-        metal, (a, b, cc, d) = pins[port]
-        g = grid.routing_grid(GRID_OF[metal])
-        if grid.tracks[metal].direction == "horizontal":
-            n = (oy + (b + d) // 2) // py
-            c.pin(port, g, [[0, n], [width // px, n]])
-            if merged and port == ring_net:
-                # The ring joins the inner body bus: Via1, a Metal2 stub long enough for Mn.d, Via2.
-                g12, g23 = grid.routing_grid("m1m2"), grid.routing_grid("m2m3")
-                for m in (m_l, m_r):
-                    c.via(g12, [m, n])
-                    c.route(g12, [[m, n - 1], [m, n + 1]])
-                    c.via(g23, [m, n])
-        else:
-            m = (ox + (a + cc) // 2) // px
-            c.pin(port, g, [[m, 0], [m, height // py]])
+        for metal, (a, b, cc, d) in pins[port]:
+            edges = crossing(grid, around, metal, (a, b, cc, d))
+            if not edges:
+                continue
+            g = grid.routing_grid(GRID_OF[metal])
+            if grid.tracks[metal].direction == "horizontal":
+                n = (oy + (b + d) // 2) // py
+                m0 = 0 if "left" in edges else (ox + a) // px
+                m1 = width // px if "right" in edges else (ox + cc) // px
+                c.pin(port, g, [[m0, n], [m1, n]])
+                if merged and port == ring_net:
+                    # The ring joins the inner body bus: Via1, a Metal2 stub long enough for Mn.d, Via2.
+                    for m in (m_l, m_r):
+                        c.via(g12, [m, n])
+                        c.route(g12, [[m, n - 1], [m, n + 1]])
+                        c.via(g23, [m, n])
+                at = [(m, n) for side, m in (("left", m_l), ("right", m_r)) if side in edges]
+            else:
+                m = (ox + (a + cc) // 2) // px
+                n0 = 0 if "bottom" in edges else (oy + b) // py
+                n1 = height // py if "top" in edges else (oy + d) // py
+                c.pin(port, g, [[m, n0], [m, n1]])
+                at = [(m, n) for side, n in (("bottom", n_b), ("top", n_t)) if side in edges]
+
+            # Join the ring where the port crosses it
+            if join and port == ring_net:
+                for m, n in at:
+                    stack(c, grid, metal, m, n)
+
     ports = list(around.ports)
-    if not merged:
+    if not merged and not join:
         c.pin(ring_net, grid.routing_grid("m1m2"), [[m_l, n_b], [m_r, n_b]])
         ports.append(ring_net)
 
     inner = around.schematic
     if inner.startswith("* Generated"):
         inner = inner.split("\n", 1)[1]
-    connections = [ring_net if merged and p == ring_net else p for p in around.ports]
+    connections = list(around.ports)
     values = {"cell": name, "kind": kind, "net": ring_net, "inner_cell": around.name, "inner": inner.rstrip("\n"),
               "ports": " ".join(ports), "inner_ports": " ".join(connections),
-              "tie": ("ties " + around.name + "'s body" if merged else "is a net of its own")}
+              "tie": ("ties " + around.name + "'s body" if merged
+                      else f"joins {around.name}'s port {ring_net}" if join else "is a net of its own")}
     return c.finish(width, height, ports, fill("prim_guard_ring", values),
                     GuardRingParams(around.name, kind, ring_net), body=(kind, ring_net),
                     layout_info={"ring_tracks": (m_l, m_r, n_b, n_t), "inner_origin": (ox, oy), "gap_nm": gap})

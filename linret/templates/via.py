@@ -41,7 +41,7 @@ def _via(grid, name, bottom, ends):
 
 
 def via(grid, name, bottom=None, ends=None):
-    """The via cell `name` (Cont, Via1, Via2, Via3), its origin on the cut's centre.
+    """The via cell `name` (Cont, Via1 to Via4), its origin on the cut's centre.
 
     A Cont lands on `bottom` (Activ or GatPoly) and takes the end enclosure of
     its Metal1 pad along `ends` ('x' or 'y'); a Via(n) takes both from the tracks.

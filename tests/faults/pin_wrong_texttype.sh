@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
-# Deliberate test bug: moves pin_probe's G label in the built GDS from text (8/25)
-# to noqrc (8/28), which names no net. LVS of pin_probe must fail.
+# Deliberate test bug: moves the tile's DIN[3] pin label in the built GDS from
+# Metal2 text (10/25) to Metal2 noqrc (10/28), a datatype that names no net.
+# LVS of gcram16 must fail.
 set -euo pipefail
 cd "$(dirname "$0")/../.."
-.venv/bin/python flow/move_label.py build/gds/pin_probe.gds G 8/28
+.venv/bin/python flow/move_label.py build/gds/gcram16.gds "DIN[3]" 10/28

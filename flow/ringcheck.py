@@ -1,0 +1,91 @@
+"""Guard ring check of built GDS files."""
+import argparse
+import sys
+import time
+from pathlib import Path
+
+from linret.checks import rings
+
+ROOT = Path(__file__).resolve().parents[1]
+TILE = ROOT / "build" / "gds" / "gcram16.gds"
+
+
+class Parser(argparse.ArgumentParser):
+    """Reports bad usage in one line, exit status 1."""
+
+    def error(self, message):
+        self.exit(1, f"{self.prog}: error: {message}\n")
+
+
+def shown(path):
+    try:
+        return str(path.resolve().relative_to(Path.cwd()))
+    except ValueError:
+        return str(path)
+
+
+def count(number, noun):
+    return f"{number} {noun}" + ("" if number == 1 else "s")
+
+
+def main(argv=None):
+    parser = Parser(prog="ringcheck", description="ptap rings around N+ Activ and ntap rings around N-wells, "
+                                                  "checked on GDS files",
+                    epilog="Exits 1 when a ring is missing, open, uncontacted or too close, or a GDS file "
+                           "cannot be read, else 0.")
+    parser.add_argument("gds", nargs="*", help="GDS files (default: build/gds/gcram16.gds)")
+    args = parser.parse_args(argv)
+
+    # Read the limits
+    paths = [Path(name) for name in args.gds] or [TILE]
+    try:
+        rings.tech_limits()
+    except (ValueError, OSError) as err:
+        print(f"ringcheck: error: {err}", file=sys.stderr)
+        return 1
+    print(f"ringcheck: {count(len(paths), 'file')}, limits from {rings.TECH}", flush=True)
+
+    # Check each file
+    totals = dict(rings=0, failed_rings=0, regions=0, loose_shapes=0, wells=0, loose_wells=0)
+    unreadable = 0
+    for path in paths:
+        name = str(path) if not path.is_absolute() else shown(path)
+        start = time.perf_counter()
+        try:
+            report = rings.check_file(name)
+        except (rings.RingCheckError, RuntimeError) as err:
+            message = str(err) if isinstance(err, rings.RingCheckError) else f"{name}: {str(err).splitlines()[0]}"
+            sys.stdout.flush()
+            print(f"ringcheck: error: {message}", file=sys.stderr, flush=True)
+            unreadable += 1
+            continue
+        seconds = time.perf_counter() - start
+        print("\n".join(rings.report_lines(report, seconds)), flush=True)
+        totals["rings"] += len(report.rings)
+        totals["failed_rings"] += len(report.failed_rings)
+        totals["regions"] += len(report.regions)
+        totals["loose_shapes"] += report.loose_shapes
+        totals["wells"] += len(report.wells)
+        totals["loose_wells"] += report.loose_wells
+
+    # Summary
+    found = (f"{count(len(paths), 'file')}, {count(totals['rings'], 'ring')}, "
+             f"{count(totals['regions'], 'N+ region')}, {count(totals['wells'], 'N-well')}")
+    problems = []
+    if totals["failed_rings"]:
+        problems.append(f"{count(totals['failed_rings'], 'ring')} failing")
+    if totals["loose_shapes"]:
+        problems.append(f"{totals['loose_shapes']} N+ Activ in no ptap ring")
+    if totals["loose_wells"]:
+        problems.append(f"{count(totals['loose_wells'], 'N-well')} in no ntap ring")
+    if unreadable:
+        problems.append(f"{count(unreadable, 'file')} unreadable")
+    if problems:
+        print(f"ringcheck: FAIL, {found}, {', '.join(problems)}")
+        return 1
+    print(f"ringcheck: {found}, every one held and clear")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
