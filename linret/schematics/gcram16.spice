@@ -1,4 +1,4 @@
-* ${cell}: 16 x 16 gain cells with a write driver, a precharge and a sense inverter a column
+* ${cell}: 16 x 16 gain cells with their column periphery
 ${children}
 
 .subckt ${cell} ${ports}
