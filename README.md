@@ -12,9 +12,11 @@ parameter record as its layout, never from the layout.
     . .venv/bin/activate        # puts `linret` on the PATH
     linret cell gc3t --wl 0.45 --cs-extra 0
     linret array --cell gc3t --rows 16 --cols 16 --placement tests/cases/array16.csv
+    linret tile --placement tests/cases/array16.csv
+    make ringcheck              # linret's own guard-ring check of the gcram16 tile
     make rulecheck              # linret's own LU.b and wide-line space figures on every built GDS
     .venv/bin/python -m linret.checks.decks benches   # every deck ties VSS to node 0 and leaves the solver to KLU
-    make check                  # tests, builds, rulecheck, and `signoff run signoff/gcram.toml` whole
+    make check                  # tests, builds, ringcheck, rulecheck, and `signoff run signoff/gcram.toml` whole
 
 `make` installs the pinned packages of pyproject.toml and linret itself into
 .venv, linret as a development install of this tree, so `linret` runs this
@@ -48,10 +50,11 @@ signoff/pending with its reason; that list is printed by CI.
 | column | the study column: wdrv, 16 gc3t, rbl_pre and sense_inv by reference, Metal4 supply straps; 2.100 x 123.900 um | `linret cell column` |
 | gc3t_array16 | 16 x 16 gc3t by one array reference, one Metal4 VSS strap a column; 33.600 x 100.800 um, 13.230 um2 a bit (docs/array.md) | `linret array --cell gc3t --rows 16 --cols 16 --placement tests/cases/array16.csv` |
 | gc3t_array4 | 4 x 4 gc3t with rows 1 and 3 mirrored (MX), so that the mirrored arrangement is signed off; 8.400 x 25.200 um | `linret array --cell gc3t --rows 4 --cols 4 --placement tests/cases/array4_mirror.csv` |
+| gcram16 | the tile: gc3t_array16 with a wdrv, an rbl_pre and a sense_inv a column, each block in guard rings, a Metal4 and Metal5 supply grid, pins on the edges; 47.880 x 142.380 um, 26.6 um2 a bit (docs/tile.md) | `linret tile --placement tests/cases/array16.csv` |
 | mirror_nmos_1to4_w2_l0p6_dum and seven more | the primitives' example cells: a mirror, two pairs, an array and four guard rings (see Primitives) | `linret build` |
 
-`linret build` builds all of them but the arrays, and `make` runs it and the
-two `linret array` commands. An array's placement file holds one line per
+`linret build` builds all of them but the arrays and the tile, and `make` runs
+it, the two `linret array` commands and `linret tile`. An array's placement file holds one line per
 cell, `cell,row,col,x_um,y_um,orient`; docs/array.md gives the format and
 what `linret array` refuses. Bad input stops
 with one line naming it, and nothing half-written is left under build/: a
@@ -97,17 +100,19 @@ by `.venv/bin/python -m linret.checks.centroid GDS CELL`.
 ## Layout
 
     linret/         units, tech/ (sg13g2_hv.yaml), grid, cell, placement (placement files),
-                    templates/, cells/ (gc3t, the periphery, the column, bit_array), prim/ (the
-                    primitives and their example cells), checks/ (the pair's centroid offset,
-                    the rule script's measurements, the decks' ground and solver check),
+                    templates/, cells/ (gc3t, the periphery, the column, bit_array, gcram16), prim/
+                    (the primitives and their example cells), checks/ (the pair's centroid offset,
+                    the rule script's measurements, the ring check, the decks' ground and solver check),
                     schematics/ (SPICE templates, package data), gds writer, cli,
                     bench/ (ngspice runner and the studies' figures)
     signoff/        gcram.toml, gcram.limits.toml (the locked specification), pending
     tests/          pytest; tests/cases (the project's inputs: placement files, netlists);
                     tests/faults (planted bugs: patches and build steps)
     benches/        ngspice decks: the second review's runs (review/), the sizing study's (sizing/),
-                    the column study's (column/); VSS on node 0 and KLU in every one
-    flow/           scripts used by make and the studies (png, placement files, rulecheck, pin
+                    the column study's (column/), the tile's step time (tile/); VSS on node 0 and
+                    KLU in every one
+    flow/           scripts used by make and the studies (png, placement files, ringcheck, rulecheck, pin
                     study, review runs, grid table, sizing and column studies)
-    docs/           grids, primitives, the column periphery, the array, the rule script, studies,
+    docs/           grids, primitives, the column periphery, the array, the tile, the ring check,
+                    the rule script, studies,
                     the review tables, CI timing, layout pictures

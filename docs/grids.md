@@ -13,6 +13,7 @@ This page shows gc3t in those indices.
 | m1m2 | RoutingGrid | 420 nm both ways | Metal1 horizontal, 220 nm wide; Metal2 vertical, 200 nm wide | via_Via1 |
 | m2m3 | RoutingGrid | 420 nm both ways | Metal2 vertical; Metal3 horizontal, 200 nm wide | via_Via2 |
 | m3m4 | RoutingGrid | 420 nm both ways | Metal3 horizontal; Metal4 vertical, 200 nm wide | via_Via3 |
+| m4m5 | RoutingGrid | 420 nm both ways | Metal4 vertical; Metal5 horizontal, 200 nm wide (the tile's supply straps) | via_Via4 |
 
 Track k of every metal lies k x 420 nm from the cell origin. A placement index
 [m, n] is the point (5m, 5n) nm. The via templates take their cut size and

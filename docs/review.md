@@ -11,8 +11,8 @@ row names the part and the issue that builds it, and signoff/pending carries it.
 |---|---|---|---|
 | DR1 | the retention hold as first written could not finish | coarse hold (tstep = tmax = 1 us), fine steps only at edges; critical level from one read | at cell level, the sizing study's hold deck (run R1 at 0961009) holds 4 ms at that step on every candidate; not built yet: the retention bench of the tile (pending row gcram:spec:retention) |
 | DR2 | retention gave no value where the cell is best | 4 ms hold; no crossing prints a stated lower bound; tested in the bench's post-processing | at cell level, the sizing study prints ">= 4000" where SN never crosses (run R1 at 0961009); test_bench::test_hold_deck_gives_a_crossing_for_a_1_and_a_lower_bound_for_a_0; not built yet: the tile's retention bench and its post script |
-| DR3 | cells had no substrate ties | gc3t carries its own ptap row under its VSS rail; pin_probe too; the arrays need no tap rows | `signoff run signoff/gcram.toml` at e8ba098: drc passes on gc3t, gc3t_wl0p45 and pin_probe checked alone (LU.b among the kit's rules); run A1 at ed25f62 (docs/array.md): drc passes on gc3t_array16 and gc3t_array4, and `make rulecheck` measures LU.b at 5.150 um on both, as the hand figure from gc3t's tie positions gives; the tile's rings are not built yet |
-| DR4 | probes failed under a layout fault | text labels that name inner nets without making ports, proven on pin_probe | pin study: pin_probe's drain D carries a text label only; Magic's netlist names the node by it and LVS matches 3 ports (G S VSS). signoff's extracted netlist names the drain `d` with or without the label. The tile's labels are not built yet |
+| DR3 | cells had no substrate ties | gc3t carries its own ptap row under its VSS rail; pin_probe too; the arrays need no tap rows | `signoff run signoff/gcram.toml` at e8ba098: drc passes on gc3t, gc3t_wl0p45 and pin_probe checked alone (LU.b among the kit's rules); run A1 at ed25f62 (docs/array.md): drc passes on gc3t_array16 and gc3t_array4, and `make rulecheck` measures LU.b at 5.150 um on both, as the hand figure from gc3t's tie positions gives; the tile (docs/tile.md): `make check` at 25dfd9d passes drc on gcram16, `make ringcheck` finds each block in a closed ring and `make rulecheck` measures LU.b at 3.380 um on it |
+| DR4 | probes failed under a layout fault | text labels that name inner nets without making ports, proven on pin_probe | pin study: pin_probe's drain D carries a text label only; Magic's netlist names the node by it and LVS matches 3 ports (G S VSS). signoff's extracted netlist names the drain `d` with or without the label. The tile labels RBL[0..15], WBL[0..15] and the four corner cells' storage nodes in its top cell (docs/tile.md); the extracted tile names those nodes from the labels (xr0c0_sn__label0xt1, run T2 at 25dfd9d); the retention bench will label the other storage nodes |
 | DR5 | the default solver made extracted runs hopeless | `[spice] options = "klu"` for every simulation | signoff/gcram.toml sets it; no bench runs yet |
 | DR6 | the CI budget was unfounded and 8-core only | budget in core-minutes, measured | docs/ci.md measures this issue's CI; the bench budgets wait for the benches |
 | DR7 | `make check` did not build the LEF that [[rebuilt]] compares | `check` builds every compared view before `signoff run` | no view is compared yet; the LEF view is pending (linret:view:lef) |
