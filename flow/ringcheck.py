@@ -1,31 +1,13 @@
 """Guard ring check of built GDS files."""
-import argparse
 import sys
 import time
 from pathlib import Path
 
 from linret.checks import rings
+from linret.checks.command import Parser, count, shown
 
 ROOT = Path(__file__).resolve().parents[1]
 TILE = ROOT / "build" / "gds" / "gcram16.gds"
-
-
-class Parser(argparse.ArgumentParser):
-    """Reports bad usage in one line, exit status 1."""
-
-    def error(self, message):
-        self.exit(1, f"{self.prog}: error: {message}\n")
-
-
-def shown(path):
-    try:
-        return str(path.resolve().relative_to(Path.cwd()))
-    except ValueError:
-        return str(path)
-
-
-def count(number, noun):
-    return f"{number} {noun}" + ("" if number == 1 else "s")
 
 
 def main(argv=None):
