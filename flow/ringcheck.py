@@ -1,10 +1,9 @@
 """Guard ring check of built GDS files."""
 import sys
-import time
 from pathlib import Path
 
 from linret.checks import rings
-from linret.checks.command import Parser, count, shown
+from linret.checks.command import Parser, check_each, count
 
 ROOT = Path(__file__).resolve().parents[1]
 TILE = ROOT / "build" / "gds" / "gcram16.gds"
@@ -29,19 +28,7 @@ def main(argv=None):
 
     # Check each file
     totals = dict(rings=0, failed_rings=0, regions=0, loose_shapes=0, wells=0, loose_wells=0)
-    unreadable = 0
-    for path in paths:
-        name = str(path) if not path.is_absolute() else shown(path)
-        start = time.perf_counter()
-        try:
-            report = rings.check_file(name)
-        except (rings.RingCheckError, RuntimeError) as err:
-            message = str(err) if isinstance(err, rings.RingCheckError) else f"{name}: {str(err).splitlines()[0]}"
-            sys.stdout.flush()
-            print(f"ringcheck: error: {message}", file=sys.stderr, flush=True)
-            unreadable += 1
-            continue
-        seconds = time.perf_counter() - start
+    def add(name, report, seconds):
         print("\n".join(rings.report_lines(report, seconds)), flush=True)
         totals["rings"] += len(report.rings)
         totals["failed_rings"] += len(report.failed_rings)
@@ -49,6 +36,8 @@ def main(argv=None):
         totals["loose_shapes"] += report.loose_shapes
         totals["wells"] += len(report.wells)
         totals["loose_wells"] += report.loose_wells
+
+    unreadable = check_each("ringcheck", paths, rings.check_file, rings.RingCheckError, add)
 
     # Summary
     found = (f"{count(len(paths), 'file')}, {count(totals['rings'], 'ring')}, "

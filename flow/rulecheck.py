@@ -1,10 +1,9 @@
 """Own rule check of the built GDS files."""
 import sys
-import time
 from pathlib import Path
 
 from linret.checks import rules
-from linret.checks.command import Parser, count, shown
+from linret.checks.command import Parser, check_each, count, shown
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILT = ROOT / "build" / "gds"
@@ -28,25 +27,18 @@ def main(argv=None):
         return 1
 
     # Measure each file
-    past = unreadable = 0
+    past = 0
     failed_files = set()
-    for path in paths:
-        name = shown(path) if path.is_absolute() else str(path)
-        start = time.perf_counter()
-        try:
-            reports = rules.check_file(name)
-        except (rules.RuleCheckError, RuntimeError) as err:
-            message = str(err) if isinstance(err, rules.RuleCheckError) else f"{name}: {str(err).splitlines()[0]}"
-            sys.stdout.flush()
-            print(f"rulecheck: error: {message}", file=sys.stderr, flush=True)
-            unreadable += 1
-            continue
-        seconds = time.perf_counter() - start
+
+    def add(name, reports, seconds):
+        nonlocal past
         for report in reports:
             print("\n".join(rules.report_lines(report, seconds)), flush=True)
             past += len(report.failed)
             if report.failed:
                 failed_files.add(name)
+
+    unreadable = check_each("rulecheck", paths, rules.check_file, rules.RuleCheckError, add)
 
     # Summary
     if past or unreadable:
