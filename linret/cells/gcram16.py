@@ -38,7 +38,7 @@ def pin_tracks(grid, cell, x, y):
 
 
 def lift(c, grid, n, m_via, m_cell):
-    """Climb the Metal1 line on track n to Metal3 at track m_via, left of the cells that start at m_cell."""
+    """Climb the Metal1 line on track n to Metal3 at track m_via, beside the cells whose edge is at m_cell."""
     g12, g23 = routing(grid)[:2]
     c.route(g12, [[m_via, n], [m_cell, n]])
     c.via(g12, [m_via, n])
@@ -62,12 +62,8 @@ def core(grid, array):
     for k in range(ROWS):
         for net in ("WWL", "RWL"):
             (_, [[_, n], _]), = found[f"{net}{k}"]
-            m_via = right + LIFT // 2
-            c.route(g12, [[right, n], [m_via, n]])
-            c.via(g12, [m_via, n])
-            c.route(g12, [[m_via, n - 1], [m_via, n + 1]])
-            c.via(g23, [m_via, n])
-            c.pin(f"{net}[{k}]", g23, [[m_via, n], [width // px, n]])
+            lift(c, grid, n, right + LIFT // 2, right)
+            c.pin(f"{net}[{k}]", g23, [[right + LIFT // 2, n], [width // px, n]])
 
     # Bit lines: WBL leaves at the bottom edge, RBL at the top
     for k in range(COLS):
@@ -124,11 +120,11 @@ def periphery(grid, name, stack, climbing, outer):
                     ports += [f"{net}[{k}]" for k in range(COLS)]
 
     # Supply straps on Metal4, one pair a column
-    columns = width // px
+    tracks = width // px
     for k in range(COLS):
         for net, m in (("VSS", m_wbl + 1), ("VDD", m_rbl + 1)):
-            across = (m - 1, m + 1) if m + 1 < columns else (m - 2, m)
-            base = x0 // px + k * columns
+            across = (m - 1, m + 1) if m + 1 < tracks else (m - 2, m)
+            base = x0 // px + k * tracks
             strap(c, grid, net, base + m, (base + across[0], base + across[1]), sorted(set(rails[net])), top)
     return c.finish(x0 + COLS * width, height, ports + ["VDD", "VSS"])
 
@@ -149,7 +145,7 @@ def origin_of(ring, rings_inside):
 
 
 def gap(grid, below, above):
-    """The Metal1 pitches between two stacked ring cells that keep NW.f1 between a well of one and the Activ of the other."""
+    """The space between two stacked ring cells, whole Metal1 pitches, that keeps NW.f1 from a well to Activ."""
     py = grid.tracks["Metal1"].pitch
     low, high = layer_extents(below), layer_extents(above)
     need = 0
