@@ -92,6 +92,13 @@ each region. At 25dfd9d it found 5 rings, all closed and contacted:
 | the rbl_pre and sense_inv rows' 16 N+ Activ and two N-wells | ptap ring of XS, inside the ntap ring of XS | 1.450 to N+ Activ, 1.190 to GatPoly, 0.690 to the N-wells |
 | every block's ptap ring (outer ntap rings) | ntap rings of XD and XS | 1.800 to the ptap (NW.e1 + NW.f1 1.240), 2.790 to the N-wells (NW.e1 + NW.b1 2.420) |
 
+Two of these by hand: the array's word lines run in GatPoly to the array's
+left edge, and `prim.guard_ring` puts the ring's centre line a whole number of
+Metal2 pitches out, ceil((430 + 150) / 420) = 2 pitches, so the ring's Activ
+begins 840 - 150 = 690 nm from the array, the GatPoly figure. MW's Activ
+begins 340 nm (TGO.c) inside gc3t's left edge, so N+ Activ lies 690 + 340 =
+1030 nm from the ring.
+
 ### Supply grid
 
 | layer | net | what | width |
@@ -225,7 +232,8 @@ specification uses it; you run it with
 Runs, each in a fresh clone of 25dfd9d after `bash .ci/run`, the machine
 otherwise idle: T2 is the command above, T4 the same with `--schematic`.
 The nodes and elements were counted from T2's netlist
-(build/signoff/gcram.sim.tile_step/spec/tile_step/tt/cells.spice). An
+(build/signoff/gcram.sim.tile_step/spec/tile_step/tt/cells.spice); signoff's
+pex reports the same 35741 resistors for the tile. An
 earlier run of the same tile before it was committed took 150.4 s, so the
 rate moves by about 7 % from run to run.
 
