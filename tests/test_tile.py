@@ -178,3 +178,20 @@ def test_joining_a_net_that_is_not_a_port_fails(grid):
     block = gcram16.periphery(grid, "joined_block2", [gcram16.rbl_pre.build(grid)], "PRE_N", ("RBL",))
     with pytest.raises(PrimError, match="not a port of joined_block2"):
         prim.guard_ring(grid, block, "ptap", net="GND", join=True)
+
+
+def test_a_pin_that_reaches_one_edge_leaves_the_ring_on_that_side_only(grid):
+    block = gcram16.periphery(grid, "one_edge_block", [gcram16.wdrv.build(grid)], "WE", ("DIN", "WBL"))
+    ring = prim.guard_ring(grid, block, "ptap", net="VSS", join=True)
+    (metal, (x0, y0, x1, y1)), = pins(ring)["DIN[0]"]
+    assert metal == "Metal2" and y0 == 0 and y1 < ring.height
+    (metal, (x0, y0, x1, y1)), = pins(ring)["WBL[0]"]
+    assert y0 > 0 and y1 == ring.height
+    (metal, (x0, y0, x1, y1)), = pins(ring)["WE"]
+    assert metal == "Metal3" and x0 == 0 and x1 < ring.width
+
+
+def test_joining_a_ring_to_a_body_it_already_ties_fails(grid):
+    pmos = prim.array(grid, 'sg13_hv_pmos', 1.0, 0.5, rows=1, cols=1, dummies=False)
+    with pytest.raises(PrimError, match="already ties"):
+        prim.guard_ring(grid, pmos, "ntap", net="B", join=True)

@@ -81,7 +81,7 @@ bitcell_area).
 | `prim.mirror(g, dev, ratio, l, w=2.0, dummies=True)` | a current mirror, units interdigitated for the ratio; ports REF OUT S B |
 | `prim.pair(g, dev, w, l, pattern='ABBA', dummies=True)` | two devices in a common-centroid pattern ('ABBA', 'AB/BA'); ports DA DB GA GB S B |
 | `prim.array(g, dev, w, l, rows=1, cols=4, dummies=True)` | a grid of equal devices with their own drains; ports D0 .. G S B |
-| `prim.guard_ring(g, around, kind, net=None)` | the cell inside a closed ptap or ntap ring at the kit's spacing |
+| `prim.guard_ring(g, around, kind, net=None, join=False)` | the cell inside a closed ptap or ntap ring at the kit's spacing; `join=True` puts the ring on a port of the cell |
 
 Each is a cell with ports, a boundary, a schematic and a GDS, placeable in
 another cell. The page "Layout primitives" in docs/primitives says how each

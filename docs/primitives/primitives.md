@@ -20,7 +20,7 @@ All lengths are in um. The devices are sg13_hv_nmos and sg13_hv_pmos.
 | `prim.mirror(g, dev, ratio, l, w=2.0, dummies=True)` | ratio 'R:O': R reference and O output units of W = w on one strip, a palindrome from the centre where the counts allow ('1:4' is O O R O O); all gates on the reference drain |
 | `prim.pair(g, dev, w, l, pattern='ABBA', dummies=True)` | devices A and B of W = w each, units placed by the pattern from the bottom up; '/' starts the next strip to the right ('AB/BA') |
 | `prim.array(g, dev, w, l, rows=1, cols=4, dummies=True)` | rows x cols devices of W = w, each one unit, one strip per column; device k = row x cols + col has its own drain |
-| `prim.guard_ring(g, around, kind, net=None)` | `around` placed by reference inside a closed ptap or ntap ring at the kit's spacing |
+| `prim.guard_ring(g, around, kind, net=None, join=False)` | `around` placed by reference inside a closed ptap or ntap ring at the kit's spacing; with `join=True` the ring is on `net`, a port of `around` |
 
 ## Ports
 
@@ -73,7 +73,11 @@ All lengths are in um. The devices are sg13_hv_nmos and sg13_hv_pmos.
   that ties the inner cell's own body (ptap around an NMOS cell, ntap around a
   PMOS cell) takes that body's name and is joined to its bus by Via1 and Via2;
   an ntap ring then fills the inside with N-well. The inner cell's ports run on
-  their Metal3 (or Metal2) tracks across the ring to the ring cell's edge.
+  their Metal2 to Metal4 tracks across the ring to the ring cell's edge, on each
+  side that the inner pin reaches. With `join=True` the ring takes `net`, which
+  must be a port of the inner cell, and a via stack from the ring's Metal1 meets
+  each of that port's pins where it crosses the ring (the gcram16 tile puts its
+  ptap rings on VSS and its ntap rings on VDD so, docs/tile.md).
 
 ### Floor plan of a mirror, pair or array
 
@@ -185,7 +189,8 @@ Each refusal is one line naming the input; the call writes nothing.
 | sg13_hv_pmos with L under 0.45 um | the gate pad (Via1's Metal1 pad, 0.21 um across) keeps M1.b from the contact rows only from L = 0.45 um |
 | w that does not split into fingers of the grid, or fingers under 0.30 um | pair: w / (2 x units) per finger; mirror and array: w / 2 |
 | around that is not a linret cell; kind other than 'ptap' or 'ntap' | |
-| around with a port that is not a Metal2 to Metal4 track from edge to edge | the port could not cross the ring; gc3t's Metal1 word lines and a ring whose own net is on Metal1 are such ports |
+| around with a port that has no pin on a Metal2 to Metal4 track reaching an edge | the port could not cross the ring; gc3t's Metal1 word lines and a ring whose own net is on Metal1 are such ports |
+| net that is already a port of around, without join=True; join=True with a net that is not a port, or around a body the ring ties | the ring would short a port, or has nothing to join |
 | a strip reaching more than 20 um from both ties | latch-up rules LU.a and LU.b |
 
 ## Not done
