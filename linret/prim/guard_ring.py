@@ -195,7 +195,6 @@ def guard_ring(grid, around, kind, net=None, join=False):
             c.rect("NWell", a - e, b + e, cc + e, d - e)
 
     # Carry each port's pins out to the edges they reach
-    g12, g23 = grid.routing_grid("m1m2"), grid.routing_grid("m2m3")
     for port in around.ports:
         for metal, (a, b, cc, d) in pins[port]:
             edges = crossing(grid, around, metal, (a, b, cc, d))
@@ -207,12 +206,6 @@ def guard_ring(grid, around, kind, net=None, join=False):
                 m0 = 0 if "left" in edges else (ox + a) // px
                 m1 = width // px if "right" in edges else (ox + cc) // px
                 c.pin(port, g, [[m0, n], [m1, n]])
-                if merged and port == ring_net:
-                    # The ring joins the inner body bus: Via1, a Metal2 stub long enough for Mn.d, Via2.
-                    for m in (m_l, m_r):
-                        c.via(g12, [m, n])
-                        c.route(g12, [[m, n - 1], [m, n + 1]])
-                        c.via(g23, [m, n])
                 at = [(m, n) for side, m in (("left", m_l), ("right", m_r)) if side in edges]
             else:
                 m = (ox + (a + cc) // 2) // px
@@ -221,8 +214,8 @@ def guard_ring(grid, around, kind, net=None, join=False):
                 c.pin(port, g, [[m, n0], [m, n1]])
                 at = [(m, n) for side, n in (("bottom", n_b), ("top", n_t)) if side in edges]
 
-            # Join the ring where the port crosses it
-            if join and port == ring_net:
+            # Join the ring where the port crosses it, or where the body bus of a ring that ties it does
+            if (join or merged) and port == ring_net:
                 for m, n in at:
                     stack(c, grid, metal, m, n)
 
