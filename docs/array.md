@@ -1,6 +1,6 @@
 # The gc3t array and its placement file
 
-gc3t_array16 is the 16 x 16 block of gain cells that the gcram16 tile will hold. Each gc3t is placed
+gc3t_array16 is the 16 x 16 block of gain cells that the gcram16 tile holds (docs/tile.md). Each gc3t is placed
 by reference on a 2.100 x 6.300 um slot, so the bit lines WBL and RBL run
 through each column on Metal2 tracks 1 and 3, the word lines WWL and RWL run
 through each row in GatPoly, and the VSS rails run through each row on Metal1.
