@@ -92,7 +92,7 @@ each region. At 25dfd9d it found 5 rings, all closed and contacted:
 | the rbl_pre and sense_inv rows' 16 N+ Activ and two N-wells | ptap ring of XS, inside the ntap ring of XS | 1.450 to N+ Activ, 1.190 to GatPoly, 0.690 to the N-wells |
 | every block's ptap ring (outer ntap rings) | ntap rings of XD and XS | 1.800 to the ptap (NW.e1 + NW.f1 1.240), 2.790 to the N-wells (NW.e1 + NW.b1 2.420) |
 
-Two of these by hand: the array's word lines run in GatPoly to the array's
+Two of these follow from the drawing: the array's word lines run in GatPoly to the array's
 left edge, and `prim.guard_ring` puts the ring's centre line a whole number of
 Metal2 pitches out, ceil((430 + 150) / 420) = 2 pitches, so the ring's Activ
 begins 840 - 150 = 690 nm from the array, the GatPoly figure. MW's Activ
@@ -247,7 +247,7 @@ where the time goes, and neither is a sign-off figure:
 
 | probe | what changed | result |
 |---|---|---|
-| VSS joined | every VSS piece of T2's netlist joined into one node, the same deck run by hand with ngspice | 26.3 s of transient, 6.1 times less; SN of a 1 2.203585 V against 2.203581 V, write current peak within 0.6 % |
+| VSS joined | every VSS piece of T2's netlist joined into one node, the same deck run directly with ngspice | 26.3 s of transient, 6.1 times less; SN of a 1 2.203585 V against 2.203581 V, write current peak within 0.6 % |
 | no Metal5 VSS over the array | the four Metal5 VSS straps over XA left out, extracted by a scratch configuration | 30935 resistors, 27838 on VSS; not kept |
 
 So the lever is the array's own VSS grid, not the tile's straps.
