@@ -40,6 +40,12 @@ def tracks(grid, metal, box, dy):
     return [[m, (y0 + dy) // pitch_y], [m, (y1 + dy) // pitch_y]]
 
 
+def strap_span(m, tracks):
+    """The Metal3 span of a strap's via stacks on track m of a cell `tracks` Metal2 pitches wide: one pitch
+    either side, or two to the left where the right one would reach the cell's edge."""
+    return (m - 1, m + 1) if m + 1 < tracks else (m - 2, m)
+
+
 def strap(c, grid, net, m, across, rails, top):
     """A Metal4 supply strap on track m, edge to edge, with a via stack onto each Metal1 rail track.
 
@@ -108,8 +114,7 @@ def build(grid, params=ColumnParams()):
 
     # Supply straps
     for net, m in (("VSS", m_wbl + 1), ("VDD", m_rbl + 1)):
-        across = (m - 1, m + 1) if m + 1 < width // grid.tracks["Metal2"].pitch else (m - 2, m)
-        strap(c, grid, net, m, across, rails[net], top)
+        strap(c, grid, net, m, strap_span(m, width // grid.tracks["Metal2"].pitch), rails[net], top)
     ports += ["VDD", "VSS"]
 
     # Label the bit lines

@@ -3,7 +3,7 @@ from ..cell import Canvas
 from ..prim.guard_ring import guard_ring, layer_extents
 from ..schematic import fill
 from . import bit_array, gc3t, rbl_pre, sense_inv, wdrv
-from .column import body, pins, strap
+from .column import body, pins, strap, strap_span
 from .column import tracks as cell_tracks
 from .periphery import pitch
 
@@ -123,9 +123,9 @@ def periphery(grid, name, stack, climbing, outer):
     tracks = width // px
     for k in range(COLS):
         for net, m in (("VSS", m_wbl + 1), ("VDD", m_rbl + 1)):
-            across = (m - 1, m + 1) if m + 1 < tracks else (m - 2, m)
             base = x0 // px + k * tracks
-            strap(c, grid, net, base + m, (base + across[0], base + across[1]), sorted(set(rails[net])), top)
+            first, last = strap_span(m, tracks)
+            strap(c, grid, net, base + m, (base + first, base + last), sorted(set(rails[net])), top)
     return c.finish(x0 + COLS * width, height, ports + ["VDD", "VSS"])
 
 

@@ -29,3 +29,11 @@ def read_layout(path, error):
         first = str(err).splitlines()[0] if str(err) else "no reason given"
         raise error(f"{path} is not a readable GDS file: {first}") from None
     return layout
+
+
+def flat(layout, cell, pair):
+    """The merged shapes of one GDS layer (layer, datatype) in `cell` and below it."""
+    index = layout.find_layer(*pair)
+    if index is None:
+        return kdb.Region()
+    return kdb.Region(layout.begin_shapes(cell, index)).merged()

@@ -6,7 +6,7 @@ import klayout.db as kdb
 
 from ..grid import Grid
 from ..tech import TECH
-from .gdsfile import read_layout
+from .gdsfile import flat, read_layout
 
 LAYERS = ("Activ", "GatPoly", "Cont", "Metal1", "pSD", "NWell")
 SHOWN_ALONE = 5         # N+ Activ shapes or N-wells in no ring, printed one by one
@@ -144,14 +144,6 @@ def read_gds(path):
     if tops[0].bbox().empty():
         raise RingCheckError(f"GDS file {path} holds no shapes")
     return layout, tops[0]
-
-
-def flat(layout, cell, pair):
-    """The merged shapes of one GDS layer in `cell` and below it."""
-    index = layout.find_layer(*pair)
-    if index is None:
-        return kdb.Region()
-    return kdb.Region(layout.begin_shapes(cell, index)).merged()
 
 
 def derive(drawn):

@@ -10,7 +10,7 @@ import klayout.db as kdb
 from ..grid import Grid
 from ..tech import TECH, TechError, read
 from ..units import nm
-from .gdsfile import read_layout
+from .gdsfile import flat, read_layout
 
 # Printed rule, tech rule and metal of each wide-line figure
 WIDE_RULES = (
@@ -99,16 +99,6 @@ def read_gds(path):
     if not layout.top_cells():
         raise RuleCheckError(f"GDS file {path} holds no cell")
     return layout
-
-
-def flat(layout, cell, pair):
-    """The merged shapes of one GDS layer in `cell` and below it."""
-    index = layout.find_layer(*pair)
-    if index is None:
-        return kdb.Region()
-    region = kdb.Region(layout.begin_shapes(cell, index))
-    region.merge()
-    return region
 
 
 def check_file(path):
