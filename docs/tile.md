@@ -17,7 +17,7 @@ stops with one line that names it, and nothing is written.
 ![gcram16: the write drivers at the bottom, the array, the precharge and sense row at the top](gcram16.png)
 
 The picture is `flow/png.py build/gds/gcram16.gds docs/gcram16.png` (a step
-of `make png`) at 25dfd9d.
+of `make png`) at 6edf4e1, byte for byte the file committed with this page.
 
 ## Ports
 
@@ -83,7 +83,8 @@ own ntap rows tie the periphery wells; the outer ntap ring is not in those
 wells. The array is NMOS only and sits in a ptap ring.
 
 `make ringcheck` (docs/ringcheck.md) reads the tile and prints what holds
-each region. At 25dfd9d it found 5 rings, all closed and contacted:
+each region. In `make check` of `bash .ci/run` in a fresh clone of 25dfd9d it
+found 5 rings, all closed and contacted:
 
 | region | held by | least space from the ring, um |
 |---|---|---|
@@ -162,6 +163,10 @@ whole way in the 24 ns of a read.
 | rings, word-line and control strips, gaps and side bars | 2654.1 | 39 % |
 | the tile, 47.880 x 142.380 um | 6817.2 | |
 
+The tile's size is as `linret tile` printed it and signoff's figure
+gcram16.area_um2 gave it in `make check` at 25dfd9d; the parts follow from
+the cells' sizes.
+
 That is **26.6 um2 a bit** with the periphery, against the plan's goal of
 12 um2 a bit. The bitcell alone takes 13.23 um2, so the goal cannot be met
 with this gc3t; the rings and their spacing cost more than the periphery
@@ -233,22 +238,23 @@ Runs, each in a fresh clone of 25dfd9d after `bash .ci/run`, the machine
 otherwise idle: T2 is the command above, T4 the same with `--schematic`.
 The nodes and elements were counted from T2's netlist
 (build/signoff/gcram.sim.tile_step/spec/tile_step/tt/cells.spice); signoff's
-pex reports the same 35741 resistors for the tile. An
-earlier run of the same tile before it was committed took 150.4 s, so the
-rate moves by about 7 % from run to run.
+pex reports the same 35741 resistors for the tile. One run gives one
+rate; how much it moves from run to run was not measured at a commit.
 
 The extracted tile runs 13 times slower than its schematic, and 4.6 to 8
 times slower per ns than the plan's estimate of 0.2 to 0.35 s. The cause is
 the VSS mesh. Magic's resistance extraction gives VSS (rails, straps, rings
-and the Metal5 grid) 32644 resistors. The array alone already has 19704 (its
-16 straps cross the 16 rails, gc3t_array16's netlist in the same CI run),
-where the 16-cell column, one strap on 19 rails, has 170. Two probes show
+and the Metal5 grid) 32644 resistors. The array alone already has 19704,
+because its 16 straps cross the 16 rails (gc3t_array16's pex netlist of
+`make check` in the same clone of 25dfd9d), where the 16-cell column, one
+strap on 19 rails, has 170 (its netlist in the column study's run K3 at
+b0b6626). Two probes show
 where the time goes, and neither is a sign-off figure:
 
 | probe | what changed | result |
 |---|---|---|
 | VSS joined | every VSS piece of T2's netlist joined into one node, the same deck run directly with ngspice | 26.3 s of transient, 6.1 times less; SN of a 1 2.203585 V against 2.203581 V, write current peak within 0.6 % |
-| no Metal5 VSS over the array | the four Metal5 VSS straps over XA left out, extracted by a scratch configuration | 30935 resistors, 27838 on VSS; not kept |
+| no Metal5 VSS over the array | the tree of 25dfd9d with the four XA entries taken out of STRAPS in linret/cells/gcram16.py, then `signoff run` on a scratch configuration of gcram16 alone with `--only lvs,pex` | 30935 resistors, 27838 on VSS; not kept |
 
 So the lever is the array's own VSS grid, not the tile's straps.
 
