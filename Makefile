@@ -8,7 +8,7 @@ PRIM_EXAMPLES := mirror_nmos_1to4_w2_l0p6_dum pair_pmos_abba_w2_l1 pair_pmos_abb
                  array_pmos_1x1_w1_l0p5_ntapring array_nmos_2x2_w1_l0p5_dum pair_nmos_ab_ba_w2_l0p5 \
                  mirror_nmos_1to4_w2_l0p6_dum_ntapring array_nmos_2x2_w1_l0p5_dum_ptapring
 
-.PHONY: all venv gds test ringcheck rulecheck drc lvs pex png check clean
+.PHONY: all venv gds test ringcheck rulecheck drc lvs pex sim png check clean
 all: gds
 
 # The pinned dependencies, then linret itself as a development install of this
@@ -44,6 +44,10 @@ rulecheck: gds
 
 drc lvs pex: gds
 	$(SIGNOFF) --only $@
+
+# The pattern bench at tt on the extracted tile; the retention bench joins it once it exists
+sim: gds
+	signoff sim signoff/gcram.toml pattern --corner tt
 
 # Small committed views of the layouts, for readers of docs/.
 png: gds
