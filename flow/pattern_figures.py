@@ -9,7 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt     # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from linret.bench import pattern                      # noqa: E402
+from linret.bench import pattern, step_cap            # noqa: E402
 from linret.bench.ngspice import BenchError            # noqa: E402
 from linret.bench.write import read_columns           # noqa: E402
 
@@ -106,13 +106,50 @@ def map_figure(runs, out, title):
     plt.close(fig)
 
 
+def run_figures(folder):
+    """{figure: value} and the worst-cell line of one run's post.log, and its transient's seconds and points."""
+    folder = Path(folder)
+    log = folder / "post.log"
+    if not log.is_file():
+        raise BenchError(f"no post.log in {folder}")
+    values, worst = {}, None
+    for line in log.read_text(errors="replace").splitlines():
+        words = line.split()
+        if len(words) == 4 and words[1] == "=":
+            try:
+                values[words[0]] = float(words[2])
+            except ValueError:
+                raise BenchError(f"{log}: garbled line {line!r}") from None
+        elif line.startswith("worst write "):
+            worst = line
+    missing = [name for name in ("bit_errors", "write_ns", "read_ns", "margin1_v", "margin0_v") if name not in values]
+    if missing or worst is None:
+        raise BenchError(f"{log} lacks {', '.join(missing) or 'the worst-cell line'}")
+    seconds, points, _ = step_cap.rusage(folder / "run.log")
+    return values, worst, seconds, points
+
+
+def table(folders):
+    """The figures of every end, a Markdown row each."""
+    lines = ["| end | write_ns | write1_ns | write0_ns | read_ns | margin1_v | margin0_v | bit_errors | slowest write, read | "
+             "transient, s |", "|---|---|---|---|---|---|---|---|---|---|"]
+    for folder in folders:
+        v, worst, seconds, _ = run_figures(folder)
+        cells = worst.replace("worst write ", "").replace(" worst read ", " ")
+        lines.append(f"| {folder.name} | {v['write_ns']:.3f} | {v['write1_ns']:.3f} | {v['write0_ns']:.3f} | "
+                     f"{v['read_ns']:.3f} | {v['margin1_v']:.3f} | {v['margin0_v']:.3f} | {v['bit_errors']:.0f} | "
+                     f"{cells} | {seconds:.0f} |")
+    return "\n".join(lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the pattern bench's figures from signoff's run folders.")
     parser.add_argument("runs", help="signoff's folder of the pattern runs (build/signoff/NAME/spec/pattern)")
-    parser.add_argument("--row-run", required=True, help="the run folder of the row figure, under RUNS")
+    parser.add_argument("--table", action="store_true", help="print the table of every end instead")
+    parser.add_argument("--row-run", help="the run folder of the row figure, under RUNS")
     parser.add_argument("--row", type=int, default=0)
     parser.add_argument("--column", type=int, default=0)
-    parser.add_argument("--made-by", required=True, help="the command and commit, for the titles")
+    parser.add_argument("--made-by", help="the command and commit, for the titles")
     parser.add_argument("--out", default="docs")
     args = parser.parse_args(argv)
     runs = Path(args.runs)
@@ -120,6 +157,11 @@ def main(argv=None):
         folders = sorted(p for p in runs.iterdir() if p.is_dir())
         if not folders:
             raise BenchError(f"no run folders in {runs}")
+        if args.table:
+            print(table(folders))
+            return 0
+        if not args.row_run or not args.made_by:
+            raise BenchError("the figures need --row-run and --made-by")
         print(f"pattern_figures: {len(folders)} runs in {runs}")
         bits = [(p.name, read_bits(p / "bits.csv")) for p in folders]
         map_figure(bits, Path(args.out) / "pattern_map.png", f"Bits read against bits written ({args.made_by})")

@@ -331,3 +331,34 @@ def test_read_by_hand_is_c_dv_over_i(plain, tmp_path):
 def test_read_by_hand_without_a_netlist_fails(plain):
     with pytest.raises(BenchError, match="no netlist"):
         pattern.read_by_hand(plain, VDD, rows=ROWS)
+
+
+# Figures for the page
+
+def _figures_module():
+    import sys
+    sys.path.insert(0, str(ROOT / "flow"))
+    import pattern_figures
+    return pattern_figures
+
+
+def test_the_bits_of_a_run_are_read_back(plain):
+    bits = _figures_module().read_bits
+    rows = ["phase,row,column,written,read"] + [f"{p},{r},{c},1,1" for p in (0, 1) for r in range(16) for c in range(16)]
+    path = plain / "all.csv"
+    path.write_text("\n".join(rows) + "\n")
+    assert len(bits(path)) == 512
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "no bits file"),
+    ("phase,row,col,written,read\n", "header"),
+    ("phase,row,column,written,read\n0,0,x,1,1\n", "garbled row"),
+    ("phase,row,column,written,read\n0,0,0,1,1\n", "holds 1 reads, not 512"),
+])
+def test_missing_garbled_or_short_bits_fail(tmp_path, text, message):
+    path = tmp_path / "bits.csv"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(BenchError, match=message):
+        _figures_module().read_bits(path)

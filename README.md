@@ -16,6 +16,7 @@ parameter record as its layout, never from the layout.
     make ringcheck              # linret's own guard-ring check of the gcram16 tile
     make rulecheck              # linret's own LU.b and wide-line space figures on every built GDS
     .venv/bin/python -m linret.checks.decks benches   # every deck ties VSS to node 0 and leaves the solver to KLU
+    make sim                    # the pattern bench at tt on the extracted tile, by `signoff sim`
     make check                  # tests, builds, ringcheck, rulecheck, and `signoff run signoff/gcram.toml` whole
 
 `make` installs the pinned packages of pyproject.toml and linret itself into
@@ -95,6 +96,7 @@ by `.venv/bin/python -m linret.checks.centroid GDS CELL`.
 |---|---|---|
 | gc3t sizing at the worst corners | docs/study/gc3t-sizing.md | `.venv/bin/python flow/sizing_study.py run DIR --jobs 6`, then `tables DIR`, `corners DIR gc3t`; the write under DR9r: `writes DIR2 --jobs 6`, then `writes-table DIR2`; DIR and DIR2 are new folders outside the tree |
 | the 16-cell column: write, read, hold, over corners, schematic and extracted | docs/study/column.md | `make gds`, then `.venv/bin/python flow/column_study.py run DIR`, `tables DIR` and `hand DIR`; DIR is a new folder outside the tree, and the runs go through `signoff sim` |
+| the pattern bench's step cap against a 10 ps run | docs/pattern.md | `make gds`, then `flow/step_cap.sh DIR` (rows 0 and 15 at ss, 3.0 V, 125 degC; DIR a new folder) |
 | which Metal1 datatypes name a net | docs/study/pins.md | `PY="$PWD/.venv/bin/python" bash flow/pin_study.sh .` |
 
 ## Layout
@@ -109,10 +111,11 @@ by `.venv/bin/python -m linret.checks.centroid GDS CELL`.
     tests/          pytest; tests/cases (the project's inputs: placement files, netlists);
                     tests/faults (planted bugs: patches and build steps)
     benches/        ngspice decks: the second review's runs (review/), the sizing study's (sizing/),
-                    the column study's (column/), the tile's step time (tile/); VSS on node 0 and
-                    KLU in every one
+                    the column study's (column/), the tile's step time (tile/), the pattern bench
+                    (pattern.sp, generated); VSS on node 0 and KLU in every one
     flow/           scripts used by make and the studies (png, placement files, ringcheck, rulecheck, pin
-                    study, review runs, grid table, sizing and column studies)
-    docs/           grids, primitives, the column periphery, the array, the tile, the ring check,
+                    study, review runs, grid table, sizing and column studies, the step-cap study,
+                    the pattern bench's figures)
+    docs/           grids, primitives, the column periphery, the array, the tile, the pattern bench, the ring check,
                     the rule script, studies,
                     the review tables, CI timing, layout pictures
