@@ -9,7 +9,7 @@ fi
 study=$(realpath -m "$1")
 rows=${2:-0,15}
 corner=${3:-ss}
-caps=(0.01 0.1 0.5 1)
+caps=(0.01 0.1 0.2 0.5 1)
 if [ -e "$study" ] && [ -n "$(ls -A "$study")" ]; then
     echo "step_cap: $study is not empty" >&2
     exit 2

@@ -265,10 +265,12 @@ def test_a_garbled_file_fails(tmp_path):
 def test_main_prints_one_line_and_fails_on_a_missing_folder(tmp_path, capsys):
     assert pattern.main([str(tmp_path / "none"), "--vdd", "3.0", "--rows", "0,15"]) == 1
     err = capsys.readouterr().err.strip().splitlines()
-    assert len(err) == 1 and err[0].startswith("pattern: ") and "sweep.dat" in err[0]
+    assert len(err) == 1 and err[0].startswith("pattern: ") and "run.sp" in err[0]
 
 
-def test_main_prints_the_figures_and_writes_the_bits(plain, capsys):
+def test_main_prints_the_figures_and_writes_the_bits(plain, capsys, monkeypatch):
+    # Keep the made-up sweep in place of the one that main runs on the run's models
+    monkeypatch.setattr(pattern, "level_sweep", lambda folder: None)
     assert pattern.main([str(plain), "--vdd", "3.0", "--rows", "0,15"]) == 0
     out = capsys.readouterr().out
     assert "bit_errors = 0 bits" in out and "write_ns = " in out and "read_ns = " in out
@@ -362,3 +364,75 @@ def test_missing_garbled_or_short_bits_fail(tmp_path, text, message):
         path.write_text(text)
     with pytest.raises(BenchError, match=message):
         _figures_module().read_bits(path)
+
+
+@pytest.mark.parametrize("changes, kept", [
+    ([("0.01", 0.0, 0.0), ("0.1", -0.3, 0.99), ("0.5", 0.2, 1.01)], "0.1"),
+    ([("0.01", 0.0, 0.0), ("0.1", 1.01, -0.3), ("0.5", 0.2, 0.2)], "0.01"),
+    ([("0.01", 0.0, 0.0), ("0.1", -0.99, -0.99), ("0.5", -1.01, 0.0)], "0.1"),
+])
+def test_the_coarsest_cap_stops_at_the_first_figure_past_1_percent(changes, kept):
+    assert step_cap.coarsest(changes) == kept
+
+
+def test_a_change_from_a_zero_reference_fails():
+    with pytest.raises(BenchError, match="not positive"):
+        step_cap.change(0.0, 1.0)
+
+
+# Sweeps of single devices on the run's own models
+
+def signoff_like_run(folder, process="tt", vdd=3.3, temp=27, sn_read=None):
+    """A run folder with the head of a deck as signoff writes it, and a log."""
+    models = Path(__import__("os").environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    lines = [f"* run at {process}", f".lib {models}/cornerMOSlv.lib mos_{process}",
+             f".lib {models}/cornerMOShv.lib mos_{process}", ".option seed=1 klu", f".temp {temp}",
+             f".param vdd={vdd}", ".include cells.spice", "* the deck", ".end"]
+    folder.mkdir(exist_ok=True)
+    (folder / "run.sp").write_text("\n".join(lines) + "\n")
+    (folder / "run.log").write_text("" if sn_read is None else f"sn_read             =  {sn_read}\n")
+    return folder
+
+
+def test_the_write_level_sweeps_one_mw_alone_on_the_runs_models(tmp_path):
+    from linret.bench.write import read_columns, write_level
+    folder = signoff_like_run(tmp_path / "run")
+    pattern.level_sweep(folder)
+    sweep = read_columns(folder / "sweep.dat", ["v-sweep", "id_mw"])
+    assert sweep["v-sweep"][0] == pytest.approx(1.65) and sweep["v-sweep"][-1] == pytest.approx(3.3)
+    # The column study's level at tt, 3.3 V, 27 degC is 2.2581 V
+    assert write_level(sweep["v-sweep"], sweep["id_mw"], RECORD.w_write, RECORD.l_write) == pytest.approx(2.258, abs=0.005)
+
+
+def test_the_read_current_sweep_takes_sn_from_the_log(tmp_path):
+    from linret.bench.write import read_columns
+    folder = signoff_like_run(tmp_path / "run", sn_read=2.2)
+    pattern.read_sweep(folder)
+    assert "VISN isn 0 2.2" in (folder / "iread.sp").read_text()
+    current = read_columns(folder / "iread.dat", ["v-sweep", "i_read"])["i_read"]
+    assert current[0] == pytest.approx(0.0, abs=1e-9) and current[-1] > 10e-6
+
+
+def test_a_log_without_sn_read_fails(tmp_path):
+    with pytest.raises(BenchError, match="gives no sn_read"):
+        pattern.read_sweep(signoff_like_run(tmp_path / "run"))
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "no deck"),
+    ("* run\n.temp 27\n.param vdd=3.3\n", "does not include cells.spice"),
+    ("* run\n.temp 27\n.param vdd=3.3\n.include cells.spice\n", "names no MOS corner"),
+    ("* run\n.lib x/cornerMOShv.lib mos_tt\n.param vdd=3.3\n.include cells.spice\n", "no supply or temperature"),
+    ("* run\n.lib x/cornerMOShv.lib mos_tt\n.temp 27\n.param vdd=high\n.include cells.spice\n", "gives no number"),
+])
+def test_a_missing_or_garbled_model_header_fails(tmp_path, text, message):
+    if text is not None:
+        (tmp_path / "run.sp").write_text(text)
+    with pytest.raises(BenchError, match=message):
+        pattern.model_header(tmp_path)
+
+
+def test_an_ngspice_error_in_a_sweep_fails_with_its_line(tmp_path):
+    folder = signoff_like_run(tmp_path / "run", process="nokit")
+    with pytest.raises(BenchError, match="ngspice on level.sp"):
+        pattern.level_sweep(folder)

@@ -9,7 +9,7 @@ from .pattern import figures, schedule, write_times, reads
 from .write import read_columns, write_level
 from ..cells.gc3t import Gc3tParams
 
-CAPS = ("0p01", "0p1", "0p5", "1")
+CAPS = ("0p01", "0p1", "0p2", "0p5", "1")
 REFERENCE = "0p01"
 LIMIT_PCT = 1.0
 RUSAGE = re.compile(r"^Transient (analysis time|timepoints|iterations) = (\S+)", re.MULTILINE)
@@ -47,8 +47,28 @@ def rusage(log):
     return found["analysis time"], int(found["timepoints"]), int(found["iterations"])
 
 
+def change(reference, value):
+    """The change of a figure from its reference, in percent."""
+    if reference <= 0:
+        raise BenchError(f"reference figure {reference} is not positive")
+    return (value - reference) / reference * 100
+
+
+def coarsest(changes):
+    """The coarsest cap before the first whose write_ns or read_ns moves more than 1 %, from
+    (cap, write change, read change) rows that run from the finest cap to the coarsest."""
+    kept = None
+    for cap, write, read in changes:
+        if abs(write) > LIMIT_PCT or abs(read) > LIMIT_PCT:
+            break
+        kept = cap
+    if kept is None:
+        raise BenchError("even the finest cap moves a figure by more than 1 %")
+    return kept
+
+
 def report(study, vdd, rows):
-    """The study's table in Markdown, and the coarsest cap that keeps both delays within 1 %."""
+    """The study's table in Markdown, and the coarsest cap that keeps write_ns and read_ns within 1 %."""
     study = Path(study)
     runs = {}
     for cap in CAPS:
@@ -56,22 +76,23 @@ def report(study, vdd, rows):
         if not folder.is_dir():
             raise BenchError(f"no run folder {folder}")
         runs[cap] = (timings(folder, vdd, rows), figures(folder, vdd, rows)[0], rusage(folder / "run.log"))
-    reference = runs[REFERENCE][0]
-    lines = ["| step cap, ns | write_ns | read_ns | largest write change | largest read change | "
-             "transient, s | points | iterations |", "|---|---|---|---|---|---|---|---|"]
-    kept = REFERENCE
+    reference, (_, base, _) = runs[REFERENCE][0], runs[REFERENCE]
+    lines = ["| step cap, ns | write_ns | change | read_ns | change | largest change of one write | "
+             "of one read | transient, s | points | iterations |", "|---|---|---|---|---|---|---|---|---|---|"]
+    changes = []
     for cap in CAPS:
         times, values, (seconds, points, iterations) = runs[cap]
         w = deviation({k: v for k, v in reference.items() if k.startswith("write")},
                       {k: v for k, v in times.items() if k.startswith("write")})
         r = deviation({k: v for k, v in reference.items() if k.startswith("read")},
                       {k: v for k, v in times.items() if k.startswith("read")})
-        if w[0] <= LIMIT_PCT and r[0] <= LIMIT_PCT:
-            kept = cap
-        lines.append(f"| {cap.replace('p', '.')} | {values['write_ns'][0]:.4f} | {values['read_ns'][0]:.4f} | "
-                     f"{w[0]:.3f} % ({w[1].split(' ', 1)[1]}) | {r[0]:.3f} % ({r[1].split(' ', 1)[1]}) | "
+        write, read = values["write_ns"][0], values["read_ns"][0]
+        dw, dr = change(base["write_ns"][0], write), change(base["read_ns"][0], read)
+        changes.append((cap.replace("p", "."), dw, dr))
+        lines.append(f"| {cap.replace('p', '.')} | {write:.4f} | {dw:+.2f} % | {read:.4f} | {dr:+.2f} % | "
+                     f"{w[0]:.2f} % ({w[1].split(' ', 1)[1]}) | {r[0]:.2f} % ({r[1].split(' ', 1)[1]}) | "
                      f"{seconds:.1f} | {points} | {iterations} |")
-    return "\n".join(lines), kept.replace("p", ".")
+    return "\n".join(lines), coarsest(changes)
 
 
 def main(argv=None):
@@ -88,7 +109,7 @@ def main(argv=None):
             raise BenchError(f"rows {args.rows!r} are not numbers separated by commas") from None
         table, kept = report(args.study, args.vdd, rows)
         print(table)
-        print(f"\ncoarsest cap within {LIMIT_PCT:g} % of the 10 ps run: {kept} ns")
+        print(f"\ncoarsest cap that keeps write_ns and read_ns within {LIMIT_PCT:g} % of the 10 ps run: {kept} ns")
     except BenchError as err:
         print(f"step_cap: {args.study}: {err}", file=sys.stderr)
         return 1

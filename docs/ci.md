@@ -67,16 +67,59 @@ column study, 559 s on 8 cores on KLU (page "Column study", run K3): no row of t
 specification uses its benches, so `signoff run` leaves them out, and
 `signoff sim` runs them.
 
+Run CI2 at be21a4d, the pattern bench added (the same command, 8 cores, in a
+fresh clone; two probe runs of about 5 minutes ran beside its last wave):
+
+| step | 8 cores |
+|---|---|
+| .venv | 17 s |
+| tests (905) | 67 s |
+| build | 6 s |
+| `make ringcheck` and `make rulecheck` | 2 s |
+| `signoff run`: drc, lvs and pex (19 cells) | 21 s |
+| `signoff run`: the 20 pattern runs on the extracted tile, 8 at a time | 4816 s |
+| `signoff run`: faults (5) | 26 s |
+| `signoff run` whole | 4842 s |
+| whole `.ci/run` | 4934 s (82 min) |
+
+Verdict: SIGNOFF OPEN, the two retention rows on the pending list; write_time,
+read_access and pattern_errors met at all 20 ends (page "The pattern bench").
+
+Each pattern run took 1349 to 1564 s of transient on one core, with 7782 to
+8285 time points and 22118 to 24172 Newton iterations, so about 64 ms an
+iteration. The 20 runs go in three waves of 8, 8 and 4 on 8 cores, so the
+pattern bench alone holds CI for about 80 minutes.
+
+CI on 2 cores was not run: it would take ten waves of two runs, about four
+hours by the run times above, past the 120 minutes at which CI is stopped.
+The pending row linret:review6:case5 carries both overruns.
+
 ## Against the plan's budget
 
 The plan ("linret: architecture", section 8) budgets about 52 minutes of CI on
-8 cores once the benches run on the extracted tile. CI runs no bench yet: its
-100 s of tests, build, ring and rule checks and sign-off (8 cores, at 948d636)
-are the build and check part alone. The extracted tile now has a measured
-rate, 1.60 s per simulated ns at tt on one thread (page "The gcram16 tile",
-run T2), 4.6 to 8 times the plan's estimate. With it the benches need about
-1100 core-minutes: 2.3 hours on 8 cores and 9 hours on 2, past the 120
-minutes at which CI is stopped. The tile page gives the table and the two
-levers (the pattern bench's step cap and the array's VSS grid); the pending
-row linret:review6:case5 carries the overrun until the benches set their
-budgets.
+8 cores once every bench runs on the extracted tile, and the pattern issue
+asks for 60 minutes. With the pattern bench alone, CI takes 82 minutes on 8
+cores (run CI2), 22 minutes over, and a 2-core machine cannot finish it before
+CI is stopped. The retention bench and Liberty will add to both.
+
+Three things set the time, each measured:
+
+- An iteration of the extracted tile costs about 64 ms. Signoff's "rc"
+  netlist of gcram16 joins VSS's 683 nodes by 32644 resistors (74 a node at the
+  median, up to 360), where Magic wrote 8155 resistors on 4536 VSS nodes.
+  With Magic's VSS network in place of signoff's, a 188 ns run of the deck at
+  ss, 3.0 V, 125 degC took 125 s of transient instead of 195 s, with the same
+  time points and iterations (probe P4, beside CI2's last wave). The run with
+  VSS joined into one node took 6.1 times less (page "The gcram16 tile").
+  Neither probe is a sign-off figure.
+- The step cap: 0.2 ns is the coarsest that keeps write_ns and read_ns within
+  1 % of a 10 ps run (page "The pattern bench", section "Step cap"); a 1 ns cap
+  would take about 40 % less time and overstate read access by 7 %.
+- Run CI2's deck also held two DC sweeps (the write level of MW and the read
+  current of the hand calculation), which solved the whole tile at each of
+  their 902 points at 3.0 V although the devices they swept stand alone. In
+  probe P4, 134 s of a 329 s run lay outside the transient, most of it in these
+  sweeps. Since CI2 the post script runs both sweeps as small decks of their
+  own on the run's models, in under a second.
+
+No row, value, cell or point is cut to fit.

@@ -60,12 +60,16 @@ files and prints:
 | read_ns | the slowest read of a 1, over all 256: RWL 50 % to DOUT 50 % |
 | margin1_v, margin0_v | the least read margin of a 1 (VM - V(RBL)) and of a 0 (V(RBL) - VM) at the sampling instant |
 | vm_v | VM of sense_inv, from a copy in the deck with its input on its output |
-| level1_v | the write level of a 1: the source level at which one MW, gate and drain at VDD, carries 100 nA x W/L (a DC sweep in 5 mV steps) |
+| level1_v | the write level of a 1: the source level at which one MW, gate and drain at VDD, body at VSS, carries 100 nA x W/L |
 | sn_fall1_v | the lowest SN of a 1 when its WWL falls |
 | writes_timed, reads_sampled | 512 and 512 |
 
 It also names the cell of the slowest write and read. The write level of a 0
-is VSS. Every storage node of the 256 cells is timed, not only the four corner
+is VSS. The post script finds the write level of a 1 by a DC sweep of one MW
+of gc3t's record alone, its source from VDD/2 to VDD in 5 mV steps, in a small
+deck of its own (level.sp in the run folder) on the models, corner,
+temperature and supply that signoff wrote at the head of the run's deck, so
+that the tile is not solved at each point. Every storage node of the 256 cells is timed, not only the four corner
 cells. The read margins come from the labelled RBL nets; the other cells of a
 column hold the checkerboard, not the data that helps an error most, so the
 worst-case margins remain the column study's.
@@ -83,3 +87,130 @@ A missing, empty or garbled waveform file fails the same way. The tests
 with one bit error, a write just before and just after WWL's fall, a read just
 inside and just past 20 ns, and the slower of two writes and of two reads in
 both orders.
+
+## Results at the 20 ends
+
+Every end meets all three rows, with no bit error in 512 reads:
+
+| row | limit | worst | where | slowest cell |
+|---|---|---|---|---|
+| write_time (`pattern.write_ns`) | at most 10 ns | 2.081 ns | ss, 3.0 V, 125 degC | R14C1, a write of a 1 |
+| read_access (`pattern.read_ns`) | at most 20 ns | 1.056 ns | ss, 3.0 V, 125 degC | R1C0 |
+| pattern_errors (`pattern.bit_errors`) | 0 | 0 | every end | |
+
+The least read margins are 1.371 V for a 1 (fs, 3.0 V, -40 degC, where VM is
+lowest) and 1.441 V for a 0 (sf, 3.0 V, 125 degC).
+
+| end | write_ns | write1_ns | write0_ns | read_ns | margin1_v | margin0_v | bit_errors | slowest write, read | transient, s |
+|---|---|---|---|---|---|---|---|---|---|
+| ff_temp_-40_vdd_3.0 | 0.975 | 0.975 | 0.295 | 0.471 | 1.430 | 1.560 | 0 | R14C1 0->1, R1C0 | 1500 |
+| ff_temp_-40_vdd_3.6 | 0.836 | 0.836 | 0.274 | 0.351 | 1.749 | 1.836 | 0 | R14C1 0->1, R1C0 | 1564 |
+| ff_temp_125_vdd_3.0 | 1.985 | 1.985 | 0.466 | 0.752 | 1.503 | 1.491 | 0 | R15C2 0->1, R1C0 | 1453 |
+| ff_temp_125_vdd_3.6 | 1.679 | 1.679 | 0.414 | 0.603 | 1.809 | 1.783 | 0 | R15C2 0->1, R1C0 | 1503 |
+| fs_temp_-40_vdd_3.0 | 0.992 | 0.992 | 0.297 | 0.494 | 1.371 | 1.618 | 0 | R0C1 0->1, R1C0 | 1419 |
+| fs_temp_-40_vdd_3.6 | 0.851 | 0.851 | 0.279 | 0.388 | 1.674 | 1.911 | 0 | R0C1 0->1, R1C0 | 1435 |
+| fs_temp_125_vdd_3.0 | 2.006 | 2.006 | 0.471 | 0.856 | 1.447 | 1.539 | 0 | R15C2 0->1, R1C0 | 1349 |
+| fs_temp_125_vdd_3.6 | 1.695 | 1.695 | 0.431 | 0.655 | 1.740 | 1.848 | 0 | R15C2 0->1, R1C0 | 1393 |
+| sf_temp_-40_vdd_3.0 | 1.023 | 1.023 | 0.309 | 0.600 | 1.480 | 1.508 | 0 | R14C1 0->1, R1C0 | 1485 |
+| sf_temp_-40_vdd_3.6 | 0.879 | 0.879 | 0.287 | 0.443 | 1.807 | 1.776 | 0 | R0C1 0->1, R1C0 | 1527 |
+| sf_temp_125_vdd_3.0 | 2.054 | 2.054 | 0.477 | 0.920 | 1.550 | 1.441 | 0 | R14C1 0->1, R1C0 | 1465 |
+| sf_temp_125_vdd_3.6 | 1.729 | 1.729 | 0.447 | 0.673 | 1.861 | 1.728 | 0 | R15C2 0->1, R1C0 | 1462 |
+| ss_temp_-40_vdd_3.0 | 1.042 | 1.042 | 0.312 | 0.659 | 1.423 | 1.561 | 0 | R5C2 0->1, R1C0 | 1476 |
+| ss_temp_-40_vdd_3.6 | 0.897 | 0.897 | 0.290 | 0.476 | 1.735 | 1.847 | 0 | R0C1 0->1, R1C0 | 1499 |
+| ss_temp_125_vdd_3.0 | 2.081 | 2.081 | 0.487 | 1.056 | 1.495 | 1.480 | 0 | R14C1 0->1, R1C0 | 1466 |
+| ss_temp_125_vdd_3.6 | 1.756 | 1.756 | 0.454 | 0.784 | 1.794 | 1.784 | 0 | R15C2 0->1, R1C0 | 1465 |
+| tt_temp_-40_vdd_3.0 | 1.001 | 1.001 | 0.305 | 0.527 | 1.425 | 1.564 | 0 | R1C2 0->1, R1C0 | 1472 |
+| tt_temp_-40_vdd_3.6 | 0.863 | 0.863 | 0.283 | 0.417 | 1.739 | 1.845 | 0 | R1C2 0->1, R1C0 | 1460 |
+| tt_temp_125_vdd_3.0 | 2.027 | 2.027 | 0.478 | 0.879 | 1.498 | 1.491 | 0 | R15C2 0->1, R1C0 | 1432 |
+| tt_temp_125_vdd_3.6 | 1.709 | 1.709 | 0.440 | 0.663 | 1.800 | 1.789 | 0 | R15C2 0->1, R1C0 | 1470 |
+
+An end is named by its MOS corner, temperature and supply; "transient" is the
+seconds that ngspice gives the transient, with 8 runs at once on the 8 cores.
+Run: `bash .ci/run` in a fresh clone of be21a4d (run CI2); the table is
+`flow/pattern_figures.py build/signoff/gcram/spec/pattern --table` on its run
+folders.
+
+![Row 14 at ss, 3.0 V, 125 degC: the write of a 1 into R14C1 and its read](pattern_row.png)
+
+The slowest write of run CI2 and its read, at ss, 3.0 V, 125 degC. WBL1
+settles 0.38 ns before WWL14 crosses 50 %, and SN creeps on toward the write
+level until WWL falls. In the read, RBL1 falls through VM within about 1 ns
+and DOUT1 holds high at the sampling instant (the grey line). DOUT rings by
+up to 0.08 V after its fall at the 0.2 ns step cap; the 10 ps run of the
+step-cap study shows no such ringing, and it comes after the sampling instant,
+so it touches no figure.
+
+![The bits read against the bits written at every end](pattern_map.png)
+
+Each panel is one end: the checkerboard as read back (left) and its inverse
+as read back (right), white for a 1. A bit read wrong would show grey in a red
+box. Both pictures are `flow/pattern_figures.py build/signoff/gcram/spec/pattern
+--row-run ss_temp_125_vdd_3.0 --row 14 --column 1 --made-by "..." --out docs`
+on the run folders of CI2.
+
+## Second simulation: the column study
+
+At ss, 3.0 V, 125 degC the tile and the extracted 16-cell column of the
+column study (run K3, the KLU rerun of C3) compare as follows:
+
+| figure | column | tile | difference |
+|---|---|---|---|
+| write_ns (a write of a 1) | 1.87 ns | 2.081 ns | +11.3 % |
+| writes of a 1 over a 0 written just before (the checkerboard) | | 1.893 to 1.909 ns | +1.2 to +2.1 % |
+| writes of a 1 over a 0 held about 630 ns (the inverse) | | 2.063 to 2.081 ns | +10.3 to +11.3 % |
+| read_ns | 0.98 ns | 1.056 ns | +7.8 % |
+
+The write differs by more than 10 %, and the tile's own writes show why. A 0
+written just before sits about 0.16 V below VSS (SN starts its write at
+-0.152 to -0.166 V). Over the 630 ns that a cell holds its 0 before the
+inverse is written, it drifts back to -0.003 to -0.017 V at 125 degC. The 90 % point of the write then
+lies about 15 mV higher, on the slow tail of the charge, where MW conducts
+only weakly. The column study wrote its 1 20 ns after its 0, like the
+checkerboard's writes, and those agree with it within 2.1 %. The word line adds
+nothing measurable: in one row the far cells (column 0) and the near ones
+(column 14 or 15) write within 6 ps of each other (row 0: 1.894 and 1.900 ns
+for columns 0 and 14, 2.070 and 2.065 ns for columns 1 and 15). Read access is 7.8 % slower on
+the tile, within the 10 %.
+
+These figures are from run CI2 (ss_temp_125_vdd_3.0): the start levels and the
+two groups of writes were read from its waveform files with the post script's
+functions.
+
+## Step cap
+
+Most of a run's time steps wait for the sampling instant, so the step cap
+(ngspice's tmax) sets much of its cost. The study ran rows 0 and 15 of the
+same sequence (188 ns: 6 writes, 4 reads) at ss, 3.0 V, 125 degC, on the
+extracted tile, once for each cap, all at once on one core each, and compared
+every write and read delay with a run at a 10 ps cap:
+
+| step cap, ns | write_ns | change | read_ns | change | largest change of one write | of one read | transient, s | points | iterations |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.01 | 2.0779 | +0.00 % | 1.0630 | +0.00 % | 0.00 % (R0C0 0->1) | 0.00 % (R0C0) | 2939.3 | 19026 | 44599 |
+| 0.1 | 2.0717 | -0.30 % | 1.0566 | -0.61 % | 1.34 % (R0C15 1->0) | 0.61 % (R15C0) | 312.6 | 2104 | 5419 |
+| 0.2 | 2.0670 | -0.52 % | 1.0552 | -0.74 % | 5.28 % (R0C15 1->0) | 0.74 % (R15C0) | 207.5 | 1151 | 3333 |
+| 0.5 | 2.0513 | -1.28 % | 1.1241 | +5.74 % | 5.08 % (R15C1 1->0) | 9.97 % (R0C0) | 150.2 | 710 | 2366 |
+| 1 | 2.0892 | +0.55 % | 1.1383 | +7.08 % | 5.09 % (R15C14 1->0) | 10.09 % (R0C1) | 122.0 | 576 | 2058 |
+
+The bench keeps 0.2 ns, the coarsest cap at which both write_ns and read_ns
+stay within 1 % of the 10 ps run. At 0.5 ns and above, read access grows by 6
+to 7 %: the steps stay long through the fall of RBL. The fast writes of a 0
+(about 0.47 ns) move by up to 5.3 % (25 ps) at 0.2 ns and 1.3 % at 0.1 ns,
+but they lie far below the slowest write of a 1, which sets write_ns.
+
+Tightening trtol did not pay. With trtol = 1, the 1 ns cap left read_ns
+1.8 % and the 0.5 ns cap 1.5 % above the 10 ps run, at about the cost of the
+0.2 ns cap (197 and 215 s of transient against 208 s); trtol = 2 at 1 ns left
+it 3.6 % above. These are probes: the 1 ns run's deck with `.option trtol=N`
+and the cap edited, run by hand with ngspice beside the study.
+
+Runs: `flow/step_cap.sh DIR` made the 0.01, 0.1, 0.5 and 1 ns runs through
+`signoff sim`, started from the working tree just before 3fd1c75. That first
+version of the script looked for the finished runs under the wrong folder name
+in its last step, which 3fd1c75 has mended, and its decks saved no WBL and
+stopped all runs at 188.05 ns (the generator now stops the 10 ps deck at
+188.005 ns). The 0.2 ns run is the 1 ns run's deck with its cap edited, run by
+hand; `python -m linret.bench.pattern --deck --rows 0,15 --tmax 0.2` writes the
+same deck but for the saved WBL vectors. The table is
+`python -m linret.bench.step_cap DIR --vdd 3.0` on the five runs, and 0.2 ns
+has been added to the script's caps since.

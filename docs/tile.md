@@ -272,5 +272,6 @@ The plan's budget table, with the measured rate in place of its estimate:
 
 That is about 1100 core-minutes, 2.3 hours on 8 cores and 9 hours on 2, past
 the 120 minutes at which CI is stopped. The step-cap study of the pattern
-bench and the VSS grid above are the levers; the pattern issue decides them.
-No row, value, cell or point is cut to fit.
+bench and the VSS grid above are the levers. The pattern bench keeps a 0.2 ns
+cap and measured its own runs (page "The pattern bench", and docs/ci.md for
+CI's time). No row, value, cell or point is cut to fit.
