@@ -48,6 +48,10 @@ def row_figure(folder, row, column, out, title):
     right.axvline(sample, color="grey", linewidth=0.8)
     right.text(sample, 0.1, " sampling instant", fontsize=8, color="grey")
     left.set_ylabel("V")
+    save(fig, title, out)
+
+
+def save(fig, title, out):
     fig.suptitle(title, fontsize=10)
     fig.tight_layout()
     fig.savefig(out, dpi=90)
@@ -100,10 +104,7 @@ def map_figure(runs, out, title):
             if written != read:
                 ax.add_patch(plt.Rectangle((phase * 17 + c - 0.5, r - 0.5), 1, 1, fill=False, color="red"))
         ax.set_title(f"{name}: {errors} errors", fontsize=8)
-    fig.suptitle(title, fontsize=10)
-    fig.tight_layout()
-    fig.savefig(out, dpi=90)
-    plt.close(fig)
+    save(fig, title, out)
 
 
 def run_figures(folder):

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from ..cells.gc3t import Gc3tParams
 from .figures import Bounded, greatest
-from .ngspice import BenchError
+from .ngspice import BenchError, run_point
 from .write import (_cross, _interpolate, body_effect, level_by_hand, read_columns, threshold_gate,
                     word_line_pulses, write_edge, write_level)
 
@@ -269,15 +269,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     folder = args.folder or os.environ.get("SIGNOFF_DIR")
     try:
-        if not folder:
-            raise BenchError("no run folder: give one or set SIGNOFF_DIR")
-        vdd = args.vdd if args.vdd is not None else os.environ.get("SIGNOFF_VDD")
-        if vdd is None:
-            raise BenchError("no supply: give --vdd or set SIGNOFF_VDD")
-        try:
-            vdd = float(vdd)
-        except ValueError:
-            raise BenchError(f"supply {vdd!r} is not a number") from None
+        folder, vdd = run_point(args.folder, args.vdd)
         record = Gc3tParams()
         if args.bench == "write":
             figures = write_figures(folder, vdd, record.w_write, record.l_write)

@@ -37,6 +37,21 @@ class Corner:
         return f"{self.process}_{self.vdd:g}V_{self.temp:g}C".replace("-", "m")
 
 
+def run_point(folder, vdd):
+    """The run folder and supply (V) that a post script was given, or else signoff's
+    SIGNOFF_DIR and SIGNOFF_VDD."""
+    folder = folder or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise BenchError("no run folder: give one or set SIGNOFF_DIR")
+    vdd = vdd if vdd is not None else os.environ.get("SIGNOFF_VDD")
+    if vdd is None:
+        raise BenchError("no supply: give --vdd or set SIGNOFF_VDD")
+    try:
+        return folder, float(vdd)
+    except ValueError:
+        raise BenchError(f"supply {vdd!r} is not a number") from None
+
+
 def spice_number(text):
     """A SPICE number with an optional scale suffix and unit letters: '0.3u' -> 3e-07."""
     m = NUMBER.match(text.strip())

@@ -14,7 +14,7 @@ from ..tech import TECH
 from .column import mean_current
 from .column_study import JUNCTION, net_capacitance, read_by_hand as hand_ns
 from .figures import Bounded, greatest
-from .ngspice import BenchError
+from .ngspice import BenchError, run_point
 from .write import _cross, _interpolate, read_columns, word_line_pulses, write_level
 
 ROWS = COLUMNS = 16
@@ -75,6 +75,14 @@ def schedule(rows=tuple(range(ROWS))):
             cycles.append(Cycle("read", (r,), t, tuple(stored(r, c, inverse) for c in range(COLUMNS)), True))
             t += READ_CYCLE
     return cycles
+
+
+def parse_rows(text):
+    """Rows given as numbers separated by commas, such as 0,15."""
+    try:
+        return tuple(int(r) for r in text.split(","))
+    except ValueError:
+        raise BenchError(f"rows {text!r} are not numbers separated by commas") from None
 
 
 def stop_time(cycles, tmax=TMAX):
@@ -439,27 +447,13 @@ def main(argv=None):
     parser.add_argument("--tmax", type=float, default=TMAX, help=f"the deck's step cap, ns (default {TMAX:g})")
     args = parser.parse_args(argv)
     try:
-        rows = tuple(range(ROWS))
-        if args.rows:
-            try:
-                rows = tuple(int(r) for r in args.rows.split(","))
-            except ValueError:
-                raise BenchError(f"rows {args.rows!r} are not numbers separated by commas") from None
+        rows = parse_rows(args.rows) if args.rows else tuple(range(ROWS))
         if args.deck:
             if not args.tmax > 0:
                 raise BenchError(f"step cap {args.tmax:g} ns is not positive")
             sys.stdout.write(deck(rows, args.tmax))
             return 0
-        folder = args.folder or os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise BenchError("no run folder: give one or set SIGNOFF_DIR")
-        vdd = args.vdd if args.vdd is not None else os.environ.get("SIGNOFF_VDD")
-        if vdd is None:
-            raise BenchError("no supply: give --vdd or set SIGNOFF_VDD")
-        try:
-            vdd = float(vdd)
-        except ValueError:
-            raise BenchError(f"supply {vdd!r} is not a number") from None
+        folder, vdd = run_point(args.folder, args.vdd)
         if args.hand:
             read_sweep(folder)
             for name, value in read_by_hand(folder, vdd, rows=rows).items():

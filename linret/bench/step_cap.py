@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from .ngspice import BenchError
-from .pattern import figures, schedule, write_times, reads
+from .pattern import figures, parse_rows, reads, schedule, write_times
 from .write import read_columns, write_level
 from ..cells.gc3t import Gc3tParams
 
@@ -103,11 +103,7 @@ def main(argv=None):
     parser.add_argument("--rows", default="0,15")
     args = parser.parse_args(argv)
     try:
-        try:
-            rows = tuple(int(r) for r in args.rows.split(","))
-        except ValueError:
-            raise BenchError(f"rows {args.rows!r} are not numbers separated by commas") from None
-        table, kept = report(args.study, args.vdd, rows)
+        table, kept = report(args.study, args.vdd, parse_rows(args.rows))
         print(table)
         print(f"\ncoarsest cap that keeps write_ns and read_ns within {LIMIT_PCT:g} % of the 10 ps run: {kept} ns")
     except BenchError as err:

@@ -39,8 +39,9 @@ exactly the 0.5 ns minimum. A read cycle releases PRE_N, raises RWL 1 ns
 later, samples every DOUT and RBL 20 ns after RWL crosses 50 %, drops RWL and
 then turns the precharge back on for 4 ns. A read and a write never overlap:
 a full-swing write bit line beside a floating read bit line would move it by
-an estimated 0.2 to 0.4 V, which no bench measures, so the datasheet must
-state the same rule.
+an estimated 0.2 to 0.4 V, which no bench measures. The datasheet and the
+Verilog view, when they are built, must state the same rule (pending rows
+linret:view:datasheet and linret:view:verilog).
 
 The deck is generated: `python -m linret.bench.pattern --deck >
 benches/pattern.sp` writes it, and a test holds the committed deck to the
@@ -69,15 +70,18 @@ is VSS. The post script finds the write level of a 1 by a DC sweep of one MW
 of gc3t's record alone, its source from VDD/2 to VDD in 5 mV steps, in a small
 deck of its own (level.sp in the run folder) on the models, corner,
 temperature and supply that signoff wrote at the head of the run's deck, so
-that the tile is not solved at each point. Every storage node of the 256 cells is timed, not only the four corner
-cells. The read margins come from the labelled RBL nets; the other cells of a
+that the tile is not solved at each point.
+
+Every storage node of the 256 cells is timed, not only the four corner cells.
+The read margins come from the labelled RBL nets; the other cells of a
 column hold the checkerboard, not the data that helps an error most, so the
 worst-case margins remain the column study's.
 
 Two cases fail the run with one line instead of printing a figure:
 
-- a write that has not reached 90 % when WWL falls, for example
-  `R15C4: the write of a 1 has reached 1.706 V when WWL15 falls, short of its 90 % level 1.710 V`;
+- a write that has not reached 90 % when WWL falls, for example (from a
+  made-up waveform of the tests)
+  `R15C4: the write of a 1 has reached 1.705 V when WWL15 falls, short of its 90 % level 1.710 V`;
   the pulse length is never printed as the write time, because 10.0 ns would
   pass the 10 ns row;
 - a read of a 1 whose DOUT has not crossed 50 % at the sampling instant.
@@ -156,21 +160,24 @@ column study (run K3, the KLU rerun of C3) compare as follows:
 | figure | column | tile | difference |
 |---|---|---|---|
 | write_ns (a write of a 1) | 1.87 ns | 2.081 ns | +11.3 % |
-| writes of a 1 over a 0 written just before (the checkerboard) | | 1.893 to 1.909 ns | +1.2 to +2.1 % |
+| writes of a 1 over a 0 written 16 to 198 ns before (the checkerboard) | | 1.893 to 1.909 ns | +1.2 to +2.1 % |
 | writes of a 1 over a 0 held about 630 ns (the inverse) | | 2.063 to 2.081 ns | +10.3 to +11.3 % |
 | read_ns | 0.98 ns | 1.056 ns | +7.8 % |
 
-The write differs by more than 10 %, and the tile's own writes show why. A 0
-written just before sits about 0.16 V below VSS (SN starts its write at
--0.152 to -0.166 V). Over the 630 ns that a cell holds its 0 before the
-inverse is written, it drifts back to -0.003 to -0.017 V at 125 degC. The 90 % point of the write then
+The write differs by more than 10 %, and the tile's own writes show why. The
+checkerboard's writes of a 1 start from the 0 that the opening writes left 16
+to 198 ns earlier, at -0.152 to -0.166 V. The inverse's writes start from the
+0 that the checkerboard wrote 630 ns earlier, with the 16 reads in between,
+and that 0 has come up to -0.003 to -0.017 V. The 90 % point of the write then
 lies about 15 mV higher, on the slow tail of the charge, where MW conducts
-only weakly. The column study wrote its 1 20 ns after its 0, like the
-checkerboard's writes, and those agree with it within 2.1 %. The word line adds
-nothing measurable: in one row the far cells (column 0) and the near ones
-(column 14 or 15) write within 6 ps of each other (row 0: 1.894 and 1.900 ns
-for columns 0 and 14, 2.070 and 2.065 ns for columns 1 and 15). Read access is 7.8 % slower on
-the tile, within the 10 %.
+only weakly. The column study wrote its 1s 10 to 50 ns after their 0, as the
+checkerboard does, and the checkerboard's writes agree with it within 2.1 %.
+Why a held 0 rises toward VSS was not studied.
+
+The word line adds nothing measurable: in one row the far cells (column 0)
+and the near ones (column 14 or 15) write within 6 ps of each other (row 0:
+1.894 and 1.900 ns for columns 0 and 14, 2.070 and 2.065 ns for columns 1 and
+15). Read access is 7.8 % slower on the tile, within the 10 %.
 
 These figures are from run CI2 (ss_temp_125_vdd_3.0): the start levels and the
 two groups of writes were read from its waveform files with the post script's
