@@ -45,7 +45,7 @@ rulecheck: gds
 drc lvs pex: gds
 	$(SIGNOFF) --only $@
 
-# The pattern bench at tt on the extracted tile; the retention bench joins it once it exists
+# The pattern bench at tt's four ends on the extracted tile; the retention bench joins it once it exists
 sim: gds
 	signoff sim signoff/gcram.toml pattern --corner tt
 

@@ -86,8 +86,9 @@ Verdict: SIGNOFF OPEN, the two retention rows on the pending list; write_time,
 read_access and pattern_errors met at all 20 ends (page "The pattern bench").
 
 Each pattern run took 1349 to 1564 s of transient on one core, with 7782 to
-8285 time points and 22118 to 24172 Newton iterations, so about 64 ms an
-iteration. The 20 runs go in three waves of 8, 8 and 4 on 8 cores, so the
+8285 time points and 22118 to 24172 Newton iterations, so 61 to 66 ms an
+iteration (55 ms for a run alone, page "The pattern bench", section "Run
+time"). The 20 runs go in three waves of 8, 8 and 4 on 8 cores, so the
 pattern bench alone holds CI for about 80 minutes.
 
 CI on 2 cores was not run: it would take ten waves of two runs, about four
@@ -104,7 +105,7 @@ CI is stopped. The retention bench and Liberty will add to both.
 
 Three things set the time, each measured:
 
-- An iteration of the extracted tile costs about 64 ms. Signoff's "rc"
+- An iteration of the extracted tile costs 55 to 66 ms. Signoff's "rc"
   netlist of gcram16 joins VSS's 683 nodes by 32644 resistors (74 a node at the
   median, up to 360), where Magic wrote 8155 resistors on 4536 VSS nodes.
   With Magic's VSS network in place of signoff's, a 188 ns run of the deck at

@@ -10,8 +10,8 @@ extracts it with wire resistance ("rc"), VSS on node 0, KLU, one thread.
 
 You run it yourself with
 
-    make sim                                                 # tt, 3.3 V, 27 degC
-    signoff sim signoff/gcram.toml pattern --corner ss       # ss, 3.0 V, 125 degC
+    make sim                                                 # tt at the rows' four ends, four runs at once
+    signoff sim signoff/gcram.toml pattern --corner ss --at vdd=3.0 --at temp=125   # one end
 
 and signoff prints the figures; the run folder under build/signoff/ keeps the
 deck, the log, the waveform files and bits.csv (every sampled DOUT against the
@@ -182,6 +182,61 @@ and the near ones (column 14 or 15) write within 6 ps of each other (row 0:
 These figures are from run CI2 (ss_temp_125_vdd_3.0): the start levels and the
 two groups of writes were read from its waveform files with the post script's
 functions.
+
+## Hand calculation: read access
+
+Read access against C_RBL x dV / I_read on column 5 of the extracted tile, as
+the column study did for the column, at ss, 3.0 V, 125 degC. C_RBL is read
+from the run's extracted netlist: every capacitor from a piece of RBL[5] to
+another net, Cox W L of sense_inv's two gates, and the drain junctions on RBL
+from the kit's junction parameters at the mean level of the swing. I_read is
+the mean current of MR and MS in series, MS's gate at the level of R0C0's SN
+as its read of a 1 starts, over RBL from VM to VDD.
+
+| part | value |
+|---|---|
+| C_RBL, wiring (extracted capacitors) | 22.53 fF |
+| C_RBL, gates on RBL (Cox W L) | 6.87 fF |
+| C_RBL, drain junctions on RBL | 4.36 fF |
+| C_RBL, total | 33.76 fF |
+| dV = VDD - VM | 1.505 V |
+| I_read, mean from VM to VDD | 40.5 uA |
+| C_RBL x dV / I_read | 1.253 ns |
+| read access, simulated (slowest read of column 5, R1C5) | 1.051 ns |
+| simulated / hand | 0.84 |
+
+The two agree well within the factor of 2 that the check allows. The column
+study's RBL had 20.04 fF of wiring; the tile's is longer, because it crosses
+the gap between the array and the precharge block. Run: `signoff sim
+signoff/gcram.toml pattern --corner ss --at vdd=3.0 --at temp=125` at
+531e37d (run A1 below), then `python -m linret.bench.pattern FOLDER --vdd 3.0
+--hand` on its run folder.
+
+## Run time
+
+A run simulates 1308 ns. Measured on this machine, one ngspice thread a run:
+
+| run | beside it | end | transient | whole run |
+|---|---|---|---|---|
+| A1, `signoff sim ... --corner ss --at vdd=3.0 --at temp=125` at 531e37d | nothing | ss, 3.0 V, 125 degC | 1231 s | 1245 s |
+| `make sim` at 531e37d | the 3 other tt ends | tt, 3.0 and 3.6 V, -40 and 125 degC | | 1506 s for the whole make, build and extraction included |
+| CI2, `bash .ci/run` at be21a4d | 7 other runs | all 20 | 1349 to 1564 s | 1473 to 1720 s |
+| CI2 | 7 other runs | ss, 3.0 V, 125 degC | 1466 s | 1631 s |
+
+Alone, a run costs 0.94 s of transient per simulated ns; beside seven others
+it costs 19 % more. CI2's runs still held the two DC sweeps that solved the
+whole tile at each point, which account for most of the 122 to 187 s between
+transient and whole run; the runs since take about 15 s outside the transient.
+
+The plan (section 8) put a pattern run's floor at 1.04 us of simulated time
+and its cost at 3.5 to 6 minutes, at an estimated 0.2 to 0.35 s per ns. This
+deck simulates 1308 ns: two opening writes make every timed write flip its
+cell, each write cycle keeps WE up 1 ns before WWL and low 1 ns between
+writes, and each read restores RBL for 4 ns. A run takes 21 minutes alone,
+about 3.5 times the plan's upper figure. The step cap takes a factor of 1.7 over
+a 1 ns cap (section "Step cap"), and each Newton iteration on the extracted
+tile costs 55 ms alone and 61 to 66 ms beside seven others (docs/ci.md,
+section "Against the plan's budget").
 
 ## Step cap
 
