@@ -20,7 +20,6 @@ from .write import _cross, _interpolate, read_columns, word_line_pulses, write_l
 ROWS = COLUMNS = 16
 SAMPLE_NS = 20.0        # the sampling instant after RWL crosses 50 %
 REACH = 0.9
-START_SHARE = 0.05      # SN's initial level is read where WWL is still below this share of VDD
 
 # Cycle timing in ns, 0.5 ns edges
 EDGE = 0.5

@@ -110,7 +110,10 @@ Three things set the time, each measured:
   median, up to 360), where Magic wrote 8155 resistors on 4536 VSS nodes.
   With Magic's VSS network in place of signoff's, a 188 ns run of the deck at
   ss, 3.0 V, 125 degC took 125 s of transient instead of 195 s, with the same
-  time points and iterations (probe P4, beside CI2's last wave). The run with
+  time points and iterations (probe P4, beside CI2's last wave: the step-cap
+  study's 0.2 ns deck run by hand with ngspice on signoff's netlist of the
+  tile, and again with its VSS-to-VSS resistors replaced by the VSS resistors
+  of Magic's own output, flat.spice, of the same extraction). The run with
   VSS joined into one node took 6.1 times less (page "The gcram16 tile").
   Neither probe is a sign-off figure.
 - The step cap: 0.2 ns is the coarsest that keeps write_ns and read_ns within
@@ -120,7 +123,8 @@ Three things set the time, each measured:
   current of the hand calculation), which solved the whole tile at each of
   their 902 points at 3.0 V although the devices they swept stand alone. In
   probe P4, 134 s of a 329 s run lay outside the transient, most of it in these
-  sweeps. Since CI2 the post script runs both sweeps as small decks of their
-  own on the run's models, in under a second.
+  sweeps. Since CI2 the post script sweeps MW in a small deck of its own on
+  the run's models, in under a second, and the hand calculation does the same
+  for the read current.
 
 No row, value, cell or point is cut to fit.

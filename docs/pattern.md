@@ -205,9 +205,8 @@ as its read of a 1 starts, over RBL from VM to VDD.
 | read access, simulated (slowest read of column 5, R1C5) | 1.051 ns |
 | simulated / hand | 0.84 |
 
-The two agree well within the factor of 2 that the check allows. The column
-study's RBL had 20.04 fF of wiring; the tile's is longer, because it crosses
-the gap between the array and the precharge block. Run: `signoff sim
+The two agree well within the factor of 2 that the check allows. The tile's
+RBL carries 22.53 fF of wiring against the column's 20.04 fF. Run: `signoff sim
 signoff/gcram.toml pattern --corner ss --at vdd=3.0 --at temp=125` at
 531e37d (run A1 below), then `python -m linret.bench.pattern FOLDER --vdd 3.0
 --hand` on its run folder.
