@@ -91,6 +91,12 @@ iteration (55 ms for a run alone, page "The pattern bench", section "Run
 time"). The 20 runs go in three waves of 8, 8 and 4 on 8 cores, so the
 pattern bench alone holds CI for about 80 minutes.
 
+Run CI4 at 5347a5f, the same command on 8 cores in a fresh clone with the
+bench's two DC sweeps moved out of the tile deck: tests (918) 62 s, build 5 s,
+`signoff run` 4365 s (the spec group 4334 s, faults 30 s), whole `.ci/run`
+4449 s (74 min), SIGNOFF OPEN on the two retention rows. Its pattern runs took
+1383 to 1532 s of transient and 1390 to 1541 s each in all.
+
 CI on 2 cores was not run: it would take ten waves of two runs, about four
 hours by the run times above, past the 120 minutes at which CI is stopped.
 The pending row linret:review6:case5 carries both overruns.
@@ -99,8 +105,8 @@ The pending row linret:review6:case5 carries both overruns.
 
 The plan ("linret: architecture", section 8) budgets about 52 minutes of CI on
 8 cores once every bench runs on the extracted tile, and the pattern issue
-asks for 60 minutes. With the pattern bench alone, CI takes 82 minutes on 8
-cores (run CI2), 22 minutes over, and a 2-core machine cannot finish it before
+asks for 60 minutes. With the pattern bench alone, CI takes 74 minutes on 8
+cores (run CI4; 82 in run CI2), 14 minutes over, and a 2-core machine cannot finish it before
 CI is stopped. The retention bench and Liberty will add to both.
 
 Three things set the time, each measured:
