@@ -1,4 +1,7 @@
 """Shared test fixtures."""
+import os
+import stat
+
 import pytest
 
 from linret.grid import Grid
@@ -9,3 +12,14 @@ TECH = "sg13g2_hv"
 @pytest.fixture(scope="session")
 def grid():
     return Grid.load(TECH)
+
+
+def put_fake_ngspice(tmp_path, monkeypatch, body):
+    """An `ngspice` shell script with `body`, first on the PATH; returns its folder."""
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    script = bin_dir / "ngspice"
+    script.write_text(f"#!/bin/sh\n{body}\n")
+    script.chmod(script.stat().st_mode | stat.S_IXUSR)
+    monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
+    return bin_dir

@@ -265,9 +265,25 @@ def test_every_port_is_a_pin_on_its_track(grid):
     assert wwl[1::2] == [2 * HEIGHT - bit["WWL"][3], 2 * HEIGHT - bit["WWL"][1]]
     (_, rwl0), = found["RWL0"]
     assert rwl0[1::2] == bit["RWL"][1::2]
-    # One VSS strap a column on Metal4 track 2, edge to edge
+    # One VSS strap piece a column on Metal4 track 2, a Metal1 pitch inside the array's edges
     assert sorted(box[0] for _, box in found["VSS"]) == [c * WIDTH + 840 - 100 for c in range(4)]
-    assert {(layer, box[1], box[3]) for layer, box in found["VSS"]} == {("Metal4", 0, 4 * HEIGHT)}
+    assert {(layer, box[1], box[3]) for layer, box in found["VSS"]} == {("Metal4", 420, 4 * HEIGHT - 420)}
+
+
+def test_strap_pieces_serve_four_rows_each_and_never_touch():
+    assert bit_array.GROUP == 4
+    assert bit_array.segments(16, 15) == [(1, 59), (61, 119), (121, 179), (181, 239)]
+    assert bit_array.segments(6, 15) == [(1, 59), (61, 89)]
+    assert bit_array.segments(3, 15) == [(1, 44)]
+    pieces = bit_array.segments(16, 15)
+    assert all(b[0] - a[1] == 2 for a, b in zip(pieces, pieces[1:]))
+
+
+def test_every_rail_is_on_exactly_one_piece(grid):
+    cell = bit_array.build(grid, "gc3t", 16, 16, ARRAY16)
+    pieces = cell.layout_info["segments"]
+    for rails in cell.layout_info["rails"]:
+        assert sorted(sum(first <= n <= last for first, last in pieces) for n in rails) == [1] * 16
 
 
 def test_vss_straps_reach_every_rail(grid):

@@ -120,8 +120,8 @@ def test_gc3t_bit_lines_rail_and_word_lines_on_tracks(grid, tmp_path, params):
     for net in ("WBL", "RBL"):            # Metal2 tracks, bottom edge to top edge
         x0, y0, x1, y1 = pins[net]
         assert on_track(x0, x1, 200) and (y0, y1) == (0, height), net
-    x0, y0, x1, y1 = pins["VSS"]          # the Metal1 rail, left edge to right edge
-    assert on_track(y0, y1, 220) and (x0, x1) == (0, width)
+    x0, y0, x1, y1 = pins["VSS"]          # the Metal1 rail, a track short of each edge
+    assert on_track(y0, y1, 220) and (x0, x1) == (PITCH, width - PITCH)
     for net in ("RWL", "WWL"):            # Metal1 track segments from a Metal2 crossing to the right edge
         x0, y0, x1, y1 = pins[net]
         assert on_track(y0, y1, 220) and x0 % PITCH == 0 and x1 == width, net

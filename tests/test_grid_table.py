@@ -24,7 +24,7 @@ def test_gc3t_table_gives_its_ports_in_track_indices():
     rows = result.stdout.splitlines()
     assert rows[0] == "gc3t: 2100 x 6300 nm = 5 Metal2 pitches x 15 Metal1 pitches"
     assert "| WBL | Metal2 | [1, 0] to [1, 15] | (320, 0, 520, 6300) |" in rows
-    assert "| VSS | Metal1 | [0, 1] to [5, 1] | (0, 310, 2100, 530) |" in rows
+    assert "| VSS | Metal1 | [1, 1] to [4, 1] | (420, 310, 1680, 530) |" in rows
 
 
 @pytest.mark.parametrize("args, shown", [

@@ -6,7 +6,7 @@ import klayout.db as kdb
 import pytest
 
 from linret import cli, prim
-from linret.cells import gcram16
+from linret.cells import bit_array, gcram16
 from linret.cells.column import pins
 from linret.gds import hierarchy
 from linret.prim import PrimError
@@ -133,6 +133,25 @@ def test_labels_are_not_ports(tile):
 def test_metal5_straps_carry_both_supplies(tile):
     nets = [net for net, _ in tile.layout_info["straps"]]
     assert nets.count("VDD") >= 2 and nets.count("VSS") >= 4
+
+
+def test_a_metal5_vss_strap_crosses_the_middle_of_every_array_piece(tile):
+    n_array = tile.layout_info["array_origin"][1] // PITCH
+    vss = {n for net, n in tile.layout_info["straps"] if net == "VSS"}
+    for first, last in bit_array.segments(16, 15):
+        assert n_array + (first + last) // 2 in vss
+
+
+def test_only_the_side_bars_and_the_spine_run_the_tiles_height_on_metal4(written, tile):
+    _, layout = written
+    top = layout.top_cell()
+    tall = sorted(box.left for box in (shape.bbox() for shape in top.shapes(layout.layer(50, 0)).each())
+                  if box.height() > 1000)
+    assert len(tall) == 3, "two VDD side bars and the VSS spine, and no Metal4 across the gaps between blocks"
+    first, last = tile.layout_info["spine"]
+    assert first * PITCH - PITCH // 2 + 100 in tall
+    assert all(box == tile.height for box in (shape.bbox().height() for shape in top.shapes(layout.layer(50, 0)).each()
+                                              if shape.bbox().height() > 1000))
 
 
 # Command line

@@ -117,6 +117,23 @@ def setup_text(corner, params=None):
     return "\n".join(lines) + "\n"
 
 
+def run_batch(folder, deck, log_name, timeout_s):
+    """Run `ngspice -b deck` in `folder` on one thread, logged to `log_name` there: the exit code and
+    the log's text. A run past `timeout_s` fails."""
+    if shutil.which("ngspice") is None:
+        raise BenchError("ngspice is not on the PATH")
+    folder = Path(folder)
+    log = folder / log_name
+    env = dict(os.environ, OMP_NUM_THREADS="1", PDK=KIT, SPICE_USERINIT_DIR=str(folder))
+    try:
+        with open(log, "w") as out:
+            rc = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=env, stdout=out,
+                                stderr=subprocess.STDOUT, timeout=timeout_s).returncode
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{log}: ngspice ran longer than {timeout_s:g} s") from None
+    return rc, log.read_text(errors="replace")
+
+
 def run_deck(deck, folder, corner, netlist, periphery, expected, may_miss=(), params=None):
     """Run `deck` on the cell `netlist` at `corner` in a new `folder`; return its figures."""
     pdk_root = os.environ.get("PDK_ROOT")

@@ -12,6 +12,9 @@ from .column import tracks as column_tracks
 # gc3t's bit lines run edge to edge on fixed Metal2 tracks, so a mirror about x keeps them and one
 # about y does not.
 TILES = {"gc3t": (gc3t, ("R0", "MX"))}
+# Rows on one piece of a column's VSS strap. Every piece is a small tree of its own, joined to
+# the rest of the supply only where the level above puts a Metal5 strap across it.
+GROUP = 4
 
 
 def name(cell, rows, cols):
@@ -55,6 +58,14 @@ def runs(placed):
         group = list(group)
         blocks += [(group[0], group[-1], c0, c1, orient) for c0, c1, orient in spans]
     return blocks
+
+
+def segments(rows, row_tracks, group=GROUP):
+    """The Metal1 track spans (first, last) of a column's VSS strap pieces, one for each `group` rows.
+
+    Each piece stops a track inside its rows, so the pieces of one column never touch.
+    """
+    return [(start * row_tracks + 1, min(start + group, rows) * row_tracks - 1) for start in range(0, rows, group)]
 
 
 def in_slot(box, x0, y0, orient, height):
@@ -105,15 +116,18 @@ def build(grid, cell, rows, cols, placement):
                 c.pin(f"{net}{col}", grid.routing_grid(GRIDS[metal]),
                       tracks(grid, metal, in_slot(box, p.x, p.y, p.orient, height)))
 
-    # VSS straps, one a column on the track between the bit lines, down onto each cell's rail
+    # VSS straps, a piece for every GROUP rows of a column on the track between the bit lines,
+    # down onto each cell's rail
     _, (x0, _, x1, _) = child["WBL"][0]
     straps = [col * width // m2.pitch + (x0 + x1) // 2 // m2.pitch + 1 for col in range(cols)]
     rails = [sorted(tracks(grid, metal, in_slot(box, p.x, p.y, p.orient, height))[0][1]
                     for row in range(rows) for p in [at[row, col]] for metal, box in child["VSS"])
              for col in range(cols)]
-    top = rows * height // grid.tracks["Metal1"].pitch
+    row_tracks = height // grid.tracks["Metal1"].pitch
+    pieces = segments(rows, row_tracks)
     for m, col_rails in zip(straps, rails):
-        strap(c, grid, "VSS", m, (m - 1, m + 1), col_rails, top)
+        for first, last in pieces:
+            strap(c, grid, "VSS", m, (m - 1, m + 1), [n for n in col_rails if first <= n <= last], (first, last))
 
     ports = ([f"WWL{k}" for k in range(rows)] + [f"RWL{k}" for k in range(rows)]
              + [f"WBL{k}" for k in range(cols)] + [f"RBL{k}" for k in range(cols)] + ["VSS"])
@@ -121,5 +135,5 @@ def build(grid, cell, rows, cols, placement):
                       for p in sorted(placed, key=lambda p: (p.row, p.col)))
     values = {"cell": top_name, "rows": rows, "cols": cols, "bit": bit.name, "ports": " ".join(ports),
               "cells": cells, "children": body(bit)}
-    info = {"blocks": runs(placed), "straps": straps, "rails": rails}
+    info = {"blocks": runs(placed), "straps": straps, "rails": rails, "segments": pieces}
     return c.finish(cols * width, rows * height, ports, fill("gc3t_array", values), None, layout_info=info)

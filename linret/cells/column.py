@@ -47,10 +47,11 @@ def strap_span(m, tracks):
 
 
 def strap(c, grid, net, m, across, rails, top):
-    """A Metal4 supply strap on track m, edge to edge, with a via stack onto each Metal1 rail track.
+    """A Metal4 supply strap on track m with a via stack onto each Metal1 rail track.
 
-    The Metal2 and Metal3 stubs of each stack span two pitches (Metal3 from track
-    across[0] to across[1]) to meet Mn.d.
+    The strap runs from track 0 to `top`, or over the span (first, last) that
+    `top` gives. The Metal2 and Metal3 stubs of each stack span two pitches
+    (Metal3 from track across[0] to across[1]) to meet Mn.d.
     """
     g12, g23, g34 = (grid.routing_grid(g) for g in ("m1m2", "m2m3", "m3m4"))
     for n in rails:
@@ -59,7 +60,8 @@ def strap(c, grid, net, m, across, rails, top):
         c.via(g23, [m, n])
         c.route(g23, [[across[0], n], [across[1], n]])
         c.via(g34, [m, n])
-    c.pin(net, g34, [[m, 0], [m, top]])
+    first, last = top if isinstance(top, tuple) else (0, top)
+    c.pin(net, g34, [[m, first], [m, last]])
 
 
 def body(cell):

@@ -167,7 +167,9 @@ def build(grid, params=Gc3tParams()):
     c.place(mw, P, grid.index(x_mw, y_mw))
 
     # VSS: the rail on its track; a strap down onto the MS source contacts.
-    c.pin("VSS", g12, [[0, n_vss], [width // m2.pitch, n_vss]])
+    # Stop the rail a track short of each edge, so that cells side by side keep their own rails
+    # and an array's supply stays a tree (docs/tile.md, section Supply network).
+    c.pin("VSS", g12, [[1, n_vss], [width // m2.pitch - 1, n_vss]])
     c.rect("Metal1", row[0], y_tap, row[-1] + cnt, y_stack + s1 + m1_end)
 
     # SN: MS gate poly out to a contact under MW's SN contact, a Metal1 strap between them.

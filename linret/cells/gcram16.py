@@ -14,9 +14,9 @@ PLACEMENT = "tests/cases/array16.csv"
 LIFT = 4
 # Corner cells whose storage nodes carry a text label, (row, col)
 PROBED = ((0, 0), (0, COLS - 1), (ROWS - 1, 0), (ROWS - 1, COLS - 1))
-# Metal5 straps: (net, block, place across the block from 0 to 1)
-STRAPS = (("VSS", "XD", 0.3), ("VDD", "XD", 0.75), ("VSS", "XA", 0.1), ("VSS", "XA", 0.37),
-          ("VSS", "XA", 0.63), ("VSS", "XA", 0.9), ("VSS", "XS", 0.2), ("VDD", "XS", 0.75))
+# Metal5 straps over the periphery: (net, block, place across the block from 0 to 1). The array
+# has a VSS strap across the middle of each piece of its column straps.
+STRAPS = (("VSS", "XD", 0.3), ("VDD", "XD", 0.75), ("VSS", "XS", 0.2), ("VDD", "XS", 0.75))
 # Half-width of a Metal5 strap and of a Metal4 side bar, in tracks
 STRAP_TRACKS = 1
 BAR_TRACKS = 2
@@ -71,8 +71,13 @@ def core(grid, array):
         c.pin(f"WBL[{k}]", g12, wbl)
         (_, [[m, _], _]), = found[f"RBL{k}"]
         c.pin(f"RBL[{k}]", g12, [[m, top - row_tracks], [m, top]])
-    for _, strap_tracks in found["VSS"]:
-        c.pin("VSS", g34, strap_tracks)
+    # VSS strap pieces. The top piece of the first column runs on to the top edge, so that the
+    # ring joins the array's supply at that one place.
+    pieces = sorted(span for _, span in found["VSS"])
+    first = min(m for (m, _), _ in pieces)
+    highest = max(n1 for (m, _), (_, n1) in pieces if m == first)
+    for (m, n0), (_, n1) in pieces:
+        c.pin("VSS", g34, [[m, n0], [m, top if (m, n1) == (first, highest) else n1]])
 
     ports = ([f"WWL[{k}]" for k in range(ROWS)] + [f"RWL[{k}]" for k in range(ROWS)]
              + [f"WBL[{k}]" for k in range(COLS)] + [f"RBL[{k}]" for k in range(COLS)] + ["VSS"])
@@ -209,16 +214,13 @@ def build(grid, placement=PLACEMENT):
         """The track spans of a block's pins of `net`, lowest end first."""
         return [sorted(span, key=lambda p: (p[1], p[0])) for _, span in found[label][net]]
 
-    # Bit lines and VSS straps across the gaps
+    # Bit lines across the gaps; the blocks' supply straps stay apart there
     for lower, upper in (("XD", "XA"), ("XA", "XS")):
         for k in range(COLS):
             net = "WBL" if lower == "XD" else "RBL"
             (_, (m, n_low)), = ends(lower, f"{net}[{k}]")
             ((_, n_high), _), = ends(upper, f"{net}[{k}]")
             c.route(g12, [[m, n_low], [m, n_high]])
-        tops = {span[1][0]: span[1][1] for span in ends(lower, "VSS")}
-        for (m, n_high), _ in ends(upper, "VSS"):
-            c.route(g34, [[m, tops[m]], [m, n_high]])
 
     # Ports at the tile's edges
     for k in range(COLS):
@@ -233,33 +235,40 @@ def build(grid, placement=PLACEMENT):
         (_, (m, n)), = ends(label, net)
         c.pin(net, g23, [[0, n], [m, n]])
 
-    # Metal4 VDD side bars, edge to edge, joining the two periphery blocks
+    # Metal4 VDD side bars, edge to edge, and a VSS spine beside the left one, clear of the first column
     bars = {"left": (BAR_TRACKS + 1), "right": right - BAR_TRACKS - 1}
     for m in bars.values():
         c.rect("Metal4", (m - BAR_TRACKS) * px - px // 2 + 100, 0, (m + BAR_TRACKS) * px + px // 2 - 100, height)
+    spine = range(bars["left"] + BAR_TRACKS + 2, x_col0 // px - 1)
+    c.rect("Metal4", spine[0] * px - px // 2 + 100, 0, spine[-1] * px + px // 2 - 100, height)
+    joins = {"VSS": list(spine), "VDD": [m + d for m in bars.values() for d in range(-BAR_TRACKS, BAR_TRACKS + 1)]}
 
-    # Metal5 straps across the tile, Via4 onto every Metal4 line of their net
-    m4 = {"VSS": [span[0][0] for label in blocks for span in ends(label, "VSS")],
-          "VDD": [span[0][0] for label in ("XD", "XS") for span in ends(label, "VDD")]}
+    # Metal5 straps across the tile: over each periphery block, and over the middle of each piece
+    # of the array's column straps
+    x_a, y_a = where["XA"]
+    ox, oy = blocks["XA"][1]
+    places = [(net, (where[label][1] + round(place * blocks[label][0].height)) // py) for net, label, place in STRAPS]
+    places += [("VSS", (y_a + oy) // py + (first + last) // 2) for first, last in array.layout_info["segments"]]
+
+    # Via4 onto every Metal4 line of the strap's net that passes under it, and onto its bar
+    lines = {net: [(m, min(n0, n1), max(n0, n1)) for label in ("XD", "XS")
+                   for (m, n0), (_, n1) in ends(label, net)] for net in ("VSS", "VDD")}
+    m_a, n_a = (x_a + ox) // px, (y_a + oy) // py
+    lines["VSS"] += [(m_a + m, n_a + first, n_a + last) for m in array.layout_info["straps"]
+                     for first, last in array.layout_info["segments"]]
     straps = []
-    for net, label, place in STRAPS:
-        ring = blocks[label][0]
-        x, y = where[label]
-        n = (y + round(place * ring.height)) // py
+    for net, n in sorted(places, key=lambda place: place[1]):
         straps.append((net, n))
         half = STRAP_TRACKS * py + grid.tracks["Metal5"].width // 2
         c.rect("Metal5", 0, n * py - half, width, n * py + half)
         c.pin(net, g45, [[0, n], [right, n]])
-        lines = sorted(set(m4[net]))
-        if net == "VDD":
-            lines += [m + d for m in bars.values() for d in range(-BAR_TRACKS, BAR_TRACKS + 1)]
-        for m in lines:
+        under = sorted({m for m, n0, n1 in lines[net] if n0 <= n - STRAP_TRACKS and n + STRAP_TRACKS <= n1})
+        under += joins[net]
+        for m in under:
             for dn in range(-STRAP_TRACKS, STRAP_TRACKS + 1):
                 c.via(g45, [m, n + dn])
 
     # Probe labels: the bit lines halfway up the array, the corner cells' storage nodes
-    x_a, y_a = where["XA"]
-    ox, oy = blocks["XA"][1]
     for k in range(COLS):
         for net in ("WBL", "RBL"):
             ((m, _), _), = ends("XA" if net == "RBL" else "XD", f"{net}[{k}]")
@@ -281,5 +290,5 @@ def build(grid, placement=PLACEMENT):
     values = {"cell": NAME, "ports": " ".join(ports), "cells": cells, "columns": columns,
               "children": "\n\n".join(body(child) for child in (bit, driver, precharge, sense))}
     info = {"blocks": {label: (where[label], blocks[label][0].name) for label in blocks},
-            "array_origin": (x_a + ox, y_a + oy), "straps": straps, "bars": bars}
+            "array_origin": (x_a + ox, y_a + oy), "straps": straps, "bars": bars, "spine": (spine[0], spine[-1])}
     return c.finish(width, height, ports, fill(NAME, values), None, layout_info=info)
