@@ -3,13 +3,15 @@
 gc3t_array16 is the 16 x 16 block of gain cells that the gcram16 tile holds (docs/tile.md). Each gc3t is placed
 by reference on a 2.100 x 6.300 um slot, so the bit lines WBL and RBL run
 through each column on Metal2 tracks 1 and 3, the word lines WWL and RWL run
-through each row in GatPoly, and the VSS rails run through each row on Metal1.
-The array adds one Metal4 VSS strap a column, on the column's track 2
-(0.840 um from its left edge, between the bit lines), with a via stack onto
-every row's rail, as the study
-column does, so every rail is joined by metal and not only through the
-substrate. It adds no tap cells: every gc3t carries its own ptap (see
-"Substrate ties").
+through each row in GatPoly. Each cell's VSS rail stops a Metal2 track short
+of its left and right edges, so the rails of cells side by side never touch.
+The array adds a Metal4 VSS strap piece for every four rows of a column, on
+the column's track 2 (0.840 um from its left edge, between the bit lines),
+with a via stack onto each of its four rails. The pieces of a column stop a
+Metal1 track short of each other, so each cell reaches VSS by its own stack
+and each piece only where the tile's Metal5 strap crosses it (docs/tile.md,
+section Supply network). The array adds no tap cells: every gc3t carries its
+own ptap (see "Substrate ties").
 
 You build it from a placement file:
 
@@ -25,7 +27,8 @@ and pex ("rc"), and both pass them (run A1 below).
 ![gc3t_array4: four rows of four gc3t, rows 1 and 3 mirrored](gc3t_array4.png)
 
 The picture is flow/png.py build/gds/gc3t_array4.gds (a step of `make png`)
-at bf90352.
+at a3daab6, where each cell's rail stops short of its edges and each column has
+one strap piece.
 
 ## Ports
 
@@ -35,7 +38,7 @@ at bf90352.
 | RWL0 .. RWL15 | Metal1 pin of the last column's cell, right edge | row |
 | WBL0 .. WBL15 | Metal2 track 1 of the column, over row 0's cell, from the bottom edge | column |
 | RBL0 .. RBL15 | Metal2 track 3 of the column, over row 0's cell, from the bottom edge | column |
-| VSS | Metal4 strap on track 2 of each column, bottom edge to top edge | column (one net) |
+| VSS | Metal4 strap pieces on track 2 of each column, four rows each, a Metal1 pitch inside the rows they serve | four rows of a column (one net, joined by the tile's Metal5 straps) |
 
 The schematic names each cell XR{row}C{col}, so XR3C5 is the cell of row 3
 and column 5, on WBL5, RBL5, WWL3 and RWL3. Rows count from the bottom edge

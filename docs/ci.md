@@ -101,36 +101,49 @@ CI on 2 cores was not run: it would take ten waves of two runs, about four
 hours by the run times above, past the 120 minutes at which CI is stopped.
 The pending row linret:review6:case5 carries both overruns.
 
+Runs CI5 and CI6 at a3daab6, with the supply network drawn as a tree (page
+"The gcram16 tile", section Supply network): the same command in a fresh
+clone, on 8 cores (CI5) and pinned to two with `taskset -c 0,1` (CI6).
+
+| step | CI5, 8 cores | CI6, 2 cores |
+|---|---|---|
+| .venv | 16 s | 14 s |
+| tests (1000) | 81 s | 78 s |
+| build | 6 s | 5 s |
+| `make ringcheck` and `make rulecheck` | 2 s | 2 s |
+| `signoff run`: drc, lvs and pex (19 cells) | 9, 3 and 7 s | 17, 12 and 19 s |
+| `signoff run`: the 20 pattern runs on the extracted tile | 1250 s | 4106 s |
+| `signoff run`: faults (5) | 28 s | 44 s |
+| `signoff run` whole | 1279 s | 4151 s |
+| whole `.ci/run` | 1384 s (23 min) | 4250 s (71 min) |
+
+Both verdicts: SIGNOFF OPEN, the two retention rows on the pending list;
+write_time, read_access and pattern_errors met at all 20 ends, faults 5 of
+5. In CI5 each pattern run took 382 to 433 s of transient, eight at once,
+against 1383 to 1532 s in CI4; in CI6, two at a time in ten waves, 373 to 430 s.
+
 ## Against the plan's budget
 
 The plan ("linret: architecture", section 8) budgets about 52 minutes of CI on
 8 cores once every bench runs on the extracted tile, and the pattern issue
-asks for 60 minutes. With the pattern bench alone, CI takes 74 minutes on 8
-cores (run CI4; 82 in run CI2), 14 minutes over, and a 2-core machine cannot finish it before
-CI is stopped. The retention bench and Liberty will add to both.
+asks for 60 minutes. Before the supply network was redrawn, the pattern bench
+alone held CI for 74 minutes on 8 cores (run CI4; 82 in run CI2), and a
+2-core machine could not have finished it before CI is stopped. At a3daab6 it
+takes 23 minutes on 8 cores (CI5) and 71 minutes on 2 (CI6). The retention
+bench and Liberty will add to both.
 
 Three things set the time, each measured:
 
-- An iteration of the extracted tile costs 55 to 66 ms. Signoff's "rc"
-  netlist of gcram16 joins VSS's 683 nodes by 32644 resistors (74 a node at the
-  median, up to 360), where Magic wrote 8155 resistors on 4536 VSS nodes.
-  With Magic's VSS network in place of signoff's, a 188 ns run of the deck at
-  ss, 3.0 V, 125 degC took 125 s of transient instead of 195 s, with the same
-  time points and iterations (probe P4, beside CI2's last wave: the step-cap
-  study's 0.2 ns deck run by hand with ngspice on signoff's netlist of the
-  tile, and again with its VSS-to-VSS resistors replaced by the VSS resistors
-  of Magic's own output, flat.spice, of the same extraction). The run with
-  VSS joined into one node took 6.1 times less (page "The gcram16 tile").
-  Neither probe is a sign-off figure.
+- An iteration of the extracted tile costs 17.0 ms alone, against 59.3 ms on
+  the mesh and 10.5 ms with every VSS piece joined into one node (runs S3 and
+  S2, page "The gcram16 tile", section Supply network). That is 1.62 times the
+  joined copy, not the 1.3 that the plan's 2-core budget takes; the pending
+  row linret:supply:rate carries it.
 - The step cap: 0.2 ns is the coarsest that keeps write_ns and read_ns within
   1 % of a 10 ps run (page "The pattern bench", section "Step cap"); a 1 ns cap
   would take about 40 % less time and overstate read access by 7 %.
-- Run CI2's deck also held two DC sweeps (the write level of MW and the read
-  current of the hand calculation), which solved the whole tile at each of
-  their 902 points at 3.0 V although the devices they swept stand alone. In
-  probe P4, 134 s of a 329 s run lay outside the transient, most of it in these
-  sweeps. Since CI2 the post script sweeps MW in a small deck of its own on
-  the run's models, in under a second, and the hand calculation does the same
-  for the read current.
+- Since CI2 the post script sweeps MW in a small deck of its own on the run's
+  models, in under a second, and the hand calculation does the same for the
+  read current, so the tile is solved only in its transient.
 
 No row, value, cell or point is cut to fit.

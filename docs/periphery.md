@@ -244,5 +244,6 @@ it, the names, and the column's schematic and GDS.
 
 ![wdrv](wdrv.png) ![rbl_pre](rbl_pre.png) ![sense_inv](sense_inv.png)
 
-Drawn by `make png` (flow/png.py) from the layouts of 4091e9c. docs/column.png
-shows the whole column at the same width, which makes it a thin strip.
+Drawn by `make png` (flow/png.py) from the layouts of 4091e9c; docs/column.png
+was drawn again at a3daab6, where the gc3t rails stop short of the cell edges.
+It shows the whole column at the same width, which makes it a thin strip.

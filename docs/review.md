@@ -2,8 +2,9 @@
 
 One row per finding of the design review (DR1 to DR11), of the review of the
 first landing (RL1 to RL8), of the review of the second to fourth landings
-(DR9r, RS1 to RS6, RV1 to RV5) and of the review of the fifth to seventh
-landings (RK1 to RK5, RV-1 to RV-5). "Shown by" names the
+(DR9r, RS1 to RS6, RV1 to RV5), of the review of the fifth to seventh
+landings (RK1 to RK5, RV-1 to RV-5) and of the review of the eighth to tenth
+landings (RT1, RT2, RT-1 and RT-4 so far). "Shown by" names the
 test or run that shows that the fix holds; where the part is not built yet, the
 row names the part and the issue that builds it, and signoff/pending carries it.
 
@@ -76,3 +77,16 @@ what the bench must do. RV-2, RV-3 and RV-5 came with the pattern bench
 | RV-3 | write_ns could never exceed its limit: a write not crossed when WWL falls printed the pulse length | such a write fails the run with a line naming the cell and the level reached | linret.bench.pattern fails the run on such a write and on a read of a 1 not crossed at the sampling instant (test_pattern_bench::test_a_write_not_crossed_when_wwl_falls_fails_the_run, test_a_read_just_past_20_ns_fails_the_run); the column study still prints such a write as the pulse length with its bound flag set, and no row uses it |
 | RV-4 | the write_l_halved fault reran all ten retention points on one core | a project row with the retention figure and its 200 us minimum at ff, 3.0 V, 125 degC alone, which the fault names | not built yet: the retention bench and the fault; pending row linret:fault:write_l_halved |
 | RV-5 | a read overlapping the next row's write puts a full-swing WBL edge beside a floating RBL | reads and writes never overlap; the datasheet and the Verilog model say so, and the model flags a violation | benches/pattern.sp keeps every read apart from every write (test_pattern_bench::test_no_read_overlaps_a_write), and docs/pattern.md states the rule; not built yet: the datasheet and the Verilog model, pending rows linret:view:verilog and linret:view:datasheet |
+
+## Review of the eighth to tenth landings (89c25e6)
+
+The supply-network issue answers RT1, RT2, RT-1 and RT-4. RT3 needed no fix,
+RT4 belongs to the study-deck issue, and RT-2, RT-3 and RT-5 to the retention
+bench.
+
+| id | finding | fix | shown by, or built by |
+|---|---|---|---|
+| RT1 | the extraction of the tile's VSS mesh, not its devices, set every bench's run time | the supply drawn as a tree: gc3t's rails stop short of the cell edges, the array's VSS straps come in 4-row pieces each under a Metal5 strap, a Metal4 spine joins the Metal5 VSS straps, no Metal4 crosses the gaps between blocks | docs/tile.md, section Supply network: 4499 VSS resistors on 526 nodes against 32644 on 683; 17.0 against 59.3 ms an iteration, 1.62 times the VSS-joined copy against 5.44 (runs S3 and S2 by flow/supply_rate.py); the 1.3 target is missed and stands on the pending list as linret:supply:rate; tests test_tile::test_a_metal5_vss_strap_crosses_the_middle_of_every_array_piece, test_tile::test_only_the_side_bars_and_the_spine_run_the_tiles_height_on_metal4, test_array::test_strap_pieces_serve_four_rows_each_and_never_touch |
+| RT2 | the plan's run-time estimate was 3 to 5 times low | the budget is measured, run by run, in CI | docs/ci.md: CI on 8 cores and pinned to two at the supply network's commit, step by step |
+| RT-1 | the supply guards were set from a tt, 3.3 V pattern, so a rail carrying a whole row's read was never loaded, and the mesh's EM margin falls at 3.6 V | flow/supply_guard.py loads each path with its own worst sustained activity at 3.6 V and solves the IR drop with a full row reading and all columns writing at the ff, -40 degC, 3.6 V peak, on the kept network and on the mesh alike | docs/tile.md, sections IR drop and Electromigration: VSS 22.69 mV (mesh 22.88 mV), least EM margin 2.30 (mesh 2.28); the VDD drop, 41.07 mV on both, misses 30 mV and stands on the pending list as linret:supply:ir_vdd; tests/test_supply.py (a node just past 30 mV, a cut just past its limit, the worst and the largest in both orders, missing and garbled netlists and LEF files) |
+| RT-4 | section 8 did not close on 2 cores at its own target rate | each bench issue times CI on 8 cores and pinned to two | docs/ci.md, runs CI5 and CI6 |

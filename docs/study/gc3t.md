@@ -112,5 +112,5 @@ the tile are on the pending list.
 ![gc3t](../gc3t.png)
 
 Drawn by `make png` (flow/png.py on build/gds/gc3t.gds and gc3t_cs3.gds,
-KLayout 0.30.12 Python module) at f8d0ad9, byte for byte the PNGs committed at 0961009: Metal2 bit lines (hatched, grey) on
-tracks 1 and 3, the VSS rail and the word-line pins (blue) on Metal1 tracks.
+KLayout 0.30.12 Python module) at a3daab6: Metal2 bit lines (hatched, grey) on
+tracks 1 and 3, the VSS rail (a track short of each cell edge since a3daab6) and the word-line pins (blue) on Metal1 tracks.
