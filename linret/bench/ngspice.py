@@ -52,6 +52,11 @@ def run_point(folder, vdd):
         raise BenchError(f"supply {vdd!r} is not a number") from None
 
 
+def figure_lines(figures):
+    """"name = value unit" lines of (name, value, unit) figures, as the post scripts print them."""
+    return [f"{name} = {value} {unit}".rstrip() for name, value, unit in figures]
+
+
 def spice_number(text):
     """A SPICE number with an optional scale suffix and unit letters: '0.3u' -> 3e-07."""
     m = NUMBER.match(text.strip())

@@ -9,7 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..bench import ngspice
-from ..bench.ngspice import VOID, BenchError, run_batch, spice_number
+from ..bench.ngspice import VOID, BenchError, figure_lines, run_batch, spice_number
 from ..bench.results import new_folder
 
 REPO = Path(__file__).resolve().parents[2]
@@ -239,10 +239,6 @@ def summary(runs):
             ("signed_ms_per_iteration", f"{ms['signed']:.3f}", "ms"),
             ("joined_ms_per_iteration", f"{ms['joined']:.3f}", "ms"),
             ("ratio", f"{ratio(ms['signed'], ms['joined']):.3f}", "x")]
-
-
-def figure_lines(figures):
-    return [f"{name} = {value} {unit}".rstrip() for name, value, unit in figures]
 
 
 # The study

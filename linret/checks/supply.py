@@ -11,7 +11,7 @@ from typing import NamedTuple
 import numpy
 
 from ..bench.column_study import JUNCTION, net_capacitance
-from ..bench.ngspice import KIT, VOID, BenchError, parse_log, run_batch, spice_number
+from ..bench.ngspice import KIT, VOID, BenchError, figure_lines, parse_log, run_batch, spice_number
 from ..bench.results import new_folder
 from ..cells import gcram16
 from ..cells.bit_array import GROUP
@@ -745,10 +745,6 @@ def worst_of_each_kind(checked):
 
 
 # The guard
-
-def figure_lines(figures):
-    return [f"{name} = {value} {unit}".rstrip() for name, value, unit in figures]
-
 
 def write_resistors(path, solution):
     with open(path, "w", newline="") as out:
