@@ -194,9 +194,13 @@ deck of one device of each size with Vgs = Vds = 3.6 V:
 | all columns precharging | rbl_pre pmos | 316.0 uA a column | its source on VDD |
 
 Every row is solved in turn as the reading row, and the worst node is
-reported.
+reported. Run G1 is `flow/supply_guard.py build/extracted/gcram16.spice
+--design tree DIR` on `signoff extract signoff/gcram.toml gcram16` of
+a3daab6; run G0 is the same with `--design mesh` on the extraction of
+89c25e6. The IR figures of V1 to V4 in the variant table come from the same
+script on each variant's netlist (its EM table describes only V0 and V5).
 
-| figure | V5 (kept) | V0 (mesh) | limit |
+| figure | V5 (kept, G1) | V0 (mesh, G0) | limit |
 |---|---|---|---|
 | VSS: worst drop, node | 22.69 mV, the wdrv output nmos of column 0 | 22.88 mV, a wdrv output nmos | 30 mV |
 | VSS: total load, effective resistance | 16.84 mA, 1.347 Ohm | 16.84 mA, 1.359 Ohm | |
@@ -241,7 +245,7 @@ per um2 of a 0.19 um cut, so 14.44 uA a cut):
   piece carries one cell's read at a time, because reads never overlap;
 - the Metal5 straps and the spine: the whole tile, 100.3 uA.
 
-| path | layer | V5 current / limit | margin | V0 current / limit | margin |
+| path | layer | V5 current / limit (G1) | margin | V0 current / limit (G0) | margin |
 |---|---|---|---|---|---|
 | a cell's rail | Metal1, 0.22 um | 5.68 / 220 uA | 38.8 | 5.67 / 220 uA | 38.8 |
 | a cell's stack | Via1 to Via3, one cut | 5.68 / 14.44 uA | 2.54 | 5.67 / 14.44 uA | 2.54 |
