@@ -82,6 +82,15 @@ def test_the_worst_node_is_picked_in_either_order(nodes):
     assert supply.worst(solution, nodes) == ("VSS__label1xt1", pytest.approx(0.030))
 
 
+@pytest.mark.parametrize("nodes", [["a", "b"], ["b", "a"]])
+def test_drops_within_the_tie_are_equal_and_the_first_is_picked(nodes):
+    drops = {"a": 0.030, "b": 0.030 + supply.TIE_V / 2}
+    solution = SimpleNamespace(network=SimpleNamespace(net="VSS"), drop=drops.get)
+    assert supply.worst(solution, nodes)[0] == nodes[0]
+    drops["b"] = 0.030 + 2 * supply.TIE_V
+    assert supply.worst(solution, nodes)[0] == "b"
+
+
 def test_a_missing_netlist_fails(tmp_path):
     with pytest.raises(BenchError, match="no netlist") as err:
         supply.read_netlist(tmp_path / "none.spice")
@@ -214,9 +223,24 @@ def test_the_ir_guard_loads_a_row_and_every_column(tile):
 # Electromigration
 
 def test_limits_come_from_the_lef_and_the_tech_file(dims, limits):
-    assert dims.width == pytest.approx({"Metal1": 0.22, "Metal4": 0.20, "Metal5": 1.04})
+    assert dims.width == pytest.approx({"Metal1": 0.22, "Metal4": 0.20, "Metal5": 1.04, "TopMetal1": 4.2})
     assert dims.cut["Via1"] == pytest.approx(0.19) and dims.via4_cuts == 2 * STRAP_TRACKS + 1
     assert limits["Via1"] == pytest.approx(14.44e-6) and limits["Metal4"] == pytest.approx(2e-3)
+    assert limits["TopVia1"] == pytest.approx(1.4e-3 * 0.42 ** 2) and limits["TopMetal1"] == pytest.approx(15e-3)
+
+
+def test_the_topmetal1_straps_are_measured_on_the_drawn_tile(dims):
+    # 4.2 um less 0.42 um of TV1.d each side holds four 0.42 um cuts 0.42 um apart
+    assert (dims.top_width, dims.top_cuts) == (pytest.approx(4.2), 4)
+
+
+def test_a_tile_without_topvia1_cuts_fails(drawn):
+    bare = SimpleNamespace(name="gcram16", layout_info=drawn.layout_info, design=SimpleNamespace(rects={}))
+    with pytest.raises(BenchError, match="gcram16: no TopVia1 cut under the TopMetal1 strap") as err:
+        supply.top_straps(bare)
+    one_line(err)
+    with pytest.raises(BenchError, match="gcram16: no TopMetal1 straps"):
+        supply.top_straps(SimpleNamespace(name="gcram16", layout_info={}, design=bare.design))
 
 
 def test_the_spine_is_measured_on_the_drawn_tile(grid, drawn, dims):
@@ -277,7 +301,7 @@ def test_a_missing_or_garbled_lef_figure_fails(tmp_path, dims, old, new, says):
 def test_a_strap_piece_carries_its_largest_cell_not_their_sum(dims):
     rows = 2 * GROUP
     cells = {(r, c): 1e-6 * (r + 1) for r in range(rows) for c in range(2)}
-    drivers, ports = {("VSS", 0): 5e-6}, {"VSS": 70e-6}
+    drivers, ports = {("VSS", 0): 5e-6}, {"VSS": 70e-6, "VDD": 30e-6}
     tree = supply.path_table(supply.DESIGNS["tree"], dims, cells, drivers, ports)
     assert PathRow(f"strap C1 R{GROUP}-{rows - 1}", "Via4", dims.via4_cuts, pytest.approx(1e-6 * rows)) in tree
     assert PathRow(f"strap C1 R0-{GROUP - 1}", "Via4", dims.via4_cuts, pytest.approx(1e-6 * GROUP)) in tree
@@ -289,7 +313,7 @@ def test_a_strap_piece_carries_its_largest_cell_not_their_sum(dims):
 
 
 def test_a_piece_takes_the_larger_cell_in_either_order(dims):
-    drivers, ports = {("VSS", 0): 5e-6}, {"VSS": 70e-6}
+    drivers, ports = {("VSS", 0): 5e-6}, {"VSS": 70e-6, "VDD": 30e-6}
     for first, second in ((3e-6, 7e-6), (7e-6, 3e-6)):
         cells = {(r, 0): 1e-6 for r in range(GROUP)}
         cells[0, 0], cells[GROUP - 1, 0] = first, second

@@ -7,7 +7,8 @@ import pytest
 
 from linret import cli, prim
 from linret.cells import bit_array, gcram16
-from linret.cells.column import pins
+from linret.cells.column import pins, strap
+from linret.cells.gc3t import FitError
 from linret.gds import hierarchy
 from linret.prim import PrimError
 
@@ -152,6 +153,60 @@ def test_only_the_side_bars_and_the_spine_run_the_tiles_height_on_metal4(written
     assert first * PITCH - PITCH // 2 + 100 in tall
     assert all(box == tile.height for box in (shape.bbox().height() for shape in top.shapes(layout.layer(50, 0)).each()
                                               if shape.bbox().height() > 1000))
+
+
+def test_topmetal1_straps_join_the_two_vdd_metal5_straps(written, tile, grid):
+    _, layout = written
+    top = layout.top_cell()
+    vdd = [n * PITCH for net, n in tile.layout_info["straps"] if net == "VDD"]
+    straps = sorted((shape.bbox() for shape in top.shapes(layout.layer(126, 0)).each()), key=lambda box: box.left)
+    cuts = [shape.bbox() for shape in top.shapes(layout.layer(125, 0)).each()]
+    assert [(box.left, box.right) for box in straps] == tile.layout_info["top_straps"]
+    side, inside = grid.rule("TV1.a"), grid.rule("TV1.d")
+    for box in straps:
+        assert box.bottom <= min(vdd) - side // 2 - inside and box.top >= max(vdd) + side // 2 + inside
+        assert box.width() >= grid.rule("TM1.a")
+        on = [cut for cut in cuts if box.contains(cut.p1) and box.contains(cut.p2)]
+        assert sorted({cut.center().y for cut in on}) == sorted(vdd) and len(on) == 4 * len(vdd)
+        assert all(cut.left - box.left >= inside and box.right - cut.right >= inside for cut in on)
+    assert all(b.left - a.right >= grid.rule("TM1.b") for a, b in zip(straps, straps[1:]))
+
+
+@pytest.mark.parametrize("pitches, fits", [(3, False), (4, True), (16, True), (17, False)])
+def test_topmetal1_straps_too_narrow_or_too_close_stop_the_tile(grid, monkeypatch, pitches, fits):
+    # 3 pitches are 1.26 um, under TM1.a's 1.64; 17 leave 1.26 um between straps 8.4 um apart
+    monkeypatch.setattr(gcram16, "TOP_PITCHES", pitches)
+    if fits:
+        assert len(gcram16.build(grid, str(ARRAY16)).layout_info["top_straps"]) == len(gcram16.TOP_COLUMNS)
+    else:
+        with pytest.raises(FitError, match="gcram16: TopMetal1 straps .* break TM1.a or TM1.b"):
+            gcram16.build(grid, str(ARRAY16))
+
+
+def cut_centres(layout, cell, layer):
+    return {(box.center().x, box.center().y) for box in
+            (it.shape().bbox().transformed(it.trans()) for it in cell.begin_shapes_rec(layout.layer(layer, 0)).each())}
+
+
+def test_every_periphery_rail_stack_has_three_via2_and_three_via3_cuts(written, tile):
+    _, layout = written
+    for label in ("XD", "XS"):
+        block = layout.cell(layout.cell_by_name(tile.layout_info["blocks"][label][1]))
+        via1, via2, via3 = (cut_centres(layout, block, layer) for layer in (19, 29, 49))
+        stacks = [(x, y) for x, y in via1 if (x, y) in via3]
+        # Leave out the stacks onto the two rings below and the two above the cells
+        rails = sorted({y for _, y in stacks})[2:-2]
+        assert len(rails) >= 2, f"{label}: a VSS and a VDD rail"
+        for x, y in stacks:
+            if y in rails:
+                assert all((x, y + dy) in via2 and (x, y + dy) in via3 for dy in (-PITCH, 0, PITCH)), \
+                    f"{label}: stack at {x}, {y}"
+        assert sum(y in rails for _, y in stacks) == 16 * len(rails)
+
+
+def test_a_via2_row_off_the_metal2_stub_stops_the_strap():
+    with pytest.raises(ValueError, match=r"strap VSS: Via2 rows \(0, 2\) leave the Metal2 stub"):
+        strap(None, None, "VSS", 4, (3, 5), [10], 20, rows=(0, 2))
 
 
 # Command line

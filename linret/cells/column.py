@@ -46,20 +46,25 @@ def strap_span(m, tracks):
     return (m - 1, m + 1) if m + 1 < tracks else (m - 2, m)
 
 
-def strap(c, grid, net, m, across, rails, top):
+def strap(c, grid, net, m, across, rails, top, rows=(0,)):
     """A Metal4 supply strap on track m with a via stack onto each Metal1 rail track.
 
     The strap runs from track 0 to `top`, or over the span (first, last) that
     `top` gives. The Metal2 and Metal3 stubs of each stack span two pitches
-    (Metal3 from track across[0] to across[1]) to meet Mn.d.
+    (Metal3 from track across[0] to across[1]) to meet Mn.d. A stack has a
+    Via2 and a Via3 cut on each track n + dn for dn in `rows`, each with its
+    own Metal3 stub; the Metal2 stub spans n - 1 to n + 1, so dn lies within it.
     """
+    if any(abs(dn) > 1 for dn in rows):
+        raise ValueError(f"strap {net}: Via2 rows {rows} leave the Metal2 stub from n - 1 to n + 1")
     g12, g23, g34 = (grid.routing_grid(g) for g in ("m1m2", "m2m3", "m3m4"))
     for n in rails:
         c.via(g12, [m, n])
         c.route(g12, [[m, n - 1], [m, n + 1]])
-        c.via(g23, [m, n])
-        c.route(g23, [[across[0], n], [across[1], n]])
-        c.via(g34, [m, n])
+        for dn in rows:
+            c.via(g23, [m, n + dn])
+            c.route(g23, [[across[0], n + dn], [across[1], n + dn]])
+            c.via(g34, [m, n + dn])
     first, last = top if isinstance(top, tuple) else (0, top)
     c.pin(net, g34, [[m, first], [m, last]])
 

@@ -4,6 +4,7 @@ from ..prim.guard_ring import guard_ring, layer_extents
 from ..schematic import fill
 from . import bit_array, gc3t, rbl_pre, sense_inv, wdrv
 from .column import body, pins, strap, strap_span
+from .gc3t import FitError
 from .column import tracks as cell_tracks
 from .periphery import pitch
 
@@ -20,6 +21,12 @@ STRAPS = (("VSS", "XD", 0.3), ("VDD", "XD", 0.75), ("VSS", "XS", 0.2), ("VDD", "
 # Half-width of a Metal5 strap and of a Metal4 side bar, in tracks
 STRAP_TRACKS = 1
 BAR_TRACKS = 2
+# TopMetal1 VDD straps from XD's VDD strap to XS's: the columns each is centred on the left edge of,
+# and their width in Metal2 pitches
+TOP_COLUMNS = (2, 6, 10, 14)
+TOP_PITCHES = 10
+# Tracks, relative to a periphery rail, of the Via2 and Via3 cuts of its strap stack
+STACK_ROWS = (-1, 0, 1)
 
 
 def routing(grid):
@@ -130,7 +137,7 @@ def periphery(grid, name, stack, climbing, outer):
         for net, m in (("VSS", m_wbl + 1), ("VDD", m_rbl + 1)):
             base = x0 // px + k * tracks
             first, last = strap_span(m, tracks)
-            strap(c, grid, net, base + m, (base + first, base + last), sorted(set(rails[net])), top)
+            strap(c, grid, net, base + m, (base + first, base + last), sorted(set(rails[net])), top, STACK_ROWS)
     return c.finish(x0 + COLS * width, height, ports + ["VDD", "VSS"])
 
 
@@ -268,6 +275,27 @@ def build(grid, placement=PLACEMENT):
             for dn in range(-STRAP_TRACKS, STRAP_TRACKS + 1):
                 c.via(g45, [m, n + dn])
 
+    # TopMetal1 VDD straps over the tile, a row of TopVia1 cuts onto each VDD Metal5 strap
+    r = grid.rule
+    cut, space, inside = r("TV1.a"), r("TV1.b"), r("TV1.d")
+    top_width = TOP_PITCHES * px
+    cuts = (top_width - 2 * inside + space) // (cut + space)
+    gap_x = (TOP_COLUMNS[1] - TOP_COLUMNS[0]) * column_width - top_width
+    if top_width < r("TM1.a") or gap_x < r("TM1.b") or cuts < 1:
+        raise FitError(f"{NAME}: TopMetal1 straps {top_width} nm wide and {gap_x} nm apart break TM1.a or TM1.b")
+    rows = [n * py for net, n in straps if net == "VDD"]
+    tops = []
+    for col in TOP_COLUMNS:
+        x_mid = x_a + ox + col * column_width
+        x0 = x_mid - top_width // 2
+        c.rect("TopMetal1", x0, min(rows) - cut // 2 - inside, x0 + top_width, max(rows) + cut // 2 + inside)
+        first = x_mid - (cuts * cut + (cuts - 1) * space) // 2
+        for y in rows:
+            for k in range(cuts):
+                xc = first + k * (cut + space)
+                c.rect("TopVia1", xc, y - cut // 2, xc + cut, y + cut // 2)
+        tops.append((x0, x0 + top_width))
+
     # Probe labels: the bit lines halfway up the array, the corner cells' storage nodes
     for k in range(COLS):
         for net in ("WBL", "RBL"):
@@ -290,5 +318,6 @@ def build(grid, placement=PLACEMENT):
     values = {"cell": NAME, "ports": " ".join(ports), "cells": cells, "columns": columns,
               "children": "\n\n".join(body(child) for child in (bit, driver, precharge, sense))}
     info = {"blocks": {label: (where[label], blocks[label][0].name) for label in blocks},
-            "array_origin": (x_a + ox, y_a + oy), "straps": straps, "bars": bars, "spine": (spine[0], spine[-1])}
+            "array_origin": (x_a + ox, y_a + oy), "straps": straps, "bars": bars, "spine": (spine[0], spine[-1]),
+            "top_straps": tops}
     return c.finish(width, height, ports, fill(NAME, values), None, layout_info=info)

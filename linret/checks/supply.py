@@ -15,7 +15,7 @@ from ..bench.ngspice import KIT, VOID, BenchError, figure_lines, parse_log, run_
 from ..bench.results import new_folder
 from ..cells import gcram16
 from ..cells.bit_array import GROUP
-from ..cells.gcram16 import STRAP_TRACKS
+from ..cells.gcram16 import STACK_ROWS, STRAP_TRACKS
 from ..grid import Grid
 
 VSS, VDD = "VSS", "VDD"
@@ -23,6 +23,7 @@ MODELS = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}
 CELL_NET = re.compile(r"^XR(\d+)C(\d+)_(\w+)$")
 VOLTS = 3.6
 IR_LIMIT_V = 0.030
+TIE_V = 1e-12
 CORNER, TEMP = "ff", -40
 READ_S = 21.5e-9
 WRITE_S = 11e-9
@@ -196,13 +197,17 @@ def solve(network, source, loads):
 
 
 def worst(solution, nodes):
-    """(node, V) of the largest drop over `nodes`; the first of equal drops."""
+    """(node, V) of the largest drop over `nodes`; the first of drops equal within TIE_V.
+
+    Drops that are equal in exact arithmetic differ in their last bits by the
+    machine's LAPACK, so a bare comparison would pick either.
+    """
     if not nodes:
         raise BenchError(f"net {solution.network.net}: no nodes to check")
     found = None
     for node in nodes:
         volts = solution.drop(node)
-        if found is None or volts > found[1]:
+        if found is None or volts > found[1] + TIE_V:
             found = (node, volts)
     return found
 
@@ -563,23 +568,29 @@ class Design:
     rows_per_piece: object      # None: the whole column on one strap
     via4: bool                  # Via4 cuts join each strap piece to a Metal5 strap
     spine: bool                 # a Metal4 spine joins the Metal5 VSS straps
+    stack_cuts: int = 1         # Via2 and Via3 cuts of a periphery rail's stack
+    top: bool = False           # TopMetal1 straps join the VDD Metal5 straps
 
 
 # The tree is the network drawn now: GROUP rows on each Metal4 piece, a Metal5 strap across
-# every piece and a Metal4 spine at the left edge. The mesh is the earlier network, a Metal4
-# strap the length of each column, kept for the side-by-side figures.
-DESIGNS = {"tree": Design(GROUP, True, True), "mesh": Design(None, False, False)}
+# every piece, a Metal4 spine at the left edge, three-cut Via2 and Via3 in the periphery's
+# stacks and TopMetal1 VDD straps. The mesh is the earlier network, a Metal4 strap the length
+# of each column, kept for the side-by-side figures.
+DESIGNS = {"tree": Design(GROUP, True, True, len(STACK_ROWS), True), "mesh": Design(None, False, False)}
 
 
 @dataclass(frozen=True)
 class Dimensions:
-    """Wire widths and cut sides (um) of the supply paths, the Via4 cuts of a strap crossing, and
-    the spine's width (um) and Via4 cuts under one Metal5 strap (None without a spine)."""
+    """Wire widths and cut sides (um) of the supply paths, the Via4 cuts of a strap crossing, the
+    spine's width (um) and Via4 cuts under one Metal5 strap, and a TopMetal1 strap's width (um)
+    and TopVia1 cuts onto one Metal5 strap (None without a drawn tile)."""
     width: dict
     cut: dict
     via4_cuts: int
     spine_width: object = None
     spine_cuts: object = None
+    top_width: object = None
+    top_cuts: object = None
 
     @property
     def layers(self):
@@ -602,15 +613,37 @@ def spine(grid, tile):
     return found[0] / 1000, (last - first + 1) * (2 * STRAP_TRACKS + 1)
 
 
+def top_straps(tile):
+    """(width in um, TopVia1 cuts onto one Metal5 strap) of the first TopMetal1 strap that `tile` draws."""
+    spans = tile.layout_info.get("top_straps") or []
+    if not spans:
+        raise BenchError(f"{tile.name}: no TopMetal1 straps")
+    x0, x1 = spans[0]
+    cuts = []
+    for rect in tile.design.rects.values():
+        (a, b), (c, _) = (tuple(point) for point in rect.xy)
+        if rect.layer[0] == "TopVia1" and x0 <= a and c <= x1:
+            cuts.append(b)
+    if not cuts:
+        raise BenchError(f"{tile.name}: no TopVia1 cut under the TopMetal1 strap from {x0} to {x1} nm")
+    return (x1 - x0) / 1000, cuts.count(min(cuts))
+
+
 def dimensions(grid, tile=None):
     """The widths and cuts as the cells draw them: rails and straps on their tracks, a Metal5
-    strap 2 STRAP_TRACKS Metal1 pitches plus a Metal5 track wide, and the spine of `tile` if given."""
+    strap 2 STRAP_TRACKS Metal1 pitches plus a Metal5 track wide, and the spine and TopMetal1
+    straps of `tile` if given."""
     tracks = grid.tracks
     width = {"Metal1": tracks["Metal1"].width / 1000, "Metal4": tracks["Metal4"].width / 1000,
              "Metal5": (2 * STRAP_TRACKS * tracks["Metal1"].pitch + tracks["Metal5"].width) / 1000}
     cut = {via: grid.vias[via].size / 1000 for via in ("Via1", "Via2", "Via3", "Via4")}
-    spine_width, spine_cuts = spine(grid, tile) if tile is not None else (None, None)
-    return Dimensions(width, cut, 2 * STRAP_TRACKS + 1, spine_width, spine_cuts)
+    if tile is None:
+        return Dimensions(width, cut, 2 * STRAP_TRACKS + 1)
+    spine_width, spine_cuts = spine(grid, tile)
+    top_width, top_cuts = top_straps(tile)
+    width["TopMetal1"] = top_width
+    cut["TopVia1"] = grid.rule("TV1.a") / 1000
+    return Dimensions(width, cut, 2 * STRAP_TRACKS + 1, spine_width, spine_cuts, top_width, top_cuts)
 
 
 def drawn_tile(grid):
@@ -694,7 +727,8 @@ def path_table(design, dims, cells, drivers, ports):
     # Write drivers and the tile
     for (net, c), amps in sorted(drivers.items(), key=lambda item: (item[0][1], item[0][0])):
         table.append(PathRow(f"wdrv{c} {net}", "Metal4", dims.width["Metal4"], amps))
-        table += [PathRow(f"wdrv{c} {net} stack", via, 1, amps) for via in ("Via1", "Via2", "Via3")]
+        table.append(PathRow(f"wdrv{c} {net} stack", "Via1", 1, amps))
+        table += [PathRow(f"wdrv{c} {net} stack", via, design.stack_cuts, amps) for via in ("Via2", "Via3")]
         table.append(PathRow(f"wdrv{c} {net} strap", "Via4", dims.via4_cuts, amps))
     for net, amps in sorted(ports.items()):
         table.append(PathRow(f"tile {net}", "Metal5", dims.width["Metal5"], amps))
@@ -707,6 +741,14 @@ def path_table(design, dims, cells, drivers, ports):
         # Take the whole tile's VSS current for the cuts under one strap, because the share of
         # each strap is not solved for
         table.append(PathRow("spine VSS strap", "Via4", dims.spine_cuts, ports[VSS]))
+
+    # TopMetal1 VDD straps. Take the whole tile's VDD current for one strap and its cuts onto one
+    # Metal5 strap, because the share of each is not solved for
+    if design.top:
+        if dims.top_width is None:
+            raise BenchError("no TopMetal1 dimensions for a design with TopMetal1 straps")
+        table.append(PathRow("top VDD", "TopMetal1", dims.top_width, ports[VDD]))
+        table.append(PathRow("top VDD strap", "TopVia1", dims.top_cuts, ports[VDD]))
     return table
 
 
@@ -764,8 +806,9 @@ def write_paths(path, checked):
 
 
 def path_line(row):
-    amount = f"{row.amount:g} um" if row.layer.startswith("Metal") else f"{row.amount:g} cut" + "s" * (row.amount != 1)
-    return (f"{row.name:<20} {row.layer:<7} {amount:<9} {row.amps * 1e6:8.2f} uA of {row.limit * 1e6:8.2f} uA, "
+    metal = row.layer.startswith(("Metal", "TopMetal"))
+    amount = f"{row.amount:g} um" if metal else f"{row.amount:g} cut" + "s" * (row.amount != 1)
+    return (f"{row.name:<20} {row.layer:<9} {amount:<9} {row.amps * 1e6:8.2f} uA of {row.limit * 1e6:8.2f} uA, "
             f"margin {row.margin:.2f}")
 
 
@@ -789,6 +832,8 @@ def guard(netlist, design, rundir, log=print):
     dims = dimensions(grid, drawn_tile(grid) if DESIGNS[design].spine else None)
     if dims.spine_width is not None:
         log(f"spine {dims.spine_width:g} um of Metal4, {dims.spine_cuts} Via4 cuts under each strap")
+        log(f"TopMetal1 VDD straps {dims.top_width:g} um wide, {dims.top_cuts} TopVia1 cuts onto each "
+            "VDD Metal5 strap")
     limits = current_limits(lef, dims)
 
     # Peak currents and IR

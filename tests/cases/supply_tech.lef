@@ -42,6 +42,16 @@ LAYER Metal5
   DCCURRENTDENSITY AVERAGE 2 ;
 END Metal5
 
+LAYER TopVia1
+  TYPE	CUT ;
+  DCCURRENTDENSITY AVERAGE 1.4 ;
+END TopVia1
+
+LAYER TopMetal1
+  TYPE		ROUTING ;
+  DCCURRENTDENSITY AVERAGE 15 ;
+END TopMetal1
+
 VIA Via1_DEF DEFAULT
   LAYER Metal1 ;
     RECT -0.1 -0.1 0.1 0.1 ;
