@@ -293,6 +293,16 @@ def test_vss_straps_reach_every_rail(grid):
     assert cell.layout_info["straps"] == [2, 7, 12, 17]
 
 
+
+def test_no_metal3_of_the_strap_stacks_crosses_a_bit_line(grid):
+    cell = bit_array.build(grid, "gc3t", 4, 4, MIRRORED)
+    bars = [rect.xy.flatten().tolist() for rect in cell.design.rects.values() if rect.layer[0] == "Metal3"]
+    assert len(bars) == sum(len(rails) for rails in cell.layout_info["rails"])
+    # WBL on track 1 and RBL on track 3 of each column; a bar lies along its strap on track 2
+    lines = [c * WIDTH + track * 420 for c in range(4) for track in (1, 3)]
+    for x0, _, x1, _ in bars:
+        assert x1 - x0 == 200 and not any(x0 < x + 100 and x - 100 < x1 for x in lines)
+
 # The client's command, as typed, from a copy of the repository's cases
 
 def test_clients_command_runs_as_typed(tmp_path):

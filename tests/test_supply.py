@@ -223,15 +223,32 @@ def test_the_ir_guard_loads_a_row_and_every_column(tile):
 # Electromigration
 
 def test_limits_come_from_the_lef_and_the_tech_file(dims, limits):
-    assert dims.width == pytest.approx({"Metal1": 0.22, "Metal4": 0.20, "Metal5": 1.04, "TopMetal1": 4.2})
+    assert dims.width == pytest.approx({"Metal1": 0.22, "Metal4": 0.20, "Metal5": 1.04, "TopMetal1": 3.78})
     assert dims.cut["Via1"] == pytest.approx(0.19) and dims.via4_cuts == 2 * STRAP_TRACKS + 1
     assert limits["Via1"] == pytest.approx(14.44e-6) and limits["Metal4"] == pytest.approx(2e-3)
     assert limits["TopVia1"] == pytest.approx(1.4e-3 * 0.42 ** 2) and limits["TopMetal1"] == pytest.approx(15e-3)
 
 
 def test_the_topmetal1_straps_are_measured_on_the_drawn_tile(dims):
-    # 4.2 um less 0.42 um of TV1.d each side holds four 0.42 um cuts 0.42 um apart
-    assert (dims.top_width, dims.top_cuts) == (pytest.approx(4.2), 4)
+    # The left strap is the narrower: 3.78 um less 0.42 um of TV1.d each side holds four 0.42 um
+    # cuts 0.42 um apart
+    assert (dims.top_width, dims.top_cuts) == (pytest.approx(3.78), 4)
+
+
+def topmetal1_tile(spans, cuts):
+    rects = {}
+    for (x0, _), count in zip(spans, cuts):
+        for y in (1000, 9000):
+            for k in range(count):
+                xc = x0 + 420 + 840 * k
+                rects[len(rects)] = SimpleNamespace(layer=("TopVia1", 0), xy=[(xc, y), (xc + 420, y + 420)])
+    return SimpleNamespace(name="gcram16", layout_info={"top_straps": spans}, design=SimpleNamespace(rects=rects))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_narrowest_topmetal1_strap_is_picked_in_either_order(order):
+    spans, cuts = [(0, 6300), (20000, 24620)][::order], [7, 5][::order]
+    assert supply.top_straps(topmetal1_tile(spans, cuts)) == (pytest.approx(4.62), 5)
 
 
 def test_a_tile_without_topvia1_cuts_fails(drawn):

@@ -155,31 +155,38 @@ def test_only_the_side_bars_and_the_spine_run_the_tiles_height_on_metal4(written
                                               if shape.bbox().height() > 1000))
 
 
-def test_topmetal1_straps_join_the_two_vdd_metal5_straps(written, tile, grid):
+def test_topmetal1_straps_join_the_two_vdd_metal5_straps_beside_the_array(written, tile, grid):
     _, layout = written
     top = layout.top_cell()
     vdd = [n * PITCH for net, n in tile.layout_info["straps"] if net == "VDD"]
     straps = sorted((shape.bbox() for shape in top.shapes(layout.layer(126, 0)).each()), key=lambda box: box.left)
     cuts = [shape.bbox() for shape in top.shapes(layout.layer(125, 0)).each()]
     assert [(box.left, box.right) for box in straps] == tile.layout_info["top_straps"]
+    assert len(straps) == 2
     side, inside = grid.rule("TV1.a"), grid.rule("TV1.d")
     for box in straps:
         assert box.bottom <= min(vdd) - side // 2 - inside and box.top >= max(vdd) + side // 2 + inside
         assert box.width() >= grid.rule("TM1.a")
         on = [cut for cut in cuts if box.contains(cut.p1) and box.contains(cut.p2)]
-        assert sorted({cut.center().y for cut in on}) == sorted(vdd) and len(on) == 4 * len(vdd)
+        assert sorted({cut.center().y for cut in on}) == sorted(vdd) and len(on) % len(vdd) == 0
         assert all(cut.left - box.left >= inside and box.right - cut.right >= inside for cut in on)
-    assert all(b.left - a.right >= grid.rule("TM1.b") for a, b in zip(straps, straps[1:]))
+    # No bit line under TopMetal1, and half TM1.b to each edge for a tile beside it
+    x_array = tile.layout_info["array_origin"][0]
+    assert straps[0].right < x_array and straps[1].left > x_array + 16 * 2100
+    assert straps[0].left >= grid.rule("TM1.b") // 2 and tile.width - straps[1].right >= grid.rule("TM1.b") // 2
 
 
-@pytest.mark.parametrize("pitches, fits", [(3, False), (4, True), (16, True), (17, False)])
-def test_topmetal1_straps_too_narrow_or_too_close_stop_the_tile(grid, monkeypatch, pitches, fits):
-    # 3 pitches are 1.26 um, under TM1.a's 1.64; 17 leave 1.26 um between straps 8.4 um apart
-    monkeypatch.setattr(gcram16, "TOP_PITCHES", pitches)
+@pytest.mark.parametrize("name, value, fits", [("TOP_EDGE", 1, False), ("TOP_EDGE", 2, True),
+                                               ("TOP_CLEAR", (13, 2), True), ("TOP_CLEAR", (14, 2), False),
+                                               ("TOP_CLEAR", (8, 9), True), ("TOP_CLEAR", (8, 10), False)])
+def test_topmetal1_straps_too_close_to_the_edge_or_too_narrow_stop_the_tile(grid, monkeypatch, name, value, fits):
+    # 1 pitch leaves 0.84 um to the next tile's strap, under TM1.b's 1.64; a clearance of 14 pitches
+    # on the left or 10 on the right leaves that strap 1.26 um wide, under TM1.a's 1.64
+    monkeypatch.setattr(gcram16, name, value)
     if fits:
-        assert len(gcram16.build(grid, str(ARRAY16)).layout_info["top_straps"]) == len(gcram16.TOP_COLUMNS)
+        assert len(gcram16.build(grid, str(ARRAY16)).layout_info["top_straps"]) == 2
     else:
-        with pytest.raises(FitError, match="gcram16: TopMetal1 straps .* break TM1.a or TM1.b"):
+        with pytest.raises(FitError, match="gcram16: .*TopMetal1 .* breaks TM1"):
             gcram16.build(grid, str(ARRAY16))
 
 
@@ -188,25 +195,26 @@ def cut_centres(layout, cell, layer):
             (it.shape().bbox().transformed(it.trans()) for it in cell.begin_shapes_rec(layout.layer(layer, 0)).each())}
 
 
-def test_every_periphery_rail_stack_has_three_via2_and_three_via3_cuts(written, tile):
+@pytest.mark.parametrize("label, cuts", [("XD", 3), ("XS", 1)])
+def test_write_driver_rail_stacks_have_three_via2_and_three_via3_cuts(written, tile, label, cuts):
+    # XS keeps one: its extra cuts beside RBL added 0.18 fF to every column
     _, layout = written
-    for label in ("XD", "XS"):
-        block = layout.cell(layout.cell_by_name(tile.layout_info["blocks"][label][1]))
-        via1, via2, via3 = (cut_centres(layout, block, layer) for layer in (19, 29, 49))
-        stacks = [(x, y) for x, y in via1 if (x, y) in via3]
-        # Leave out the stacks onto the two rings below and the two above the cells
-        rails = sorted({y for _, y in stacks})[2:-2]
-        assert len(rails) >= 2, f"{label}: a VSS and a VDD rail"
-        for x, y in stacks:
-            if y in rails:
-                assert all((x, y + dy) in via2 and (x, y + dy) in via3 for dy in (-PITCH, 0, PITCH)), \
-                    f"{label}: stack at {x}, {y}"
-        assert sum(y in rails for _, y in stacks) == 16 * len(rails)
+    block = layout.cell(layout.cell_by_name(tile.layout_info["blocks"][label][1]))
+    via1, via2, via3 = (cut_centres(layout, block, layer) for layer in (19, 29, 49))
+    stacks = [(x, y) for x, y in via1 if (x, y) in via3]
+    # Leave out the stacks onto the two rings below and the two above the cells
+    rails = sorted({y for _, y in stacks})[2:-2]
+    assert len(rails) >= 2, f"{label}: a VSS and a VDD rail"
+    for x, y in stacks:
+        if y in rails:
+            found = [dy for dy in (-PITCH, 0, PITCH) if (x, y + dy) in via2 and (x, y + dy) in via3]
+            assert len(found) == cuts, f"{label}: stack at {x}, {y}"
+    assert sum(y in rails for _, y in stacks) == 16 * len(rails)
 
 
-def test_a_via2_row_off_the_metal2_stub_stops_the_strap():
-    with pytest.raises(ValueError, match=r"strap VSS: Via2 rows \(0, 2\) leave the Metal2 stub"):
-        strap(None, None, "VSS", 4, (3, 5), [10], 20, rows=(0, 2))
+def test_a_via2_row_off_the_stubs_stops_the_strap():
+    with pytest.raises(ValueError, match=r"strap VSS: Via2 rows \(0, 2\) leave the stubs"):
+        strap(None, None, "VSS", 4, [10], 20, rows=(0, 2))
 
 
 # Command line

@@ -127,7 +127,7 @@ def build(grid, cell, rows, cols, placement):
     pieces = segments(rows, row_tracks)
     for m, col_rails in zip(straps, rails):
         for first, last in pieces:
-            strap(c, grid, "VSS", m, (m - 1, m + 1), [n for n in col_rails if first <= n <= last], (first, last))
+            strap(c, grid, "VSS", m, [n for n in col_rails if first <= n <= last], (first, last))
 
     ports = ([f"WWL{k}" for k in range(rows)] + [f"RWL{k}" for k in range(rows)]
              + [f"WBL{k}" for k in range(cols)] + [f"RBL{k}" for k in range(cols)] + ["VSS"])

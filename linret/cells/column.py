@@ -40,30 +40,26 @@ def tracks(grid, metal, box, dy):
     return [[m, (y0 + dy) // pitch_y], [m, (y1 + dy) // pitch_y]]
 
 
-def strap_span(m, tracks):
-    """The Metal3 span of a strap's via stacks on track m of a cell `tracks` Metal2 pitches wide: one pitch
-    either side, or two to the left where the right one would reach the cell's edge."""
-    return (m - 1, m + 1) if m + 1 < tracks else (m - 2, m)
-
-
-def strap(c, grid, net, m, across, rails, top, rows=(0,)):
+def strap(c, grid, net, m, rails, top, rows=(0,)):
     """A Metal4 supply strap on track m with a via stack onto each Metal1 rail track.
 
     The strap runs from track 0 to `top`, or over the span (first, last) that
-    `top` gives. The Metal2 and Metal3 stubs of each stack span two pitches
-    (Metal3 from track across[0] to across[1]) to meet Mn.d. A stack has a
-    Via2 and a Via3 cut on each track n + dn for dn in `rows`, each with its
-    own Metal3 stub; the Metal2 stub spans n - 1 to n + 1, so dn lies within it.
+    `top` gives. A stack has a Via2 and a Via3 cut on each track n + dn for dn
+    in `rows`, and a Metal2 and a Metal3 stub along track m from n - 1 to n + 1,
+    long enough for Mn.d; neither crosses the bit lines on the tracks beside m.
     """
     if any(abs(dn) > 1 for dn in rows):
-        raise ValueError(f"strap {net}: Via2 rows {rows} leave the Metal2 stub from n - 1 to n + 1")
+        raise ValueError(f"strap {net}: Via2 rows {rows} leave the stubs from n - 1 to n + 1")
     g12, g23, g34 = (grid.routing_grid(g) for g in ("m1m2", "m2m3", "m3m4"))
+    pitch_x, pitch_y = grid.tracks["Metal2"].pitch, grid.tracks["Metal1"].pitch
+    half = grid.tracks["Metal3"].width // 2
+    end = grid.vias["Via2"].size // 2 + grid.rule("Mn.c1")
     for n in rails:
         c.via(g12, [m, n])
         c.route(g12, [[m, n - 1], [m, n + 1]])
+        c.rect("Metal3", m * pitch_x - half, (n - 1) * pitch_y - end, m * pitch_x + half, (n + 1) * pitch_y + end)
         for dn in rows:
             c.via(g23, [m, n + dn])
-            c.route(g23, [[across[0], n + dn], [across[1], n + dn]])
             c.via(g34, [m, n + dn])
     first, last = top if isinstance(top, tuple) else (0, top)
     c.pin(net, g34, [[m, first], [m, last]])
@@ -121,7 +117,7 @@ def build(grid, params=ColumnParams()):
 
     # Supply straps
     for net, m in (("VSS", m_wbl + 1), ("VDD", m_rbl + 1)):
-        strap(c, grid, net, m, strap_span(m, width // grid.tracks["Metal2"].pitch), rails[net], top)
+        strap(c, grid, net, m, rails[net], top)
     ports += ["VDD", "VSS"]
 
     # Label the bit lines

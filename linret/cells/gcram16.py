@@ -3,7 +3,7 @@ from ..cell import Canvas
 from ..prim.guard_ring import guard_ring, layer_extents
 from ..schematic import fill
 from . import bit_array, gc3t, rbl_pre, sense_inv, wdrv
-from .column import body, pins, strap, strap_span
+from .column import body, pins, strap
 from .gc3t import FitError
 from .column import tracks as cell_tracks
 from .periphery import pitch
@@ -21,11 +21,13 @@ STRAPS = (("VSS", "XD", 0.3), ("VDD", "XD", 0.75), ("VSS", "XS", 0.2), ("VDD", "
 # Half-width of a Metal5 strap and of a Metal4 side bar, in tracks
 STRAP_TRACKS = 1
 BAR_TRACKS = 2
-# TopMetal1 VDD straps from XD's VDD strap to XS's: the columns each is centred on the left edge of,
-# and their width in Metal2 pitches
-TOP_COLUMNS = (2, 6, 10, 14)
-TOP_PITCHES = 10
-# Tracks, relative to a periphery rail, of the Via2 and Via3 cuts of its strap stack
+# TopMetal1 VDD straps from XD's VDD strap to XS's, one each side of the array: Metal2 pitches
+# from the tile's edges, and from the array's first and last columns. Column 0's read bit line
+# sets read_ns, and TopMetal1 within 2 um of it adds 0.3 fF, so the left strap keeps further off.
+TOP_EDGE = 2
+TOP_CLEAR = (8, 2)
+# Tracks, relative to a write driver's rail, of the Via2 and Via3 cuts of its strap stack: the
+# drivers' output current sets the worst VDD drop
 STACK_ROWS = (-1, 0, 1)
 
 
@@ -91,12 +93,12 @@ def core(grid, array):
     return c.finish(width, array.height, ports)
 
 
-def periphery(grid, name, stack, climbing, outer):
+def periphery(grid, name, stack, climbing, outer, rows=(0,)):
     """A row of 16 columns of the cells in `stack` (bottom first), with a supply strap pair a column.
 
     `climbing` is the Metal1 net that runs through the row and climbs to Metal3
     on a strip at the left edge; `outer` names the per-column nets that leave at
-    the bottom or top edge.
+    the bottom or top edge; `rows` are the strap stacks' Via2 and Via3 rows.
     """
     px, py = grid.tracks["Metal2"].pitch, grid.tracks["Metal1"].pitch
     g12, g23, _, _ = routing(grid)
@@ -136,8 +138,7 @@ def periphery(grid, name, stack, climbing, outer):
     for k in range(COLS):
         for net, m in (("VSS", m_wbl + 1), ("VDD", m_rbl + 1)):
             base = x0 // px + k * tracks
-            first, last = strap_span(m, tracks)
-            strap(c, grid, net, base + m, (base + first, base + last), sorted(set(rails[net])), top, STACK_ROWS)
+            strap(c, grid, net, base + m, sorted(set(rails[net])), top, rows)
     return c.finish(x0 + COLS * width, height, ports + ["VDD", "VSS"])
 
 
@@ -184,7 +185,7 @@ def build(grid, placement=PLACEMENT):
     driver, precharge, sense = wdrv.build(grid), rbl_pre.build(grid), sense_inv.build(grid)
 
     # Blocks in their rings
-    drivers = periphery(grid, f"{NAME}_wdrv", [driver], "WE", ("DIN", "WBL"))
+    drivers = periphery(grid, f"{NAME}_wdrv", [driver], "WE", ("DIN", "WBL"), STACK_ROWS)
     senses = periphery(grid, f"{NAME}_sense", [precharge, sense], "PRE_N", ("RBL", "DOUT"))
     ring_d, inside_d = double_ring(grid, drivers)
     ring_s, inside_s = double_ring(grid, senses)
@@ -275,26 +276,25 @@ def build(grid, placement=PLACEMENT):
             for dn in range(-STRAP_TRACKS, STRAP_TRACKS + 1):
                 c.via(g45, [m, n + dn])
 
-    # TopMetal1 VDD straps over the tile, a row of TopVia1 cuts onto each VDD Metal5 strap
+    # TopMetal1 VDD straps beside the array, a row of TopVia1 cuts onto each VDD Metal5 strap
     r = grid.rule
     cut, space, inside = r("TV1.a"), r("TV1.b"), r("TV1.d")
-    top_width = TOP_PITCHES * px
-    cuts = (top_width - 2 * inside + space) // (cut + space)
-    gap_x = (TOP_COLUMNS[1] - TOP_COLUMNS[0]) * column_width - top_width
-    if top_width < r("TM1.a") or gap_x < r("TM1.b") or cuts < 1:
-        raise FitError(f"{NAME}: TopMetal1 straps {top_width} nm wide and {gap_x} nm apart break TM1.a or TM1.b")
+    if 2 * TOP_EDGE * px < r("TM1.b"):
+        raise FitError(f"{NAME}: TopMetal1 {TOP_EDGE * px} nm from the edge breaks TM1.b with a tile beside it")
+    x_first, x_last = x_a + ox, x_a + ox + COLS * column_width
     rows = [n * py for net, n in straps if net == "VDD"]
     tops = []
-    for col in TOP_COLUMNS:
-        x_mid = x_a + ox + col * column_width
-        x0 = x_mid - top_width // 2
-        c.rect("TopMetal1", x0, min(rows) - cut // 2 - inside, x0 + top_width, max(rows) + cut // 2 + inside)
-        first = x_mid - (cuts * cut + (cuts - 1) * space) // 2
+    for x0, x1 in ((TOP_EDGE * px, x_first - TOP_CLEAR[0] * px), (x_last + TOP_CLEAR[1] * px, width - TOP_EDGE * px)):
+        cuts = (x1 - x0 - 2 * inside + space) // (cut + space)
+        if x1 - x0 < r("TM1.a") or cuts < 1:
+            raise FitError(f"{NAME}: a TopMetal1 strap from {x0} to {x1} nm breaks TM1.a")
+        c.rect("TopMetal1", x0, min(rows) - cut // 2 - inside, x1, max(rows) + cut // 2 + inside)
+        first = (x0 + x1) // 2 - (cuts * cut + (cuts - 1) * space) // 2
         for y in rows:
             for k in range(cuts):
                 xc = first + k * (cut + space)
                 c.rect("TopVia1", xc, y - cut // 2, xc + cut, y + cut // 2)
-        tops.append((x0, x0 + top_width))
+        tops.append((x0, x1))
 
     # Probe labels: the bit lines halfway up the array, the corner cells' storage nodes
     for k in range(COLS):

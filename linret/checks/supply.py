@@ -614,19 +614,22 @@ def spine(grid, tile):
 
 
 def top_straps(tile):
-    """(width in um, TopVia1 cuts onto one Metal5 strap) of the first TopMetal1 strap that `tile` draws."""
+    """(width in um, TopVia1 cuts onto one Metal5 strap) of the narrowest TopMetal1 strap that `tile`
+    draws, and of the fewest cuts on a strap of that width."""
     spans = tile.layout_info.get("top_straps") or []
     if not spans:
         raise BenchError(f"{tile.name}: no TopMetal1 straps")
-    x0, x1 = spans[0]
-    cuts = []
-    for rect in tile.design.rects.values():
-        (a, b), (c, _) = (tuple(point) for point in rect.xy)
-        if rect.layer[0] == "TopVia1" and x0 <= a and c <= x1:
-            cuts.append(b)
-    if not cuts:
-        raise BenchError(f"{tile.name}: no TopVia1 cut under the TopMetal1 strap from {x0} to {x1} nm")
-    return (x1 - x0) / 1000, cuts.count(min(cuts))
+    found = []
+    for x0, x1 in spans:
+        cuts = []
+        for rect in tile.design.rects.values():
+            (a, b), (c, _) = (tuple(point) for point in rect.xy)
+            if rect.layer[0] == "TopVia1" and x0 <= a and c <= x1:
+                cuts.append(b)
+        if not cuts:
+            raise BenchError(f"{tile.name}: no TopVia1 cut under the TopMetal1 strap from {x0} to {x1} nm")
+        found.append(((x1 - x0) / 1000, cuts.count(min(cuts))))
+    return min(found)
 
 
 def dimensions(grid, tile=None):
