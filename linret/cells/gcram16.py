@@ -23,11 +23,12 @@ STRAP_TRACKS = 1
 BAR_TRACKS = 2
 # TopMetal1 VDD straps from XD's VDD strap to XS's, one each side of the array: Metal2 pitches
 # from the tile's edges, and from the array's first and last columns. Column 0's read bit line
-# sets read_ns, and TopMetal1 within 2 um of it adds 0.3 fF, so the left strap keeps further off.
+# sets read_ns; TopMetal1 2 um from it added 0.10 fF and 4.5 um from it 0.07 fF, so the left
+# strap keeps the further off.
 TOP_EDGE = 2
 TOP_CLEAR = (8, 2)
-# Tracks, relative to a write driver's rail, of the Via2 and Via3 cuts of its strap stack: the
-# drivers' output current sets the worst VDD drop
+# Tracks, relative to a write driver's rail, of the Via2 and Via3 cuts of its strap stack. XS keeps
+# one of each: more beside the read bit lines add 0.18 fF to every column's C_RBL.
 STACK_ROWS = (-1, 0, 1)
 
 

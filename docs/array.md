@@ -27,8 +27,8 @@ and pex ("rc"), and both pass them (run A1 below).
 ![gc3t_array4: four rows of four gc3t, rows 1 and 3 mirrored](gc3t_array4.png)
 
 The picture is flow/png.py build/gds/gc3t_array4.gds (a step of `make png`)
-at a3daab6, where each cell's rail stops short of its edges and each column has
-one strap piece.
+at 31418da, where each cell's rail stops short of its edges, each column has
+one strap piece, and each stack's Metal3 runs along its strap.
 
 ## Ports
 

@@ -122,6 +122,31 @@ write_time, read_access and pattern_errors met at all 20 ends, faults 5 of
 5. In CI5 each pattern run took 382 to 433 s of transient, eight at once,
 against 1383 to 1532 s in CI4; in CI6, two at a time in ten waves, 373 to 430 s.
 
+Runs CI7 and CI8 at 31418da, with the tree's VDD redrawn (two TopMetal1
+straps beside the array; page "The gcram16 tile", section Supply network):
+the same command in a fresh clone, on 8 cores (CI7) and pinned to two with
+`taskset -c 0,1` (CI8). Beside CI7's first pattern wave, a density drc of
+the tile and `make png` ran for about a minute in the working tree; beside
+CI8, two single-thread ngspice probes (probe P5 of the tile page) ran pinned
+to cores 2 and 3.
+
+| step | CI7, 8 cores | CI8, 2 cores |
+|---|---|---|
+| .venv | 13 s | 15 s |
+| tests (1017) | 82 s | 90 s |
+| build | 5 s | 6 s |
+| `make ringcheck` and `make rulecheck` | 2 s | 2 s |
+| `signoff run`: drc, lvs and pex (19 cells) | 10, 3 and 6 s | 16, 12 and 18 s |
+| `signoff run`: the 20 pattern runs on the extracted tile | 1419 s | 4225 s |
+| `signoff run`: faults (5) | 26 s | 46 s |
+| `signoff run` whole | 1445 s | 4271 s |
+| whole `.ci/run` | 1547 s (26 min) | 4384 s (73 min) |
+
+Both verdicts: SIGNOFF OPEN, the two retention rows on the pending list;
+write_time, read_access and pattern_errors met at all 20 ends, faults 5 of
+5. In CI7 each pattern run took 393 to 554 s of transient, eight at once;
+in CI8, two at a time in ten waves, 382 to 429 s.
+
 ## Against the plan's budget
 
 The plan ("linret: architecture", section 8) budgets about 52 minutes of CI on
@@ -129,14 +154,15 @@ The plan ("linret: architecture", section 8) budgets about 52 minutes of CI on
 asks for 60 minutes. Before the supply network was redrawn, the pattern bench
 alone held CI for 74 minutes on 8 cores (run CI4; 82 in run CI2), and a
 2-core machine could not have finished it before CI is stopped. At a3daab6 it
-takes 23 minutes on 8 cores (CI5) and 71 minutes on 2 (CI6). The retention
-bench and Liberty will add to both.
+took 23 minutes on 8 cores (CI5) and 71 minutes on 2 (CI6); at 31418da it
+takes 26 minutes on 8 cores (CI7) and 73 minutes on 2 (CI8). The
+retention bench and Liberty will add to both.
 
 Three things set the time, each measured:
 
-- An iteration of the extracted tile costs 17.0 ms alone, against 59.3 ms on
-  the mesh and 10.5 ms with every VSS piece joined into one node (runs S3 and
-  S2, page "The gcram16 tile", section Supply network). That is 1.62 times the
+- An iteration of the extracted tile costs 17.6 ms alone, against 59.3 ms on
+  the mesh and 10.7 ms with every VSS piece joined into one node (runs S4 and
+  S2, page "The gcram16 tile", section Supply network). That is 1.64 times the
   joined copy, not the 1.3 that the plan's 2-core budget takes; the pending
   row linret:supply:rate carries it.
 - The step cap: 0.2 ns is the coarsest that keeps write_ns and read_ns within

@@ -135,10 +135,11 @@ Run: `bash .ci/run` in a fresh clone of be21a4d (run CI2); the table is
 folders.
 
 Since a3daab6 the tile's supply is drawn as a tree (page "The gcram16 tile",
-section Supply network). Run CI5 at a3daab6 repeats every figure of this
-table within 1 %, or better, except write0_ns at two ends (+1.90 % and +1.22
-%, 5 and 6 ps), with no bit error; that page gives CI5's table and the
-comparison.
+section Supply network). Run CI7 at 31418da, with the tree's VDD redrawn,
+repeats every figure of this table within 1 %, or better, except write0_ns
+at sf, 3.0 V, 125 degC (+1.26 %, 6 ps), with no bit error; run CI5 at
+a3daab6 did the same but for write0_ns at two ends. That page gives CI7's
+table and the comparison.
 
 ![Row 14 at ss, 3.0 V, 125 degC: the write of a 1 into R14C1 and its read](pattern_row.png)
 
@@ -228,6 +229,7 @@ A run simulates 1308 ns. Measured on this machine, one ngspice thread a run:
 | CI2, `bash .ci/run` at be21a4d | 7 other runs | all 20 | 1349 to 1564 s | 1473 to 1720 s |
 | CI2 | 7 other runs | ss, 3.0 V, 125 degC | 1466 s | 1631 s |
 | CI5, `bash .ci/run` at a3daab6, the supply drawn as a tree | 7 other runs | all 20 | 382 to 433 s | |
+| CI7, `bash .ci/run` at 31418da, the tree with its VDD redrawn | 7 other runs | all 20 | 393 to 554 s | |
 
 Alone, a run costs 0.94 s of transient per simulated ns; beside seven others
 it costs 19 % more. CI2's runs still held the two DC sweeps that solved the
@@ -244,7 +246,8 @@ a 1 ns cap (section "Step cap"), and each Newton iteration on the extracted
 tile costs 55 ms alone and 61 to 66 ms beside seven others (docs/ci.md,
 section "Against the plan's budget"). The supply network of a3daab6 brings an
 iteration to 17.0 ms alone (run S3 of the tile page) and a run in CI5 to 382
-to 433 s of transient.
+to 433 s of transient; that of 31418da to 17.6 ms (run S4) and 393 to 554 s
+in CI7.
 
 ## Step cap
 

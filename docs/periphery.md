@@ -182,8 +182,11 @@ benches can probe them by name.
 The supplies join inside the column. A Metal4 strap runs the full height on
 track 2 for VSS and on track 4 for VDD. On each of the 19 VSS rails (16 gc3t,
 three periphery cells) and the three VDD rails a stack of Via1, Via2 and Via3
-joins the rail to its strap. The Metal2 and Metal3 pieces of each stack are two
-pitches long to meet Mn.d. The column's netlist keeps wire resistance
+joins the rail to its strap. The Metal2 and Metal3 pieces of each stack run
+two pitches along the strap, from the track below the rail to the track
+above, to meet Mn.d; since 31418da neither crosses a bit line (before it the
+Metal3 piece ran across the strap, half over WBL and RBL). The column's
+netlist keeps wire resistance
 (`parasitics = "rc"` in signoff/gcram.toml).
 
 ## Sizes and what they may become
@@ -245,5 +248,6 @@ it, the names, and the column's schematic and GDS.
 ![wdrv](wdrv.png) ![rbl_pre](rbl_pre.png) ![sense_inv](sense_inv.png)
 
 Drawn by `make png` (flow/png.py) from the layouts of 4091e9c; docs/column.png
-was drawn again at a3daab6, where the gc3t rails stop short of the cell edges.
+was drawn again at 31418da, where the gc3t rails stop short of the cell edges
+and each strap stack's Metal3 runs along its strap.
 It shows the whole column at the same width, which makes it a thin strip.

@@ -86,7 +86,7 @@ bench.
 
 | id | finding | fix | shown by, or built by |
 |---|---|---|---|
-| RT1 | the extraction of the tile's VSS mesh, not its devices, set every bench's run time | the supply drawn as a tree: gc3t's rails stop short of the cell edges, the array's VSS straps come in 4-row pieces each under a Metal5 strap, a Metal4 spine joins the Metal5 VSS straps, no Metal4 crosses the gaps between blocks | docs/tile.md, section Supply network: 4499 VSS resistors on 526 nodes against 32644 on 683; 17.0 against 59.3 ms an iteration, 1.62 times the VSS-joined copy against 5.44 (runs S3 and S2 by flow/supply_rate.py); the 1.3 target is missed and stands on the pending list as linret:supply:rate; tests test_tile::test_a_metal5_vss_strap_crosses_the_middle_of_every_array_piece, test_tile::test_only_the_side_bars_and_the_spine_run_the_tiles_height_on_metal4, test_array::test_strap_pieces_serve_four_rows_each_and_never_touch |
-| RT2 | the plan's run-time estimate was 3 to 5 times low | the budget is measured, run by run, in CI | docs/ci.md: CI on 8 cores and pinned to two at the supply network's commit, step by step |
-| RT-1 | the supply guards were set from a tt, 3.3 V pattern, so a rail carrying a whole row's read was never loaded, and the mesh's EM margin falls at 3.6 V | flow/supply_guard.py loads each path with its own worst sustained activity at 3.6 V and solves the IR drop with a full row reading and all columns writing at the ff, -40 degC, 3.6 V peak, on the kept network and on the mesh alike | docs/tile.md, sections IR drop and Electromigration: VSS 22.69 mV (mesh 22.88 mV), least EM margin 2.30 (mesh 2.28); the VDD drop, 41.07 mV on both, misses 30 mV and stands on the pending list as linret:supply:ir_vdd; tests/test_supply.py (a node just past 30 mV, a cut just past its limit, the worst and the largest in both orders, missing and garbled netlists and LEF files) |
-| RT-4 | section 8 did not close on 2 cores at its own target rate | each bench issue times CI on 8 cores and pinned to two | docs/ci.md, runs CI5 and CI6 |
+| RT1 | the extraction of the tile's VSS mesh, not its devices, set every bench's run time | the supply drawn as a tree: gc3t's rails stop short of the cell edges, the array's VSS straps come in 4-row pieces each under a Metal5 strap, a Metal4 spine joins the Metal5 VSS straps, no Metal4 crosses the gaps between blocks; two TopMetal1 VDD straps beside the array and three-cut Via2 and Via3 in the write drivers' stacks, with no stub or TopMetal1 over a bit line | docs/tile.md, section Supply network, variants V0 to V7: 4421 VSS resistors on 525 nodes against 32644 on 683; 17.6 against 59.3 ms an iteration, 1.64 times the VSS-joined copy against 5.44 (runs S4 and S2 by flow/supply_rate.py); the 1.3 target is missed and stands on the pending list as linret:supply:rate; tests test_tile::test_a_metal5_vss_strap_crosses_the_middle_of_every_array_piece, test_tile::test_only_the_side_bars_and_the_spine_run_the_tiles_height_on_metal4, test_tile::test_topmetal1_straps_join_the_two_vdd_metal5_straps_beside_the_array, test_array::test_strap_pieces_serve_four_rows_each_and_never_touch, test_array::test_no_metal3_of_the_strap_stacks_crosses_a_bit_line |
+| RT2 | the plan's run-time estimate was 3 to 5 times low | the budget is measured, run by run, in CI | docs/ci.md: CI on 8 cores and pinned to two at the supply network's commits, step by step: 23 and 71 minutes at a3daab6 (CI5, CI6), 26 and 73 minutes at 31418da (CI7, CI8); the 2-core time stands on the pending list as linret:review6:case5 |
+| RT-1 | the supply guards were set from a tt, 3.3 V pattern, so a rail carrying a whole row's read was never loaded, and the mesh's EM margin falls at 3.6 V | flow/supply_guard.py loads each path with its own worst sustained activity at 3.6 V and solves the IR drop with a full row reading and all columns writing at the ff, -40 degC, 3.6 V peak, on the kept network and on the mesh alike | docs/tile.md, sections IR drop and Electromigration (runs G4 and G3): VSS 22.42 mV (mesh 22.88 mV), VDD 26.13 mV (mesh 41.07 mV, which missed 30 mV), least EM margin 2.30 (mesh 2.28), each beside a hand figure; tests/test_supply.py (a node just past 30 mV, a cut just past its limit, the worst, the largest and the narrowest strap in both orders, missing and garbled netlists and LEF files) |
+| RT-4 | section 8 did not close on 2 cores at its own target rate | each bench issue times CI on 8 cores and pinned to two | docs/ci.md, runs CI5 and CI6 at a3daab6, CI7 and CI8 at 31418da |

@@ -17,7 +17,7 @@ stops with one line that names it, and nothing is written.
 ![gcram16: the write drivers at the bottom, the array, the precharge and sense row at the top](gcram16.png)
 
 The picture is `flow/png.py build/gds/gcram16.gds docs/gcram16.png` (a step
-of `make png`) at a3daab6, byte for byte the file committed with this page.
+of `make png`) at 31418da, byte for byte the file committed with this page.
 
 ## Ports
 
@@ -118,6 +118,13 @@ every bench.
 | Metal4 | VDD | a strap a column in XD and in XS, with a via stack onto every VDD rail and onto the block's ntap ring | 0.20 um |
 | Metal4 | VDD | a side bar at each edge, bottom to top, joining the VDD of XD and XS | 1.90 um |
 | Metal5 | VDD | one strap over XD and one over XS, edge to edge | 1.04 um |
+| TopMetal1 | VDD | a strap each side of the array, from XD's VDD Metal5 strap to XS's, 0.84 um inside the tile's edge; the left one ends 3.36 um and the right one 0.84 um short of the array, with four and five TopVia1 onto each VDD Metal5 strap | 3.78 and 4.62 um |
+
+A strap's via stack has one Via1 cut on the rail, a Metal2 and a Metal3 stub
+along the strap from the track below the rail to the track above, and Via2
+and Via3 cuts on the rail's track; in XD, the write drivers' block, it has
+them on the tracks either side too, three of each. No stub crosses a bit
+line, and no TopMetal1 lies over one.
 
 The VDD and VSS pins are the Metal5 straps, so you can feed the tile from
 either side edge. The array's supply reaches the rest of the tile only
@@ -126,7 +133,8 @@ blocks, the array's ptap ring meets VSS at one place (the top of the first
 column's top strap piece), and the spine is the only join between the
 Metal5 VSS straps. The periphery keeps its continuous rails and its rings
 joined at every strap crossing, because those paths carry the write
-drivers' current (see the IR figures below). The array cell alone
+drivers' current (see the IR figures below). The TopMetal1 straps carry
+XS's precharge current to the VDD pin over XD. The array cell alone
 (gc3t_array16) has 64 strap pieces that only the tile joins in metal; its
 own LVS passes with them joined through the cells' ties.
 
@@ -148,21 +156,46 @@ NETLIST --design tree|mesh DIR` (below). The tile is 47.880 x 142.380 um =
 | V2, V1 with the periphery rails cut too, every ring joined at one crossing only, and that one Metal5 VSS strap the tile's only one (none over XD and XS) | 4621 / 519 | 391 / 132 | 17.9 / 10.0 (P1) | 1.78 | 46.72 / 41.56 mV | not evaluated |
 | V3, 4-row strap pieces under 4 Metal5 straps, the left side bar on VSS as the spine, periphery rails cut, rings joined once | 3438 / 502 | 381 / 130 | 15.1 / 11.3 (P1) | 1.34 | 33.59 / 68.20 mV | not evaluated |
 | V4, V3 with one piece a column under one Metal5 strap | 3198 / 512 | 381 / 130 | 14.7 / 9.5 (P1) | 1.54 | 46.78 / 68.20 mV | not evaluated |
-| **V5, kept**: V3's array, a separate 4.42 um spine, both side bars on VDD, the periphery as in V0 | 4499 / 526 | 1288 / 145 | 17.0 / 10.5 (S3) | **1.62** | 22.69 / 41.07 mV | 2.30 |
+| V5 (a3daab6): V3's array, a separate 4.42 um spine, both side bars on VDD, the periphery as in V0 | 4499 / 526 | 1288 / 145 | 17.0 / 10.5 (S3) | 1.62 | 22.69 / 41.07 mV | 2.30 |
+| V6 (12c327f): V5 with four TopMetal1 VDD straps 4.20 um wide over the array, centred on the left edges of columns 2, 6, 10 and 14, and three Via2 and Via3 cuts in every stack of XD and XS | 4306 / 518 | 1774 / 152 | not timed | | 22.42 / 23.93 mV | 2.25 |
+| **V7, kept (31418da)**: V5 with the two TopMetal1 VDD straps beside the array, three Via2 and Via3 cuts in XD's stacks, and every stack's Metal3 along its strap | 4421 / 525 | 1531 / 156 | 17.6 / 10.7 (S4) | **1.64** | 22.42 / 26.13 mV | 2.30 |
 
-Runs: S2 and S3 are five pairs each on an otherwise idle machine, S2 on a
-clone of 89c25e6 and S3 on the layout of a3daab6; run S1, five pairs of V0
-beside other runs, gave 51.2 against 10.0 ms (5.11 times). P1 is one pair, made
-while other runs shared the machine, so its ratios can be off by 10 to 20 %
-(the joined copy alone took 9.5 to 11.3 ms an iteration from run to run).
-V1 to V4 are edits of linret/cells made for these runs; they are not kept
-in the tree. A sixth variant, whose 4-row pieces meet in pairs under two
-Metal5 straps, gave 3874 VSS resistors but 25.29 mV of VSS drop, weaker than
-V0, and was not timed.
+Runs: S2, S3 and S4 are five pairs each on an otherwise idle machine, S2 on
+a clone of 89c25e6, S3 on the layout of a3daab6 and S4 on the layout of
+31418da (the tree then held uncommitted edits of docs/ only); run S1, five
+pairs of V0 beside other runs, gave 51.2 against 10.0 ms (5.11 times). P1 is
+one pair, made while other runs shared the machine, so its ratios can be off
+by 10 to 20 % (the joined copy alone took 9.5 to 11.3 ms an iteration from
+run to run; in S4, 10.0 to 11.2 ms). V1 to V4 are edits of linret/cells made
+for these runs; they are not kept in the tree. A further variant, whose
+4-row pieces meet in pairs under two Metal5 straps, gave 3874 VSS resistors
+but 25.29 mV of VSS drop, weaker than V0, and was not timed. V6's one pair
+was started beside the test suite and stopped; its VSS network differs from
+V7's by the Metal3 of the periphery's stacks.
 
-V5 is kept: it is the fastest variant that holds every guard that V0 holds
-(V3 is faster but fails the 30 mV VSS guard, and its VDD drop is 27 mV worse
-than V0's). It misses the 1.3 target, and the pending row
+V5 and the mesh miss the 30 mV VDD guard (41.07 mV, see IR drop below). V6
+mends it with TopMetal1, but its pattern run (run P4, `signoff run
+signoff/gcram.toml` of the tree at 12c327f, all 20 ends) read 2.40 % slower
+than the mesh at tt, 3.6 V, -40 degC (read_ns 0.427 against 0.417 ns): the
+TopMetal1 over the array and the extra Via2 and Via3 cuts of XS's stacks
+beside the read bit lines added up to 0.72 fF to C_RBL. V7 takes both away
+from the read bit lines. The steps, each extracted and solved by `flow/supply_guard.py` on its
+own build (probes Q1 to Q3 are edits on the way from V6 to V7, not kept):
+
+| step | C_RBL, column 0 / columns 3 to 11 | worst VDD drop |
+|---|---|---|
+| V5 (a3daab6) | 33.90 / 33.66 fF | 41.07 mV |
+| V6 (12c327f): TopMetal1 over the array | 34.27 / 34.08 to 34.38 fF | 23.93 mV |
+| Q1: TopMetal1 beside the array, 0.84 um clear of it each side | 34.20 / 33.86 fF | 24.69 mV |
+| Q2: Q1 with the left strap 3.36 um clear | 34.17 / 33.86 fF | 24.65 mV |
+| Q3: Q2 with every stack's Metal3 along its strap, not across the bit lines | 34.11 / 33.80 fF | 24.65 mV |
+| V7 (31418da): Q3 with one Via2 and Via3 cut in XS's stacks | **33.93 / 33.62 fF** | 26.13 mV |
+
+V7 is kept: it holds the IR and electromigration guards (below) and every
+pattern figure within 1 % but write0_ns at one end, where the 0.2 ns step
+and not the network makes the difference (section Pattern figures); its bit
+lines carry what V5's did, and it is no slower to simulate than V5 (S3 and
+S4 agree within their spread). Like V5 it misses the 1.3 target, and the pending row
 linret:supply:rate carries its ratio. The reason is the way the "rc"
 netlist is reduced. signoff keeps every node that touches a device and
 turns each removed node's star of resistors into a mesh of its neighbours.
@@ -181,7 +214,7 @@ straps.
 #### IR drop
 
 `flow/supply_guard.py` solves the extracted VSS and VDD networks at DC. The
-source is the net's port node, where the benches tie the supply (on V5,
+source is the net's port node, where the benches tie the supply (on V7,
 VSS lies on the XD Metal5 strap at x = 23.9 um and VDD on XD's VDD strap).
 The loads are the peak currents at ff, -40 degC, 3.6 V from a small ngspice
 deck of one device of each size with Vgs = Vds = 3.6 V:
@@ -194,134 +227,171 @@ deck of one device of each size with Vgs = Vds = 3.6 V:
 | all columns precharging | rbl_pre pmos | 316.0 uA a column | its source on VDD |
 
 Every row is solved in turn as the reading row, and the worst node is
-reported. Run G1 is `flow/supply_guard.py build/extracted/gcram16.spice
---design tree DIR` on `signoff extract signoff/gcram.toml gcram16` of
-a3daab6; run G0 is the same with `--design mesh` on the extraction of
-89c25e6. The IR figures of V1 to V4 in the variant table come from the same
-script on each variant's netlist (its EM table describes only V0 and V5).
+reported. Run G4 is `flow/supply_guard.py build/extracted/gcram16.spice
+--design tree DIR` on `signoff extract signoff/gcram.toml gcram16` of the
+build of 31418da (V7); runs G2 and G1 are the same on 12c327f (V6) and
+a3daab6 (V5), and run G3 is the script of 12c327f with `--design mesh` on
+the extraction of a clone of 89c25e6 (V0), which prints the figures of run
+G0 of a3daab6 to the last digit. The IR figures of V1 to V4 in the variant
+table come from the script of a3daab6 on each variant's netlist.
 
-| figure | V5 (kept, G1) | V0 (mesh, G0) | limit |
+| figure | V7 (kept, G4) | V6 (G2) | V5 (G1) | V0 (mesh, G3) | limit |
+|---|---|---|---|---|---|
+| VSS: worst drop, node | 22.42 mV, MS of R12C15 (row 12 reading) | 22.42 mV, MS of R12C15 | 22.69 mV, the wdrv output nmos of column 0 | 22.88 mV, a wdrv output nmos (row 0 reading) | 30 mV |
+| VSS: total load, effective resistance | 16.84 mA, 1.332 Ohm | 16.84 mA, 1.332 Ohm | 16.84 mA, 1.347 Ohm | 16.84 mA, 1.359 Ohm | |
+| VDD: worst drop, node | **26.13 mV**, the rbl_pre pmos of column 0 | 23.93 mV, the wdrv output pmos of column 0 | 41.07 mV, the rbl_pre pmos of column 0 | 41.07 mV, an rbl_pre pmos | 30 mV |
+| VDD: total load, effective resistance | 15.17 mA, 1.722 Ohm | 15.17 mA, 1.578 Ohm | 15.17 mA, 2.708 Ohm | 15.17 mA, 2.708 Ohm | |
+
+V7 and V6 hold both guards; V5 and the mesh miss the VDD one. On V7 every
+rbl_pre pmos lies at 25.73 to 26.13 mV and the write drivers' output pmos at
+17.80 to 24.65 mV. A second simulation gives the VSS figure: ngspice's
+operating point of V5's VSS resistors with the same loads as current sources
+and the port on node 0 (probe I1, reading row 2) put the worst node at
+22.688 mV, as the solve did to the printed digits.
+
+Hand figure for the worst VSS node of V5. Its nmos has three diffusion
+contacts of 17 Ohm (the kit's Magic extraction rules), so the contacts alone
+drop 744.5 uA x 5.67 Ohm = 4.2 mV, and the solve steps by 4.2 mV (22.7 to
+18.5 mV) from the device to its Metal1. The XD Metal5 strap carries columns
+0 to 7 (8 x 744.5 uA, spread over 2.1 um steps of 0.178 Ohm) and the
+array's 4.9 mA from the spine over the 15.4 um from column 0 to the port:
+0.178 Ohm x 0.7445 mA x 36 + 1.30 Ohm x 4.9 mA = 11.2 mV by hand against 9.2
+to 10.3 mV solved on that strap near column 0.
+
+Hand figure for the worst VDD node of V7, column 0's rbl_pre pmos (316 uA),
+from the kit's Magic figures (contacts 17 Ohm, Via1 to Via4 9 Ohm a cut,
+TopVia1 2.2 Ohm a cut, Metal4 and Metal5 88 and TopMetal1 18 mOhm a square).
+XS's 5.06 mA of precharge current is taken as half to each side:
+
+| part | resistance | current | drop |
 |---|---|---|---|
-| VSS: worst drop, node | 22.69 mV, the wdrv output nmos of column 0 | 22.88 mV, a wdrv output nmos | 30 mV |
-| VSS: total load, effective resistance | 16.84 mA, 1.347 Ohm | 16.84 mA, 1.359 Ohm | |
-| VDD: worst drop, node | 41.07 mV, an rbl_pre pmos | 41.07 mV, an rbl_pre pmos | 30 mV (missed) |
-| VDD: total load, effective resistance | 15.17 mA, 2.708 Ohm | 15.17 mA, 2.708 Ohm | |
+| the pmos: two source contacts, then Metal1 to the ntap rail | 8.5 Ohm | 0.316 mA | 2.7 mV |
+| its rail's stack, one cut each of Via1 to Via3 | 27 Ohm | 0.316 mA | 8.5 mV |
+| the strap's three Via4 | 3 Ohm | 0.316 mA | 0.9 mV |
+| XS's Metal5 VDD strap from column 0 (x = 9.66 um) to the left TopMetal1 strap (x = 2.73 um) | 0.58 Ohm | 2.53 mA | 1.5 mV |
+| the left TopMetal1 strap, 123.5 um between the VDD Metal5 straps (32.7 squares, 0.59 Ohm) and four TopVia1 at each end (0.55 Ohm), beside the left side bar (5.7 Ohm) | 1.30 Ohm | 2.53 mA | 3.3 mV |
+| XD's Metal5 VDD strap from x = 2.73 um to the port at 23.94 um | 1.79 Ohm | 2.53 mA | 4.5 mV |
+| the same strap, carrying the write current of columns 0 to 6 (632 uA each) from the port | 0.14 to 0.18 Ohm a step | 4.42 mA falling to 0.63 mA | 3.0 mV |
+| **sum** | | | **24.4 mV** |
 
-A second simulation gives the same figure: ngspice's operating point of the
-same VSS resistors with the same loads as current sources and the port on
-node 0 (probe I1, reading row 2) puts the worst node at 22.688 mV, as the
-solve does to the printed digits.
-
-Hand figure for the worst VSS node. Its nmos has three diffusion contacts of
-17 Ohm (the kit's Magic extraction rules), so the contacts alone drop 744.5
-uA x 5.67 Ohm = 4.2 mV, and the solve steps by 4.2 mV (22.7 to 18.5 mV) from
-the device to its Metal1. The XD Metal5 strap carries columns 0 to 7 (8 x
-744.5 uA, spread over 2.1 um steps of 0.178 Ohm) and the array's 4.9 mA
-from the spine over the 15.4 um from column 0 to the port: 0.178 Ohm x
-0.7445 mA x 36 + 1.30 Ohm x 4.9 mA = 11.2 mV by hand against 9.2 to 10.3 mV
-solved on that strap near column 0.
-
-The VDD guard is missed by both networks, by the same 41.07 mV, because the
-supply network was not changed on VDD. Half of it lies inside the cells: the
-rbl_pre and wdrv pmos reach their ntap rail through single Via1 cuts of 9
-Ohm and the rail reaches its strap through single Via1 to Via3 cuts. The rest
-is XS's precharge current (5.1 mA) reaching the VDD port on XD through the
-side bars. The pending row linret:supply:ir_vdd carries it.
+The solve gives 26.13 mV, 7 % over the hand figure, which takes the split
+of XS's current as even and leaves out the Metal1 of the rail between the
+device and its stack. Without the TopMetal1 straps, on V5, XS's current
+reached XD through the two side bars alone (5.7 Ohm each), 14.5 mV for the
+two halves, and the pmos stood at 41.07 mV.
 
 #### Electromigration
 
 Average currents at 3.6 V, with each path loaded by its own worst sustained
 activity, against the kit's technology LEF
 (libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef, DCCURRENTDENSITY AVERAGE: 1
-mA/um on Metal1, 2 mA/um on Metal2 to Metal5, 0.4 on each cut, read as mA
-per um2 of a 0.19 um cut, so 14.44 uA a cut):
+mA/um on Metal1, 2 mA/um on Metal2 to Metal5, 15 mA/um on TopMetal1, 0.4 on
+each cut of Via1 to Via4 and 1.4 on TopVia1, read as mA per um2 of the cut,
+so 14.44 uA a 0.19 um cut and 247 uA a 0.42 um TopVia1):
 
 - a cell's rail and stack: sixteen 1s of one row read back to back, C_RBL x
   3.6 V / 21.5 ns a read, with C_RBL of each column from its extracted
-  wiring, gates and junctions (33.90 fF on column 0: 22.55 wiring, 6.87
-  gates, 4.48 junctions), so 5.68 uA;
+  wiring, gates and junctions (33.93 fF on column 0 of V7: 22.58 wiring,
+  6.87 gates, 4.48 junctions), so 5.68 uA;
 - a strap piece, its Via4 and the write drivers' straps: back-to-back writes
-  and reads, (C_WBL + C_RBL) x 3.6 V / (11 + 21.5) ns a column, 6.28 uA; a
-  piece carries one cell's read at a time, because reads never overlap;
-- the Metal5 straps and the spine: the whole tile, 100.3 uA.
+  and reads, (C_WBL + C_RBL) x 3.6 V / (11 + 21.5) ns a column, 6.29 uA on
+  V7; a piece carries one cell's read at a time, because reads never
+  overlap;
+- the Metal5 straps, the spine and the TopMetal1 straps: the whole tile,
+  100.4 uA on V7, all of it in the narrower TopMetal1 strap and its four
+  TopVia1, because the script does not solve each strap's share.
 
-| path | layer | V5 current / limit (G1) | margin | V0 current / limit (G0) | margin |
+| path | layer | V7 current / limit (G4) | margin | V0 current / limit (G3) | margin |
 |---|---|---|---|---|---|
-| a cell's rail | Metal1, 0.22 um | 5.68 / 220 uA | 38.8 | 5.67 / 220 uA | 38.8 |
+| a cell's rail | Metal1, 0.22 um | 5.68 / 220 uA | 38.7 | 5.67 / 220 uA | 38.8 |
 | a cell's stack | Via1 to Via3, one cut | 5.68 / 14.44 uA | 2.54 | 5.67 / 14.44 uA | 2.54 |
-| a strap piece (V0: a column strap) | Metal4, 0.20 um | 5.68 / 400 uA | 70.5 | 5.67 / 400 uA | 70.5 |
+| a strap piece (V0: a column strap) | Metal4, 0.20 um | 5.68 / 400 uA | 70.4 | 5.67 / 400 uA | 70.5 |
 | a strap piece's Via4 | Via4, 3 cuts | 5.68 / 43.3 uA | 7.6 | | |
-| a wdrv's VDD strap stack | Via1 to Via3, one cut | 6.28 / 14.44 uA | **2.30** | 6.33 / 14.44 uA | **2.28** |
-| the tile's Metal5 strap | Metal5, 1.04 um | 100.3 / 2080 uA | 20.7 | 101.0 / 2080 uA | 20.6 |
-| the spine | Metal4, 4.42 um | 100.3 / 8840 uA | 88.1 | | |
-| the spine's Via4 under one strap | Via4, 33 cuts | 100.3 / 476.5 uA | 4.75 | | |
+| a wdrv's strap stack, Via1 | Via1, one cut | 6.29 / 14.44 uA | **2.30** | 6.33 / 14.44 uA | **2.28** |
+| a wdrv's strap stack, Via2 and Via3 | 3 cuts each (V0: one) | 6.29 / 43.3 uA | 6.89 | 6.33 / 14.44 uA | 2.28 |
+| the tile's Metal5 strap | Metal5, 1.04 um | 100.4 / 2080 uA | 20.7 | 101.0 / 2080 uA | 20.6 |
+| the spine | Metal4, 4.42 um | 100.4 / 8840 uA | 88.1 | | |
+| the spine's Via4 under one strap | Via4, 33 cuts | 100.4 / 476.5 uA | 4.75 | | |
+| a TopMetal1 strap | TopMetal1, 3.78 um | 100.4 / 56700 uA | 565 | | |
+| its TopVia1 onto one Metal5 strap | TopVia1, 4 cuts | 100.4 / 988 uA | 9.84 | | |
 
-The least margin is 2.30 on V5 and 2.28 on V0, at the single cuts that join
-a write driver's VDD rail to its strap. By hand, column 1 draws (23.05 +
-33.68) fF x 3.6 V / 32.5 ns = 6.28 uA and a cell of column 0 33.90 fF x 3.6
-V / 21.5 ns = 5.68 uA, as the script prints. These averages leave out the
-sense inverter's and the write driver's own switching. The tile_step run of
-the mesh (run T2) drew 5.41 pC from VDD, 0.34 pC a column for one write and
-one read, all of it included; at 32.5 ns a cycle that is 10.4 uA, and the
-least margin would be 1.39, still above 1.0.
+The least margin is 2.30 on V7 (2.30 on V5 in run G1, 2.25 on V6 in run G2)
+and 2.28 on V0, at the single Via1 cut that joins a write driver's rail to
+its strap stack. By hand, column 14 draws (23.08 + 33.72) fF x 3.6 V / 32.5
+ns = 6.29 uA and a cell of column 0 33.93 fF x 3.6 V / 21.5 ns = 5.68 uA, as
+the script prints. These averages leave out the sense inverter's and the
+write driver's own switching. The tile_step run of the mesh (run T2) drew
+5.41 pC from VDD, 0.34 pC a column for one write and one read, all of it
+included; at 32.5 ns a cycle that is 10.4 uA, and the least margin would be
+1.39, still above 1.0.
 
 #### Pattern figures
 
-The pattern bench ran at all 20 ends on V5 in run CI5 (`bash .ci/run` in a
-fresh clone of a3daab6, 8 cores): no bit error in 512 reads at any end, and
+The pattern bench ran at all 20 ends on V7 in run CI7 (`bash .ci/run` in a
+fresh clone of 31418da, 8 cores): no bit error in 512 reads at any end, and
 against the table of run CI2 on the mesh (page "The pattern bench"):
 
 | figure | largest change at any end, worse direction | where |
 |---|---|---|
-| write_ns, write1_ns | +0.38 % | sf, 3.6 V, -40 degC |
-| write0_ns | **+1.90 %** (0.288 against 0.283 ns), and +1.22 % (0.483 against 0.477 ns) | tt, 3.6 V, -40 degC, and sf, 3.0 V, 125 degC |
-| read_ns | +0.59 % | ff, 3.0 V, 125 degC, and tt, 3.0 V, -40 degC |
-| margin1_v | -0.02 % | |
-| margin0_v | -0.26 % | ff, 3.0 V, 125 degC |
+| write_ns, write1_ns | +0.58 % (0.868 against 0.863 ns) | tt, 3.6 V, -40 degC |
+| write0_ns | **+1.26 %** (0.483 against 0.477 ns); next +0.71 % | sf, 3.0 V, 125 degC; tt, 3.6 V, -40 degC |
+| read_ns | +0.57 % (0.530 against 0.527 ns) | tt, 3.0 V, -40 degC |
+| margin1_v | 0.00 % | |
+| margin0_v | -0.28 % | sf, 3.6 V, -40 degC, and two more ends |
 
-Every figure stays within 1 % but write0_ns at two ends, the slowest write
-of a 0, which is not a row of the specification (write_time is write_ns,
-met 4.8 times over). At both ends the cells of rows 14 and 10 that write a 0
-in the inverse pass set it, within 0.2 ps of each other, while the median
-write of a 0 at tt, 3.6 V, -40 degC is 0.2832 ns, the mesh's worst. A write of a 0 takes
-about 1.5 steps of the bench's 0.2 ns cap, and the step-cap study found that
-figure moving by up to 5.3 % with the cap alone (page "The pattern bench",
-section "Step cap"). Probe P3 ran CI5's deck of that end on V5 with a 0.05 ns
-cap up to 870 ns (rows 0 to 14 written in both passes): there the slowest
-write of a 0 is 0.2597 ns (row 14) and the median 0.2593 ns, so the rows
-differ by under 0.5 ps and the 5 ps that rows 10 and 14 stand above the
-median at 0.2 ns come from the step. The mesh was not run at 0.05 ns, so the
-two networks are not compared at that cap. The miss of the 1 % guard is
-listed as linret:supply:write0.
+Every figure stays within 1 % but write0_ns at one end, the slowest write of
+a 0, which is not a row of the specification (write_time is write_ns, met
+4.8 times over). V5 missed it at two ends in run CI5 (+1.90 % at tt, 3.6 V,
+-40 degC and +1.22 % at sf, 3.0 V, 125 degC), and V6 (run P4) at two ends
+too, with read_ns 2.40 % slower. A write of a 0 takes about 1.5 steps of the
+bench's 0.2 ns cap, and the step-cap study found that figure moving by up
+to 5.3 % with the cap alone (page "The pattern bench", section "Step cap").
+Probe P3 ran CI5's deck of tt, 3.6 V, -40 degC on V5 with a 0.05 ns cap up to
+870 ns (rows 0 to 14 written in both passes): there the slowest write of a 0
+is 0.2597 ns (row 14) and the median 0.2593 ns, so the rows differ by under
+0.5 ps and the 5 ps that rows 10 and 14 stood above the median at 0.2 ns come
+from the step. Probe P5 ran CI7's deck of sf, 3.0 V, 125 degC whole with a
+0.05 ns cap, one thread, on V7's netlist and on the mesh's (signoff's
+extraction of a clone of 89c25e6), each on a core of its own beside run
+CI8 (`ngspice -b run.sp` with the run's .spiceinit, then `.venv/bin/python
+-m linret.bench.pattern FOLDER --vdd 3.0`): write0_ns is 0.4592 ns on V7
+against 0.4596 ns on the mesh (27560 time
+points each; 1302 and 4284 s of transient), write_ns 2.0638 against 2.0648
+ns, read_ns 0.9423 against 0.9402 ns (+0.22 %), margin0_v 1.4371 against
+1.4405 V, no bit error on either. At that cap V7 writes a 0 as fast as the
+mesh, and the 6 ps of the 0.2 ns runs (0.483 against 0.477 ns) come from the
+step. The miss of the 1 % guard, which is taken at the bench's 0.2 ns cap,
+stays listed as linret:supply:write0.
 
-CI5's table of the 20 ends is `flow/pattern_figures.py
-build/signoff/gcram/spec/pattern --table` on its run folders. Run CI6, the
-same commit on two cores, prints the same table but for 1 ps at two ends
-(write0_ns 0.308 ns at sf, 3.0 V, -40 degC; write_ns 0.898 ns at ss, 3.6 V,
--40 degC).
+CI7's table of the 20 ends is `flow/pattern_figures.py
+build/signoff/gcram/spec/pattern --table` on its run folders. CI8, the same
+commit pinned to two cores, prints the same table but for 1 ps at four ends
+(write0_ns 0.297 ns at fs, 3.0 V, -40 degC and 0.439 ns at tt, 3.6 V, 125
+degC; read_ns 0.605 ns at ff, 3.6 V, 125 degC; write_ns 1.024 ns at sf, 3.0
+V, -40 degC) and some slowest cells named in its last column.
 
 | end | write_ns | write1_ns | write0_ns | read_ns | margin1_v | margin0_v | bit_errors | slowest write, read | transient, s |
 |---|---|---|---|---|---|---|---|---|---|
-| ff_temp_-40_vdd_3.0 | 0.974 | 0.974 | 0.293 | 0.471 | 1.430 | 1.557 | 0 | R2C1 0->1, R0C0 | 415 |
-| ff_temp_-40_vdd_3.6 | 0.836 | 0.836 | 0.273 | 0.352 | 1.749 | 1.832 | 0 | R6C1 0->1, R0C0 | 433 |
-| ff_temp_125_vdd_3.0 | 1.984 | 1.984 | 0.466 | 0.756 | 1.503 | 1.487 | 0 | R15C2 0->1, R0C0 | 397 |
-| ff_temp_125_vdd_3.6 | 1.680 | 1.680 | 0.414 | 0.605 | 1.809 | 1.779 | 0 | R15C2 0->1, R0C0 | 409 |
-| fs_temp_-40_vdd_3.0 | 0.992 | 0.992 | 0.295 | 0.496 | 1.371 | 1.614 | 0 | R1C2 0->1, R1C0 | 395 |
-| fs_temp_-40_vdd_3.6 | 0.851 | 0.851 | 0.278 | 0.390 | 1.674 | 1.907 | 0 | R0C1 0->1, R0C0 | 406 |
-| fs_temp_125_vdd_3.0 | 2.005 | 2.005 | 0.471 | 0.857 | 1.447 | 1.536 | 0 | R15C2 0->1, R1C0 | 382 |
-| fs_temp_125_vdd_3.6 | 1.695 | 1.695 | 0.430 | 0.655 | 1.740 | 1.844 | 0 | R15C2 0->1, R1C0 | 396 |
-| sf_temp_-40_vdd_3.0 | 1.023 | 1.023 | 0.309 | 0.602 | 1.480 | 1.504 | 0 | R4C1 0->1, R1C0 | 422 |
-| sf_temp_-40_vdd_3.6 | 0.882 | 0.882 | 0.287 | 0.444 | 1.807 | 1.772 | 0 | R13C2 0->1, R0C0 | 421 |
-| sf_temp_125_vdd_3.0 | 2.053 | 2.053 | 0.483 | 0.923 | 1.550 | 1.437 | 0 | R14C1 0->1, R1C0 | 403 |
-| sf_temp_125_vdd_3.6 | 1.727 | 1.727 | 0.447 | 0.675 | 1.861 | 1.724 | 0 | R15C2 0->1, R1C0 | 400 |
-| ss_temp_-40_vdd_3.0 | 1.040 | 1.040 | 0.312 | 0.660 | 1.423 | 1.558 | 0 | R1C2 0->1, R0C0 | 404 |
-| ss_temp_-40_vdd_3.6 | 0.897 | 0.897 | 0.290 | 0.476 | 1.735 | 1.843 | 0 | R0C1 0->1, R1C0 | 428 |
-| ss_temp_125_vdd_3.0 | 2.080 | 2.080 | 0.487 | 1.058 | 1.495 | 1.477 | 0 | R14C1 0->1, R1C0 | 411 |
-| ss_temp_125_vdd_3.6 | 1.755 | 1.755 | 0.454 | 0.787 | 1.794 | 1.780 | 0 | R15C2 0->1, R1C0 | 418 |
-| tt_temp_-40_vdd_3.0 | 1.000 | 1.000 | 0.305 | 0.530 | 1.425 | 1.560 | 0 | R1C2 0->1, R0C0 | 410 |
-| tt_temp_-40_vdd_3.6 | 0.862 | 0.862 | 0.288 | 0.419 | 1.739 | 1.841 | 0 | R13C2 0->1, R0C0 | 412 |
-| tt_temp_125_vdd_3.0 | 2.026 | 2.026 | 0.477 | 0.881 | 1.498 | 1.488 | 0 | R15C2 0->1, R1C0 | 413 |
-| tt_temp_125_vdd_3.6 | 1.709 | 1.709 | 0.440 | 0.664 | 1.800 | 1.785 | 0 | R15C2 0->1, R1C0 | 421 |
+| ff_temp_-40_vdd_3.0 | 0.974 | 0.974 | 0.294 | 0.471 | 1.430 | 1.556 | 0 | R2C1 0->1, R0C0 | 475 |
+| ff_temp_-40_vdd_3.6 | 0.836 | 0.836 | 0.273 | 0.352 | 1.749 | 1.831 | 0 | R2C1 0->1, R0C0 | 554 |
+| ff_temp_125_vdd_3.0 | 1.984 | 1.984 | 0.465 | 0.756 | 1.503 | 1.487 | 0 | R15C14 0->1, R0C0 | 513 |
+| ff_temp_125_vdd_3.6 | 1.679 | 1.679 | 0.416 | 0.604 | 1.809 | 1.778 | 0 | R15C14 0->1, R0C0 | 508 |
+| fs_temp_-40_vdd_3.0 | 0.991 | 0.991 | 0.296 | 0.496 | 1.371 | 1.614 | 0 | R5C14 0->1, R1C0 | 501 |
+| fs_temp_-40_vdd_3.6 | 0.850 | 0.850 | 0.278 | 0.390 | 1.674 | 1.907 | 0 | R0C1 0->1, R0C0 | 462 |
+| fs_temp_125_vdd_3.0 | 2.005 | 2.005 | 0.471 | 0.857 | 1.447 | 1.536 | 0 | R15C14 0->1, R1C0 | 457 |
+| fs_temp_125_vdd_3.6 | 1.695 | 1.695 | 0.430 | 0.655 | 1.740 | 1.844 | 0 | R15C14 0->1, R1C0 | 459 |
+| sf_temp_-40_vdd_3.0 | 1.025 | 1.025 | 0.308 | 0.602 | 1.480 | 1.504 | 0 | R2C1 0->1, R1C0 | 505 |
+| sf_temp_-40_vdd_3.6 | 0.882 | 0.882 | 0.287 | 0.444 | 1.807 | 1.771 | 0 | R13C14 0->1, R0C0 | 518 |
+| sf_temp_125_vdd_3.0 | 2.053 | 2.053 | 0.483 | 0.924 | 1.550 | 1.437 | 0 | R14C1 0->1, R1C0 | 502 |
+| sf_temp_125_vdd_3.6 | 1.727 | 1.727 | 0.447 | 0.674 | 1.861 | 1.724 | 0 | R15C14 0->1, R1C0 | 495 |
+| ss_temp_-40_vdd_3.0 | 1.039 | 1.039 | 0.312 | 0.660 | 1.423 | 1.558 | 0 | R15C14 0->1, R1C0 | 432 |
+| ss_temp_-40_vdd_3.6 | 0.901 | 0.901 | 0.290 | 0.476 | 1.735 | 1.843 | 0 | R2C1 0->1, R1C0 | 438 |
+| ss_temp_125_vdd_3.0 | 2.079 | 2.079 | 0.487 | 1.058 | 1.495 | 1.477 | 0 | R14C1 0->1, R1C0 | 426 |
+| ss_temp_125_vdd_3.6 | 1.755 | 1.755 | 0.453 | 0.787 | 1.794 | 1.780 | 0 | R15C14 0->1, R1C0 | 423 |
+| tt_temp_-40_vdd_3.0 | 1.000 | 1.000 | 0.305 | 0.530 | 1.425 | 1.560 | 0 | R1C14 0->1, R0C0 | 393 |
+| tt_temp_-40_vdd_3.6 | 0.868 | 0.868 | 0.285 | 0.418 | 1.739 | 1.840 | 0 | R8C1 0->1, R0C0 | 422 |
+| tt_temp_125_vdd_3.0 | 2.026 | 2.026 | 0.477 | 0.881 | 1.498 | 1.488 | 0 | R15C14 0->1, R1C0 | 413 |
+| tt_temp_125_vdd_3.6 | 1.710 | 1.710 | 0.440 | 0.664 | 1.800 | 1.785 | 0 | R15C14 0->1, R1C0 | 412 |
 
 ## Size
 
@@ -344,14 +414,18 @@ cells themselves.
 ## Sign-off
 
 `signoff run signoff/gcram.toml` checks gcram16 with drc, lvs and pex
-("rc"), and it passes all three at a3daab6 in run CI5 (LVS: 912 devices and
-68 ports match; pex: 1115 fF and 7596 resistors of wiring, against 1112 fF
-and 35741 resistors on the mesh of 25dfd9d). `make rulecheck` measures LU.b
-at 3.380 um on the tile, and `make ringcheck` finds its 5 rings closed and
-contacted, as before.
+("rc"), and it passes all three at 31418da in run CI7 (LVS: 912 devices and
+68 ports match; pex: 1149 fF and 7761 resistors of wiring, against 1115 fF
+and 7596 resistors on V5 at a3daab6 and 1112 fF and 35741 resistors on the
+mesh of 25dfd9d; the two TopMetal1 straps, 1048 um2 with 516 um of edge,
+come to about 32 fF by the kit's LEF figures of 5.64 aF/um2 and 50.8 aF/um,
+most of the 34 fF added). `make rulecheck` measures LU.b at 3.380 um
+on the tile, and `make ringcheck` finds its 5 rings closed and contacted, as
+before. The tile is 47.880 x 142.380 um, as before.
 
-Three faults run on the tile. Their patches were made again on the code of
-a3daab6, and run CI5 caught each:
+Three faults run on the tile. The patches of rbl_contact_removed and
+ring_missing were made again on the code of 31418da, and run CI7 caught each
+of the three:
 
 | fault | what it plants | caught by |
 |---|---|---|
@@ -367,26 +441,29 @@ failed it both with DIN[3] on 10/28 and on 8/28.
 ### Density
 
 The kit's density rules are left out of the tile's drc in signoff/gcram.toml.
-A run with `density = true` on gcram16 misses 8 rules. Run T6 is a
+A run with `density = true` on gcram16 misses 8 rules. Run T8 is a
 configuration of gcram16 alone, with that one line added, run by `signoff run
-density.toml --only drc` on the build of a3daab6; run T3, the same on the mesh
-of 25dfd9d, is beside it.
+density.toml --only drc` on the build of 31418da (V7); runs T7, T6 and T3
+are the same on 12c327f (V6), a3daab6 (V5) and the mesh of 25dfd9d.
 
-| layer | rule | density, T6 | density, T3 (mesh) | kit's range |
-|---|---|---|---|---|
-| Activ | AFil.g | 20.36 % | 20.36 % | 35 to 55 % |
-| GatPoly | | 21.51 % | 21.51 % | at least 15 % (met) |
-| Metal1 | M1.j | 13.05 % | 13.50 % | 35 to 60 % |
-| Metal2 | M2.j | 13.67 % | 13.75 % | 35 to 60 % |
-| Metal3 | M3.j | 1.77 % | 1.85 % | 35 to 60 % |
-| Metal4 | M4.j | 25.36 % | 16.41 % | 35 to 60 % |
-| Metal5 | M5.j | 5.84 % | 5.84 % | 35 to 60 % |
-| TopMetal1 | TM1.c | 0.00 % | 0.00 % | 25 to 70 % |
-| TopMetal2 | TM2.c | 0.00 % | 0.00 % | 25 to 70 % |
+| layer | rule | density, T8 (V7) | T7 (V6) | T6 (V5) | T3 (mesh) | kit's range |
+|---|---|---|---|---|---|---|
+| Activ | AFil.g | 20.36 % | 20.36 % | 20.36 % | 20.36 % | 35 to 55 % |
+| GatPoly | | 21.51 % | 21.51 % | 21.51 % | 21.51 % | at least 15 % (met) |
+| Metal1 | M1.j | 13.05 % | 13.05 % | 13.05 % | 13.50 % | 35 to 60 % |
+| Metal2 | M2.j | 13.69 % | 13.75 % | 13.67 % | 13.75 % | 35 to 60 % |
+| Metal3 | M3.j | 2.16 % | 2.29 % | 1.77 % | 1.85 % | 35 to 60 % |
+| Metal4 | M4.j | 25.36 % | 25.36 % | 25.36 % | 16.41 % | 35 to 60 % |
+| Metal5 | M5.j | 5.84 % | 5.84 % | 5.84 % | 5.84 % | 35 to 60 % |
+| TopMetal1 | TM1.c | 15.37 % | 30.74 % (met) | 0.00 % | 0.00 % | 25 to 70 % |
+| TopMetal2 | TM2.c | 0.00 % | 0.00 % | 0.00 % | 0.00 % | 25 to 70 % |
 
 The power grid does not meet them, so the tile needs fill
-(linret:cell:gcram16_fill stays open with T6's figures). The spine raises
-Metal4; the rails that stop short of the cell edges lower Metal1.
+(linret:cell:gcram16_fill stays open with T8's figures). The spine raises
+Metal4; the rails that stop short of the cell edges lower Metal1. V6's
+TopMetal1 over the array met TM1.c on its own, but cost read time (section
+Supply network); fill over the array has to be weighed against C_RBL the
+same way.
 
 ## Extracted size and simulation time
 
@@ -440,6 +517,6 @@ So the lever is the array's own VSS grid, not the tile's straps.
 
 The plan's budget table, at 1.60 s a simulated ns of the mesh, came to about
 1100 core-minutes, 2.3 hours on 8 cores and 9 on 2. The supply network above
-cuts the time per iteration from 59.3 to 17.0 ms (runs S2 and S3), and
+cuts the time per iteration from 59.3 to 17.6 ms (runs S2 and S4), and
 docs/ci.md gives CI's measured time on 8 cores and pinned to two. No row,
 value, cell or point is cut to fit.
