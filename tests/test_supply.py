@@ -232,7 +232,7 @@ def test_limits_come_from_the_lef_and_the_tech_file(dims, limits):
 def test_the_topmetal1_straps_are_measured_on_the_drawn_tile(dims):
     # The left strap is the narrower: 3.78 um less 0.42 um of TV1.d each side holds four 0.42 um
     # cuts 0.42 um apart
-    assert (dims.top_width, dims.top_cuts) == (pytest.approx(3.78), 4)
+    assert (dims.width["TopMetal1"], dims.top_cuts) == (pytest.approx(3.78), 4)
 
 
 def topmetal1_tile(spans, cuts):

@@ -568,12 +568,12 @@ class Design:
     rows_per_piece: object      # None: the whole column on one strap
     via4: bool                  # Via4 cuts join each strap piece to a Metal5 strap
     spine: bool                 # a Metal4 spine joins the Metal5 VSS straps
-    stack_cuts: int = 1         # Via2 and Via3 cuts of a periphery rail's stack
+    stack_cuts: int = 1         # Via2 and Via3 cuts of a write driver rail's stack
     top: bool = False           # TopMetal1 straps join the VDD Metal5 straps
 
 
 # The tree is the network drawn now: GROUP rows on each Metal4 piece, a Metal5 strap across
-# every piece, a Metal4 spine at the left edge, three-cut Via2 and Via3 in the periphery's
+# every piece, a Metal4 spine at the left edge, three-cut Via2 and Via3 in the write drivers'
 # stacks and TopMetal1 VDD straps. The mesh is the earlier network, a Metal4 strap the length
 # of each column, kept for the side-by-side figures.
 DESIGNS = {"tree": Design(GROUP, True, True, len(STACK_ROWS), True), "mesh": Design(None, False, False)}
@@ -581,15 +581,14 @@ DESIGNS = {"tree": Design(GROUP, True, True, len(STACK_ROWS), True), "mesh": Des
 
 @dataclass(frozen=True)
 class Dimensions:
-    """Wire widths and cut sides (um) of the supply paths, the Via4 cuts of a strap crossing, the
-    spine's width (um) and Via4 cuts under one Metal5 strap, and a TopMetal1 strap's width (um)
-    and TopVia1 cuts onto one Metal5 strap (None without a drawn tile)."""
+    """Wire widths and cut sides (um) of the supply paths (TopMetal1's only with a drawn tile), the
+    Via4 cuts of a strap crossing, the spine's width (um) and Via4 cuts under one Metal5 strap, and
+    the TopVia1 cuts of a TopMetal1 strap onto one Metal5 strap (None without a drawn tile)."""
     width: dict
     cut: dict
     via4_cuts: int
     spine_width: object = None
     spine_cuts: object = None
-    top_width: object = None
     top_cuts: object = None
 
     @property
@@ -646,7 +645,7 @@ def dimensions(grid, tile=None):
     top_width, top_cuts = top_straps(tile)
     width["TopMetal1"] = top_width
     cut["TopVia1"] = grid.rule("TV1.a") / 1000
-    return Dimensions(width, cut, 2 * STRAP_TRACKS + 1, spine_width, spine_cuts, top_width, top_cuts)
+    return Dimensions(width, cut, 2 * STRAP_TRACKS + 1, spine_width, spine_cuts, top_cuts)
 
 
 def drawn_tile(grid):
@@ -748,9 +747,9 @@ def path_table(design, dims, cells, drivers, ports):
     # TopMetal1 VDD straps. Take the whole tile's VDD current for one strap and its cuts onto one
     # Metal5 strap, because the share of each is not solved for
     if design.top:
-        if dims.top_width is None:
+        if "TopMetal1" not in dims.width:
             raise BenchError("no TopMetal1 dimensions for a design with TopMetal1 straps")
-        table.append(PathRow("top VDD", "TopMetal1", dims.top_width, ports[VDD]))
+        table.append(PathRow("top VDD", "TopMetal1", dims.width["TopMetal1"], ports[VDD]))
         table.append(PathRow("top VDD strap", "TopVia1", dims.top_cuts, ports[VDD]))
     return table
 
@@ -835,7 +834,7 @@ def guard(netlist, design, rundir, log=print):
     dims = dimensions(grid, drawn_tile(grid) if DESIGNS[design].spine else None)
     if dims.spine_width is not None:
         log(f"spine {dims.spine_width:g} um of Metal4, {dims.spine_cuts} Via4 cuts under each strap")
-        log(f"TopMetal1 VDD straps {dims.top_width:g} um wide, {dims.top_cuts} TopVia1 cuts onto each "
+        log(f"TopMetal1 VDD straps {dims.width['TopMetal1']:g} um wide, {dims.top_cuts} TopVia1 cuts onto each "
             "VDD Metal5 strap")
     limits = current_limits(lef, dims)
 

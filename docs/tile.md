@@ -315,6 +315,11 @@ so 14.44 uA a 0.19 um cut and 247 uA a 0.42 um TopVia1):
 | a TopMetal1 strap | TopMetal1, 3.78 um | 100.4 / 56700 uA | 565 | | |
 | its TopVia1 onto one Metal5 strap | TopVia1, 4 cuts | 100.4 / 988 uA | 9.84 | | |
 
+The script does not list XS's stacks, which keep one cut of each via. By
+hand, an rbl_pre's VDD stack recharges its column's RBL after each read,
+33.93 fF x 3.6 V / 21.5 ns = 5.68 uA through one cut, a margin of 2.54, the
+same as a cell's stack.
+
 The least margin is 2.30 on V7 (2.30 on V5 in run G1, 2.25 on V6 in run G2)
 and 2.28 on V0, at the single Via1 cut that joins a write driver's rail to
 its strap stack. By hand, column 14 draws (23.08 + 33.72) fF x 3.6 V / 32.5
