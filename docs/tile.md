@@ -192,7 +192,7 @@ own build (probes Q1 to Q3 are edits on the way from V6 to V7, not kept):
 | V7 (31418da): Q3 with one Via2 and Via3 cut in XS's stacks | **33.93 / 33.62 fF** | 26.13 mV |
 
 V7 is kept: it holds the IR and electromigration guards (below) and every
-pattern figure within 1 % but write0_ns at one end, where the 0.2 ns step
+pattern figure within 1 % but write0_ns at one or two ends, where the 0.2 ns step
 and not the network makes the difference (section Pattern figures); its bit
 lines carry what V5's did, and it is no slower to simulate than V5 (S3 and
 S4 agree within their spread). Like V5 it misses the 1.3 target, and the pending row
@@ -346,7 +346,11 @@ against the table of run CI2 on the mesh (page "The pattern bench"):
 
 Every figure stays within 1 % but write0_ns at one end, the slowest write of
 a 0, which is not a row of the specification (write_time is write_ns, met
-4.8 times over). V5 missed it at two ends in run CI5 (+1.90 % at tt, 3.6 V,
+4.8 times over). The same layout runs again move it: run CI11 (`bash
+.ci/run` in a fresh clone of 596bd89, 8 cores, whose layout is 31418da's)
+gave write0_ns 0.286 ns at tt, 3.6 V, -40 degC (+1.06 %; 0.285 in CI7) beside
+0.483 ns at sf, 3.0 V, 125 degC, so the 1 % is missed at one or two ends
+from run to run; its write_ns there was 0.869 ns (+0.70 %). V5 missed it at two ends in run CI5 (+1.90 % at tt, 3.6 V,
 -40 degC and +1.22 % at sf, 3.0 V, 125 degC), and V6 (run P4) at two ends
 too, with read_ns 2.40 % slower. A write of a 0 takes about 1.5 steps of the
 bench's 0.2 ns cap, and the step-cap study found that figure moving by up
