@@ -21,6 +21,7 @@ def main(argv=None):
     run = sub.add_parser("run")
     run.add_argument("study")
     run.add_argument("--jobs", type=int, default=4)
+    run.add_argument("--solver", choices=("klu", "sparse"), default="klu")
     tables = sub.add_parser("tables")
     tables.add_argument("study")
     attempts = sub.add_parser("attempts")
@@ -35,8 +36,12 @@ def main(argv=None):
     writes = sub.add_parser("writes", help="the write under DR9r on every extracted cell (new STUDY)")
     writes.add_argument("study")
     writes.add_argument("--jobs", type=int, default=4)
+    writes.add_argument("--solver", choices=("klu", "sparse"), default="klu")
     writes_table = sub.add_parser("writes-table")
     writes_table.add_argument("study")
+    compare = sub.add_parser("compare", help="the write times of two studies, within 1 %")
+    compare.add_argument("first")
+    compare.add_argument("second")
     args = parser.parse_args(argv)
     try:
         if args.command in ("run", "attempts", "writes"):
@@ -44,14 +49,24 @@ def main(argv=None):
                 raise BenchError(f"--jobs {args.jobs}: give 1 to 8")
             start = time.time()
             commit, spice, rev = versions()
-            run = {"run": sizing.study_run, "attempts": sizing.attempts_run, "writes": sizing.writes_run}[args.command]
-            failed = run(args.study, args.jobs)
-            lines = [f"commit: {commit}", f"ngspice: {spice}", f"cornerMOShv.lib: {rev}",
+            solver = getattr(args, "solver", "klu")
+            if args.command == "attempts":
+                failed = sizing.attempts_run(args.study, args.jobs)
+            else:
+                run = {"run": sizing.study_run, "writes": sizing.writes_run}[args.command]
+                failed = run(args.study, args.jobs, solver)
+            lines = [f"commit: {commit}", f"ngspice: {spice}", f"cornerMOShv.lib: {rev}", f"solver: {solver}",
                      f"jobs: {args.jobs}, wall: {time.time() - start:.0f} s", f"failed runs: {len(failed)}"]
             lines += failed
             (Path(args.study) / "runs.txt").write_text("\n".join(lines) + "\n")
             print("\n".join(lines))
             return 1 if failed else 0
+        if args.command == "compare":
+            text, misses = sizing.compare_writes(args.first, args.second)
+            print(text)
+            print(f"\n{len(misses)} runs differ by more than 1 % or in a bound flag")
+            print("\n".join(misses))
+            return 1 if misses else 0
         if args.command == "writes-table":
             print(sizing.writes_table(args.study))
         elif args.command == "attempts-table":

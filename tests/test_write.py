@@ -210,9 +210,12 @@ def test_quasi_static_write_of_a_constant_current_is_c_dv_over_i():
 
 # A run folder and the command line
 
-def run_folder(tmp_path, level=1.9, tau=1e-9):
+def run_folder(tmp_path, level=1.9, tau=1e-9, sn_dc=2.8):
+    tmp_path.mkdir(parents=True, exist_ok=True)
     source, current = exponential_sweep(level)
     (tmp_path / "sweep.dat").write_text(" v-sweep id_mw\n" + "".join(f" {v!r} {i!r}\n" for v, i in zip(source, current)))
+    swept = [-0.5 + k * 0.001 for k in range(3501)]
+    (tmp_path / "balance.dat").write_text(" v-sweep i_sn\n" + "".join(f" {v!r} {(sn_dc - v) * 1e-12!r}\n" for v in swept))
     t, wwl = pulse()
     one = charge(t, 30.25e-9, 0.0, level, tau)
     zero = charge(t, 30.25e-9, 1.9, 0.0, 0.2e-9)
@@ -222,7 +225,8 @@ def run_folder(tmp_path, level=1.9, tau=1e-9):
 
 
 def test_figures_of_a_run_folder_give_both_writes_and_the_slower_sets_write_time(tmp_path):
-    f = {k: v for k, (v, _) in write.figures(run_folder(tmp_path), VDD, W, L, sn_dc=2.8).items()}
+    f = {k: v for k, (v, _) in write.figures(run_folder(tmp_path), VDD, W, L).items()}
+    assert f["sn_dc1"] == pytest.approx(2.8, abs=1e-6)
     assert f["level1"] == pytest.approx(1.9, abs=1e-9)
     assert f["write1"] == pytest.approx(math.log(10), abs=0.01) and f["wbound1"] == 0.0
     assert f["write0"] == pytest.approx(0.2 * math.log(10), abs=0.01) and f["wbound0"] == 0.0
@@ -252,9 +256,15 @@ def test_the_write_table_reads_each_bound_flag_and_refuses_a_garbled_one(tmp_pat
 
 
 def test_figures_refuse_a_dc_level_below_the_start_and_a_missing_file(tmp_path):
-    folder = run_folder(tmp_path)
     with pytest.raises(BenchError, match="not above"):
-        write.figures(folder, VDD, W, L, sn_dc=-0.1)
+        write.figures(run_folder(tmp_path / "low", sn_dc=-0.1), VDD, W, L)
+    with pytest.raises(BenchError, match="never changes sign"):
+        write.figures(run_folder(tmp_path / "high", sn_dc=3.5), VDD, W, L)
+    folder = run_folder(tmp_path)
+    (folder / "balance.dat").unlink()
+    with pytest.raises(BenchError, match="no data file .*balance.dat"):
+        write.figures(folder, VDD, W, L)
+    folder = run_folder(tmp_path)
     (folder / "write.dat").unlink()
     with pytest.raises(BenchError, match="no data file"):
         write.figures(folder, VDD, W, L)
@@ -277,9 +287,10 @@ def test_write_deck_and_mw_curves_agree_with_the_hand_calculation(tmp_path, grid
     corner = Corner("ss", 3.0, -40)
     params = dict(sizing.mw_params(record))
     expected, may_miss = sizing.DECKS["write"]
-    sn_dc = run_deck(sizing.BENCHES / "write.sp", tmp_path / "write", corner, netlist, sizing.PERIPHERY,
-                     expected, may_miss, params)["sn_dc1"]
-    f = {k: v for k, (v, _) in write.figures(tmp_path / "write", 3.0, record.w_write, record.l_write, sn_dc).items()}
+    run_deck(sizing.BENCHES / "write.sp", tmp_path / "write", corner, netlist, sizing.PERIPHERY, expected, may_miss,
+             params)
+    f = {k: v for k, (v, _) in write.figures(tmp_path / "write", 3.0, record.w_write, record.l_write).items()}
+    sn_dc = f["sn_dc1"]
     # SN reaches the write level of a 1 well within the 10 ns pulse, and ends it close below that level
     assert 1.7 < f["level1"] < 2.1 and f["wbound1"] == 0 and f["write1"] < 5
     assert f["wbound0"] == 0 and f["write0"] < 1

@@ -8,8 +8,8 @@ from pathlib import Path
 from ..cells.gc3t import Gc3tParams
 from .figures import Bounded, greatest
 from .ngspice import BenchError, run_point
-from .write import (_cross, _interpolate, body_effect, level_by_hand, read_columns, threshold_gate,
-                    word_line_pulses, write_edge, write_level)
+from .write import (_cross, _interpolate, balance_level, body_effect, level_by_hand, read_columns,
+                    threshold_gate, word_line_pulses, write_edge, write_level)
 
 SAMPLE_NS = 20.0        # the sampling instant after RWL crosses 50 %
 SETTLED_NS = 2.0        # SN is read this long after WWL's 50 % fall, with WWL low
@@ -17,19 +17,6 @@ LOSS_MAX_V = 0.010      # the most a stored 1 may lose to a short hold of WE and
 REFERENCE_HOLD_NS = 10.0
 HOLD_POINT = re.compile(r"^hold_point\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 VSB_V = 1.0             # the body bias of the second threshold sweep
-
-
-def balance_level(v, i):
-    """The SN level (V) at which the current that the cell's devices leave on SN changes from
-    charging to discharging: the first fall of the swept source's current through zero."""
-    if len(v) != len(i) or len(v) < 2:
-        raise BenchError("the balance sweep needs as many currents as levels, two or more")
-    if any(b <= a for a, b in zip(v, v[1:])):
-        raise BenchError("the swept SN level does not rise from point to point")
-    for k in range(len(v) - 1):
-        if i[k] > 0 >= i[k + 1]:
-            return v[k] + (v[k + 1] - v[k]) * i[k] / (i[k] - i[k + 1])
-    raise BenchError(f"the current on SN never changes sign between {v[0]:g} and {v[-1]:g} V")
 
 
 def _pulses(t, wave, vdd, name, count):

@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
+SOLVERS = {"klu": "KLU", "sparse": "SPARSE 1.3"}
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+) (\S+)$")
 FIGURE_START = re.compile(r"^[a-z][a-z0-9_]* =")
 MEASURE_MISS = re.compile(r"^Error: measure\s+(\w+)\s+when\(WHEN\) : out of interval$")
@@ -114,9 +115,11 @@ def parse_log(text, expected, may_miss=()):
     return out
 
 
-def setup_text(corner, params=None):
-    # Solve with KLU, as signoff/gcram.toml does for every run
-    lines = [".options klu", f".lib cornerMOShv.lib mos_{corner.process}", f".temp {corner.temp:g}",
+def setup_text(corner, params=None, solver="klu"):
+    # Solve with KLU, as signoff/gcram.toml does for every run; a study's second run may take Sparse 1.3
+    if solver not in SOLVERS:
+        raise BenchError(f"solver {solver!r}: give {' or '.join(SOLVERS)}")
+    lines = [f".options {solver}", f".lib cornerMOShv.lib mos_{corner.process}", f".temp {corner.temp:g}",
              f".param vdd={corner.vdd:g}", ".include dut.spice", ".include periphery.sp"]
     lines += [f".param {k}={v:.6g}" for k, v in (params or {}).items()]
     return "\n".join(lines) + "\n"
@@ -139,8 +142,8 @@ def run_batch(folder, deck, log_name, timeout_s):
     return rc, log.read_text(errors="replace")
 
 
-def run_deck(deck, folder, corner, netlist, periphery, expected, may_miss=(), params=None):
-    """Run `deck` on the cell `netlist` at `corner` in a new `folder`; return its figures."""
+def run_deck(deck, folder, corner, netlist, periphery, expected, may_miss=(), params=None, solver="klu"):
+    """Run `deck` on the cell `netlist` at `corner` in a new `folder` with `solver`; return its figures."""
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise BenchError("PDK_ROOT is not set")
@@ -158,7 +161,7 @@ def run_deck(deck, folder, corner, netlist, periphery, expected, may_miss=(), pa
     shutil.copy(periphery, folder / "periphery.sp")
     shutil.copy(spiceinit, folder / ".spiceinit")
     (folder / "dut.spice").write_text(rename_subckt(Path(netlist).read_text()))
-    (folder / "setup.inc").write_text(setup_text(corner, params))
+    (folder / "setup.inc").write_text(setup_text(corner, params, solver))
     env = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
     with open(folder / "run.log", "w") as log:
         rc = subprocess.run(["ngspice", "-b", Path(deck).name], cwd=folder, env=env,
@@ -166,6 +169,9 @@ def run_deck(deck, folder, corner, netlist, periphery, expected, may_miss=(), pa
     text = (folder / "run.log").read_text(errors="replace")
     if rc != 0:
         raise BenchError(f"ngspice exited {rc} in {folder}")
+    used = re.findall(r"^Using (.+) as Direct Linear Solver", text, flags=re.MULTILINE)
+    if not used or any(u != SOLVERS[solver] for u in used):
+        raise BenchError(f"{folder}: the log does not name {SOLVERS[solver]} as its solver for every analysis")
     try:
         return parse_log(text, expected, may_miss)
     except BenchError as err:

@@ -50,7 +50,7 @@ DECKS = {
                     "sn_1us": "V", "write1_1us": "ns"},
                    ("tw1", "tw0", "tr1", "tl1")),
     "leak": ({"ileak_hi": "pA", "ileak_mid": "pA", "ileak_lo": "pA"}, ()),
-    "write": ({"sn_dc1": "V"}, ()),
+    "write": ({}, ()),
     "mw_dc": ({}, ()),
 }
 NETLISTS = ("schematic", "extracted")
@@ -136,15 +136,14 @@ def mw_params(record):
     return (("w_write", record.w_write), ("l_write", record.l_write))
 
 
-def run_job(study, job):
+def run_job(study, job, solver="klu"):
     expected, may_miss = DECKS[job.deck]
     params = dict(job.params)
     figures = run_deck(BENCHES / f"{job.deck}.sp", study / job.folder, job.corner, netlist_path(study, job),
-                       PERIPHERY, expected, may_miss, params)
+                       PERIPHERY, expected, may_miss, params, solver)
     # Read the write level and write times from the waveforms the deck wrote
     if job.deck == "write":
-        more = write.figures(study / job.folder, job.corner.vdd, params["w_write"], params["l_write"],
-                                  figures["sn_dc1"])
+        more = write.figures(study / job.folder, job.corner.vdd, params["w_write"], params["l_write"])
         figures.update({k: v for k, (v, _) in more.items()})
     elif job.deck == "mw_dc":
         more = write.dc_figures(study / job.folder, params["w_write"], params["l_write"])
@@ -153,10 +152,10 @@ def run_job(study, job):
              "vdd": job.corner.vdd, "temp": job.corner.temp, "figure": k, "value": v} for k, v in figures.items()]
 
 
-def run_all(study, jobs, workers):
+def run_all(study, jobs, workers, solver="klu"):
     rows, failed = [], []
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {pool.submit(run_job, study, job): job for job in jobs}
+        futures = {pool.submit(run_job, study, job, solver): job for job in jobs}
         for future, job in futures.items():
             try:
                 rows += future.result()
@@ -196,7 +195,7 @@ def _built_and_extracted(study):
     return study, built, refused, full
 
 
-def study_run(study, workers):
+def study_run(study, workers, solver="klu"):
     """Build, extract and run the whole study into STUDY; the study folder must be new or empty."""
     study, built, refused, full = _built_and_extracted(study)
     jobs = [Job(name, net, "hold", c) for name in built for net in NETLISTS for c in HOLD_CORNERS]
@@ -205,7 +204,7 @@ def study_run(study, workers):
     jobs += [Job(name, "extracted", deck, c, mw_params(built[name]) if deck == "write" else ())
              for name in full for c in WRITE_CORNERS for deck in ("write_read", "write")
              if c not in SLOW_WRITE and built[name].l_write == FULL_CORNERS_L_WRITE]
-    rows, failed = run_all(study, jobs, workers)
+    rows, failed = run_all(study, jobs, workers, solver)
     # The hand calculation's leakage runs hold SN between the levels of the hold run at its corner.
     holds = {}
     for r in rows:
@@ -214,7 +213,7 @@ def study_run(study, workers):
     leak_jobs = [Job(name, "extracted", "leak", HANDCALC_CORNER,
                      (("v_hi", holds[name]["sn1_start"]), ("v_lo", holds[name]["crit1"])))
                  for name in full if name in holds]
-    more, more_failed = run_all(study, leak_jobs, workers)
+    more, more_failed = run_all(study, leak_jobs, workers, solver)
     rows += more
     failed += more_failed
     _save(study, rows, built, refused, full)
@@ -489,7 +488,7 @@ def write_handcalc_table(study, table, name, netlist="extracted"):
          f"{hand_ns:.2f}", f"{f['write1']:.2f}", f"ratio {hand_ns / f['write1']:.2f}"]])
 
 
-def writes_run(study, workers):
+def writes_run(study, workers, solver="klu"):
     """Rerun of the write under DR9r on every extracted cell, beside the old deck, into a new STUDY."""
     study, built, refused, full = _built_and_extracted(study)
     jobs = [Job(name, "extracted", "write", c, mw_params(built[name])) for name in built for c in SLOW_WRITE]
@@ -497,7 +496,7 @@ def writes_run(study, workers):
     jobs += [Job(DEFAULT, "extracted", "write", c, mw_params(built[DEFAULT]))
              for c in WRITE_CORNERS if c not in SLOW_WRITE]
     jobs.append(Job(DEFAULT, "extracted", "mw_dc", WRITE_HANDCALC_CORNER, mw_params(built[DEFAULT])))
-    rows, failed = run_all(study, jobs, workers)
+    rows, failed = run_all(study, jobs, workers, solver)
     _save(study, rows, built, refused, full)
     return failed
 
@@ -512,3 +511,51 @@ def writes_table(study):
         f"{DEFAULT} at every write corner, extracted\n\n" + revised_write_corner_table(table, DEFAULT),
         f"Hand calculations of {DEFAULT} at {WRITE_HANDCALC_CORNER.name}, extracted\n\n" +
         write_handcalc_table(study, table, DEFAULT)])
+
+
+# Two runs of the write decks side by side
+
+WRITE_TIMES = {"write": ("write1", "write0"), "write_read": ("write1", "write0", "write1_long", "write1_1us")}
+WRITE_FLAGS = {"write": ("wbound1", "wbound0"), "write_read": ("wbound1", "wbound0", "lbound1")}
+
+
+def _write_runs(table, where):
+    runs = {key: f for key, f in table.items() if key[2] in WRITE_TIMES}
+    if not runs:
+        raise BenchError(f"{where} holds no run of the write decks")
+    return runs
+
+
+def compare_writes(first, second, within_pct=1.0):
+    """The write times of every run of the write decks in two studies, the greatest difference of each
+    figure first, and the runs that differ by more than `within_pct` % or in a bound flag.
+
+    Returns (table text, misses). A run that only one study holds fails."""
+    a = _write_runs(read_results(Path(first) / "results.csv"), first)
+    b = _write_runs(read_results(Path(second) / "results.csv"), second)
+    only = sorted(set(a) ^ set(b))
+    if only:
+        key = only[0]
+        raise BenchError(f"{len(only)} runs are in one study only, first {key[2]} of {key[0]} ({key[1]}) at "
+                         f"{Corner(*key[3:]).name}")
+    worst, misses = {}, []
+    for key in sorted(a):
+        cell, netlist, deck = key[:3]
+        run = f"{deck} of {cell} ({netlist}) at {Corner(*key[3:]).name}"
+        fa = Figures(a[key], f"the {run} in {first}")
+        fb = Figures(b[key], f"the {run} in {second}")
+        for flag in WRITE_FLAGS[deck]:
+            if bounded(fa, flag, flag) != bounded(fb, flag, flag):
+                misses.append(f"{run}: {flag} is {fa[flag]:g} against {fb[flag]:g}")
+        for name in WRITE_TIMES[deck]:
+            if fa[name] <= 0 or fb[name] <= 0:
+                raise BenchError(f"{run}: {name} is {fa[name]:g} against {fb[name]:g}, not a time")
+            diff = (fb[name] - fa[name]) / fa[name] * 100
+            if abs(diff) > abs(worst.get((deck, name), (0.0, ""))[0]) or (deck, name) not in worst:
+                worst[(deck, name)] = (diff, run)
+            if abs(diff) > within_pct:
+                misses.append(f"{run}: {name} {fa[name]:.4g} against {fb[name]:.4g} ({diff:+.2f} %)")
+    rows = [[deck, name, f"{diff:+.3f}", run] for (deck, name), (diff, run) in worst.items()]
+    text = (f"{len(a)} runs of the write decks in both studies\n\n" +
+            _table(["deck", "figure", "greatest difference %", "run"], rows))
+    return text, misses

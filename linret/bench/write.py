@@ -188,25 +188,37 @@ def _interpolate(x, y, at):
     raise BenchError(f"{at} lies outside {x[0]} to {x[-1]}")
 
 
-def figures(folder, vdd, w_um, l_um, sn_dc=None):
-    """The write figures of one run folder, from sweep.dat and write.dat."""
+def balance_level(v, i):
+    """The SN level (V) at which the current that the cell's devices leave on SN changes from
+    charging to discharging: the first fall of the swept source's current through zero."""
+    if len(v) != len(i) or len(v) < 2:
+        raise BenchError("the balance sweep needs as many currents as levels, two or more")
+    _increasing("the swept SN level", v)
+    for k in range(len(v) - 1):
+        if i[k] > 0 >= i[k + 1]:
+            return v[k] + (v[k + 1] - v[k]) * i[k] / (i[k] - i[k + 1])
+    raise BenchError(f"the current on SN never changes sign between {v[0]:g} and {v[-1]:g} V")
+
+
+def figures(folder, vdd, w_um, l_um):
+    """The write figures of one run folder, from sweep.dat, balance.dat and write.dat."""
     folder = Path(folder)
     sweep = read_columns(folder / "sweep.dat", ["v-sweep", "id_mw"])
     level = write_level(sweep["v-sweep"], sweep["id_mw"], w_um, l_um)
+    balance = read_columns(folder / "balance.dat", ["v-sweep", "i_sn"])
+    sn_dc = balance_level(balance["v-sweep"], balance["i_sn"])
     wave = read_columns(folder / "write.dat", ["time", "v(wwl)", "v(xw1.sn)", "v(xw0.sn)"])
     t, wwl = wave["time"], wave["v(wwl)"]
     one, initial1, target1 = write_edge(t, wwl, wave["v(xw1.sn)"], vdd, level, "0->1")
     zero, _, _ = write_edge(t, wwl, wave["v(xw0.sn)"], vdd, 0.0, "1->0")
     fall = word_line_pulse(t, wwl, vdd)[2]
-    out = {"level1": (level, "V"), "write1": (one.value, "ns"), "wbound1": (float(one.bound), "flag"),
-           "write0": (zero.value, "ns"), "wbound0": (float(zero.bound), "flag"),
-           "sn_init1": (initial1, "V"), "target1": (target1, "V"),
-           "sn_fall1": (_interpolate(t, wave["v(xw1.sn)"], fall), "V")}
-    if sn_dc is not None:
-        if sn_dc <= initial1:
-            raise BenchError(f"the DC level of a 1, {sn_dc:.3f} V, is not above SN's initial {initial1:.3f} V")
-        out["reach_dc1"] = ((out["sn_fall1"][0] - initial1) / (sn_dc - initial1) * 100, "%")
-    return out
+    sn_fall1 = _interpolate(t, wave["v(xw1.sn)"], fall)
+    if sn_dc <= initial1:
+        raise BenchError(f"the DC level of a 1, {sn_dc:.3f} V, is not above SN's initial {initial1:.3f} V")
+    return {"level1": (level, "V"), "write1": (one.value, "ns"), "wbound1": (float(one.bound), "flag"),
+            "write0": (zero.value, "ns"), "wbound0": (float(zero.bound), "flag"),
+            "sn_init1": (initial1, "V"), "target1": (target1, "V"), "sn_fall1": (sn_fall1, "V"),
+            "sn_dc1": (sn_dc, "V"), "reach_dc1": ((sn_fall1 - initial1) / (sn_dc - initial1) * 100, "%")}
 
 
 def dc_figures(folder, w_um, l_um, vsb=1.0):
