@@ -61,13 +61,28 @@ run_deck() {
     echo $((SECONDS - start)) > "$deck.seconds"
 }
 
+run_wave() {
+    local deck
+    for deck in "$@"; do
+        while (( $(jobs -rp | wc -l) >= JOBS )); do wait -n || true; done
+        echo "review_runs: $deck started"
+        run_deck "$deck" &
+    done
+    wait
+}
+
+# Case 1 first, because case 3 and case 4 time against its critical level
 for deck in "${decks[@]}"; do rm -f "$deck.rc" "$deck.seconds" "$deck.log"; done
-for deck in "${decks[@]}"; do
-    while (( $(jobs -rp | wc -l) >= JOBS )); do wait -n || true; done
-    echo "review_runs: $deck started"
-    run_deck "$deck" &
+run_wave case1_read_sampling case1_ff case3_hold_step
+crit1=$(sed -n 's/^crit1_20ns = \([-+0-9.eE]*\) V$/\1/p' case1_read_sampling.log)
+[[ $(cat case1_read_sampling.rc) == 0 && -n $crit1 ]] || die "case 1 printed no crit1_20ns (case1_read_sampling.log)"
+echo "review_runs: case 1 gives crit1_20ns = $crit1 V"
+
+# Write case 1's level into the decks that time a stored 1, then run them
+for deck in case3_write_before_hold case4_we_hold case4_ff_cold; do
+    sed -i "s/^set crit1 = from_case1\$/set crit1 = $crit1/" "$deck.sp"
 done
-wait
+run_wave case3_write_before_hold case4_we_hold case4_ff_cold
 
 {
     echo "commit: $(git -C "$repo" describe --always --dirty --abbrev=40)"
@@ -95,11 +110,17 @@ for deck in "${decks[@]}"; do
     fi
 done
 
-crit1=$(sed -n 's/^crit1_20ns = \([^ ]*\) V$/\1/p' case1_read_sampling.log)
-for deck in case3_write_before_hold case4_we_hold; do
+for deck in case3_write_before_hold case4_we_hold case4_ff_cold; do
     set_level=$(sed -n 's/^set crit1 = //p' "$deck.sp")
     [[ -n $crit1 && $set_level == "$crit1" ]] \
         || failed+=("$deck: times against crit1 = $set_level V; case 1 printed '$crit1' V")
+done
+
+# Say where case 3's hold ended before a cell crossed
+for cell in a b c; do
+    if grep -qx "bound_$cell = 1 flag" case3_write_before_hold.log; then
+        echo "review_runs: case 3's cell $cell holds past the window; ret_$cell is a lower bound"
+    fi
 done
 
 if (( ${#failed[@]} )); then

@@ -31,17 +31,23 @@ RGUIDE2 guide2 0 1meg
 
 .control
 set num_threads=1
-* Critical SN level of a stored 1, 20 ns sampling: crit1_20ns of case 1, tt.
-set crit1 = 0.826445
+* Critical SN level of a stored 1, 20 ns sampling. flow/review_runs.sh writes in
+* crit1_20ns from case 1's log of the same run; run alone, the deck stops here.
+set crit1 = from_case1
 op
 let sn_dc = v(xc.sn)
 echo "sn_dc = $&sn_dc V"
-tran 1u 4000u 0 1u
+
+* Hold 40 ms, so that every cell crosses at every corner that the run sets; one
+* that does not prints its retention as the window, a lower bound (flag 1).
+set t_end = 40001.04025u
+tran 1u $t_end 0 1u
 foreach cell a b c
   meas tran sn_{$cell} find v(x{$cell}.sn) at=1090.25n
-  let tx_{$cell} = 4001.04025u
+  let tx_{$cell} = $t_end
   meas tran tx_{$cell} when v(x{$cell}.sn)=$crit1 fall=1 td=1040.25n
   let ret_{$cell} = (tx_{$cell} - 1040.25n) * 1e6
+  let bound_{$cell} = tx_{$cell} ge $t_end
 end
 echo "sn_a = $&sn_a V"
 echo "sn_b = $&sn_b V"
@@ -52,12 +58,18 @@ echo "loss_a_200us = $&loss_a_200us V"
 echo "ret_a = $&ret_a us"
 echo "ret_b = $&ret_b us"
 echo "ret_c = $&ret_c us"
-* Decay rate of cell a at its crossing, over +-20 us.
-let t_lo = tx_a - 20u
-let t_hi = tx_a + 20u
+echo "bound_a = $&bound_a flag"
+echo "bound_b = $&bound_b flag"
+echo "bound_c = $&bound_c flag"
+
+* Take cell a's decay rate over +-20 us at its crossing, or over the window's
+* last 40 us where it holds past the end
+let t_mid = (1 - bound_a) * tx_a + bound_a * ($t_end - 20u)
+let t_lo = t_mid - 20u
+let t_hi = t_mid + 20u - bound_a * 1.04025u
 meas tran sn_lo find v(xa.sn) at=$&t_lo
 meas tran sn_hi find v(xa.sn) at=$&t_hi
-let rate_a = (sn_lo - sn_hi) / 40u * 1e-3
+let rate_a = (sn_lo - sn_hi) / (t_hi - t_lo) * 1e-3
 echo "rate_a = $&rate_a mV/us"
 .endc
 .end

@@ -109,8 +109,9 @@ RGUIDE guide 0 1meg
 
 .control
 set num_threads=1
-* Critical SN level of a stored 1, 20 ns sampling: crit1_20ns of case 1, tt.
-set crit1 = 0.826445
+* Critical SN level of a stored 1, 20 ns sampling. flow/review_runs.sh writes in
+* crit1_20ns from case 1's log of the same run; run alone, the deck stops here.
+set crit1 = from_case1
 tran 1u 4000u 0 1u
 
 meas tran snref_f find v(xc_f_h10.sn) at=140.25n
