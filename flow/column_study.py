@@ -5,8 +5,9 @@ import sys
 import time
 from pathlib import Path
 
-from linret.bench import column_study, ngspice
-from linret.bench.ngspice import BenchError
+from linret import ngspice
+from linret.ngspice import BenchError
+from linret.study import column_study
 
 
 def versions():

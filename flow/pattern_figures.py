@@ -9,9 +9,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt     # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from linret.bench import pattern, step_cap            # noqa: E402
-from linret.bench.ngspice import BenchError            # noqa: E402
-from linret.bench.write import read_columns           # noqa: E402
+from linret.ngspice import BenchError, parse_figures, read_columns   # noqa: E402
+from linret.post import pattern                                     # noqa: E402
+from linret.study import step_cap                                   # noqa: E402
 
 
 def row_figure(folder, row, column, out, title):
@@ -113,16 +113,9 @@ def run_figures(folder):
     log = folder / "post.log"
     if not log.is_file():
         raise BenchError(f"no post.log in {folder}")
-    values, worst = {}, None
-    for line in log.read_text(errors="replace").splitlines():
-        words = line.split()
-        if len(words) == 4 and words[1] == "=":
-            try:
-                values[words[0]] = float(words[2])
-            except ValueError:
-                raise BenchError(f"{log}: garbled line {line!r}") from None
-        elif line.startswith("worst write "):
-            worst = line
+    figures, notes = parse_figures(log.read_text(errors="replace"), log, notes=("worst write ",))
+    values = {name: value for name, (value, _) in figures.items()}
+    worst = notes[-1] if notes else None
     missing = [name for name in ("bit_errors", "write_ns", "read_ns", "margin1_v", "margin0_v") if name not in values]
     if missing or worst is None:
         raise BenchError(f"{log} lacks {', '.join(missing) or 'the worst-cell line'}")

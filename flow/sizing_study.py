@@ -5,8 +5,9 @@ import sys
 import time
 from pathlib import Path
 
-from linret.bench import sizing, ngspice
-from linret.bench.ngspice import BenchError
+from linret import ngspice
+from linret.ngspice import BenchError
+from linret.study import sizing
 
 
 def versions():

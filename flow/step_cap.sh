@@ -19,7 +19,7 @@ mkdir -p "$study"
 # Write one deck and one configuration a cap
 for cap in "${caps[@]}"; do
     tag=${cap/./p}
-    .venv/bin/python -m linret.bench.pattern --deck --rows "$rows" --tmax "$cap" > "$study/cap_$tag.sp"
+    .venv/bin/python -m linret.post.pattern --deck --rows "$rows" --tmax "$cap" > "$study/cap_$tag.sp"
     cat > "$study/cap_$tag.toml" <<TOML
 include = "signoff/gcram.toml"
 name = "step_cap_$tag"
@@ -27,7 +27,7 @@ name = "step_cap_$tag"
 [[bench]]
 name = "cap_$tag"
 deck = "$study/cap_$tag.sp"
-post = ".venv/bin/python -m linret.bench.pattern --rows $rows"
+post = ".venv/bin/python -m linret.post.pattern --rows $rows"
 minutes = 120
 TOML
 done
@@ -51,4 +51,4 @@ for cap in "${caps[@]}"; do
 done
 [ $status -eq 0 ] || { echo "step_cap: a run failed; see $study/*.out" >&2; exit 1; }
 vdd=$(sed -n "s/^\.param vdd=//p" "build/signoff/step_cap_0p01.sim.cap_0p01/spec/cap_0p01/$corner/run.sp" | tail -1)
-.venv/bin/python -m linret.bench.step_cap "$study" --rows "$rows" --vdd "$vdd"
+.venv/bin/python -m linret.study.step_cap "$study" --rows "$rows" --vdd "$vdd"

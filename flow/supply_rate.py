@@ -5,7 +5,7 @@ from pathlib import Path
 
 # Import this tree's linret, because the venv's development install may point at another tree
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from linret.bench.ngspice import BenchError    # noqa: E402
+from linret.ngspice import BenchError    # noqa: E402
 from linret.checks import rate                 # noqa: E402
 
 

@@ -4,9 +4,10 @@ from pathlib import Path
 
 import pytest
 
-from linret.bench import figures as fig
-from linret.bench import sizing
-from linret.bench.ngspice import BenchError, Corner, parse_log, rename_subckt, run_deck, setup_text, spice_number
+from linret.post.bounded import Bounded, greatest, least
+from linret.study import figures as fig
+from linret.study import sizing
+from linret.ngspice import BenchError, Corner, parse_log, rename_subckt, run_deck, setup_text, spice_number
 from linret.cells.gc3t import Gc3tParams
 
 CASES = Path(__file__).parent / "cases"
@@ -101,19 +102,19 @@ def test_write_time_is_the_greater_of_both_writes(w1, w0, value, which):
 @pytest.mark.parametrize("value, bound, met", [(199.99, False, False), (200.0, False, True),
                                                (4000, True, True), (150, True, False)])
 def test_retention_row_just_past_its_limit(value, bound, met):
-    assert fig.meets_min(fig.Bounded(value, bound, "1"), sizing.RETENTION_MIN_US) is met
+    assert fig.meets_min(Bounded(value, bound, "1"), sizing.RETENTION_MIN_US) is met
 
 
 @pytest.mark.parametrize("value, bound, met", [(10.01, False, False), (10.0, False, True), (9.0, True, False)])
 def test_write_row_just_past_its_limit_and_a_bound_never_meets(value, bound, met):
-    assert fig.meets_max(fig.Bounded(value, bound, "0->1"), sizing.WRITE_MAX_NS) is met
+    assert fig.meets_max(Bounded(value, bound, "0->1"), sizing.WRITE_MAX_NS) is met
 
 
 def test_least_and_greatest_of_nothing_fail():
     with pytest.raises(BenchError):
-        fig.least([])
+        least([])
     with pytest.raises(BenchError):
-        fig.greatest([])
+        greatest([])
 
 
 def test_sn_capacitance_sums_gates_on_sn_and_its_wiring():
@@ -252,10 +253,10 @@ def test_a_run_in_a_used_folder_fails(tmp_path, grid):
 
 
 @pytest.mark.parametrize("low, high, worse", [
-    (fig.Bounded(1770, False, "1"), fig.Bounded(1900, False, "1"), "3.0 V"),
-    (fig.Bounded(1900, False, "1"), fig.Bounded(1770, False, "1"), "3.6 V"),
-    (fig.Bounded(4000, True, "0"), fig.Bounded(4000, False, "1"), "3.6 V"),   # a crossing is worse than a bound
-    (fig.Bounded(4000, True, "0"), fig.Bounded(4000, True, "0"), "equal"),
+    (Bounded(1770, False, "1"), Bounded(1900, False, "1"), "3.0 V"),
+    (Bounded(1900, False, "1"), Bounded(1770, False, "1"), "3.6 V"),
+    (Bounded(4000, True, "0"), Bounded(4000, False, "1"), "3.6 V"),   # a crossing is worse than a bound
+    (Bounded(4000, True, "0"), Bounded(4000, True, "0"), "equal"),
 ])
 def test_worse_supply_end_in_both_orders(low, high, worse):
     assert fig.worse_supply(low, high) == worse

@@ -5,8 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from linret.bench import column
-from linret.bench.ngspice import BenchError
+from linret.ngspice import BenchError, read_columns
+from linret.post import column
 from linret.cells.gc3t import Gc3tParams
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -275,7 +275,7 @@ def test_read_figures_of_a_plain_run(tmp_path):
 @pytest.mark.parametrize("vm", [1.2, 1.8])
 def test_vm_from_the_transfer_curve_is_where_the_output_falls_through_the_input(tmp_path, vm):
     write_vtc(tmp_path, vm)
-    curve = column.read_columns(tmp_path / "vtc.dat", ["v-sweep", "vt_out"])
+    curve = read_columns(tmp_path / "vtc.dat", ["v-sweep", "vt_out"])
     assert column.transfer_vm(curve["v-sweep"], curve["vt_out"]) == pytest.approx(vm, abs=1e-9)
 
 
@@ -498,7 +498,7 @@ def test_a_missing_or_flat_drive_fails(tmp_path, change, says):
     if change in ("vth0", "drive"):
         (tmp_path / f"{change}.dat").unlink()
     else:
-        wave = column.read_columns(tmp_path / "drive.dat", ["time", "v(wwl0)", "v(we)", "wbl"])
+        wave = read_columns(tmp_path / "drive.dat", ["time", "v(wwl0)", "v(we)", "wbl"])
         wave["v(we)" if change == "flat_we" else "wbl"] = [VDD] * len(wave["time"])
         write_dat(tmp_path / "drive.dat", wave)
     with pytest.raises(BenchError, match=says):

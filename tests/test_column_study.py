@@ -3,10 +3,11 @@ import re
 
 import pytest
 
-from linret.bench import column_study as study
-from linret.bench import results
-from linret.bench.column_study import ENDS, JUNCTION, TYPICAL
-from linret.bench.ngspice import BenchError
+from linret.ngspice import BenchError, parse_figures
+from linret.post.column import JUNCTION, net_capacitance, read_by_hand
+from linret.study import column_study as study
+from linret.study import results
+from linret.study.column_study import ENDS, TYPICAL
 from linret.grid import Grid
 from linret.tech import TECH
 
@@ -21,7 +22,7 @@ COX = {"sg13_hv_nmos": 4.65, "sg13_hv_pmos": 4.972}
 
 def test_parse_figures_reads_each_line_with_its_unit():
     text = "read_ns = 0.976416 ns\n\n  vm_v = 1.49506 V\nread_bound = 0 flag\n"
-    assert study.parse_figures(text, "post.log") == {"read_ns": (0.976416, "ns"), "vm_v": (1.49506, "V"),
+    assert parse_figures(text, "post.log") == {"read_ns": (0.976416, "ns"), "vm_v": (1.49506, "V"),
                                                      "read_bound": (0.0, "flag")}
 
 
@@ -38,7 +39,7 @@ def test_parse_figures_reads_each_line_with_its_unit():
 ])
 def test_parse_figures_refuses_a_bad_text(text, says):
     with pytest.raises(BenchError, match=f"post.log.*{says}"):
-        study.parse_figures(text, "post.log")
+        parse_figures(text, "post.log")
 
 
 # Run folders
@@ -350,7 +351,7 @@ GATE = "X9 DOUT rbl__t9 VSS VSS sg13_hv_nmos ad=0.34p pd=2.68u as=0.34p ps=2.68u
 
 
 def capacitance(lines, vdd=3.3, level=2.0, net="rbl"):
-    return study.net_capacitance("\n".join(lines) + "\n", net, COX, vdd, level)
+    return net_capacitance("\n".join(lines) + "\n", net, COX, vdd, level)
 
 
 def test_wiring_counts_capacitors_from_the_net_to_another_net_only():
@@ -433,7 +434,7 @@ def test_a_device_off_the_net_needs_no_junction_areas():
 # Read access by hand
 
 def test_read_by_hand_of_a_known_case():
-    assert study.read_by_hand(30.0, 3.3, 1.65, 50.0) == pytest.approx(0.99)
+    assert read_by_hand(30.0, 3.3, 1.65, 50.0) == pytest.approx(0.99)
 
 
 @pytest.mark.parametrize("i_ua, vm, says", [
@@ -445,7 +446,7 @@ def test_read_by_hand_of_a_known_case():
 ])
 def test_read_by_hand_refuses_a_bad_current_or_vm(i_ua, vm, says):
     with pytest.raises(BenchError, match=says):
-        study.read_by_hand(30.0, 3.3, vm, i_ua)
+        read_by_hand(30.0, 3.3, vm, i_ua)
 
 
 # Hand report: the column's RBL, and the deck's VM replica with a port named RBL
@@ -489,8 +490,8 @@ def hand_study(root, read_ns, bound=0, netlist=COLUMN):
 
 def column_by_hand(cox):
     """C_RBL (fF) and access (ns) of COLUMN, RBL at the mean of VDD and VM."""
-    total = study.net_capacitance(COLUMN, "rbl", cox, 3.3, (3.3 + VM) / 2)["total_ff"]
-    return total, study.read_by_hand(total, 3.3, VM, I_UA)
+    total = net_capacitance(COLUMN, "rbl", cox, 3.3, (3.3 + VM) / 2)["total_ff"]
+    return total, read_by_hand(total, 3.3, VM, I_UA)
 
 
 def test_hand_report_holds_the_total_and_the_ratio(tmp_path, cox):

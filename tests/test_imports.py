@@ -73,3 +73,22 @@ def test_the_graph_holds_the_writers_imports():
 
 def test_no_linret_module_imports_itself_through_others():
     assert cycles(import_graph()) == set()
+
+
+def upward(graph, lower, upper):
+    """The modules under `upper` that a module under `lower` imports, as (importer, imported) pairs."""
+    return {(m, n) for m in graph if m.startswith(lower) for n in graph[m] if n.startswith(upper)}
+
+
+def test_post_scripts_import_no_study_and_the_ngspice_helpers_neither():
+    graph = import_graph()
+    print(f"{sum(m.startswith('linret.post.') for m in graph)} post modules read")
+    assert any(m.startswith("linret.post.") for m in graph)
+    assert upward(graph, "linret.post", "linret.study") == set()
+    assert upward(graph, "linret.ngspice", "linret.study") == set()
+    assert upward(graph, "linret.ngspice", "linret.post") == set()
+
+
+def test_the_direction_check_sees_a_planted_study_import():
+    graph = {"linret.post.pattern": {"linret.study.column_study", "linret.ngspice"}, "linret.study.sizing": {"linret.post.write"}}
+    assert upward(graph, "linret.post", "linret.study") == {("linret.post.pattern", "linret.study.column_study")}

@@ -4,8 +4,9 @@ from pathlib import Path
 
 import pytest
 
-from linret.bench import pattern, step_cap
-from linret.bench.ngspice import BenchError
+from linret.ngspice import BenchError
+from linret.post import pattern
+from linret.study import step_cap
 from linret.cells.gc3t import Gc3tParams
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -395,7 +396,8 @@ def signoff_like_run(folder, process="tt", vdd=3.3, temp=27, sn_read=None):
 
 
 def test_the_write_level_sweeps_one_mw_alone_on_the_runs_models(tmp_path):
-    from linret.bench.write import read_columns, write_level
+    from linret.ngspice import read_columns
+    from linret.post.write import write_level
     folder = signoff_like_run(tmp_path / "run")
     pattern.level_sweep(folder)
     sweep = read_columns(folder / "sweep.dat", ["v-sweep", "id_mw"])
@@ -405,7 +407,7 @@ def test_the_write_level_sweeps_one_mw_alone_on_the_runs_models(tmp_path):
 
 
 def test_the_read_current_sweep_takes_sn_from_the_log(tmp_path):
-    from linret.bench.write import read_columns
+    from linret.ngspice import read_columns
     folder = signoff_like_run(tmp_path / "run", sn_read=2.2)
     pattern.read_sweep(folder)
     assert "VISN isn 0 2.2" in (folder / "iread.sp").read_text()

@@ -10,8 +10,8 @@ from types import SimpleNamespace
 import pytest
 from conftest import put_fake_ngspice
 
-from linret.bench.column_study import JUNCTION
-from linret.bench.ngspice import BenchError
+from linret.ngspice import BenchError
+from linret.post.column import JUNCTION
 from linret.cells.bit_array import GROUP
 from linret.cells.gcram16 import STRAP_TRACKS
 from linret.checks import supply

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 from conftest import put_fake_ngspice
 
-from linret.bench.ngspice import BenchError
+from linret.ngspice import BenchError
 from linret.checks import rate
 from linret.checks.rate import Run
 

@@ -3,9 +3,11 @@ import math
 
 import pytest
 
-from linret.bench import sizing, write
-from linret.bench.figures import Bounded, write_time
-from linret.bench.ngspice import BenchError, Corner, run_deck
+from linret.ngspice import BenchError, Corner, read_columns, run_deck
+from linret.post import write
+from linret.post.bounded import Bounded
+from linret.study import sizing
+from linret.study.figures import write_time
 from linret import gds
 from linret.cells import gc3t
 
@@ -73,7 +75,7 @@ def test_a_device_without_size_fails(w, l):
 def test_read_columns_reads_named_columns(tmp_path):
     path = tmp_path / "sweep.dat"
     path.write_text(" v-sweep id_mw\n 1.5 2e-6\n 1.505 1.9e-6\n")
-    assert write.read_columns(path, ["id_mw"]) == {"id_mw": [2e-6, 1.9e-6]}
+    assert read_columns(path, ["id_mw"]) == {"id_mw": [2e-6, 1.9e-6]}
 
 
 @pytest.mark.parametrize("text, says", [
@@ -90,7 +92,7 @@ def test_a_missing_or_garbled_data_file_fails(tmp_path, text, says):
     if text is not None:
         path.write_text(text)
     with pytest.raises(BenchError, match=says):
-        write.read_columns(path, ["v-sweep", "id_mw"])
+        read_columns(path, ["v-sweep", "id_mw"])
 
 
 # Write time: 90 % of the swing to the level, from WWL's 50 % rise, within the pulse
@@ -298,3 +300,65 @@ def test_write_deck_and_mw_curves_agree_with_the_hand_calculation(tmp_path, grid
     run_deck(sizing.BENCHES / "mw_dc.sp", tmp_path / "dc", corner, netlist, sizing.PERIPHERY, {}, (), params)
     dc = {k: v for k, (v, _) in write.dc_figures(tmp_path / "dc", record.w_write, record.l_write).items()}
     assert abs(write.level_by_hand(3.0, dc["vt0"], dc["gamma"]) - f["level1"]) < 0.05
+
+
+# Two studies' write times side by side
+
+def study_with(tmp_path, name, values):
+    """A study folder whose results hold gc3t's write.sp and write_read.sp runs at ss, 3.0 V, -40 degC."""
+    folder = tmp_path / name
+    folder.mkdir()
+    corner = Corner("ss", 3.0, -40)
+    figures = {"write": {"write1": 1.0, "write0": 0.3, "wbound1": 0.0, "wbound0": 0.0},
+               "write_read": {"write1": 15.0, "write0": 0.28, "write1_long": 9.97, "write1_1us": 1.7,
+                              "wbound1": 1.0, "wbound0": 0.0, "lbound1": 1.0}}
+    rows = []
+    for deck, f in figures.items():
+        f = dict(f, **values.get(deck, {}))
+        rows += [{"cell": "gc3t", "netlist": "extracted", "deck": deck, "process": corner.process, "vdd": corner.vdd,
+                  "temp": corner.temp, "figure": k, "value": v} for k, v in f.items()]
+    sizing.write_results(folder / "results.csv", rows)
+    return folder
+
+
+@pytest.mark.parametrize("write0, misses", [(0.3029, 0), (0.3031, 1)])
+def test_a_write_time_just_past_1_percent_is_a_miss(tmp_path, write0, misses):
+    a = study_with(tmp_path, "a", {})
+    b = study_with(tmp_path, "b", {"write": {"write0": write0}})
+    text, found = sizing.compare_writes(a, b)
+    assert len(found) == misses
+    assert "2 runs of the write decks" in text
+    if misses:
+        assert found[0].startswith("write of gc3t (extracted) at ss_3V_m40C: write0 0.3 against 0.3031")
+
+
+def test_the_greatest_difference_is_found_in_either_order(tmp_path):
+    a = study_with(tmp_path, "a", {"write_read": {"write1_1us": 1.72}})
+    b = study_with(tmp_path, "b", {"write_read": {"write1_1us": 1.70}})
+    for first, second, sign in ((a, b, "-"), (b, a, "+")):
+        text, found = sizing.compare_writes(first, second)
+        assert f"| write_read | write1_1us | {sign}1.1" in text
+        assert len(found) == 1 and "write1_1us" in found[0]
+
+
+def test_a_bound_flag_that_differs_is_a_miss(tmp_path):
+    a = study_with(tmp_path, "a", {})
+    b = study_with(tmp_path, "b", {"write_read": {"lbound1": 0.0}})
+    _, found = sizing.compare_writes(a, b)
+    assert found == ["write_read of gc3t (extracted) at ss_3V_m40C: lbound1 is 1 against 0"]
+
+
+def test_a_run_in_one_study_only_or_a_garbled_file_fails(tmp_path):
+    a = study_with(tmp_path, "a", {})
+    b = tmp_path / "b"
+    b.mkdir()
+    text = (a / "results.csv").read_text().splitlines()
+    (b / "results.csv").write_text("\n".join(l for l in text if ",write_read," not in l) + "\n")
+    with pytest.raises(BenchError, match="1 runs are in one study only, first write_read of gc3t"):
+        sizing.compare_writes(a, b)
+    (b / "results.csv").write_text(text[0] + "\ngc3t,extracted,write,ss,three,-40,write1,1.0\n")
+    with pytest.raises(BenchError, match="line 2: garbled row"):
+        sizing.compare_writes(a, b)
+    (b / "results.csv").unlink()
+    with pytest.raises(BenchError, match="no results file"):
+        sizing.compare_writes(a, b)

@@ -8,9 +8,9 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..bench import ngspice
-from ..bench.ngspice import VOID, BenchError, figure_lines, run_batch, spice_number
-from ..bench.results import new_folder
+from .. import ngspice
+from ..ngspice import BenchError, figure_lines, run_batch, spice_number, void
+from ..study.results import new_folder
 
 REPO = Path(__file__).resolve().parents[2]
 CONFIG = "signoff/gcram.toml"
@@ -141,7 +141,7 @@ def error_line(text):
     """
     lines = [line.strip() for line in text.splitlines()]
     for k, line in enumerate(lines):
-        if line.startswith("Error") or any(v in line for v in VOID):
+        if void(line):
             if "singular matrix" in line and recovered(lines[k + 1:]):
                 continue
             return line
@@ -154,7 +154,7 @@ def recovered(after):
     for line in after:
         if line == "Note: Dynamic gmin stepping completed":
             return True
-        if line.startswith("Initial Transient Solution") or "Transient" in line or any(v in line for v in VOID):
+        if line.startswith("Initial Transient Solution") or "Transient" in line or void(line):
             return False
     return False
 

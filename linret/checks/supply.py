@@ -10,9 +10,9 @@ from typing import NamedTuple
 
 import numpy
 
-from ..bench.column_study import JUNCTION, net_capacitance
-from ..bench.ngspice import KIT, VOID, BenchError, figure_lines, parse_log, run_batch, spice_number
-from ..bench.results import new_folder
+from ..ngspice import KIT, BenchError, figure_lines, kit_spiceinit, parse_log, run_batch, spice_number, void
+from ..post.column import JUNCTION, net_capacitance
+from ..study.results import new_folder
 from ..cells import gcram16
 from ..cells.bit_array import GROUP
 from ..cells.gcram16 import STACK_ROWS, STRAP_TRACKS
@@ -375,9 +375,7 @@ def peak_deck(root, singles, stacks):
 def run_peaks(rundir, singles, stacks):
     """[A] of the deck's figures, run with ngspice in `rundir`."""
     root = pdk_root()
-    spiceinit = root / KIT / "libs.tech" / "ngspice" / ".spiceinit"
-    if not spiceinit.is_file():
-        raise BenchError(f"no file {spiceinit}")
+    spiceinit = kit_spiceinit()
     if shutil.which("ngspice") is None:
         raise BenchError("ngspice is not on the PATH")
     deck, count = peak_deck(root, singles, stacks)
@@ -388,7 +386,7 @@ def run_peaks(rundir, singles, stacks):
     rc, text = run_batch(folder, "peak.sp", "peak.log", TIMEOUT_S)
     if rc != 0:
         bad = next((line.strip() for line in text.splitlines()
-                    if line.strip().startswith("Error") or any(v in line for v in VOID)), None)
+                    if void(line)), None)
         raise BenchError(f"{log}: ngspice exited {rc}" + (f": {bad}" if bad else ""))
     try:
         figures = parse_log(text, {f"peak_{i}": "A" for i in range(count)})

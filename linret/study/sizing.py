@@ -2,7 +2,6 @@
 import json
 import shutil
 import subprocess
-import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
@@ -11,11 +10,13 @@ from pathlib import Path
 from .. import gds
 from ..cells import gc3t
 from ..grid import Grid
+from ..ngspice import BenchError, Corner, read_columns, run_deck
+from ..post import write
+from ..post.bounded import Bounded, least
 from ..tech import TECH
-from .figures import (Bounded, bounded, least, meets_max, meets_min, retention, retention_estimate_us,
-                      sn_capacitance, worse_supply, write_time)
-from . import results, write
-from .ngspice import BenchError, Corner, run_deck
+from . import results
+from .figures import (bounded, meets_max, meets_min, retention, retention_estimate_us, sn_capacitance,
+                      worse_supply, write_time)
 
 REPO = Path(__file__).resolve().parents[2]
 BENCHES = REPO / "benches" / "sizing"
@@ -114,7 +115,7 @@ def extract(study, names):
     config = study / "signoff" / "study.toml"
     config.parent.mkdir(parents=True, exist_ok=True)
     cells = ", ".join(f'"{n}"' for n in sorted(names))
-    config.write_text('# Written by linret.bench.sizing: the study\'s cells, for `signoff extract`.\n'
+    config.write_text('# Written by linret.study.sizing: the study\'s cells, for `signoff extract`.\n'
                       'kind = "analog"\nkit = "ihp-sg13g2"\n[library]\n'
                       f'cells = [{cells}]\nlayout = "build/gds/{{cell}}.gds"\n'
                       'schematic = "build/spice/{cell}.spice"\n')
@@ -473,7 +474,7 @@ def write_handcalc_table(study, table, name, netlist="extracted"):
     dc = figures_of(table, name, netlist, "mw_dc", c)
     hand_level = write.level_by_hand(c.vdd, dc["vt0"], dc["gamma"])
     folder = Path(study) / Job(name, netlist, "mw_dc", c).folder
-    curve = write.read_columns(folder / "charge.dat", ["v-sweep", "id_mw"])
+    curve = read_columns(folder / "charge.dat", ["v-sweep", "id_mw"])
     netlist_text = netlist_path(Path(study), Job(name, netlist, "mw_dc", c)).read_text()
     cap = sn_capacitance(netlist_text, Grid.load(TECH).device(gc3t.DEVICE).cox_ff_um2)
     hand_ns = write.quasi_static_ns(curve["v-sweep"], curve["id_mw"], cap["total_ff"], f["sn_init1"],

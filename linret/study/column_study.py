@@ -1,5 +1,4 @@
 """Column characterisation runs and tables."""
-import math
 import re
 import shutil
 import subprocess
@@ -7,10 +6,11 @@ import time
 from pathlib import Path
 
 from ..grid import Grid
+from ..ngspice import BenchError, parse_figures
+from ..post.bounded import Bounded, greatest, least
+from ..post.column import JUNCTION, net_capacitance, read_by_hand
 from ..tech import TECH
-from .figures import Bounded, greatest, least
 from . import results
-from .ngspice import BenchError, spice_number
 
 REPO = Path(__file__).resolve().parents[2]
 CONFIG = "signoff/gcram.toml"
@@ -21,33 +21,7 @@ PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 TYPICAL = ("tt", 3.3, 27.0)
 ENDS = [(p, v, t) for p in PROCESSES for v in (3.0, 3.6) for t in (-40.0, 125.0)]
 FIELDS = ["netlist", "bench", "process", "vdd", "temp", "figure", "value", "unit"]
-FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+) (\S+)$")
 FOLDER = re.compile(r"^(tt|ss|ff|sf|fs)(?:_temp_(-?[0-9]+(?:\.[0-9]*)?))?(?:_vdd_([0-9]+(?:\.[0-9]*)?))?$")
-
-
-def parse_figures(text, where):
-    """{name: (value, unit)} of a post script's output; any other line fails."""
-    figures = {}
-    for number, line in enumerate(text.splitlines(), start=1):
-        if not line.strip():
-            continue
-        m = FIGURE.match(line.strip())
-        if not m:
-            raise BenchError(f"{where}, line {number}: not a figure line: {line.strip()!r}")
-        name, value, unit = m.groups()
-        if name in figures:
-            raise BenchError(f"{where}: figure {name} printed twice")
-        try:
-            figure = float(value)
-        except ValueError:
-            figure = math.nan
-        # Refuse nan and inf as well, because they upset the ranking of the worst point
-        if not math.isfinite(figure):
-            raise BenchError(f"{where}, line {number}: {value!r} is not a number")
-        figures[name] = (figure, unit)
-    if not figures:
-        raise BenchError(f"{where} holds no figure")
-    return figures
 
 
 def point_of(folder_name, corner_vdd, corner_temp):
@@ -271,85 +245,6 @@ def report(study):
             worst = worst_hold(table, netlist)
             parts.append(f"\nGreatest least hold: {_hold_ns(worst)} ns ({worst.which}).\n")
     return "\n".join(parts)
-
-
-# Hand calculation of read access: t = C_RBL x (VDD - VM) / I_read
-
-# Zero-bias junction capacitance of the kit's hv devices, and its bias law
-# C = C0 (1 + V / vbi)^-p, from sg13g2_moshv_parm.lib (cjorbot per area and
-# cjorsti per length of STI edge, at the multipliers 1 of the typical corner).
-JUNCTION = {"sg13_hv_nmos": {"area": (0.85856, 0.74373, 0.27424), "edge": (0.024557, 1.597, 0.16571)},
-            "sg13_hv_pmos": {"area": (0.8095, 0.72606, 0.33078), "edge": (0.042583, 0.69819, 0.22409)}}
-
-
-def _junction_ff(dev, area_um2, edge_um, reverse_v):
-    (ca, va, pa), (ce, ve, pe) = JUNCTION[dev]["area"], JUNCTION[dev]["edge"]
-    return area_um2 * ca * (1 + reverse_v / va) ** -pa + edge_um * ce * (1 + reverse_v / ve) ** -pe
-
-
-def _is_net(node, net):
-    node = node.lower()
-    return node == net or node.startswith(net + "__")
-
-
-def _number(word, line):
-    try:
-        return spice_number(word)
-    except BenchError:
-        raise BenchError(f"bad number {word!r} in {line!r}") from None
-
-
-def net_capacitance(netlist, net, cox, vdd, level):
-    """The capacitance (fF) on NET of a flat extracted netlist, in three parts: wiring (every
-    capacitor from a piece of NET to another net), gates (Cox W L of each device whose gate is on
-    NET) and junctions (each drain or source on NET, at a reverse bias set by LEVEL, the net's
-    mean level: LEVEL to the body of an NMOS, VDD - LEVEL to the body of a PMOS)."""
-    wiring = gates = junctions = 0.0
-    devices = 0
-    for raw in netlist.splitlines():
-        line = raw.strip()
-        if not line or line[0] in "*.+":
-            continue
-        words = line.split()
-        head = words[0][0].upper()
-        if head == "C":
-            if len(words) < 4:
-                raise BenchError(f"capacitor line without a value: {line!r}")
-            ends = [_is_net(n, net) for n in words[1:3]]
-            if ends[0] != ends[1]:
-                wiring += _number(words[3], line) * 1e15
-        elif head == "X" and len(words) >= 6 and words[5] in JUNCTION:
-            dev = words[5]
-            size = dict(w.split("=", 1) for w in words[6:] if "=" in w)
-            try:
-                w_um, l_um = _number(size["w"], line) * 1e6, _number(size["l"], line) * 1e6
-            except KeyError:
-                raise BenchError(f"device line without w and l: {line!r}") from None
-            drain, gate, source = words[1:4]
-            reverse = level if dev == "sg13_hv_nmos" else vdd - level
-            if _is_net(gate, net):
-                gates += cox[dev] * w_um * l_um
-                devices += 1
-            for node, area, edge in ((drain, "ad", "pd"), (source, "as", "ps")):
-                if _is_net(node, net):
-                    if area not in size or edge not in size:
-                        raise BenchError(f"device line without {area} and {edge}: {line!r}")
-                    junctions += _junction_ff(dev, _number(size[area], line) * 1e12, _number(size[edge], line) * 1e6,
-                                              reverse)
-                    devices += 1
-    if devices == 0:
-        raise BenchError(f"no device touches net {net} in the netlist")
-    return {"wiring_ff": wiring, "gate_ff": gates, "junction_ff": junctions,
-            "total_ff": wiring + gates + junctions}
-
-
-def read_by_hand(c_ff, vdd, vm, i_ua):
-    """Time (ns) to discharge c_ff from VDD to VM at a mean current of i_ua."""
-    if i_ua <= 0:
-        raise BenchError(f"read current {i_ua} uA is not positive")
-    if not 0 < vm < vdd:
-        raise BenchError(f"VM {vm} V does not lie between 0 and VDD {vdd} V")
-    return c_ff * 1e-15 * (vdd - vm) / (i_ua * 1e-6) * 1e9
 
 
 def hand_report(study):

@@ -2,7 +2,7 @@
 import csv
 from pathlib import Path
 
-from .ngspice import BenchError
+from ..ngspice import BenchError
 
 REPO = Path(__file__).resolve().parents[2]
 # Columns that a results file holds per figure, beside the ones that name its run

@@ -4,10 +4,10 @@ import re
 import sys
 from pathlib import Path
 
-from .ngspice import BenchError
-from .pattern import figures, parse_rows, reads, schedule, write_times
-from .write import read_columns, write_level
 from ..cells.gc3t import Gc3tParams
+from ..ngspice import BenchError, read_columns
+from ..post.pattern import figures, parse_rows, reads, schedule, write_times
+from ..post.write import write_level
 
 CAPS = ("0p01", "0p1", "0p2", "0p5", "1")
 REFERENCE = "0p01"
@@ -96,7 +96,7 @@ def report(study, vdd, rows):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m linret.bench.step_cap",
+    parser = argparse.ArgumentParser(prog="python -m linret.study.step_cap",
                                      description="Compare the pattern bench's delays at each step cap with a 10 ps run.")
     parser.add_argument("study")
     parser.add_argument("--vdd", type=float, required=True)

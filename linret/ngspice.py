@@ -1,4 +1,5 @@
-"""ngspice runs of one deck."""
+"""ngspice runs and their output."""
+import math
 import os
 import re
 import shutil
@@ -11,8 +12,8 @@ SOLVERS = {"klu": "KLU", "sparse": "SPARSE 1.3"}
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+) (\S+)$")
 FIGURE_START = re.compile(r"^[a-z][a-z0-9_]* =")
 MEASURE_MISS = re.compile(r"^Error: measure\s+(\w+)\s+when\(WHEN\) : out of interval$")
-# ngspice goes on after these, so a run that printed one is void.
-VOID = ("Timestep too small", "singular matrix", "fatal error", "no such variable",
+# ngspice goes on after these, so a run that printed one is void, as is one with a line that starts "Error".
+VOID = ("error:", "Fatal", "fatal error", "Timestep too small", "singular matrix", "no such variable",
         "no such vector", "invalid", "could not find", "Warning: can't find")
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.IGNORECASE)
@@ -76,6 +77,69 @@ def rename_subckt(netlist, new="dut"):
     return re.sub(rf"^(\.ends)(\s+{old})?\s*$", rf"\g<1> {new}", text, flags=re.IGNORECASE | re.MULTILINE)
 
 
+def void(line):
+    """Whether one line of an ngspice log voids the run."""
+    return line.strip().startswith("Error") or any(v in line for v in VOID)
+
+
+def parse_figures(text, where, notes=()):
+    """{name: (value, unit)} of a post script's output, and its lines that begin with one of `notes`;
+    any other line fails."""
+    figures, kept = {}, []
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip():
+            continue
+        if line.startswith(tuple(notes)):
+            kept.append(line)
+            continue
+        m = FIGURE.match(line.strip())
+        if not m:
+            raise BenchError(f"{where}, line {number}: not a figure line: {line.strip()!r}")
+        name, value, unit = m.groups()
+        if name in figures:
+            raise BenchError(f"{where}: figure {name} printed twice")
+        try:
+            figure = float(value)
+        except ValueError:
+            figure = math.nan
+        # Refuse nan and inf as well, because they upset the ranking of the worst point
+        if not math.isfinite(figure):
+            raise BenchError(f"{where}, line {number}: {value!r} is not a number")
+        figures[name] = (figure, unit)
+    if not figures:
+        raise BenchError(f"{where} holds no figure")
+    return (figures, kept) if notes else figures
+
+
+def read_columns(path, names):
+    """{name: [values]} of a file that ngspice's wrdata wrote with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no data file {path}")
+    lines = [l.split() for l in path.read_text(errors="replace").splitlines() if l.strip()]
+    if not lines:
+        raise BenchError(f"{path} is empty")
+    head = lines[0]
+    missing = [n for n in names if n not in head]
+    if missing:
+        raise BenchError(f"{path}: no column {', '.join(missing)} in the header {' '.join(head)}")
+    columns = {n: [] for n in head}
+    for number, words in enumerate(lines[1:], start=2):
+        if len(words) != len(head):
+            raise BenchError(f"{path}, line {number}: {len(words)} values under {len(head)} names")
+        try:
+            values = [float(w) for w in words]
+        except ValueError:
+            raise BenchError(f"{path}, line {number}: a value is not a number") from None
+        if not all(math.isfinite(v) for v in values):
+            raise BenchError(f"{path}, line {number}: a value is not finite")
+        for n, v in zip(head, values):
+            columns[n].append(v)
+    if len(lines) < 3:
+        raise BenchError(f"{path} holds fewer than two points")
+    return {n: columns[n] for n in names}
+
+
 def parse_log(text, expected, may_miss=()):
     """{name: value} of the expected figures, each with its unit, from an ngspice log.
 
@@ -102,7 +166,7 @@ def parse_log(text, expected, may_miss=()):
             if miss.group(1) not in may_miss:
                 raise BenchError(f"measure {miss.group(1)} found no crossing")
             continue
-        if line.startswith("Error") or any(v in line for v in VOID):
+        if void(line):
             raise BenchError(f"ngspice: {line.strip()}")
     out = {}
     for name, unit in expected.items():
@@ -125,6 +189,39 @@ def setup_text(corner, params=None, solver="klu"):
     return "\n".join(lines) + "\n"
 
 
+def kit_spiceinit(env=None):
+    """The kit's .spiceinit under PDK_ROOT of `env` (default: this process's environment)."""
+    env = os.environ if env is None else env
+    pdk_root = env.get("PDK_ROOT")
+    if not pdk_root:
+        raise BenchError("PDK_ROOT is not set")
+    path = Path(pdk_root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    if not path.is_file():
+        raise BenchError(f"no file {path}")
+    return path
+
+
+def run_small_deck(folder, name, text):
+    """Run a small deck `name`.sp in a run folder with ngspice; a failed run fails with one line.
+
+    ngspice reads SPICE_USERINIT_DIR's .spiceinit where signoff set one, or else the folder's own,
+    which the kit's is copied to if it is missing."""
+    folder = Path(folder)
+    if shutil.which("ngspice") is None:
+        raise BenchError("ngspice is not on the PATH")
+    env = dict(os.environ, OMP_NUM_THREADS="1", PDK=KIT)
+    if "SPICE_USERINIT_DIR" not in env and not (folder / ".spiceinit").is_file():
+        shutil.copy(kit_spiceinit(env), folder / ".spiceinit")
+    (folder / f"{name}.sp").write_text(text)
+    with open(folder / f"{name}.log", "w") as log:
+        rc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env, stdout=log,
+                            stderr=subprocess.STDOUT).returncode
+    lines = (folder / f"{name}.log").read_text(errors="replace").splitlines()
+    bad = [l.strip() for l in lines if void(l)]
+    if rc != 0 or bad:
+        raise BenchError(f"ngspice on {name}.sp: {bad[0] if bad else f'exit {rc}'}")
+
+
 def run_batch(folder, deck, log_name, timeout_s):
     """Run `ngspice -b deck` in `folder` on one thread, logged to `log_name` there: the exit code and
     the log's text. A run past `timeout_s` fails."""
@@ -144,11 +241,8 @@ def run_batch(folder, deck, log_name, timeout_s):
 
 def run_deck(deck, folder, corner, netlist, periphery, expected, may_miss=(), params=None, solver="klu"):
     """Run `deck` on the cell `netlist` at `corner` in a new `folder` with `solver`; return its figures."""
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise BenchError("PDK_ROOT is not set")
-    spiceinit = Path(pdk_root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
-    for path in (Path(deck), Path(netlist), Path(periphery), spiceinit):
+    spiceinit = kit_spiceinit()
+    for path in (Path(deck), Path(netlist), Path(periphery)):
         if not path.is_file():
             raise BenchError(f"no file {path}")
     if shutil.which("ngspice") is None:

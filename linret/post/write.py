@@ -4,43 +4,14 @@ import math
 import sys
 from pathlib import Path
 
-from .figures import Bounded
-from .ngspice import BenchError
+from ..ngspice import BenchError, read_columns
+from .bounded import Bounded
 
 # Constant-current threshold of MW, per square
 THRESHOLD_A = 100e-9
 REACH = 0.9
 # SN's initial level is read where WWL is still below this share of VDD
 START_SHARE = 0.05
-
-
-def read_columns(path, names):
-    """{name: [values]} of a file that ngspice's wrdata wrote with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"no data file {path}")
-    lines = [l.split() for l in path.read_text(errors="replace").splitlines() if l.strip()]
-    if not lines:
-        raise BenchError(f"{path} is empty")
-    head = lines[0]
-    missing = [n for n in names if n not in head]
-    if missing:
-        raise BenchError(f"{path}: no column {', '.join(missing)} in the header {' '.join(head)}")
-    columns = {n: [] for n in head}
-    for number, words in enumerate(lines[1:], start=2):
-        if len(words) != len(head):
-            raise BenchError(f"{path}, line {number}: {len(words)} values under {len(head)} names")
-        try:
-            values = [float(w) for w in words]
-        except ValueError:
-            raise BenchError(f"{path}, line {number}: a value is not a number") from None
-        if not all(math.isfinite(v) for v in values):
-            raise BenchError(f"{path}, line {number}: a value is not finite")
-        for n, v in zip(head, values):
-            columns[n].append(v)
-    if len(lines) < 3:
-        raise BenchError(f"{path} holds fewer than two points")
-    return {n: columns[n] for n in names}
 
 
 def _increasing(name, values):
@@ -233,7 +204,7 @@ def dc_figures(folder, w_um, l_um, vsb=1.0):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m linret.bench.write",
+    parser = argparse.ArgumentParser(prog="python -m linret.post.write",
                                      description="Print the write level and write times of one run folder.")
     parser.add_argument("folder")
     parser.add_argument("--vdd", type=float, required=True)

@@ -6,10 +6,10 @@ import sys
 from pathlib import Path
 
 from ..cells.gc3t import Gc3tParams
-from .figures import Bounded, greatest
-from .ngspice import BenchError, run_point
-from .write import (_cross, _interpolate, balance_level, body_effect, level_by_hand, read_columns,
-                    threshold_gate, word_line_pulses, write_edge, write_level)
+from ..ngspice import BenchError, read_columns, run_point, spice_number
+from .bounded import Bounded, greatest
+from .write import (_cross, _interpolate, balance_level, body_effect, level_by_hand, threshold_gate,
+                    word_line_pulses, write_edge, write_level)
 
 SAMPLE_NS = 20.0        # the sampling instant after RWL crosses 50 %
 SETTLED_NS = 2.0        # SN is read this long after WWL's 50 % fall, with WWL low
@@ -247,8 +247,87 @@ def hold_figures(folder, vdd=None, w_um=None, l_um=None):
     return out
 
 
+# Hand calculation of read access: t = C_RBL x (VDD - VM) / I_read
+
+# Zero-bias junction capacitance of the kit's hv devices, and its bias law
+# C = C0 (1 + V / vbi)^-p, from sg13g2_moshv_parm.lib (cjorbot per area and
+# cjorsti per length of STI edge, at the multipliers 1 of the typical corner).
+JUNCTION = {"sg13_hv_nmos": {"area": (0.85856, 0.74373, 0.27424), "edge": (0.024557, 1.597, 0.16571)},
+            "sg13_hv_pmos": {"area": (0.8095, 0.72606, 0.33078), "edge": (0.042583, 0.69819, 0.22409)}}
+
+
+def _junction_ff(dev, area_um2, edge_um, reverse_v):
+    (ca, va, pa), (ce, ve, pe) = JUNCTION[dev]["area"], JUNCTION[dev]["edge"]
+    return area_um2 * ca * (1 + reverse_v / va) ** -pa + edge_um * ce * (1 + reverse_v / ve) ** -pe
+
+
+def _is_net(node, net):
+    node = node.lower()
+    return node == net or node.startswith(net + "__")
+
+
+def _number(word, line):
+    try:
+        return spice_number(word)
+    except BenchError:
+        raise BenchError(f"bad number {word!r} in {line!r}") from None
+
+
+def net_capacitance(netlist, net, cox, vdd, level):
+    """The capacitance (fF) on NET of a flat extracted netlist, in three parts: wiring (every
+    capacitor from a piece of NET to another net), gates (Cox W L of each device whose gate is on
+    NET) and junctions (each drain or source on NET, at a reverse bias set by LEVEL, the net's
+    mean level: LEVEL to the body of an NMOS, VDD - LEVEL to the body of a PMOS)."""
+    wiring = gates = junctions = 0.0
+    devices = 0
+    for raw in netlist.splitlines():
+        line = raw.strip()
+        if not line or line[0] in "*.+":
+            continue
+        words = line.split()
+        head = words[0][0].upper()
+        if head == "C":
+            if len(words) < 4:
+                raise BenchError(f"capacitor line without a value: {line!r}")
+            ends = [_is_net(n, net) for n in words[1:3]]
+            if ends[0] != ends[1]:
+                wiring += _number(words[3], line) * 1e15
+        elif head == "X" and len(words) >= 6 and words[5] in JUNCTION:
+            dev = words[5]
+            size = dict(w.split("=", 1) for w in words[6:] if "=" in w)
+            try:
+                w_um, l_um = _number(size["w"], line) * 1e6, _number(size["l"], line) * 1e6
+            except KeyError:
+                raise BenchError(f"device line without w and l: {line!r}") from None
+            drain, gate, source = words[1:4]
+            reverse = level if dev == "sg13_hv_nmos" else vdd - level
+            if _is_net(gate, net):
+                gates += cox[dev] * w_um * l_um
+                devices += 1
+            for node, area, edge in ((drain, "ad", "pd"), (source, "as", "ps")):
+                if _is_net(node, net):
+                    if area not in size or edge not in size:
+                        raise BenchError(f"device line without {area} and {edge}: {line!r}")
+                    junctions += _junction_ff(dev, _number(size[area], line) * 1e12, _number(size[edge], line) * 1e6,
+                                              reverse)
+                    devices += 1
+    if devices == 0:
+        raise BenchError(f"no device touches net {net} in the netlist")
+    return {"wiring_ff": wiring, "gate_ff": gates, "junction_ff": junctions,
+            "total_ff": wiring + gates + junctions}
+
+
+def read_by_hand(c_ff, vdd, vm, i_ua):
+    """Time (ns) to discharge c_ff from VDD to VM at a mean current of i_ua."""
+    if i_ua <= 0:
+        raise BenchError(f"read current {i_ua} uA is not positive")
+    if not 0 < vm < vdd:
+        raise BenchError(f"VM {vm} V does not lie between 0 and VDD {vdd} V")
+    return c_ff * 1e-15 * (vdd - vm) / (i_ua * 1e-6) * 1e9
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m linret.bench.column",
+    parser = argparse.ArgumentParser(prog="python -m linret.post.column",
                                      description="Print the figures of one run of a column bench.")
     parser.add_argument("bench", choices=["write", "read", "hold"])
     parser.add_argument("folder", nargs="?", help="the run folder (default: $SIGNOFF_DIR)")

@@ -1,0 +1,1 @@
+"""Post scripts of the benches that signoff runs."""

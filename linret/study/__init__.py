@@ -1,0 +1,1 @@
+"""Studies: sizing, column characterisation, step cap."""

@@ -43,14 +43,14 @@ an estimated 0.2 to 0.4 V, which no bench measures. The datasheet and the
 Verilog view, when they are built, must state the same rule (pending rows
 linret:view:datasheet and linret:view:verilog).
 
-The deck is generated: `python -m linret.bench.pattern --deck >
+The deck is generated: `python -m linret.post.pattern --deck >
 benches/pattern.sp` writes it, and a test holds the committed deck to the
 generator. `--rows 0,15 --tmax 0.5` writes a shorter deck over fewer rows with
 another step cap, which the step-cap study uses.
 
 ## What it prints
 
-The post script (`python -m linret.bench.pattern`) reads the run's waveform
+The post script (`python -m linret.post.pattern`) reads the run's waveform
 files and prints:
 
 | figure | what it is |

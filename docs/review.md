@@ -44,7 +44,7 @@ pending row that holds it open.
 
 | id | finding | fix | shown by, or built by |
 |---|---|---|---|
-| DR9r | the write-time definition could not be met by a write through a pass device | the write level of a 1 is VDD - Vth of MW at its body bias, where one MW carries 100 nA x W/L in a DC sweep of that device alone; WWL high exactly 10 ns | benches/sizing/write.sp and linret.bench.write, run R4 at a192d82 (page "gc3t sizing at the worst corners", section "Write time under the revised definition"): every extracted candidate meets write_time at ss, 3.0 V, gc3t at 0.81 to 1.94 ns over its 20 write corners; the write level by hand lies 11 mV from the swept one; test_write::test_write_deck_and_mw_curves_agree_with_the_hand_calculation. The column: benches/column/write.sp under signoff sim, run C2 at 73d880e (page "Column study"): at most 1.87 ns extracted over tt and the 20 corners, the write level by hand within 18.6 mV; test_column_bench (a sweep with no crossing, a write just past the fall as a bound, the worse row and edge in both orders). The tile's pattern bench: pending row gcram:spec:write_time |
+| DR9r | the write-time definition could not be met by a write through a pass device | the write level of a 1 is VDD - Vth of MW at its body bias, where one MW carries 100 nA x W/L in a DC sweep of that device alone; WWL high exactly 10 ns | benches/sizing/write.sp and linret.post.write, run R4 at a192d82 (page "gc3t sizing at the worst corners", section "Write time under the revised definition"): every extracted candidate meets write_time at ss, 3.0 V, gc3t at 0.81 to 1.94 ns over its 20 write corners; the write level by hand lies 11 mV from the swept one; test_write::test_write_deck_and_mw_curves_agree_with_the_hand_calculation. The column: benches/column/write.sp under signoff sim, run C2 at 73d880e (page "Column study"): at most 1.87 ns extracted over tt and the 20 corners, the write level by hand within 18.6 mV; test_column_bench (a sweep with no crossing, a write just past the fall as a bound, the worse row and edge in both orders). The tile's pattern bench: pending row gcram:spec:write_time |
 | RS1 | the pending row of write_time stated the old definition | restated under DR9r with the study's figures, open until the tile's pattern bench measures it | signoff/pending, row gcram:spec:write_time, at 72733f4 (figures of run R4); test_write::test_a_sweep_with_no_crossing_fails, test_write::test_a_write_not_crossed_when_wwl_falls_is_the_pulse_as_a_lower_bound, test_write::test_a_crossing_just_before_the_fall_counts_and_one_just_after_is_a_bound |
 | RS2 | no own measurement of LU.b and of the space beside wide lines | `make rulecheck`, flow/rulecheck.py, on every GDS | `make rulecheck` (docs/rulecheck.md), run in `make check` before `signoff run`; tests/test_rulecheck.py (the strip at 19.9 and 20.1 um, the 41.8 um strip, each wide rule just inside and past); run A1 at ed25f62: 18 files, 0 past a limit |
 | RS3 | no run at the crossings of the specification's ranges | one run of each block's shortest bench at the crossings, recorded in docs/study/ | not made yet: the column benches ran at ff, 125 degC, 3.0 V (run C2, page "Column study"); retention at ss, -40 degC needs the retention bench (the tile), and the scaled wire R and C are not run; pending row linret:crossings |
@@ -55,7 +55,7 @@ pending row that holds it open.
 | RV2 | the LU.b figure was undefined without N+ Activ and empty when N+ was read from nSD | N+ and ties derived as the kit derives them; "no N+ Activ" named; N+ without a tie fails | test_rulecheck::test_a_pmos_only_cell_has_no_n_plus_activ, test_an_nmos_cell_without_a_tie_fails, test_bare_activ_is_n_plus_and_nsd_is_not_read; run A1: rbl_pre and the PMOS primitives print "no N+ Activ" |
 | RV3 | one least space per metal could not be judged against two limits; M1.f was missing | one figure and one limit per rule, M1.f included | test_rulecheck::test_the_strap_fails_m2f_while_m2e_passes (0.5 um beside a 12 um strap fails M2.f while 0.3 um elsewhere passes M2.e), test_each_wide_rule_just_inside_and_just_past |
 | RV4 | linret:tool:lu_b can never clear while the kit deck tests whole shapes | not adopted: the 'tool:' row stays open, the smallest own check standing in | pending row linret:tool:lu_b: `make rulecheck` stands in (test_rulecheck::test_the_strip_of_the_lu_b_tool_row_fails_at_its_far_end), beside the primitives' own reach check (test_prim::test_a_strip_past_the_latch_up_reach_gets_a_second_tie, test_prim::test_a_strip_past_twice_the_latch_up_reach_is_refused) |
-| RV5 | a DC sweep inside the tile bench solves the whole tile at every point | the sweep runs on one MW alone, VDD/2 to VDD in 5 mV steps | benches/sizing/write.sp sweeps one MW of the cell's W and L alone (run R4: 103 runs in 63 s on 6 workers); benches/column/write.sp sweeps one MW alone beside the column (run C2); the pattern bench's post script sweeps one MW alone in a small deck of its own on the run's models (linret.bench.pattern.level_sweep), so the tile is not solved at each point; test_pattern_bench::test_the_write_level_sweeps_one_mw_alone_on_the_runs_models |
+| RV5 | a DC sweep inside the tile bench solves the whole tile at every point | the sweep runs on one MW alone, VDD/2 to VDD in 5 mV steps | benches/sizing/write.sp sweeps one MW of the cell's W and L alone (run R4: 103 runs in 63 s on 6 workers); benches/column/write.sp sweeps one MW alone beside the column (run C2); the pattern bench's post script sweeps one MW alone in a small deck of its own on the run's models (linret.post.pattern.level_sweep), so the tile is not solved at each point; test_pattern_bench::test_the_write_level_sweeps_one_mw_alone_on_the_runs_models |
 
 
 ## Review of the fifth to seventh landings (073c297)
@@ -74,7 +74,7 @@ what the bench must do. RV-2, RV-3 and RV-5 came with the pattern bench
 | RK5 | the budget allowed 6 minutes a pattern run and ignored a 2-core machine | replaced by RV-2 | see RV-2 |
 | RV-1 | timing every cell multiplies the retention bench's reads if each row's critical level is searched | one row's read sets the level of its 16 columns; two or three bracketing reads seeded from the nominal level, checked once against a full bisection | not built yet: the retention bench; pending rows gcram:spec:retention and linret:review6:case2 |
 | RV-2 | the 2-core budget could not close, the pattern goal lay below its own floor, Liberty's rebuild was missing | each bench budgeted from its floor and a measured rate, Liberty included; a step-cap study against a 10 ps run; the 2-core overrun recorded, never closed by cutting | the step-cap study keeps 0.2 ns, the coarsest cap within 1 % of a 10 ps run (page "The pattern bench", section "Step cap"); the pattern bench's runs measured at 1349 to 1564 s each and CI at 82 minutes on 8 cores (run CI2, docs/ci.md); the 8-core and 2-core overruns stand in pending row linret:review6:case5; not built yet: the retention bench and Liberty, pending row linret:view:liberty |
-| RV-3 | write_ns could never exceed its limit: a write not crossed when WWL falls printed the pulse length | such a write fails the run with a line naming the cell and the level reached | linret.bench.pattern fails the run on such a write and on a read of a 1 not crossed at the sampling instant (test_pattern_bench::test_a_write_not_crossed_when_wwl_falls_fails_the_run, test_a_read_just_past_20_ns_fails_the_run); the column study still prints such a write as the pulse length with its bound flag set, and no row uses it |
+| RV-3 | write_ns could never exceed its limit: a write not crossed when WWL falls printed the pulse length | such a write fails the run with a line naming the cell and the level reached | linret.post.pattern fails the run on such a write and on a read of a 1 not crossed at the sampling instant (test_pattern_bench::test_a_write_not_crossed_when_wwl_falls_fails_the_run, test_a_read_just_past_20_ns_fails_the_run); the column study still prints such a write as the pulse length with its bound flag set, and no row uses it |
 | RV-4 | the write_l_halved fault reran all ten retention points on one core | a project row with the retention figure and its 200 us minimum at ff, 3.0 V, 125 degC alone, which the fault names | not built yet: the retention bench and the fault; pending row linret:fault:write_l_halved |
 | RV-5 | a read overlapping the next row's write puts a full-swing WBL edge beside a floating RBL | reads and writes never overlap; the datasheet and the Verilog model say so, and the model flags a violation | benches/pattern.sp keeps every read apart from every write (test_pattern_bench::test_no_read_overlaps_a_write), and docs/pattern.md states the rule; not built yet: the datasheet and the Verilog model, pending rows linret:view:verilog and linret:view:datasheet |
 

@@ -47,7 +47,7 @@ read benches hold WE and DIN for exactly 0.5 ns.
 | column_read | benches/column/read.sp | writes the data with the same pulses and reads row 0 and row 15 as a 1 with the other 15 cells at 0, then as a 0 with the other 15 cells at 1; RBL precharged while PRE_N is low; VM from a second sense_inv with its input on its output, and again from a third one's transfer curve; the read current of MR and MS from a DC sweep | read_ns, read_bound, margin1_v, margin0_v, vm_v, vm_vtc_v, read_errors, iread_ua, step_s_per_ns |
 | column_hold | benches/column/hold.sp | writes a 1 into row 0 with WWL falling in 0.5 ns and in 2 ns, and drops WE and DIN together at holds from -0.5 to 2 ns after WWL's 50 % fall, against a 10 ns reference; one more write and MW's threshold for the hand estimate | hold_ns, hold_fall0p5_ns, hold_fall2_ns, the loss at each, hold_below_sweep, hold_hand_ns, mw_off_ns, wdrv_delay_ns |
 
-The post script is `python -m linret.bench.column write|read|hold`, with tests
+The post script is `python -m linret.post.column write|read|hold`, with tests
 in tests/test_column_bench.py. It reads the files that the deck wrote into
 signoff's run folder.
 
