@@ -23,3 +23,10 @@ def put_fake_ngspice(tmp_path, monkeypatch, body):
     script.chmod(script.stat().st_mode | stat.S_IXUSR)
     monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
     return bin_dir
+
+
+def write_dat(path, columns):
+    """A file as wrdata writes it with wr_singlescale and wr_vecnames: a header of names, then one row a point."""
+    rows = zip(*columns.values())
+    path.write_text(" " + " ".join(columns) + "\n" + "".join(" " + " ".join(repr(v) for v in row) + "\n"
+                                                              for row in rows))

@@ -5,9 +5,10 @@ from pathlib import Path
 
 import pytest
 
+from conftest import write_dat
+from linret.cells.gc3t import Gc3tParams
 from linret.ngspice import BenchError, read_columns
 from linret.post import column
-from linret.cells.gc3t import Gc3tParams
 
 ROOT = Path(__file__).resolve().parents[1]
 RECORD = Gc3tParams()
@@ -16,13 +17,6 @@ W, L = RECORD.w_write, RECORD.l_write
 LIMIT = 100e-9 * W / L
 LEVEL = 1.9
 LN10 = math.log(10)
-
-
-def write_dat(path, columns):
-    """A file as wrdata writes it with wr_singlescale and wr_vecnames: a header of names, then one row a point."""
-    rows = zip(*columns.values())
-    path.write_text(" " + " ".join(columns) + "\n" + "".join(" " + " ".join(repr(v) for v in row) + "\n"
-                                                              for row in rows))
 
 
 def exponential(at, slope, rising, start, stop, step=0.005):

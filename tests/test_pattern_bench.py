@@ -4,10 +4,11 @@ from pathlib import Path
 
 import pytest
 
+from conftest import write_dat
+from linret.cells.gc3t import Gc3tParams
 from linret.ngspice import BenchError
 from linret.post import pattern
 from linret.study import step_cap
-from linret.cells.gc3t import Gc3tParams
 
 ROOT = Path(__file__).resolve().parents[1]
 RECORD = Gc3tParams()
@@ -17,13 +18,6 @@ VM = 1.5
 LN10 = math.log(10)
 ROWS = (0, 15)
 NS = 1e-9
-
-
-def write_dat(path, columns):
-    """A file as wrdata writes it with wr_singlescale and wr_vecnames."""
-    rows = zip(*columns.values())
-    path.write_text(" " + " ".join(columns) + "\n" + "".join(" " + " ".join(repr(v) for v in row) + "\n"
-                                                              for row in rows))
 
 
 def ramp(now, start, low, high, edge=0.5 * NS):
