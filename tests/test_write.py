@@ -348,13 +348,16 @@ def test_a_bound_flag_that_differs_is_a_miss(tmp_path):
     assert found == ["write_read of gc3t (extracted) at ss_3V_m40C: lbound1 is 1 against 0"]
 
 
-def test_a_run_in_one_study_only_or_a_garbled_file_fails(tmp_path):
+def test_a_run_in_one_study_only_is_a_miss_and_a_garbled_file_fails(tmp_path):
     a = study_with(tmp_path, "a", {})
     b = tmp_path / "b"
     b.mkdir()
     text = (a / "results.csv").read_text().splitlines()
     (b / "results.csv").write_text("\n".join(l for l in text if ",write_read," not in l) + "\n")
-    with pytest.raises(BenchError, match="1 runs are in one study only, first write_read of gc3t"):
+    _, found = sizing.compare_writes(a, b)
+    assert found == [f"write_read of gc3t (extracted) at ss_3V_m40C: only in {a}"]
+    (b / "results.csv").write_text("\n".join(l for l in text if ",write_read," not in l and ",write," not in l) + "\n")
+    with pytest.raises(BenchError, match="holds no run of the write decks"):
         sizing.compare_writes(a, b)
     (b / "results.csv").write_text(text[0] + "\ngc3t,extracted,write,ss,three,-40,write1,1.0\n")
     with pytest.raises(BenchError, match="line 2: garbled row"):

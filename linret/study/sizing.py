@@ -531,16 +531,17 @@ def compare_writes(first, second, within_pct=1.0):
     """The write times of every run of the write decks in two studies, the greatest difference of each
     figure first, and the runs that differ by more than `within_pct` % or in a bound flag.
 
-    Returns (table text, misses). A run that only one study holds fails."""
+    Returns (table text, misses). A run that only one study holds is a miss."""
     a = _write_runs(read_results(Path(first) / "results.csv"), first)
     b = _write_runs(read_results(Path(second) / "results.csv"), second)
-    only = sorted(set(a) ^ set(b))
-    if only:
-        key = only[0]
-        raise BenchError(f"{len(only)} runs are in one study only, first {key[2]} of {key[0]} ({key[1]}) at "
-                         f"{Corner(*key[3:]).name}")
     worst, misses = {}, []
-    for key in sorted(a):
+    for key in sorted(set(a) ^ set(b)):
+        misses.append(f"{key[2]} of {key[0]} ({key[1]}) at {Corner(*key[3:]).name}: only in "
+                      f"{first if key in a else second}")
+    both = sorted(set(a) & set(b))
+    if not both:
+        raise BenchError(f"{first} and {second} hold no run of the write decks in common")
+    for key in both:
         cell, netlist, deck = key[:3]
         run = f"{deck} of {cell} ({netlist}) at {Corner(*key[3:]).name}"
         fa = Figures(a[key], f"the {run} in {first}")
@@ -557,6 +558,6 @@ def compare_writes(first, second, within_pct=1.0):
             if abs(diff) > within_pct:
                 misses.append(f"{run}: {name} {fa[name]:.4g} against {fb[name]:.4g} ({diff:+.2f} %)")
     rows = [[deck, name, f"{diff:+.3f}", run] for (deck, name), (diff, run) in worst.items()]
-    text = (f"{len(a)} runs of the write decks in both studies\n\n" +
+    text = (f"{len(both)} runs of the write decks in both studies\n\n" +
             _table(["deck", "figure", "greatest difference %", "run"], rows))
     return text, misses

@@ -223,7 +223,7 @@ inner node (probed as `v(x<name>.sn)`).
 |---|---|---|
 | case1_read_sampling.sp | a ladder cell on 40 fF of RBL with rbl_pre and sense_inv; two hold cells; a sense_inv with its input tied to its output | finds the critical SN level of a 1 and of a 0, where the read margin is 100 mV, at both sampling instants; writes a 1 and a 0 over the opposite value (WWL high 10 ns, 50 % to 50 %), holds them 4 ms with WBL at the opposite data and all word lines low, and times each hold to each level |
 | case3_hold_step.sp | one cell | writes a 0, then a 1 with WWL high 10 ns (falling through 50 % at 40.25 ns), WBL falling to 0 at 50 ns; reads SN 60 ns after WWL falls in three runs: tstep = tmax = 10 ps (fine), 1 us with the edge guide as the hold decks run (guided), 1 us with breakpoints from the PWL corners only (plain) |
-| case3_write_before_hold.sp | three cells a, b, c | holds a 1 with WBL at 0 and all word lines low after WWL falls through 50 % at 1040.25 ns; a is written over a 0 with WWL high 10 ns, b over a 0 with WWL high 1000 ns, c with WWL high from DC; WBL keeps the data 10 ns past the WWL edge in all three |
+| case3_write_before_hold.sp | three cells a, b, c | holds a 1 with WBL at 0 and all word lines low after WWL falls through 50 % at 1040.25 ns, for 40 ms; a is written over a 0 with WWL high 10 ns, b over a 0 with WWL high 1000 ns, c with WWL high from DC; WBL keeps the data 10 ns past the WWL edge in all three |
 | case4_we_hold.sp | fourteen cells, each with its own wdrv and 10 fF of WBL | writes a 0, then a 1 with WWL high 10 ns (falling through 50 % at 40.25 ns); WE then falls (0.5 ns edge) a hold time after WWL's 50 % point, so wdrv pulls WBL to VSS; the 1 is then held with all word lines low |
 | provisional_cells.sp | sense_inv, rbl_pre, wdrv | included by the decks; not a deck of its own |
 
@@ -253,14 +253,16 @@ The figures each deck prints:
 | case3_write_before_hold.sp | sn_a, sn_b, sn_c | V | SN 50 ns after WWL falls |
 | case3_write_before_hold.sp | loss_a_200us | V | loss of cell a from then to 200 us after WWL falls |
 | case3_write_before_hold.sp | ret_a, ret_b, ret_c | us | retention |
-| case3_write_before_hold.sp | rate_a | mV/us | SN decay rate of cell a at its crossing, over +-20 us |
+| case3_write_before_hold.sp | bound_a, bound_b, bound_c | flag | 1 where the cell held past the 40 ms window, so that its retention is a lower bound |
+| case3_write_before_hold.sp | rate_a | mV/us | SN decay rate of cell a at its crossing, over +-20 us, or over the window's last 40 us where it held past the end |
 | case4_we_hold.sp | hold_CELL | ns | the cell's hold |
 | case4_we_hold.sp | sn_CELL | V | SN 100 ns after WWL falls |
 | case4_we_hold.sp | loss_CELL | mV | loss against the same WWL edge with a 10 ns hold |
 | case4_we_hold.sp | ret_CELL | us | retention |
 
-A retention equal to the hold length (4000 us) means that SN did not cross the
-level, so it is a lower bound. In case4_we_hold.sp the crossing is searched
+In case1_read_sampling.sp and case4_we_hold.sp a retention equal to the hold
+length (4000 us) means that SN did not cross the level, so it is a lower bound;
+case3_write_before_hold.sp says so in its bound flags. In case4_we_hold.sp the crossing is searched
 from the rising WWL edge of the write of the 1 on, so a bit lost before WWL's
 50 % point prints a retention of 0 us.
 
@@ -292,9 +294,14 @@ names ngspice 43; these runs used ngspice-45.
 | case4_we_hold.sp | tt, 125 degC, 3.0 V | as committed | f9cf9db | ngspice-45 | 2024-10-14; 210511 | 10 s |
 | case4_ff_cold.sp | ff, -40 degC, 3.6 V | sed from case4_we_hold.sp | f9cf9db | ngspice-45 | 2024-10-14; 210511 | 10 s |
 
-The hold decks of case 3 and case 4 time against the critical level of a stored
-1 at 20 ns, tt, set in each deck at 0.826445 V. The tt run of case 1 printed the
-same level, and the script checks that the two agree.
+At f9cf9db the hold decks of case 3 and case 4 timed against the critical level
+of a stored 1 at 20 ns, tt, set in each deck at 0.826445 V, which the tt run of
+case 1 printed. The decks now carry no level (`set crit1 = from_case1`, so a
+deck run alone stops at its first measure). The script runs case 1 first, takes
+crit1_20ns from its log and writes it into its copies of the case 3 and case 4
+decks before it runs them, then checks each copy against the log. Both case 4
+decks take the tt level, as before, so the ff deck's retention is still not
+quoted.
 
 ### The preset on the inner storage node
 
@@ -347,5 +354,53 @@ Solver". The script fails both runs alike, and for a reason that lies before
 RK1: case 1 now prints a critical level of 0.909392 V for the current gc3t,
 where case 3 and case 4 time against the 0.826445 V of f9cf9db's cell, and
 case 3's cell holds a 1 past its 4 ms hold at tt, 125 degC, so its decay rate
-has no value. The figures of this page stand as run at f9cf9db; the open row
-linret:review:stale_levels of signoff/pending holds the script's failure.
+has no value. The figures above this section stand as run at f9cf9db; run V2
+below is the script as it is now.
+
+### Case 1's level from the same run (run V2)
+
+`bash flow/review_runs.sh RUNDIR` with JOBS=2, in a fresh clone of cb75944,
+beside two sizing-study runs on six other cores, passed: every deck exited 0
+and printed its figures, and case 3 and case 4 timed against the 0.909392 V
+that case 1 printed in the same run. The build is the gc3t of the current
+record (MS 1.00 / 1.50 um).
+
+| deck | wall time, s |
+|---|---|
+| case1_read_sampling.sp | 98 |
+| case1_ff.sp | 108 |
+| case3_hold_step.sp | 2 |
+| case3_write_before_hold.sp | 10 |
+| case4_we_hold.sp | 28 |
+| case4_ff_cold.sp | 22 |
+
+Case 3 at tt, 125 degC, 3.0 V, beside the figures of f9cf9db (the cell of
+MS 1.00 / 1.00 um, timed to 0.826 V):
+
+| write of the 1 | SN 50 ns after WWL, V2 | retention, V2 (to 0.909 V) | retention at f9cf9db |
+|---|---|---|---|
+| over a 0, WWL high 10 ns | 2.006 V | 4016 us | 3050 us |
+| over a 0, WWL high 1000 ns | 2.196 V | 4662 us | 3486 us |
+| WWL high from DC | 2.501 V | 5661 us | >= 4000 us |
+| SN with WWL held high, no edge | 2.543 V | | |
+
+Every cell crossed inside the 40 ms window (bound flags 0). Cell a decays
+at 0.264 mV/us at its crossing. A 1000 ns pulse adds 0.190 V and 646 us
+(16 %), and a start from WWL high at DC adds 0.495 V and 1645 us, so the rule
+of case 3 stands.
+
+Case 4 at tt, 125 degC, 3.0 V, and at ff, -40 degC, 3.6 V (losses only, as
+above):
+
+| WWL edges | hold | loss, tt | retention, tt | loss, ff, -40 degC, 3.6 V |
+|---|---|---|---|---|
+| 0.5 ns | 0 ns | 0.002 mV | >= 4000 us | 0 mV |
+| 0.5 ns | 0.5 ns | 0.002 mV | >= 4000 us | 0 mV |
+| 2 ns | -0.75 ns | 1292 mV (bit lost) | 0 us | 2556 mV (bit lost) |
+| 2 ns | 0 ns | 22.1 mV | 3909 us | 273 mV |
+| 2 ns | 0.5 ns | 0.003 mV | 3985 us | 0 mV |
+| 2 ns | 1 ns | 0.002 mV | 3985 us | 0 mV |
+
+The same-edge drop still loses the bit at both corners with a 2 ns WWL fall,
+and a hold of 0 ns still loses 273 mV at ff, -40 degC, while a hold of 0.5 ns
+or more loses at most 0.003 mV, so the finding of case 4 stands as well.

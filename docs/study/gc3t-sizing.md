@@ -114,8 +114,8 @@ window, or at any longer write L, the fault stays as a listed miss.
 | extraction | `signoff extract` on a configuration of the study's own, default parasitics ("c"); the netlist is flat with the schematic's ports |
 | run folder | each run gets a folder of its own holding the deck, `setup.inc` (the corner's library section of cornerMOShv.lib, `.temp`, `.param vdd`, the cell under test as `.subckt dut WBL WWL RBL RWL VSS`, schematic or extracted, and the periphery below), the kit's `.spiceinit` and `run.log`; a deck prints each figure as `name = value unit`, and `linret.ngspice.run_deck` refuses a run that misses one or prints an ngspice error |
 | hold (retention) | benches/sizing/hold.sp. The critical SN levels come from successive preset reads (bisection) on a ladder cell against the VM of the same sense inverter in the same run, for a 100 mV read margin at the sampling instant, 20 ns after RWL crosses 50 % (plan, section 2); RBL carries 40 fF. A stored 1 and a stored 0 are each written over the opposite value with WWL high 10 ns, WBL kept 10 ns past the fall, then held 4 ms with WBL at the opposite data and all word lines low; step tstep = tmax = 1 us, 50 ps steps through the writes (DR1). Prints vm, crit1, crit0 (V); the SN levels 60 ns after WWL falls and at the end of the hold (V); ret1, ret0 (us), the hold until SN crosses its critical level. Where SN never crosses, the hold length is printed as a lower bound, ">= 4000" (DR2) |
-| write and read (DR9) | benches/sizing/write_read.sp, WBL through the provisional write driver, 40 fF on WBL and on RBL. Write time by DR9's definition: WWL 50 % to SN at 90 % of the swing from its level before the write to its DC level with WWL held high at that corner, with a 15 ns pulse; where it is not reached in the pulse the pulse length is printed as a lower bound. A second run holds WWL high for 10 us and finds when SN reaches the same target, and 90 % of the level after 1 us. Read: after the writes each cell's RBL is precharged and RWL crosses 50 % at 70.25 ns; access is RWL 50 % to DOUT 50 %, and the RBL fall in 20 ns is read for a 1 and a 0; read current is the DC current into RBL at VDD with RWL at VDD and SN at the level the write of a 1 left |
-| write (DR9r) | benches/sizing/write.sp and linret.post.write. The write level of a 1: one MW of the cell's W and L, gate and drain at VDD, its source swept from VDD/2 to VDD in 5 mV steps; the level is where the drain current falls through 100 nA x W/L (log interpolation between steps); a sweep with no crossing fails the run. Writes through the provisional driver onto 40 fF of WBL, each over the opposite value, with WWL 50 % to 50 % exactly 10 ns (30.25 to 40.25 ns); WE stays high 15 ns past the fall. The write time is WWL 50 % to SN at 90 % of the swing from its level before the write (read where WWL was last below 5 % of VDD) to the write level (a 1) or VSS (a 0); a write that has not crossed when WWL falls prints the pulse as a lower bound. For information: SN at WWL's fall, and its share of the swing to the DC level with WWL held high (cell XD1 in the operating point) |
+| write and read (DR9) | benches/sizing/write_read.sp, WBL through the provisional write driver, 40 fF on WBL and on RBL. A 0 is written into every cell first (WWL high 5 to 15.5 ns), then the opposite value, then the write, so that no write starts from the operating point. Write time by DR9's definition: WWL 50 % to SN at 90 % of the swing from its level before the write to its DC level with WWL held high at that corner, with a 15 ns pulse; where it is not reached in the pulse the pulse length is printed as a lower bound. A second run holds WWL high for 10 us and finds when SN reaches the same target, and 90 % of the level after 1 us. The DC level of a 1 is where the current on SN of a cell with WWL, WBL and RBL high first falls through zero as a source sweeps SN from VDD/2 to VDD in 1 mV steps. Read: after the writes each cell's RBL is precharged and RWL crosses 50 % at 90.25 ns; access is RWL 50 % to DOUT 50 %, and the RBL fall in 20 ns is read for a 1 and a 0; read current is the DC current into RBL at VDD with RWL at VDD and SN at the level the write of a 1 left |
+| write (DR9r) | benches/sizing/write.sp and linret.post.write. The write level of a 1: one MW of the cell's W and L, gate and drain at VDD, its source swept from VDD/2 to VDD in 5 mV steps; the level is where the drain current falls through 100 nA x W/L (log interpolation between steps); a sweep with no crossing fails the run. Writes through the provisional driver onto 40 fF of WBL, a 0 into both cells first, then the opposite value, then the data, each with WWL 50 % to 50 % exactly 10 ns (the data 45.25 to 55.25 ns); WE stays high 15 ns past the fall. The write time is WWL 50 % to SN at 90 % of the swing from its level before the write (read where WWL was last below 5 % of VDD) to the write level (a 1) or VSS (a 0); a write that has not crossed when WWL falls prints the pulse as a lower bound. For information: SN at WWL's fall, and its share of the swing to the DC level with WWL held high (SN of cell XD1 swept as in write_read.sp, balance.dat). Runs R1 to R7 used the earlier decks, whose first write was of the opposite value from the operating point and whose DC level was XD1's operating point (section "KLU rerun") |
 | MW curves (hand calculation) | benches/sizing/mw_dc.sp: one MW, its source swept 0 to VDD with gate and drain at VDD (the quasi-static charge of SN), and its gate swept 0 to VDD at VSB 0 and 1 V; the thresholds at 100 nA x W/L give VT0 and gamma (2 phiF 0.8 V) |
 | leakage (hand calculation) | benches/sizing/leak.sp: the current out of SN held by a source at the start, middle and critical level of a stored 1 (from the hold run at the same corner), with WBL, WWL and RWL low and RBL at VDD |
 | periphery | the provisional sense inverter, precharge and write driver of the second review of the plan (benches/review/provisional_cells.sp), not yet drawn cells; RBL is one 40 fF capacitor for a 16-cell column |
