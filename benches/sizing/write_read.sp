@@ -12,7 +12,8 @@ VWBLD1 wbld1 0 {vdd}
 VRBLD rbld 0 {vdd}
 VBSN xd1.sn 0 {vdd}
 XD1 wbld1 wwld rbld 0 0 dut
-XD0 0 wwld rbld 0 0 dut
+VRWLD rwld 0 {vdd}
+XD0 0 wwld rbld rwld 0 dut
 
 * WWL high 5.0-15.5 ns (a 0 into both cells, so that no write starts from the
 * operating point), 25.0-40.5 ns (the opposite value), then 50.0-65.5 ns (the
@@ -33,12 +34,15 @@ VWWLL wwll 0 pwl(0 0 5n 0 5.5n {vdd} 15n {vdd} 15.5n 0 50n 0 50.5n {vdd})
 XDRVL din1 we_l wbll vdd 0 wdrv
 VWEL we_l 0 {vdd}
 CWBLL wbll 0 40f
-XL1 wbll wwll rbll 0 0 dut
+VRWLL rwll 0 pwl(0 {vdd} 1n {vdd} 1.5n 0)
+XL1 wbll wwll rbll rwll 0 dut
 VRBLL rbll 0 {vdd}
 
-* Read: PRE_N low until 80 ns, RWL 90.0-90.5 ns.
+* Read: PRE_N low until 80 ns, RWL 90.0-90.5 ns. RWL is also high until 1 ns, as
+* after a read, because a read-stack node with MR and MS both off has no path in
+* the operating point, and KLU reported a singular matrix there.
 VPRE pre_n 0 pwl(0 0 80n 0 80.5n {vdd})
-VRWL rwl 0 pwl(0 0 90n 0 90.5n {vdd})
+VRWL rwl 0 pwl(0 {vdd} 1n {vdd} 1.5n 0 90n 0 90.5n {vdd})
 XW1 wbl1 wwl rbl1 rwl 0 dut
 XW0 wbl0 wwl rbl0 rwl 0 dut
 XPRE1 pre_n rbl1 vdd rbl_pre
