@@ -43,6 +43,8 @@ def main(argv=None):
     compare = sub.add_parser("compare", help="the write times of two studies, within 1 %")
     compare.add_argument("first")
     compare.add_argument("second")
+    beside = sub.add_parser("beside", help="write.sp's write times at ss, 3.0 V of studies side by side")
+    beside.add_argument("studies", nargs="+")
     args = parser.parse_args(argv)
     try:
         if args.command in ("run", "attempts", "writes"):
@@ -68,6 +70,10 @@ def main(argv=None):
             print(f"\n{len(misses)} runs differ by more than 1 % or in a bound flag")
             print("\n".join(misses))
             return 1 if misses else 0
+        if args.command == "beside":
+            for corner in sizing.SLOW_WRITE:
+                print(f"write.sp at {corner.name}, extracted\n\n{sizing.beside_table(args.studies, corner=corner)}\n")
+            return 0
         if args.command == "writes-table":
             print(sizing.writes_table(args.study))
         elif args.command == "attempts-table":

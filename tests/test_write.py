@@ -365,3 +365,17 @@ def test_a_run_in_one_study_only_is_a_miss_and_a_garbled_file_fails(tmp_path):
     (b / "results.csv").unlink()
     with pytest.raises(BenchError, match="no results file"):
         sizing.compare_writes(a, b)
+
+
+def test_write_times_side_by_side_show_each_study_and_fail_on_a_missing_run(tmp_path):
+    a = study_with(tmp_path, "a", {"write": {"write1": 1.25}})
+    b = study_with(tmp_path, "b", {"write": {"write0": 0.5, "wbound0": 1.0}})
+    text = sizing.beside_table([a, b], corner=Corner("ss", 3.0, -40))
+    assert "| 0->1 ns, a | 0->1 ns, b | 1->0 ns, a | 1->0 ns, b |" in text
+    assert "| gc3t | 1.250 | 1.000 | 0.300 | >= 0.500 |" in text
+    with pytest.raises(BenchError, match="holds no write run at ss_3V_125C"):
+        sizing.beside_table([a, b], corner=Corner("ss", 3.0, 125))
+    text = (b / "results.csv").read_text().splitlines()
+    (b / "results.csv").write_text("\n".join(l for l in text if ",write," not in l) + "\n")
+    with pytest.raises(BenchError, match=r"no write run of gc3t \(extracted\) at ss_3V_m40C"):
+        sizing.beside_table([a, b], corner=Corner("ss", 3.0, -40))

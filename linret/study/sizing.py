@@ -561,3 +561,23 @@ def compare_writes(first, second, within_pct=1.0):
     text = (f"{len(both)} runs of the write decks in both studies\n\n" +
             _table(["deck", "figure", "greatest difference %", "run"], rows))
     return text, misses
+
+
+def beside_table(studies, deck="write", corner=SLOW_WRITE[0], netlist="extracted"):
+    """The write times of one deck at one corner, a row a cell and a column a study, each as its
+    figure or its bound; the cells are those of the first study, and a run another study lacks fails."""
+    tables = [read_results(Path(s) / "results.csv") for s in studies]
+    names = sorted({key[0] for key in tables[0] if key[1:] == (netlist, deck, corner.process, corner.vdd,
+                                                                corner.temp)})
+    if not names:
+        raise BenchError(f"{studies[0]} holds no {deck} run at {corner.name}")
+    rows = []
+    for name in names:
+        row = [name]
+        for value, flag in (("write1", "wbound1"), ("write0", "wbound0")):
+            for study, table in zip(studies, tables):
+                f = figures_of(table, name, netlist, deck, corner)
+                row.append(bounded(f, value, flag).text(3))
+        rows.append(row)
+    head = ["cell"] + [f"{edge} ns, {Path(s).name}" for edge in ("0->1", "1->0") for s in studies]
+    return _table(head, rows)
