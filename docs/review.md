@@ -67,7 +67,7 @@ what the bench must do. RV-2, RV-3 and RV-5 came with the pattern bench
 
 | id | finding | fix | shown by, or built by |
 |---|---|---|---|
-| RK1 | KLU stopped or crawled on the extracted column because the decks fed VSS through a 0 V source | every deck under benches/ ties VSS to node 0 and none selects Sparse; the column, sizing and review decks run on KLU; no deck measured current through the VSS source, so none had to move to the VDD source | test_decks::test_every_deck_under_benches_ties_vss_to_node_0_and_leaves_the_solver_alone, with each spelling planted beside a clean deck (test_decks::test_a_planted_vss_source_or_sparse_option_is_named_by_deck_and_line: `VSS vss 0 0`, `Vgnd VSS 0 dc 0`, node 0 first, gnd, a continuation, `.option sparse` and more); run K3 at b0b6626 (page "Column study", section "KLU rerun"): 126 of 126 column runs on KLU, every worst figure as in C3; pending row linret:bench:klu_column removed. The sizing decks on KLU, runs R5 to R7 at 76c1db7 (page "gc3t sizing at the worst corners", section "KLU rerun"): gc3t's figures unchanged; write_read.sp reports a singular operating point, which the runner refuses, in 7 extracted runs (open row linret:bench:klu_sizing), and figures at -40 degC follow the solver through an undefined start state (open row linret:bench:sizing_start). The review decks, runs V0 and V1 (page "Second review of the plan", section "The decks on KLU with VSS on node 0"): the same figures within 10 uV |
+| RK1 | KLU stopped or crawled on the extracted column because the decks fed VSS through a 0 V source | every deck under benches/ ties VSS to node 0 and none selects Sparse; the column, sizing and review decks run on KLU; no deck measured current through the VSS source, so none had to move to the VDD source | test_decks::test_every_deck_under_benches_ties_vss_to_node_0_and_leaves_the_solver_alone, with each spelling planted beside a clean deck (test_decks::test_a_planted_vss_source_or_sparse_option_is_named_by_deck_and_line: `VSS vss 0 0`, `Vgnd VSS 0 dc 0`, node 0 first, gnd, a continuation, `.option sparse` and more); run K3 at b0b6626 (page "Column study", section "KLU rerun"): 126 of 126 column runs on KLU, every worst figure as in C3; pending row linret:bench:klu_column removed. The sizing decks on KLU, runs R5 to R7 at 76c1db7 (page "gc3t sizing at the worst corners", section "KLU rerun"): gc3t's figures unchanged; write_read.sp reported a singular operating point, which the runner refuses, in 7 extracted runs, and figures at -40 degC followed the solver through an undefined start state; both mended (row RT4 below). The review decks, runs V0 and V1 (page "Second review of the plan", section "The decks on KLU with VSS on node 0"): the same figures within 10 uV |
 | RK2 | the locked specification opened with a four-line summary | the lock copied at f0ac6a6; its head is a short title | test_heads::test_every_source_file_deck_and_script_begins_with_a_short_title reads signoff/gcram.limits.toml like every other source; `signoff lock` passes; pending row linret:lock:limits_head removed |
 | RK3 | retention timed on four corner cells under-reports a tile under mismatch | every cell held and timed in every run, each timed SN labelled in the top cell | not built yet: the retention bench on the tile; pending rows gcram:spec:retention and gcram:spec:retention_mc state it |
 | RK4 | the hold step was fixed at 1 us | the hold may step up to 5 us | not built yet: the retention bench; pending row gcram:spec:retention states it |
@@ -80,8 +80,8 @@ what the bench must do. RV-2, RV-3 and RV-5 came with the pattern bench
 
 ## Review of the eighth to tenth landings (89c25e6)
 
-The supply-network issue answers RT1, RT2, RT-1 and RT-4. RT3 needed no fix,
-RT4 belongs to the study-deck issue, and RT-2, RT-3 and RT-5 to the retention
+The supply-network issue answers RT1, RT2, RT-1 and RT-4, and the study-deck
+issue RT4. RT3 needed no fix, and RT-2, RT-3 and RT-5 belong to the retention
 bench.
 
 | id | finding | fix | shown by, or built by |
@@ -89,4 +89,5 @@ bench.
 | RT1 | the extraction of the tile's VSS mesh, not its devices, set every bench's run time | the supply drawn as a tree: gc3t's rails stop short of the cell edges, the array's VSS straps come in 4-row pieces each under a Metal5 strap, a Metal4 spine joins the Metal5 VSS straps, no Metal4 crosses the gaps between blocks; two TopMetal1 VDD straps beside the array and three-cut Via2 and Via3 in the write drivers' stacks, with no stub or TopMetal1 over a bit line | docs/tile.md, section Supply network, variants V0 to V7: 4421 VSS resistors on 525 nodes against 32644 on 683; 17.6 against 59.3 ms an iteration, 1.64 times the VSS-joined copy against 5.44 (runs S4 and S2 by flow/supply_rate.py); the 1.3 target is missed and stands on the pending list as linret:supply:rate; tests test_tile::test_a_metal5_vss_strap_crosses_the_middle_of_every_array_piece, test_tile::test_only_the_side_bars_and_the_spine_run_the_tiles_height_on_metal4, test_tile::test_topmetal1_straps_join_the_two_vdd_metal5_straps_beside_the_array, test_array::test_strap_pieces_serve_four_rows_each_and_never_touch, test_array::test_no_metal3_of_the_strap_stacks_crosses_a_bit_line |
 | RT2 | the plan's run-time estimate was 3 to 5 times low | the budget is measured, run by run, in CI | docs/ci.md: CI on 8 cores and pinned to two at the supply network's commits, step by step: 23 and 71 minutes at a3daab6 (CI5, CI6), 26 and 73 minutes at 31418da (CI7, CI8); the 2-core time stands on the pending list as linret:review6:case5 |
 | RT-1 | the supply guards were set from a tt, 3.3 V pattern, so a rail carrying a whole row's read was never loaded, and the mesh's EM margin falls at 3.6 V | flow/supply_guard.py loads each path with its own worst sustained activity at 3.6 V and solves the IR drop with a full row reading and all columns writing at the ff, -40 degC, 3.6 V peak, on the kept network and on the mesh alike | docs/tile.md, sections IR drop and Electromigration (runs G4 and G3): VSS 22.42 mV (mesh 22.88 mV), VDD 26.13 mV (mesh 41.07 mV, which missed 30 mV), least EM margin 2.30 (mesh 2.28), each beside a hand figure; tests/test_supply.py (a node just past 30 mV, a cut just past its limit, the worst, the largest and the narrowest strap in both orders, missing and garbled netlists and LEF files) |
+| RT4 | linret/bench mixed the post scripts that signoff calls with the study runners, four repeats were left, and three rows of the KLU rerun stayed open | two packages, linret.post (the post scripts of pattern, column and write) and linret.study (sizing, column study, step cap, their figures and results files), with the ngspice runner and readers in linret.ngspice, which both import; one list of void log lines, one .spiceinit step, one parser of post-script output, one wrdata writer in the tests. The sizing decks write a 0 into every cell first, find the DC level of a 1 by a sweep of SN, and hold RWL high until 1 ns so that every read-stack node has a path in the operating point; flow/review_runs.sh writes case 1's critical level of the same run into the case 3 and case 4 decks, and case 3 holds 40 ms with bound flags | test_imports::test_post_scripts_import_no_study_and_the_ngspice_helpers_neither; test_ngspice; test_write (compare and beside); test_review_runs on a stand-in ngspice. Page "gc3t sizing at the worst corners", section "A defined start": runs R14 and R15 (`run` on KLU and on Sparse 1.3) and R16 to R18 (`writes`, KLU, Sparse, KLU again) agree within 1 % at every write figure; page "Second review of the plan", run V2 passes. Pending rows linret:bench:klu_sizing, linret:bench:sizing_start and linret:review:stale_levels removed |
 | RT-4 | section 8 did not close on 2 cores at its own target rate | each bench issue times CI on 8 cores and pinned to two | docs/ci.md, runs CI5 and CI6 at a3daab6, CI7 and CI8 at 31418da |

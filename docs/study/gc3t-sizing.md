@@ -657,8 +657,8 @@ with VSS on node 0, 0.14 V with the source). From 2.84 V the 10 ns write of a
 1 leaves SN at 2.82 V, from near 0 V at 1.87 V, so the 1 -> 0 write starts
 from a different 1: 0.42 ns on Sparse, 0.33 ns on KLU. The decks need a defined start, as
 the column's write deck has (a write of a 0 into every cell first); this is an
-open row of signoff/pending (linret:bench:sizing_start), and until it is mended
-the figures of this page stay those of R1 to R4.
+open row of signoff/pending (linret:bench:sizing_start), and the figures of this
+page stayed those of R1 to R4. Section "A defined start" gives the mended decks.
 
 The seven refused runs are write_read.sp on extracted cells at 125 degC: gc3t
 at ff, 3.0 and 3.6 V; gc3t_l_storage1_cs2p5 at tt and sf, 3.0 V;
@@ -667,8 +667,126 @@ gc3t_l_storage1_cs5 at tt, 3.0 V, ff, 3.6 V and sf, 3.0 V. KLU reports
 in each operating point and ngspice recovers by gmin stepping, but the runner
 refuses a run whose log reports a singular matrix. The same deck with the 0 V
 source does the same on KLU, and on Sparse 1.3 it reports nothing, with the
-figures within 0.3 mV (DC level) and 0.7 % (the 10 us write). This is an open
-row of signoff/pending (linret:bench:klu_sizing).
+figures within 0.3 mV (DC level) and 0.7 % (the 10 us write). This was an open
+row of signoff/pending (linret:bench:klu_sizing), which section "A defined
+start" closes.
+
+## A defined start (runs R8 to R18)
+
+The write decks no longer start any write from the operating point.
+benches/sizing/write.sp and write_read.sp write a 0 into every cell first, as
+the column's write deck does, then the opposite value, then the data. The DC
+level of a 1 with WWL held high is found where the current on SN first falls
+through zero as a source sweeps SN from VDD/2 to VDD in 1 mV steps, not from
+an operating point. write_read.sp also holds RWL high until 1 ns, as after a
+read, so that every read-stack node has a path through MR to its precharged
+RBL in the operating point. The study takes `--solver sparse` for a second run
+on Sparse 1.3, and `compare FIRST SECOND` sets the write times of every run of
+both write decks in two studies side by side. It lists every run that differs
+by more than 1 % in a write time (write1, write0, write1_long, write1_1us) or
+in a bound flag, and every run that only one study holds.
+
+### Where the old figures came from
+
+The decks of 76c1db7 were run again on KLU. Run R12 is `run`'s 336 write jobs
+alone and run R13 is `writes`. R12 refuses the same seven runs as R5. Six of
+them report the singular matrix at xw0.x, and gc3t at ff, 3.0 V reports it at
+n.xw0.x2.nsg13_hv_nmos#NOI, an internal node of MW's model. R13 does not
+repeat R7, although both ran the same commit on the same solver:
+gc3t_wl0p45_l_storage2 writes its 0 -> 1 at -40 degC in 0.734 ns (R7:
+0.76 ns) and gc3t_wl0p6_l_storage1_cs2p5 its 1 -> 0 in 0.233 ns (R7: 0.30 ns).
+These are R4's figures on Sparse 1.3. So at -40 degC the old decks' figures
+moved between two KLU runs of one commit, not only between the solvers.
+
+### The first attempt (runs R8 to R11)
+
+At 595a29c the decks had the zero write and the swept DC level. Run R8 (`run`,
+KLU) passed the seven runs that R5 refused, but refused one of its own:
+gc3t_l_storage2 at ff, 3.0 V, 125 degC, singular at xw1.x in the first point
+of the DC sweep. That is the read-stack node of the cell that writes a 1, whose
+MR and MS are both off in the operating point. Its twin on Sparse 1.3 (R10)
+ran every job. The other 335 write runs of R8 and R10 agree to 0.059 %. The
+`writes` runs R9 (KLU) and R11 (Sparse 1.3), at bbb4f40, agree to 0.059 % in
+all 102 runs. RWL is therefore high until 1 ns in write_read.sp since 3cc4cee.
+
+### The kept decks (runs R14 to R18)
+
+Run R14 (`run`, KLU) and run R15 (`run --solver sparse`) ran at 3cc4cee,
+side by side in two fresh clones, four jobs each. Both ran all 891 jobs and
+refused none, so the seven runs that R5 refused and R8's one now pass.
+`compare R14 R15` finds 336 runs of the write decks in both and none that
+differs by more than 1 % or in a bound flag. The greatest difference is
+0.059 % (write1_long of gc3t, schematic, ss, 3.0 V, 125 degC). `corners R14
+gc3t` now runs to the end.
+
+Runs R16 (`writes`, KLU), R17 (`writes --solver sparse`) and R18 (`writes`,
+KLU again) also ran at 3cc4cee. `compare R16 R17` finds 102 runs, none over
+1 %, with the greatest difference 0.059 %. `compare R16 R18` finds the same
+figures to every digit. So every candidate's write figures agree on KLU, on
+a second KLU run and on Sparse 1.3 within 1 %. Every `compare` and `beside` on this page ran
+from the tree at 3b8652a.
+
+The hold and leak figures of R14 equal R8's in all 5985, and write.sp's
+figures equal R8's. Holding RWL high until 1 ns moved write_read.sp's own
+figures from R8 to R14 by at most 0.5 %, with one exception. write1_1us (the
+long write's time to 90 % of its level after 1 us) moved by up to 3.6 % at
+125 degC (gc3t_l_storage1, schematic, ss, 3.0 V: 3.913 against 4.054 ns).
+
+### Write times beside the old decks
+
+`beside R13 R16 R17` prints write.sp's 0 -> 1 and 1 -> 0 write times
+(DR9r) at ss, 3.0 V, extracted, for the decks of 76c1db7 (R13) and the kept
+decks on KLU (R16) and on Sparse 1.3 (R17). At 125 degC every figure of R16
+lies within 1 % of R13's. At -40 degC:
+
+| cell | 0->1 ns, R13 | 0->1 ns, R16 | 0->1 ns, R17 | 1->0 ns, R13 | 1->0 ns, R16 | 1->0 ns, R17 |
+| --- | --- | --- | --- | --- | --- | --- |
+| gc3t | 1.005 | 1.005 | 1.005 | 0.349 | 0.278 | 0.278 |
+| gc3t_cs2p5 | 1.247 | 1.271 | 1.271 | 0.343 | 0.343 | 0.343 |
+| gc3t_l_storage1 | 0.745 | 0.745 | 0.745 | 0.278 | 0.225 | 0.225 |
+| gc3t_l_storage1_cs2p5 | 1.014 | 1.014 | 1.014 | 0.372 | 0.292 | 0.292 |
+| gc3t_l_storage1_cs5 | 1.242 | 1.257 | 1.257 | 0.348 | 0.348 | 0.348 |
+| gc3t_l_storage2 | 1.247 | 1.283 | 1.283 | 0.332 | 0.332 | 0.332 |
+| gc3t_wl0p45 | 0.605 | 0.605 | 0.605 | 0.234 | 0.182 | 0.182 |
+| gc3t_wl0p45_cs2p5 | 0.716 | 0.732 | 0.732 | 0.234 | 0.234 | 0.234 |
+| gc3t_wl0p45_l_storage1 | 0.464 | 0.464 | 0.464 | 0.182 | 0.138 | 0.138 |
+| gc3t_wl0p45_l_storage1_cs2p5 | 0.584 | 0.594 | 0.594 | 0.196 | 0.196 | 0.196 |
+| gc3t_wl0p45_l_storage1_cs5 | 0.705 | 0.714 | 0.714 | 0.239 | 0.239 | 0.239 |
+| gc3t_wl0p45_l_storage2 | 0.734 | 0.760 | 0.760 | 0.223 | 0.223 | 0.223 |
+| gc3t_wl0p6 | 0.740 | 0.740 | 0.740 | 0.278 | 0.220 | 0.220 |
+| gc3t_wl0p6_cs2p5 | 0.893 | 0.913 | 0.913 | 0.274 | 0.274 | 0.274 |
+| gc3t_wl0p6_l_storage1 | 0.558 | 0.558 | 0.558 | 0.221 | 0.170 | 0.170 |
+| gc3t_wl0p6_l_storage1_cs2p5 | 0.722 | 0.735 | 0.735 | 0.233 | 0.233 | 0.233 |
+| gc3t_wl0p6_l_storage1_cs5 | 0.884 | 0.896 | 0.896 | 0.279 | 0.279 | 0.279 |
+| gc3t_wl0p6_l_storage2 | 0.907 | 0.937 | 0.937 | 0.263 | 0.263 | 0.263 |
+| gc3t_wl1p2 | 1.272 | 1.272 | 1.272 | 0.415 | 0.332 | 0.332 |
+| gc3t_wl1p2_cs2p5 | 1.606 | 1.633 | 1.633 | 0.409 | 0.409 | 0.409 |
+| gc3t_wl1p2_l_storage1 | 0.934 | 0.934 | 0.934 | 0.330 | 0.271 | 0.271 |
+| gc3t_wl1p2_l_storage1_cs2p5 | 1.297 | 1.297 | 1.297 | 0.441 | 0.348 | 0.348 |
+| gc3t_wl1p2_l_storage1_cs5 | 1.624 | 1.624 | 1.624 | 0.540 | 0.414 | 0.414 |
+| gc3t_wl1p2_l_storage2 | 1.590 | 1.629 | 1.629 | 0.396 | 0.396 | 0.396 |
+| gc3t_wl1p8 | 1.800 | 1.800 | 1.800 | 0.552 | 0.444 | 0.444 |
+| gc3t_wl1p8_l_storage1 | 1.309 | 1.309 | 1.309 | 0.436 | 0.360 | 0.360 |
+| gc3t_wl1p8_l_storage2 | 2.268 | 2.314 | 2.314 | 0.528 | 0.528 | 0.528 |
+
+The 1 -> 0 write of 13 cells falls by up to 24 % (gc3t: 0.349 to 0.278 ns),
+because the 1 that it overwrites is now written from a defined 0. The
+0 -> 1 write of 14 cells rises by up to 3.5 % (gc3t_wl0p45_l_storage2: 0.734
+to 0.760 ns). gc3t's write_time, the greater of its two writes, stays
+1.005 ns. Every figure stays far inside the 10 ns limit.
+
+`compare R13 R16` lists 82 runs that differ by more than 1 % or in a bound
+flag. 79 of them are at -40 degC. The DR9 write of seven candidates in
+write_read.sp goes back to a bound (">= 15.00"), as in R1 to R4, because the
+swept DC level of a 1 at -40 degC (2.827 to 2.831 V) lies far above the
+operating point that R13 used for them (2.038 to 2.054 V). The other three are write1_1us at 125 degC, by up to 7.1 %. At
+-40 degC the current on SN falls to ngspice's resolution (about 1e-17 A)
+within some 20 mV below the swept level, so that level is good to about
+10 mV there. It is the same on both solvers, which the operating point was
+not.
+
+The tables above this section stay those of R1 to R4. Their write figures at
+-40 degC are the ones that this section sets beside the kept decks.
 
 ## What was not done
 
@@ -699,6 +817,17 @@ row of signoff/pending (linret:bench:klu_sizing).
 | R5 | `.venv/bin/python flow/sizing_study.py run STUDY --jobs 6` in a fresh clone, STUDY a new folder outside it; VSS on node 0, KLU | 76c1db7 | as R1 | 1513 s wall; 891 ngspice runs (R1's 723 and 168 of write.sp), 7 refused (section "KLU rerun") |
 | R6 | `.venv/bin/python flow/sizing_study.py attempts ATTEMPTS --jobs 2`, at the same time as R5 | 76c1db7 | as R1 | 30 s wall; 8 runs, none failed |
 | R7 | `.venv/bin/python flow/sizing_study.py writes STUDY --jobs 6`, after R5 | 76c1db7 | as R1 | 68 s wall; 103 ngspice runs, none failed |
+| R8 | `flow/sizing_study.py run STUDY --jobs 3`, a zero write first and the DC level swept | 595a29c | as R1 | 4604 s wall beside R10; 891 runs, 1 refused (singular at xw1.x) |
+| R9 | `writes STUDY --jobs 1` | bbb4f40 | as R1 | 652 s beside R11; 103 runs, none failed |
+| R10 | `run STUDY --jobs 3 --solver sparse` | 595a29c | ngspice-45 on Sparse 1.3 | 4504 s; 891 runs, none failed |
+| R11 | `writes STUDY --jobs 1 --solver sparse` | bbb4f40 | as R10 | 654 s; 103 runs, none failed |
+| R12 | the 336 write_read and write jobs of `run` alone (study_run's job list without hold and leak, through linret.bench.sizing.run_all, from a short script outside the tree), on KLU | 76c1db7 | as R1 | 1200 s with 2 jobs; 7 refused, the runs that R5 refused |
+| R13 | `writes STUDY --jobs 2`, on KLU | 76c1db7 | as R1 | 291 s; 103 runs, none failed |
+| R14 | `run STUDY --jobs 4`, RWL high until 1 ns in write_read.sp | 3cc4cee | as R1 | 4805 s beside R15 (pinned to six cores for the last 70 minutes, beside CI run CI14); 891 runs, none failed |
+| R15 | `run STUDY --jobs 4 --solver sparse` | 3cc4cee | as R10 | 4771 s; 891 runs, none failed |
+| R16 | `writes STUDY --jobs 2`, on KLU | 3cc4cee | as R1 | 359 s beside R17 and R18; 103 runs, none failed |
+| R17 | `writes STUDY --jobs 2 --solver sparse` | 3cc4cee | as R10 | 355 s; 103 runs, none failed |
+| R18 | `writes STUDY --jobs 2`, on KLU again | 3cc4cee | as R1 | 350 s; 103 runs, none failed |
 
 Each run writes runs.txt in its folder with the commit, the ngspice and kit
 versions, the wall time and every run that failed. The study folders are not
