@@ -147,6 +147,33 @@ write_time, read_access and pattern_errors met at all 20 ends, faults 5 of
 5. In CI7 each pattern run took 393 to 554 s of transient, eight at once;
 in CI8, two at a time in ten waves, 382 to 429 s.
 
+Run CI14 at 3b8652a, the bench package split and the sizing decks mended (no
+change to the tile, the pattern bench or signoff/gcram.toml but the post
+scripts' module paths): the same command in a fresh clone, pinned to two cores
+with `taskset -c 0,1`. For its first 75 minutes the sizing-study runs R14 to
+R18 (page "gc3t sizing at the worst corners") and the full tests loaded the
+other six cores, so it is no clean measure of CI on a 2-core machine.
+
+| step | CI14, 2 cores |
+|---|---|
+| .venv | 23 s |
+| tests (1052) | 138 s |
+| build | 10 s |
+| `make ringcheck` and `make rulecheck` | 4 s |
+| `signoff run`: drc, lvs and pex (19 cells) | 19, 26 and 30 s |
+| `signoff run`: the 20 pattern runs on the extracted tile | 6125 s |
+| `signoff run`: faults (5) | 71 s |
+| `signoff run` whole | 6197 s |
+| whole `.ci/run` | 6373 s (106 min) |
+
+Verdict: SIGNOFF OPEN, the two retention rows on the pending list, faults 5 of
+5. Its pattern runs took 576 to 637 s of transient in the eight waves beside
+the study runs, 656 and 672 s in the wave beside the full tests, and 513 to
+602 s in the last two waves, with nothing else running, against 382 to 429 s
+in CI8. The pattern deck and the tile's netlist did not change, so the last
+two waves point to a slower machine than CI8's, not to the change.
+The pending row linret:review6:case5 gives both runs.
+
 ## Against the plan's budget
 
 The plan ("linret: architecture", section 8) budgets about 52 minutes of CI on
