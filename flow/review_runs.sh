@@ -74,7 +74,7 @@ run_wave() {
 # Case 1 first, because case 3 and case 4 time against its critical level
 for deck in "${decks[@]}"; do rm -f "$deck.rc" "$deck.seconds" "$deck.log"; done
 run_wave case1_read_sampling case1_ff case3_hold_step
-crit1=$(sed -n 's/^crit1_20ns = \([-+0-9.eE]*\) V$/\1/p' case1_read_sampling.log)
+crit1=$(sed -n 's/^crit1_20ns = \([-+]\{0,1\}[0-9][0-9.eE+-]*\) V$/\1/p' case1_read_sampling.log)
 [[ $(cat case1_read_sampling.rc) == 0 && -n $crit1 ]] || die "case 1 printed no crit1_20ns (case1_read_sampling.log)"
 echo "review_runs: case 1 gives crit1_20ns = $crit1 V"
 

@@ -57,7 +57,7 @@ def test_the_decks_under_benches_carry_no_level_of_their_own():
         assert [l for l in lines if l.startswith("set crit1 =")] == ["set crit1 = from_case1"]
 
 
-@pytest.mark.parametrize("crit1", ["", "garbled"])
+@pytest.mark.parametrize("crit1", ["", "garbled", "e"])
 def test_a_case_1_without_a_level_stops_the_run_before_case_3(tmp_path, crit1):
     done, rundir = run_script(tmp_path, FAKE_CRIT1=crit1)
     assert done.returncode != 0

@@ -3,16 +3,17 @@ from ..ngspice import BenchError, spice_number
 from ..post.bounded import Bounded, greatest, least
 
 
-def _flag(figures, name):
-    flag = figures[name]
-    if flag not in (0.0, 1.0):
-        raise BenchError(f"flag {name} is {flag:g}, not 0 or 1")
-    return flag == 1.0
+def is_set(figures, name):
+    """Whether the 0-or-1 flag `name` of the figures is 1; any other value fails."""
+    value = figures[name]
+    if value not in (0.0, 1.0):
+        raise BenchError(f"flag {name} is {value:g}, not 0 or 1")
+    return value == 1.0
 
 
 def bounded(figures, value, flag, which=""):
     """The figure `value` with its 0-or-1 flag: a lower bound where the flag is 1."""
-    return Bounded(figures[value], _flag(figures, flag), which)
+    return Bounded(figures[value], is_set(figures, flag), which)
 
 
 def worse_supply(low, high):

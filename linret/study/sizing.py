@@ -15,7 +15,7 @@ from ..post import write
 from ..post.bounded import Bounded, least
 from ..tech import TECH
 from . import results
-from .figures import (bounded, meets_max, meets_min, retention, retention_estimate_us, sn_capacitance,
+from .figures import (bounded, is_set, meets_max, meets_min, retention, retention_estimate_us, sn_capacitance,
                       worse_supply, write_time)
 
 REPO = Path(__file__).resolve().parents[2]
@@ -546,14 +546,14 @@ def compare_writes(first, second, within_pct=1.0):
         run = f"{deck} of {cell} ({netlist}) at {Corner(*key[3:]).name}"
         fa = Figures(a[key], f"the {run} in {first}")
         fb = Figures(b[key], f"the {run} in {second}")
-        for flag in WRITE_FLAGS[deck]:
-            if bounded(fa, flag, flag) != bounded(fb, flag, flag):
-                misses.append(f"{run}: {flag} is {fa[flag]:g} against {fb[flag]:g}")
+        for name in WRITE_FLAGS[deck]:
+            if is_set(fa, name) != is_set(fb, name):
+                misses.append(f"{run}: {name} is {fa[name]:g} against {fb[name]:g}")
         for name in WRITE_TIMES[deck]:
             if fa[name] <= 0 or fb[name] <= 0:
                 raise BenchError(f"{run}: {name} is {fa[name]:g} against {fb[name]:g}, not a time")
             diff = (fb[name] - fa[name]) / fa[name] * 100
-            if abs(diff) > abs(worst.get((deck, name), (0.0, ""))[0]) or (deck, name) not in worst:
+            if (deck, name) not in worst or abs(diff) > abs(worst[(deck, name)][0]):
                 worst[(deck, name)] = (diff, run)
             if abs(diff) > within_pct:
                 misses.append(f"{run}: {name} {fa[name]:.4g} against {fb[name]:.4g} ({diff:+.2f} %)")
