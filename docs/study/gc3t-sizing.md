@@ -723,8 +723,8 @@ Runs R16 (`writes`, KLU), R17 (`writes --solver sparse`) and R18 (`writes`,
 KLU again) also ran at 3cc4cee. `compare R16 R17` finds 102 runs, none over
 1 %, with the greatest difference 0.059 %. `compare R16 R18` finds the same
 figures to every digit. So every candidate's write figures agree on KLU, on
-a second KLU run and on Sparse 1.3 within 1 %. Every `compare` and `beside` on this page ran
-from the tree at 3b8652a.
+a second KLU run and on Sparse 1.3 within 1 %. Every `compare`, `beside` and `corners` on this
+page ran from the tree at 6f0fa93.
 
 The hold and leak figures of R14 equal R8's in all 5985, and write.sp's
 figures equal R8's. Holding RWL high until 1 ns moved write_read.sp's own
@@ -780,9 +780,9 @@ flag. 79 of them are at -40 degC. The DR9 write of seven candidates in
 write_read.sp goes back to a bound (">= 15.00"), as in R1 to R4, because the
 swept DC level of a 1 at -40 degC (2.827 to 2.831 V) lies far above the
 operating point that R13 used for them (2.038 to 2.054 V). The other three are write1_1us at 125 degC, by up to 7.1 %. At
--40 degC the current on SN falls to ngspice's resolution (about 1e-17 A)
-within some 20 mV below the swept level, so that level is good to about
-10 mV there. It is the same on both solvers, which the operating point was
+-40 degC the current on SN falls to ngspice's resolution (steps of 1.4e-17 A)
+from about 2.80 V up to the swept level of 2.831 V (gc3t, extracted, ss, 3.0 V,
+balance.dat of run R16), so that level is good to a few tens of mV there. It is the same on both solvers, which the operating point was
 not.
 
 The tables above this section stay those of R1 to R4. Their write figures at
