@@ -306,7 +306,8 @@ def report(study):
                      "met" if meets_min(ext, RETENTION_MIN_US) else "**unmet**",
                      "met" if meets_min(ext, STRETCH_MIN_US) else "unmet",
                      f"{twin}: {half_sch.text()} / {half.text()} ({half.which})" if half else "not built",
-                     ("caught" if not meets_min(half, RETENTION_MIN_US) else "**escapes**") if half else "-"])
+                     ("caught on the lumped periphery" if not meets_min(half, RETENTION_MIN_US)
+                      else "**escapes**") if half else "-"])
     out.append("Retention at 125 degC, least over ff, tt, ss, sf, fs at 3.0 and 3.6 V (us)\n\n" + _table(
         ["cell", "schematic", "extracted", ">= 200 us", ">= 1000 us", "write L halved: schematic / extracted",
          "write_l_halved"], rows))

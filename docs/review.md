@@ -19,8 +19,8 @@ row names the part and the issue that builds it, and signoff/pending carries it.
 | DR7 | `make check` did not build the LEF that [[rebuilt]] compares | `check` builds every compared view before `signoff run` | no view is compared yet; the LEF view is pending (linret:view:lef) |
 | DR8 | the pin-texttype fault would be missed or crash | the fault moves a label to a kit-named Metal1 datatype that names no net, chosen by LVS runs on pin_probe | pin study (docs/study): labels on 8/0, 8/2, 8/22, 8/23, 8/24, 8/25 and 8/29 name the net, so fill 8/22 is no fault here; 8/20, 8/26 and 8/28 name nothing. pin_wrong_texttype moved pin_probe's G label to 8/28 (noqrc) and was caught by lvs:pin_probe in `signoff run signoff/gcram.toml` at e8ba098 (faults 2 of 2). Since the tile exists it moves the tile's DIN[3] label from 10/25 to 10/28 (Metal2's noqrc, which the kit's Magic rules read no label from), caught by lvs:gcram16 in `make check` at 948d636 (faults 5 of 5, docs/tile.md) |
 | DR9 | write time could not exceed the word-line pulse | 90 % of SN's DC level with WWL held high; 15 ns WWL pulse | the sizing study ("gc3t sizing at the worst corners", runs R1 and R2 at 0961009, section "Write time") measures by this definition: a 0 -> 1 write is not complete within the pulse at any corner of any candidate (68 % of the swing at ss, 3.0 V, -40 degC, 82 % at 125 degC), nor with four stronger write devices; superseded by DR9r (below), under which every candidate meets the row. The pattern bench is not built yet |
-| DR10 | `--wl 0.45` carried neither the fault nor the row | `--wl 0.45` builds a legal cell; the signed-off write length is at least 0.90 um and a multiple of 10 nm | gc3t_wl0p45 passes drc and lvs in `signoff run signoff/gcram.toml` at e8ba098 and since; the gc3t record's default l_write is 0.90 um (test of the record); the sizing study (run R1 at 0961009, section "Retention") puts gc3t_wl0p45 at 164 us worst, under the 200 us row; its datasheet line waits for the retention bench |
-| DR11 | write_l_halved escapes a well-sized cell | the study simulates the halved cell beside each candidate; above the window the fault stays a listed miss | the sizing study (run R1 at 0961009, section "The window of write_l_halved"): the halved twin of every candidate, schematic and extracted; the window is a write L of 0.90 um and a worst-corner retention under about 2.14 ms; gc3t (1770 us) has its twin at 164 us, caught. The fault itself needs the retention bench on the tile (pending row linret:fault:write_l_halved) |
+| DR10 | `--wl 0.45` carried neither the fault nor the row | `--wl 0.45` builds a legal cell; the signed-off write length is at least 0.90 um and a multiple of 10 nm | gc3t_wl0p45 passes drc and lvs in `signoff run signoff/gcram.toml` at e8ba098 and since; the gc3t record's default l_write is 0.90 um (test of the record); the sizing study (run R1 at 0961009, section "Retention") puts gc3t_wl0p45 at 164 us worst on its lumped periphery (page "gc3t sizing at the worst corners", section "The window of write_l_halved"); its datasheet line waits for the retention bench |
+| DR11 | write_l_halved escapes a well-sized cell | the study simulates the halved cell beside each candidate; above the window the fault stays a listed miss | the sizing study (run R1 at 0961009, section "The window of write_l_halved"): the halved twin of every candidate, schematic and extracted; the window is a write L of 0.90 um and a worst-corner retention under about 2.14 ms; gc3t (1770 us) has its twin at 164 us. The window holds for the study's lumped periphery only: on the drawn column the twin lies on the 200 us limit, so the cell does not show the fault caught. The fault itself needs the retention bench on the tile (pending row linret:fault:write_l_halved) |
 
 ## Review of the first landing (298f0fe)
 

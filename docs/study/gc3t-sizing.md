@@ -14,10 +14,10 @@ sets the chosen sizes as the defaults of the gc3t parameter record.
 | predicted worst-corner retention | 1770 us extracted, 1691 us schematic: a stored 1 at ff, 3.0 V, 125 degC |
 | margin to the retention row (200 us) | 1570 us, 8.85 x |
 | margin to the retention_stretch row (1000 us) | 770 us, 1.77 x |
-| the write_l_halved cell (write L 0.45 um) | 164 us extracted, 156 us schematic, at ff, 3.0 V, 125 degC: under 200 us by 36 us, so the fault is caught on the cell |
+| the write_l_halved cell (write L 0.45 um) | 164 us extracted, 156 us schematic, at ff, 3.0 V, 125 degC, against this study's lumped periphery; on the drawn column the twin lies on the 200 us limit, so the cell does not show the fault caught |
 | write time under the revised definition (DR9r, 10 ns WWL pulse) | 1.94 ns worst over gc3t's 20 write corners (ss, 3.0 V, 125 degC, extracted): write_time, 10 ns, met by 5.2 x; every extracted candidate meets it at ss, 3.0 V (0.74 to 4.85 ns), run R4 |
 | write time by the first definition (DR9, superseded) | not met by any candidate: a 0 -> 1 write reaches 68 % (-40 degC) and 82 % (125 degC) of the swing to SN's DC level when the 15 ns pulse ends (ss, 3.0 V) |
-| window in which write_l_halved is caught (a consequence of the sizing) | a write L of 0.90 um and a worst-corner retention under about 2.14 ms (10.7 x 200 us) |
+| window in which write_l_halved is caught (a consequence of the sizing) | on this study's lumped periphery only (section "The window of write_l_halved"): a write L of 0.90 um and a worst-corner retention under about 2.14 ms (10.7 x 200 us) |
 | read at ss, 3.0 V | 42.1 uA (125 degC) to 68.9 uA (-40 degC); RBL falls 2.96 to 2.98 V in 20 ns; read access 0.85 to 1.34 ns |
 | worse supply end for retention | 3.0 V, at tt and at ff |
 | hand calculation, C x dV / I_off | 1742 us against 1770 us simulated (ratio 0.98), ff, 3.0 V, 125 degC, extracted |
@@ -87,7 +87,7 @@ The window is a consequence of the sizing above, not a reason for it. The
 fault halves the write L in the parameter record, layout and schematic
 alike. The full cell's worst retention over its halved twin's:
 
-| write L | MS W / L, um | MC | full cell, us | halved twin, us | ratio | fault |
+| write L | MS W / L, um | MC | full cell, us | halved twin, us | ratio | fault, on the lumped periphery |
 |---|---|---|---|---|---|---|
 | 0.90 | 1.00 / 1.00 | - | 1332 | 124 | 10.7 | caught |
 | 0.90 | 1.00 / 1.50 | - | 1770 | 164 | 10.8 | caught (gc3t) |
@@ -104,6 +104,17 @@ caught while the full cell's worst-corner retention is under about
 10.7 x 200 us = 2.14 ms. The plan ("linret: architecture", section 6) put the
 window at about 13 x 200 us = 2.6 ms; the measured ratio narrows it. Above the
 window, or at any longer write L, the fault stays as a listed miss.
+
+The window and the "caught" marks, here and in the retention table, hold for
+this study's lumped periphery only: the provisional sense inverter and one
+40 fF RBL, which set the critical level of a stored 1 (0.859 V at ff, 3.0 V,
+125 degC, section "Retention"). The drawn column reads a 1 at a lower SN.
+That lengthens retention and puts gc3t's halved twin on the 200 us limit, so
+the cell does not show the fault caught. The tile's retention bench decides it
+(pending row linret:fault:write_l_halved). The switching point is not the
+difference: sense_inv's VM at that corner is the provisional inverter's,
+1.503 V (page "Column study", run K3). Where on the read path the difference
+arises was not traced.
 
 ## Method
 
@@ -164,23 +175,24 @@ Not built, refused by gc3t with its one line:
 
 ## Retention
 
-Printed by `tables` (run R3), from run R1. A stored 0 never crosses its
-critical level within the 4 ms hold at any corner of any candidate: its SN
-ends at 0.15 to 0.18 V against a critical level of 0.82 to 0.88 V (gc3t,
-extracted), so every figure below is a stored 1's.
+Printed by `tables` (run R3), from run R1, with the last column as `tables`
+words it now: a twin under 200 us is "caught on the lumped periphery". A
+stored 0 never crosses its critical level within the 4 ms hold at any corner
+of any candidate: its SN ends at 0.15 to 0.18 V against a critical level of
+0.82 to 0.88 V (gc3t, extracted), so every figure below is a stored 1's.
 
 | cell | schematic | extracted | >= 200 us | >= 1000 us | write L halved: schematic / extracted | write_l_halved |
 | --- | --- | --- | --- | --- | --- | --- |
-| gc3t_l_storage1 | 1274 (1 at ff 3 V) | 1332 (1 at ff 3 V) | met | met | gc3t_wl0p45_l_storage1: 118 / 124 (1 at ff 3 V) | caught |
-| gc3t | 1691 (1 at ff 3 V) | 1770 (1 at ff 3 V) | met | met | gc3t_wl0p45: 156 / 164 (1 at ff 3 V) | caught |
-| gc3t_l_storage2 | 2043 (1 at ff 3 V) | 2138 (1 at ff 3 V) | met | met | gc3t_wl0p45_l_storage2: 188 / 197 (1 at ff 3 V) | caught |
+| gc3t_l_storage1 | 1274 (1 at ff 3 V) | 1332 (1 at ff 3 V) | met | met | gc3t_wl0p45_l_storage1: 118 / 124 (1 at ff 3 V) | caught on the lumped periphery |
+| gc3t | 1691 (1 at ff 3 V) | 1770 (1 at ff 3 V) | met | met | gc3t_wl0p45: 156 / 164 (1 at ff 3 V) | caught on the lumped periphery |
+| gc3t_l_storage2 | 2043 (1 at ff 3 V) | 2138 (1 at ff 3 V) | met | met | gc3t_wl0p45_l_storage2: 188 / 197 (1 at ff 3 V) | caught on the lumped periphery |
 | gc3t_wl1p2_l_storage1 | 1460 (1 at ff 3 V) | 1526 (1 at ff 3 V) | met | met | gc3t_wl0p6_l_storage1: 643 / 673 (1 at ff 3 V) | **escapes** |
 | gc3t_wl1p2 | 1934 (1 at ff 3 V) | 2023 (1 at ff 3 V) | met | met | gc3t_wl0p6: 853 / 894 (1 at ff 3 V) | **escapes** |
 | gc3t_wl1p2_l_storage2 | 2330 (1 at ff 3 V) | 2437 (1 at ff 3 V) | met | met | gc3t_wl0p6_l_storage2: 1031 / 1081 (1 at ff 3 V) | **escapes** |
 | gc3t_wl1p8_l_storage1 | 1668 (1 at ff 3 V) | 1743 (1 at ff 3 V) | met | met | gc3t_l_storage1: 1274 / 1332 (1 at ff 3 V) | **escapes** |
 | gc3t_wl1p8 | 2196 (1 at ff 3 V) | 2295 (1 at ff 3 V) | met | met | gc3t: 1691 / 1770 (1 at ff 3 V) | **escapes** |
 | gc3t_wl1p8_l_storage2 | 2625 (1 at ff 3 V) | 2739 (1 at ff 3 V) | met | met | gc3t_l_storage2: 2043 / 2138 (1 at ff 3 V) | **escapes** |
-| gc3t_l_storage1_cs2p5 | 1999 (1 at ff 3 V) | 2026 (1 at ff 3 V) | met | met | gc3t_wl0p45_l_storage1_cs2p5: 186 / 189 (1 at ff 3 V) | caught |
+| gc3t_l_storage1_cs2p5 | 1999 (1 at ff 3 V) | 2026 (1 at ff 3 V) | met | met | gc3t_wl0p45_l_storage1_cs2p5: 186 / 189 (1 at ff 3 V) | caught on the lumped periphery |
 | gc3t_l_storage1_cs5 | 2566 (1 at ff 3 V) | 2632 (1 at ff 3 V) | met | met | gc3t_wl0p45_l_storage1_cs5: 240 / 247 (1 at ff 3 V) | **escapes** |
 | gc3t_wl1p2_l_storage1_cs2p5 | 2282 (1 at ff 3 V) | 2313 (1 at ff 3 V) | met | met | gc3t_wl0p6_l_storage1_cs2p5: 1011 / 1027 (1 at ff 3 V) | **escapes** |
 | gc3t_wl1p2_l_storage1_cs5 | 2921 (1 at ff 3 V) | 2995 (1 at ff 3 V) | met | met | gc3t_wl0p6_l_storage1_cs5: 1302 / 1337 (1 at ff 3 V) | **escapes** |
