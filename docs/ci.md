@@ -174,6 +174,29 @@ in CI8. The pattern deck and the tile's netlist did not change, so the last
 two waves point to a slower machine than CI8's, not to the change.
 The pending row linret:review6:case5 gives both runs.
 
+Runs CI17 and CI18 at 7623f4a (documents and one printed word of the sizing
+study's tables; no change to the tile, the benches or signoff/gcram.toml): the
+same command in a fresh clone on 8 cores (CI17), then in another fresh clone
+pinned to two with `taskset -c 0,1` (CI18), started after CI17 ended, with
+nothing else running on the machine.
+
+| step | CI17, 8 cores | CI18, 2 cores |
+|---|---|---|
+| .venv | 21 s | 16 s |
+| tests (1053) | 124 s | 95 s |
+| build | 9 s | 9 s |
+| `make ringcheck` and `make rulecheck` | 2 s | 3 s |
+| `signoff run`: drc, lvs and pex (19 cells) | 12, 5 and 9 s | 19, 12 and 16 s |
+| `signoff run`: the 20 pattern runs on the extracted tile | 1506 s | 5679 s |
+| `signoff run`: faults (5) | 29 s | 64 s |
+| `signoff run` whole | 1536 s | 5743 s |
+| whole `.ci/run` | 1693 s (28 min) | 5867 s (98 min) |
+
+Both verdicts: SIGNOFF OPEN, the two retention rows on the pending list,
+faults 5 of 5. CI18 is this machine's 2-core figure with the other cores idle.
+The single pattern runs' transient times were not read: both clones were
+removed before this section was written.
+
 ## Against the plan's budget
 
 The plan ("linret: architecture", section 8) budgets about 52 minutes of CI on
@@ -182,8 +205,10 @@ asks for 60 minutes. Before the supply network was redrawn, the pattern bench
 alone held CI for 74 minutes on 8 cores (run CI4; 82 in run CI2), and a
 2-core machine could not have finished it before CI is stopped. At a3daab6 it
 took 23 minutes on 8 cores (CI5) and 71 minutes on 2 (CI6); at 31418da it
-takes 26 minutes on 8 cores (CI7) and 73 minutes on 2 (CI8). The
-retention bench and Liberty will add to both.
+takes 26 minutes on 8 cores (CI7) and 73 minutes on 2 (CI8). On this
+machine, which runs the bench about a third slower, it took 28 and
+98 minutes at 7623f4a (CI17, CI18). The retention bench and Liberty will add
+to both.
 
 Three things set the time, each measured:
 
